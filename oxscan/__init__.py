@@ -1,0 +1,1 @@
+"""Oxscan thick-oxide cell library"""

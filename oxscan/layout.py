@@ -1,0 +1,30 @@
+"""Layout build"""
+
+import sys
+from pathlib import Path
+
+from oxscan import sizing, tech
+from oxscan.cells import fill, inv, tap
+from oxscan.cells.template import new_layout
+from oxscan.netlist import PREFIX
+
+GENERATORS = {"tap": tap.draw, "fill_1": fill.draw, "fill_4": fill.draw, "inv_1": inv.draw}
+
+
+def build(names=None, out=None):
+    rules = tech.load()
+    table = sizing.load(rules=rules)
+    out = Path(out) if out else tech.ROOT / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    for name in names or GENERATORS:
+        if name not in GENERATORS or name not in table:
+            raise SystemExit(f"layout: no generator or sizing for cell {name!r}")
+        layout = new_layout()
+        cell = GENERATORS[name](layout, rules, table[name])
+        path = out / f"{PREFIX}{name}.gds"
+        layout.write(str(path))
+        print(f"layout: wrote {path} ({cell.width / 1000:.2f} x {cell.height / 1000:.2f} um)")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1:] or None)

@@ -1,0 +1,102 @@
+"""Sizing table"""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from oxscan import tech
+from oxscan.pcells.mos import check_size, diff_length
+from oxscan.tech import RuleError
+
+SIZING_PATH = tech.ROOT / "cells" / "sizing.toml"
+SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
+BODY = {"n": "VNB", "p": "VPB"}
+DEVICE_KEYS = {"name", "kind", "drain", "gate", "source", "body", "w", "l", "fingers"}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: float
+    l: float
+    fingers: int
+
+
+@dataclass
+class CellSizing:
+    name: str
+    sites: int
+    inputs: list
+    outputs: list
+    nets: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+
+    @property
+    def ports(self):
+        return [*self.inputs, *self.outputs, *SUPPLIES]
+
+
+def parse_cell(rules, name, entry, source):
+    where = f"{source}: cell {name}"
+    if not isinstance(entry, dict):
+        raise RuleError(f"{where} is not a table")
+    unknown = set(entry) - {"sites", "inputs", "outputs", "nets", "devices"}
+    if unknown:
+        raise RuleError(f"{where} has unknown keys {sorted(unknown)}")
+    sites = entry.get("sites")
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+        raise RuleError(f"{where} needs a whole number of sites")
+    lists = {}
+    for key in ("inputs", "outputs", "nets"):
+        value = entry.get(key, [])
+        if not isinstance(value, list) or not all(isinstance(item, str) and item for item in value):
+            raise RuleError(f"{where}: {key} must be a list of net names")
+        lists[key] = value
+    cell = CellSizing(name, sites, lists["inputs"], lists["outputs"], lists["nets"])
+    known = set(cell.ports) | set(cell.nets)
+    if len(known) != len(cell.ports) + len(cell.nets):
+        raise RuleError(f"{where} names a net twice")
+    width = sites * tech.to_dbu(rules.template("site_width"))
+    room = width - rules.kit_dbu("diff_spacing")
+    for raw in entry.get("devices", []):
+        if not isinstance(raw, dict) or set(raw) != DEVICE_KEYS:
+            raise RuleError(f"{where}: a device must have exactly {sorted(DEVICE_KEYS)}")
+        device = Device(**raw)
+        for terminal in ("drain", "gate", "source", "body"):
+            net = getattr(device, terminal)
+            if net not in known:
+                raise RuleError(f"{where}: device {device.name} {terminal} is on unknown net {net!r}")
+        if not isinstance(device.w, (int, float)) or not isinstance(device.l, (int, float)):
+            raise RuleError(f"{where}: device {device.name} w and l must be numbers")
+        check_size(rules, device.kind, device.w, device.l, device.fingers)
+        if device.body != BODY[device.kind]:
+            raise RuleError(f"{where}: device {device.name} body must be {BODY[device.kind]}")
+        length = diff_length(rules, tech.to_dbu(device.l), device.fingers)
+        if length > room:
+            raise RuleError(
+                f"{where}: device {device.name} needs {length / 1000:.3f} um of diffusion in a "
+                f"{sites}-site cell that holds {room / 1000:.3f} um (difftap.15a to the cell edge)")
+        cell.devices.append(device)
+    names = [device.name for device in cell.devices]
+    if len(set(names)) != len(names):
+        raise RuleError(f"{where} names a device twice")
+    return cell
+
+
+def load(path=None, rules=None):
+    path = Path(path) if path else SIZING_PATH
+    rules = rules or tech.load()
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise RuleError(f"sizing table {path} cannot be read: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"sizing table {path} is garbled: {error}") from None
+    if not table:
+        raise RuleError(f"sizing table {path} holds no cell")
+    return {name: parse_cell(rules, name, entry, path.name) for name, entry in table.items()}
