@@ -51,9 +51,33 @@ def _on_edge(polygon, point):
     return any(edge.contains(point) for edge in polygon.each_edge())
 
 
+def access_points(rules, pin, met1, width, height):
+    """Grid points where the kit's L1M1 via lands inside a pin and its met1 pad clears the cell's met1."""
+    footprint_x, footprint_y = (tech.to_dbu(v) // 2 for v in rules.via_l1m1("li1"))
+    pad_x, pad_y = (tech.to_dbu(v) // 2 for v in rules.via_l1m1("met1"))
+    spacing = rules.kit_dbu("met1_spacing")
+    x0, x_pitch = rules.template_dbu("pin_grid_x"), rules.template_dbu("li1_pitch")
+    y0, y_pitch = rules.template_dbu("pin_grid_y"), rules.template_dbu("met1_pitch")
+    points = []
+    x = x0
+    while x < width:
+        y = y0
+        while y < height:
+            footprint = db.Region(db.Box(x - footprint_x, y - footprint_y, x + footprint_x, y + footprint_y))
+            halo = db.Region(db.Box(x - pad_x - spacing, y - pad_y - spacing, x + pad_x + spacing, y + pad_y + spacing))
+            if (footprint - pin).is_empty() and (halo & met1).is_empty():
+                points.append((x, y))
+            y += y_pitch
+        x += x_pitch
+    return points
+
+
 def abstract(gds_path, cell_sizing, rules):
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise RuleError(f"layout {gds_path} cannot be read: {error}") from None
     name = PREFIX + cell_sizing.name
     cell = layout.cell(name)
     if cell is None:
@@ -81,15 +105,24 @@ def abstract(gds_path, cell_sizing, rules):
         rest = region - claimed
         if not rest.is_empty():
             obstructions[metal] = rectangles(rest)
+    missing = [net for net, layers in pins.items() if not layers and net not in ("VPB", "VNB")]
+    if missing:
+        raise RuleError(f"{name}: ports {missing} have no labelled metal")
+
+    # signal pins reachable from met1 and met2
+    met1 = layer_region(layout, cell, rules.layer("met1"))
+    for net in (*cell_sizing.inputs, *cell_sizing.outputs):
+        pin = db.Region([box for boxes in pins[net].values() for box in boxes]) if pins[net] else db.Region()
+        if not access_points(rules, pin, met1, size.width(), size.height()):
+            raise RuleError(f"{name}: pin {net} has no grid point where the L1M1 via fits inside it "
+                            f"with its met1 pad clear of the cell's met1 (pin access rule)")
+
     # body pins on the well layers, as routers expect them
     nwell = layer_region(layout, cell, rules.layer("nwell"))
     if "VPB" in pins:
         pins["VPB"]["nwell"] = rectangles(nwell)
     if "VNB" in pins:
         pins["VNB"]["pwell"] = rectangles(db.Region(size) - nwell)
-    missing = [net for net, layers in pins.items() if not layers]
-    if missing:
-        raise RuleError(f"{name}: ports {missing} have no labelled metal")
     return write(name, size, pins, cell_sizing, obstructions, rules)
 
 

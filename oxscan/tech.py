@@ -133,4 +133,6 @@ def write_views(rules=None, out=None):
 
 
 if __name__ == "__main__":
-    write_views()
+    import sys
+
+    write_views(out=sys.argv[1] if len(sys.argv) > 1 else None)

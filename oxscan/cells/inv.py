@@ -53,7 +53,12 @@ def draw(layout, rules, sizing, input_track=4, output_column=None):
     contact = poly_contact(cell, cell.column(column), cell.track(input_track))
     if not (gate.left <= contact.left and contact.right <= gate.right):
         raise RuleError(f"{sizing.name}: input contact leaves its gate; widen L or move the column")
-    cell.pin(pin_in, contact)
+
+    # stretch the input over three tracks for router access
+    half_via = to_dbu(rules.via_l1m1("li1")[1]) // 2
+    landing = cell.box("li1", contact.left, cell.track(input_track - 1) - half_via,
+                       contact.right, cell.track(input_track + 1) + half_via)
+    cell.pin(pin_in, landing)
     return cell
 
 

@@ -1,0 +1,40 @@
+# Oxscan build
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+
+.PHONY: all tech cdl gds lef views test signoff clean
+
+all: tech cdl gds lef
+
+# rule table views
+tech:
+	$(PYTHON) -m oxscan.tech $(BUILD)/tech
+
+# schematics from the sizing table
+cdl:
+	$(PYTHON) -m oxscan.netlist $(BUILD)/cdl
+
+# layouts from the PCells
+gds:
+	$(PYTHON) -m oxscan.layout
+
+# abstracts from the layouts
+lef: gds
+	$(PYTHON) -m oxscan.lef
+
+# copy rebuilt views over the committed ones, after a change
+views: all
+	cp $(BUILD)/tech/oxscan_site.lef $(BUILD)/tech/tracks.tcl tech/
+	cp $(BUILD)/cdl/*.cdl cells/
+	cp $(BUILD)/lef/*.lef lef/
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	$(SIGNOFF) run signoff/oxscan.toml
+
+clean:
+	rm -rf $(BUILD)

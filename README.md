@@ -1,0 +1,63 @@
+# Oxscan
+
+Oxscan is a library of thick-oxide standard cells and register-bank macros for SKY130. Every cell is built from sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 with gate lengths of 0.5 um or more, and runs from 3.3 V in an always-on domain that holds trim, calibration and configuration bits while the rest of the chip sleeps. Sleep leakage per stored bit ranks every design choice, then area, then delay.
+
+Every view is generated from the Python 3.11 sources here. Layout is drawn with klayout.db through the project's own PCells, schematics (CDL) are written from the sizing table cells/sizing.toml and never from the layout, and LEF abstracts are read back from the layout. The template and every kit rule that the generators use are held in one rule table, tech/rules.toml.
+
+## Cells
+
+| Cell | Function | Sites | State |
+|---|---|---|---|
+| tap | well ties, VPWR to the nwell and VGND to the substrate | 1 | drawn, signed off in the drawn checks |
+| fill_1, fill_4 | row fill, wells and bands only | 1, 4 | drawn, signed off in the drawn checks |
+| inv_1 | Y = !A | 3 | drawn, signed off in the drawn checks; timing views pending |
+
+The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, mux2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
+
+Rows are 4.07 um high (11 met1 tracks of 0.37 um) on the site oxscan_core of 0.48 um. Adjacent rows are flipped and share their rails, so the nwell, thick oxide and implant bands lie at the same heights in every cell. Place a tap at least every 28 um along a row, and fill each row end to end with fill_1 and fill_4.
+
+## Tools
+
+You need these tools on the PATH, with the SKY130 PDK (sky130A) under $PDK_ROOT:
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and model checks |
+| Magic, Netgen | run by signoff for DRC, extraction and LVS |
+| ngspice 45 | characterisation and the studies |
+| KLayout (the klayout Python module) | layout generation |
+| GNU make, Python 3.11 | the build |
+
+Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list signoff/pending, and no release is cut while that list holds a row.
+
+## Set-up on a fresh machine
+
+Build the library:
+
+    python3 -m pip install -e '.[test]' && make
+
+Pass the tests:
+
+    make test
+
+`make` writes the views into build/: the site LEF and track file (build/tech), the CDL (build/cdl), the GDS (build/gds) and the LEF (build/lef). After a change, `make views` copies the rebuilt CDL, LEF and template views over the committed ones, and `make signoff` judges the build with `signoff run signoff/oxscan.toml`.
+
+## Build and CI
+
+.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every view, runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
+
+| Run | Whole CI | Sign-off run |
+|---|---|---|
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| oxscan/ | the Python package: rule table, PCells, cell generators, CDL and LEF writers, studies |
+| tech/ | rules.toml, with the site LEF and track file generated from it |
+| cells/ | sizing.toml and the generated CDL |
+| lef/ | committed LEF abstracts |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | user guide pages and the design review table |
+| reports/ | short study reports |
+| tests/ | pytest tests; cases/ holds inputs written here, fixtures/ files taken from elsewhere, faults/ deliberate test bugs |
