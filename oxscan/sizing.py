@@ -71,9 +71,10 @@ def parse_cell(rules, name, entry, source):
             net = getattr(device, terminal)
             if net not in known:
                 raise RuleError(f"{where}: device {device.name} {terminal} is on unknown net {net!r}")
-        if not isinstance(device.w, (int, float)) or not isinstance(device.l, (int, float)):
-            raise RuleError(f"{where}: device {device.name} w and l must be numbers")
-        check_size(rules, device.kind, device.w, device.l, device.fingers)
+        try:
+            check_size(rules, device.kind, device.w, device.l, device.fingers)
+        except RuleError as error:
+            raise RuleError(f"{where}: device {device.name}: {error}") from None
         if device.body != BODY[device.kind]:
             raise RuleError(f"{where}: device {device.name} body must be {BODY[device.kind]}")
         length = diff_length(rules, tech.to_dbu(device.l), device.fingers)

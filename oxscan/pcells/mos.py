@@ -26,6 +26,9 @@ def check_size(rules, kind, w, l, fingers):
         raise RuleError(f"device kind {kind!r} is neither n nor p")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise RuleError(f"fingers {fingers!r} must be a whole number of at least 1")
+    for label, value in (("W", w), ("L", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RuleError(f"{label} = {value!r} is not a length in um")
     w_dbu = to_dbu(w, "device width")
     l_dbu = to_dbu(l, "device length")
     if l_dbu < rules.kit_dbu("gate_length"):

@@ -10,14 +10,17 @@ def tap(canvas, kind, box, implant=True):
         raise RuleError(f"tap kind {kind!r} is neither n nor p")
     rules = canvas.rules
     x0, y0, x1, y1 = box
-    width = rules.kit_dbu("tap_width")
-    if min(x1 - x0, y1 - y0) < width:
-        raise RuleError(f"tap {x1 - x0} x {y1 - y0} nm is under {width} nm ({rules.rule_name('tap_width')})")
-    area = (x1 - x0) * (y1 - y0) * 1e-6
-    if area < rules.kit("tap_area"):
-        raise RuleError(f"tap area {area:.4f} um2 is under {rules.kit('tap_area')} ({rules.rule_name('tap_area')})")
+    licon = rules.kit_dbu("licon_size")
     end = rules.kit_dbu("licon_tap_enclosure_end")
     side = rules.kit_dbu("licon_diff_enclosure_end")
+
+    # a contacted tap is larger than the bare difftap.1 and nsd.10b minimums
+    if x1 - x0 < licon + 2 * end:
+        raise RuleError(f"tap {x1 - x0} nm wide is under its licon and {rules.rule_name('licon_tap_enclosure_end')} "
+                        f"enclosure of {licon + 2 * end} nm")
+    if y1 - y0 < licon + 2 * side:
+        raise RuleError(f"tap {y1 - y0} nm high is under its licon and {rules.rule_name('licon_diff_enclosure_end')} "
+                        f"enclosure of {licon + 2 * side} nm")
     canvas.box("tap", x0, y0, x1, y1)
     if implant:
         margin = rules.kit_dbu("implant_enclosure")

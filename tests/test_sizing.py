@@ -1,0 +1,156 @@
+"""Sizing table tests"""
+
+import copy
+import json
+import tomllib
+
+import pytest
+
+from oxscan import sizing, tech
+from oxscan.pcells.mos import diff_length
+from oxscan.tech import RuleError
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return tech.load()
+
+
+@pytest.fixture(scope="module")
+def real():
+    return tomllib.loads(sizing.SIZING_PATH.read_text())
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return repr(value)
+
+
+def dump(table):
+    lines = []
+    for name, cell in table.items():
+        lines.append(f"[{name}]")
+        for key, value in cell.items():
+            if key != "devices":
+                lines.append(f"{key} = {toml_value(value)}")
+        for device in cell.get("devices", []):
+            lines.append(f"\n[[{name}.devices]]")
+            lines.extend(f"{key} = {toml_value(value)}" for key, value in device.items())
+        lines.append("")
+    return "\n".join(lines)
+
+
+def device(table, cell, name):
+    (found,) = [entry for entry in table[cell]["devices"] if entry["name"] == name]
+    return found
+
+
+def load_changed(tmp_path, rules, real, change):
+    table = copy.deepcopy(real)
+    change(table)
+    path = tmp_path / "sizing.toml"
+    path.write_text(dump(table))
+    return sizing.load(path, rules=rules)
+
+
+def setter(cell, name, key, value):
+    def change(table):
+        device(table, cell, name)[key] = value
+    return change
+
+
+# Round trip of the real table
+
+def test_real_table_loads(rules):
+    table = sizing.load(rules=rules)
+    print(f"sizing: cells {sorted(table)}")
+    assert {"tap", "fill_1", "fill_4", "inv_1"} <= set(table)
+    assert [entry.name for entry in table["inv_1"].devices] == ["MN", "MP"]
+
+
+def test_dumped_real_table_loads_the_same(tmp_path, rules, real):
+    assert load_changed(tmp_path, rules, real, lambda table: None) == sizing.load(rules=rules)
+
+
+# Refused devices
+
+REFUSED = [
+    ("unknown_net", setter("inv_1", "MN", "drain", "Z"), r"MN drain is on unknown net 'Z'"),
+    ("unknown_gate_net", setter("inv_1", "MP", "gate", "B"), r"MP gate is on unknown net 'B'"),
+    ("gate_length_under_poly_13", setter("inv_1", "MN", "l", 0.495), r"poly\.13"),
+    ("width_under_difftap_2", setter("inv_1", "MP", "w", 0.415), r"difftap\.2\b"),
+    ("off_grid_width", setter("inv_1", "MN", "w", 0.4225), r"5 nm grid \(x\.1b"),
+    ("n_body_on_vpb", setter("inv_1", "MN", "body", "VPB"), r"MN body must be VNB"),
+    ("p_body_on_vnb", setter("inv_1", "MP", "body", "VNB"), r"MP body must be VPB"),
+    ("fingers_past_the_sites", setter("inv_1", "MN", "fingers", 2), r"difftap\.15a"),
+    ("zero_fingers", setter("inv_1", "MN", "fingers", 0), r"fingers"),
+    ("unknown_kind", setter("inv_1", "MN", "kind", "x"), r"neither n nor p"),
+    ("duplicate_name", setter("inv_1", "MP", "name", "MN"), r"inv_1 names a device twice"),
+    ("missing_device_key", lambda table: device(table, "inv_1", "MN").pop("fingers"), r"a device must have exactly"),
+    ("extra_device_key", setter("inv_1", "MN", "mult", 1), r"a device must have exactly"),
+    ("text_width", setter("inv_1", "MN", "w", "0.42"), r"is not a length in um"),
+    ("boolean_width", setter("inv_1", "MP", "w", True), r"is not a length in um"),
+    ("boolean_length", setter("inv_1", "MP", "l", True), r"is not a length in um"),
+    ("missing_sites", lambda table: table["inv_1"].pop("sites"), r"inv_1 needs a whole number of sites"),
+    ("zero_sites", lambda table: table["fill_1"].update(sites=0), r"fill_1 needs a whole number of sites"),
+    ("port_named_twice", lambda table: table["inv_1"].update(outputs=["A"]), r"inv_1 names a net twice"),
+    ("unknown_cell_key", lambda table: table["tap"].update(height=2), r"tap has unknown keys"),
+]
+
+
+@pytest.mark.parametrize("change, message", [case[1:] for case in REFUSED], ids=[case[0] for case in REFUSED])
+def test_sizing_refuses(tmp_path, rules, real, change, message):
+    with pytest.raises(RuleError, match=message):
+        load_changed(tmp_path, rules, real, change)
+
+
+# Finger fit at the limit
+
+def fit_sites(sites, l_um):
+    def change(table):
+        table["inv_1"]["sites"] = sites
+        for entry in table["inv_1"]["devices"]:
+            entry["fingers"], entry["l"] = 2, l_um
+    return change
+
+
+def test_two_fingers_at_the_cell_width_limit(tmp_path, rules, real):
+    sites = 5
+    room = sites * rules.template_dbu("site_width") - rules.kit_dbu("diff_spacing")
+    limit = (room - diff_length(rules, 0, 2)) // 2
+    assert limit % 5 == 0 and diff_length(rules, limit, 2) == room
+    print(f"sizing: two fingers of L = {limit} nm fill {room} nm in {sites} sites")
+
+    table = load_changed(tmp_path, rules, real, fit_sites(sites, limit / 1000))
+    assert [entry.fingers for entry in table["inv_1"].devices] == [2, 2]
+    with pytest.raises(RuleError, match=r"difftap\.15a"):
+        load_changed(tmp_path, rules, real, fit_sites(sites, (limit + 5) / 1000))
+
+
+# Unreadable tables
+
+def test_garbled_table_is_refused(tmp_path, rules):
+    text = sizing.SIZING_PATH.read_text()
+    assert text.count("[inv_1]\n") == 1
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace("[inv_1]\n", "[inv_1\n"))
+    with pytest.raises(RuleError, match="garbled"):
+        sizing.load(path, rules=rules)
+
+
+def test_missing_table_is_refused(tmp_path, rules):
+    with pytest.raises(RuleError, match="cannot be read"):
+        sizing.load(tmp_path / "absent.toml", rules=rules)
+
+
+@pytest.mark.parametrize("text", ["", "# Oxscan sizing table\n"], ids=["empty", "comments_only"])
+def test_empty_table_is_refused(tmp_path, rules, text):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(RuleError, match="holds no cell"):
+        sizing.load(path, rules=rules)
