@@ -1,0 +1,89 @@
+Design review
+=============
+
+The table holds every finding of the "Design review of the plan" (rows 1 to 11) and every case of "Cases from a second review of the plan" (rows B1 to B4), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ngspice's default gmin of 1e-12 S every reverse-biased junction leaks a false 3.3 pA at 3.3 V. The review's runs of an off pfet_g5v0d10v5 of 0.42/0.5 um (tt, 25 C) read 3.32 pA at the default and 0.023 pA at gmin = 1e-18, so inv_1's two leakage states would differ by 2x instead of more than 100x. A sign-off re-simulation at other options would also disagree with the Liberty by far more than its tolerance.
+     - high
+     - gmin = 1e-18 and abstol = 1e-16, written once in the ``[spice]`` table of the sign-off configuration and read from there by the characteriser. Leakage is taken from a DC operating point with the stored value forced and then confirmed on Q.
+     - In part: ``signoff/oxscan.toml`` sets the options in its ``[spice]`` table, so the characteriser and the sign-off will simulate alike. Pending: check:gmin_tenfold, check:one_device_leakage, oxscan:arcs.
+   * - 2
+     - A bank configuration with tt and ss only cannot be signed off, because an analog sign-off needs a typical corner and two extremes of process. The fast corner is also where the scan chain's hold margin is smallest.
+     - high
+     - ff_n40C_3v60 added. Both bank testbenches run at tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60.
+     - Pending: cell:bank_4x8, view:ff_n40C_3v60, bench:shift:ff_n40C_3v60, bench:load:ff_n40C_3v60.
+   * - 3
+     - The parallel-load testbench passes a bank whose word 0 enable is stuck high. Writing the same pattern into each word in turn means a stray write into a word that already holds it changes nothing. The first step also depends on power-up states, which the simulator leaves to chance.
+     - high
+     - Preload by scan. Each write puts on D the complement of what every other word holds, and a last clock with every WE low must change nothing.
+     - Pending: bench:load:tt_025C_3v30, bench:load:ss_100C_3v00, bench:load:ff_n40C_3v60, fault:bank_crossed_de.
+   * - 4
+     - A setup or hold probe on the failing side leaves Q unswitched, its delay measure finds no crossing, and a characteriser that stops on any missing crossing stops the build. A coarse step also cannot resolve a hold near zero, while the sign-off judges the stated value and a point 30% short of it.
+     - high
+     - A probe whose output never crosses counts as not captured. The search steps below a tenth of the value or 2 ps, uses a push-out criterion near the knee and accepts negative values.
+     - Pending: check:constraint_search, cell:sdff_1, oxscan:arcs.
+   * - 5
+     - The spine's path effort counted the four-way split twice when each stage's fanout already held all branches. With a CLK pin capacitance of 1.5 C_in, F came out as 192 instead of 48 and the backward sizing ended at 0.25 C_in. The stage effort also came from N* while an even N was built, and with F = 64, four stages sized at 64^(1/3) left a first stage of a quarter of C_in.
+     - medium
+     - F = G x B x H with H taken on the path to one word, the stage effort taken from the N built, and a backward sizing that must return C_in.
+     - Pending: study:spine_recomputation.
+   * - 6
+     - The log2 fault can leave the built spine unchanged. For F between 32 and 45.3, log4 gives N* = 3 and log2 gives 5, and the even-count rule builds 4 stages either way, so the sizes agree. Dropping B can bring N* to 1, whose even neighbour 0 would crash the generator, and a crash is no catch.
+     - medium
+     - The recomputation compares F, log4(F), N*, N and every size on the real bank and on fixed cases (F = 40 with p = 0.5, and F = 20). The even count is at least 2.
+     - Pending: fault:spine_no_branching, fault:spine_nstar_log2, study:spine_recomputation.
+   * - 7
+     - The spine was sized for the clock pins alone. A word of eight flip-flops and its taps is about 200 um long, and its met1 clock wire adds about 17 fF to about 24 fF of CLK pins, which moves F from about 22 (N* = 2) to about 37 (N* = 3).
+     - medium
+     - H includes each word's clock wire, taken from committed wire capacitances (see row B3).
+     - Pending: study:spine_report, case:wire_capacitance.
+   * - 8
+     - A pin that only touches a grid point cannot be reached. A 0.17 um li1 pin from x = 0.07 to 0.24 touches x = 0.24, but the kit's li1-to-met1 via reaches x = 0.325. With a rail wider than 0.60 um, the via's met1 pad on the track at y = 0.555 breaks the 0.14 um met1 spacing to the rail.
+     - medium
+     - Each pin contains the via's li1 footprint centred on a grid point, and the via's met1 pad clears the rails and every other met1 shape of the cell. The rail is 0.48 um wide.
+     - ``tests/test_lef.py::test_pin_access_every_cell`` and ``tests/test_lef.py::test_pin_access_limits``, with the rail width held by ``tests/test_rules.py``. Pending: oxscan:routed.
+   * - 9
+     - CI does not fit its hour. On 2 cores the estimate came to about 131 minutes: 104 decks paying 9 s of model loading each, 6,480 bisection runs, the bank testbenches at three corners with a 10 ps step, and the LVS fault copy rebuilding the whole flow.
+     - high
+     - The model subset is mandatory and has an equality test. Bisection runs inside one ngspice run, constraint tables are 3 x 3, the bank testbenches use a 50 ps maximum step, and every CI stage has a budget on 2 cores. ``.ci/run`` prints each stage's elapsed time and the core count.
+     - Pending: check:model_subset, check:ci_budget.
+   * - 10
+     - The SI and D swap fault rebuilt the whole flow in its copy. The swapped layout can stop the build (in extraction or in a characterisation search) before LVS runs, and a crash is no catch. When it completes, it costs most of the CI budget again.
+     - high
+     - The fault's build remakes only sdff_1's GDS, and the fault must fail lvs.
+     - Pending: fault:sdff_swap_si_d.
+   * - 11
+     - The scan order was said to run against the clock's arrival in every word. With the spine at the row ends and a serpentine chain, alternate words shift with the clock's arrival.
+     - medium
+     - The true order is stated, and the chain table is in "Register bank bank_4x8", section Scan chain. The margin (clock-to-Q against a skew of a few picoseconds) is shown by a run.
+     - Pending: bench:shift:ff_n40C_3v60.
+   * - B1
+     - Two data bits crossed in one word pass the parallel-load testbench. With P8 = 01001101 and D[2] and D[3] crossed in word 1, both bits are 1 in P8 and 0 in ~P8, so all 32 Q match at every step. LVS passes too, because one generator writes both the layout and the CDL. Writing 00000100 to word 1 then reads back 00001000. Any 8-bit pattern has at least four equal bits, so no choice of P8 helps.
+     - high
+     - The testbench also writes and reads back 0x55, 0x33 and 0x0F in each word with only that word enabled (12 more clocks), which gives every data bit its own code. The rule is written in "Register bank bank_4x8", section Testbenches, and the crossed bits are a planted patch that the testbench must fail.
+     - Pending: bench:load_codes, case:crossed_data_bits.
+   * - B2
+     - Hold at the macro pins is neither specified nor tested. CLK reaches the bits through two or four spine stages (about 12 inverter delays for F = 40, N = 4 and p = 0.5), while D, WE, SE and SI reach them directly. A controller flip-flop on the same clock net whose clock-to-Q is shorter than the spine delay plus the bit's hold time makes the bank capture the next cycle's value, and testbenches that change their inputs at mid-cycle never show it.
+     - high
+     - Setup and hold of D, WE, SE and SI against the macro's CLK pin are measured and published at every corner, and both testbenches change their inputs exactly at those limits. The rule is written in "Register bank bank_4x8", sections Timing at the macro pins and Testbenches.
+     - Pending: bench:macro_setup_hold, case:macro_pin_hold.
+   * - B3
+     - A clean build and a repeated build size different spines, because the wire capacitance came from the technology LEF until a local extraction existed and from that extraction afterwards. With p = 0.5, F = 31 gives N* = 2 and two stages, while F = 33 gives N* = 3 and four stages (a predicted 11.6 inverter delays against 12.5 for two), so the committed CDL and LEF would describe a different bank from the CI rebuild.
+     - medium
+     - The wire capacitances are a sizing input committed with the bank, the spine is always sized from them, and a test holds a fresh extraction to them within 10%. The rule is written in "Register bank bank_4x8", section Clock spine.
+     - Pending: case:wire_capacitance.
+   * - B4
+     - The scan position of each bit was undefined in alternate words. Under one reading SO is bit 0 of word 3, under the other it is bit 7, and a bank loaded by scan under the wrong reading gets words 1 and 3 bit-reversed (00000001 becomes 10000000). A testbench written from the layout passes under either reading.
+     - high
+     - A table gives the word, bit and Q index of each of the 32 chain positions and of SO (SO is Q[24]), and the generator, the testbenches and the user guide follow it. The rule is written in "Register bank bank_4x8", section Scan chain.
+     - Pending: case:scan_order.

@@ -1,0 +1,181 @@
+"""Gate-length study checks"""
+
+from pathlib import Path
+
+import pytest
+
+from oxscan import gate_length, tech
+from oxscan.gate_length import StudyError, off_current, parse_currents, pick_length, supply_current
+
+CANNED = Path(__file__).parent / "cases" / "gate_length" / "n_l0p50.txt"
+
+
+@pytest.fixture
+def canned():
+    return CANNED.read_text()
+
+
+# ngspice output
+
+def test_parse_canned_output(canned):
+    currents = parse_currents(canned, "n_l0p50")
+    assert currents == {"d": -3.58643e-12, "g": 0.0, "s": 3.570654e-12, "b": 1.578030e-14}
+    assert off_current("n", currents) == pytest.approx(3.58643e-12)
+    assert supply_current("n", currents) == pytest.approx(3.58643e-12)
+
+
+def test_pfet_signs():
+    currents = {"d": 2.0e-14, "g": 0.0, "s": -1.0e-14, "b": -1.0e-14}
+    assert off_current("p", currents) == pytest.approx(2.0e-14)
+    assert supply_current("p", currents) == pytest.approx(2.0e-14)
+
+
+def test_garbled_number_raises(canned):
+    garbled = canned.replace("i(vs) = 3.570654e-12", "i(vs) = 3.57o654e-12")
+    with pytest.raises(StudyError, match="n_l0p50.*i\\(vs\\)"):
+        parse_currents(garbled, "n_l0p50")
+
+
+def test_unparsed_line_raises(canned):
+    garbled = canned.replace("i(vs) = 3.570654e-12", "i(vs) 3.570654e-12")
+    with pytest.raises(StudyError, match="n_l0p50: unparsed"):
+        parse_currents(garbled, "n_l0p50")
+
+
+def test_missing_value_raises(canned):
+    cut = canned.replace("i(vb) = 1.578030e-14\n", "")
+    with pytest.raises(StudyError, match="n_l0p50: no value for i\\(vb\\)"):
+        parse_currents(cut, "n_l0p50")
+
+
+def test_failed_run_raises():
+    with pytest.raises(StudyError, match="n_l0p50: no value"):
+        parse_currents("Error: unknown subckt\n", "n_l0p50")
+
+
+# length choice
+
+@pytest.mark.parametrize("rows", [
+    [(0.5, 1.8e-12, 3), (1.05, 0.09e-12, 4)],
+    [(1.05, 0.09e-12, 4), (0.5, 1.8e-12, 3)],
+])
+def test_pick_wider_cell_that_halves_leakage(rows):
+    assert pick_length(rows) == 1.05
+
+
+@pytest.mark.parametrize("rows", [
+    [(1.05, 0.10e-12, 4), (1.53, 0.05e-12, 5)],
+    [(1.53, 0.05e-12, 5), (1.05, 0.10e-12, 4)],
+])
+def test_pick_takes_a_site_at_exactly_half(rows):
+    assert pick_length(rows) == 1.53
+
+
+@pytest.mark.parametrize("rows", [
+    [(1.05, 0.10e-12, 4), (1.53, 0.0525e-12, 5)],
+    [(1.53, 0.0525e-12, 5), (1.05, 0.10e-12, 4)],
+])
+def test_pick_refuses_a_site_just_short_of_half(rows):
+    assert pick_length(rows) == 1.05
+
+
+def test_pick_two_more_sites_need_a_quarter():
+    assert pick_length([(1.05, 0.10e-12, 4), (2.01, 0.025e-12, 6)]) == 2.01
+    assert pick_length([(1.05, 0.10e-12, 4), (2.01, 0.0263e-12, 6)]) == 1.05
+
+
+@pytest.mark.parametrize("rows", [
+    [(0.8, 0.33e-12, 4), (1.05, 0.18e-12, 4)],
+    [(1.05, 0.18e-12, 4), (0.8, 0.33e-12, 4)],
+])
+def test_pick_least_leakage_within_one_width(rows):
+    assert pick_length(rows) == 1.05
+
+
+def test_pick_tie_within_one_width_goes_to_shorter_length():
+    rows = [(1.05, 0.10e-12, 4), (0.6, 0.10e-12, 4)]
+    assert pick_length(rows) == 0.6
+    assert pick_length(list(reversed(rows))) == 0.6
+
+
+@pytest.mark.parametrize("leakage", [float("nan"), -1e-15])
+def test_pick_refuses_a_bad_leakage(leakage):
+    with pytest.raises(ValueError):
+        pick_length([(0.5, 1.8e-12, 3), (1.05, leakage, 4)])
+
+
+def test_pick_empty_raises():
+    with pytest.raises(ValueError):
+        pick_length([])
+
+
+# inputs and area
+
+def test_options_read(tmp_path):
+    path = tmp_path / "oxscan.toml"
+    path.write_text('[spice]\noptions = "gmin=1e-18  abstol=1e-16"\n')
+    assert gate_length.read_options(path) == "gmin=1e-18 abstol=1e-16"
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot be read"),
+    ('[library]\ncells = []\n', "no \\[spice\\] table"),
+    ('[spice]\nvntol = "1e-9"\n', "no options key"),
+])
+def test_options_missing_raise(tmp_path, text, message):
+    path = tmp_path / "oxscan.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(StudyError, match=message):
+        gate_length.read_options(path)
+
+
+def test_default_solver_drops_gmin_and_abstol():
+    assert gate_length.default_solver("gmin=1e-18 abstol=1e-16") == ""
+    assert gate_length.default_solver("gmin=1e-18 reltol=1e-4 abstol=1e-16") == "reltol=1e-4"
+
+
+def test_pdk_root_unset_raises(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(StudyError, match="PDK_ROOT"):
+        gate_length.model_library()
+
+
+def test_pdk_without_kit_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(StudyError, match="sky130.lib.spice is missing"):
+        gate_length.model_library()
+
+
+def test_deck_text():
+    deck = gate_length.Deck("p_l1p00", "p", 1.0, "gmin=1e-18 abstol=1e-16")
+    lines = gate_length.deck_text(deck, "/kit/sky130.lib.spice").splitlines()
+    assert lines[0].startswith("* Generated by python3 -m oxscan.gate_length")
+    assert ".lib /kit/sky130.lib.spice tt" in lines
+    assert ".temp 25" in lines
+    assert ".options gmin=1e-18 abstol=1e-16" in lines
+    assert {"Vd d 0 0.0", "Vg g 0 3.3", "Vs s 0 3.3", "Vb b 0 3.3"} <= set(lines)
+    assert "X1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0" in lines
+
+
+@pytest.mark.parametrize("length, span, sites", [(0.5, 1.07, 3), (0.6, 1.17, 4), (0.8, 1.37, 4), (1.0, 1.57, 4)])
+def test_diffusion_and_sites(length, span, sites):
+    assert gate_length.diffusion(tech.load(), length) == (pytest.approx(span), sites)
+
+
+# ngspice runs, with a stand-in on the PATH
+
+def test_missing_ngspice_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(StudyError, match="n_l0p50: ngspice is not on the PATH"):
+        gate_length.run_deck("n_l0p50", tmp_path)
+
+
+def test_failed_ngspice_raises(monkeypatch, tmp_path):
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    stand_in.write_text("#!/bin/sh\necho 'Error: unknown subckt' >&2\nexit 1\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", str(stand_in.parent))
+    with pytest.raises(StudyError, match="n_l0p50: ngspice exited with status 1"):
+        gate_length.run_deck("n_l0p50", tmp_path)
