@@ -16,7 +16,7 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11) 
      - At ngspice's default gmin of 1e-12 S every reverse-biased junction leaks a false 3.3 pA at 3.3 V. The review's runs of an off pfet_g5v0d10v5 of 0.42/0.5 um (tt, 25 C) read 3.32 pA at the default and 0.023 pA at gmin = 1e-18, so inv_1's two leakage states would differ by 2x instead of more than 100x. A sign-off re-simulation at other options would also disagree with the Liberty by far more than its tolerance.
      - high
      - gmin = 1e-18 and abstol = 1e-16, written once in the ``[spice]`` table of the sign-off configuration and read from there by the characteriser. Leakage is taken from a DC operating point with the stored value forced and then confirmed on Q.
-     - In part: ``signoff/oxscan.toml`` sets the options in its ``[spice]`` table, so the characteriser and the sign-off will simulate alike. Pending: check:gmin_tenfold, check:one_device_leakage, oxscan:arcs.
+     - In part: ``signoff/oxscan.toml`` sets the options in its ``[spice]`` table, so the characteriser and the sign-off will simulate alike. The gate-length study (``python3 -m oxscan.gate_length``, rerun by CI) measures the effect at 25 C: the off pfet of 0.42/0.5 um reads 0.0204 pA at gmin = 1e-18 and 3.320 pA at the default, the off nfet 3.586 pA and 6.886 pA. Pending: check:gmin_tenfold, check:one_device_leakage, oxscan:arcs.
    * - 2
      - A bank configuration with tt and ss only cannot be signed off, because an analog sign-off needs a typical corner and two extremes of process. The fast corner is also where the scan chain's hold margin is smallest.
      - high

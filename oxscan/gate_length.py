@@ -252,7 +252,7 @@ def simulate(decks, library, out=STUDY_DIR):
 
     # run them side by side, one thread each
     outputs = {}
-    with ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         futures = {pool.submit(run_deck, name, folder): name for name, folder in folders.items()}
         try:
             for future in as_completed(futures):

@@ -10,7 +10,7 @@ Every view is generated from the Python 3.11 sources here. Layout is drawn with 
 |---|---|---|---|
 | tap | well ties, VPWR to the nwell and VGND to the substrate | 1 | drawn, signed off in the drawn checks |
 | fill_1, fill_4 | row fill, wells and bands only | 1, 4 | drawn, signed off in the drawn checks |
-| inv_1 | Y = !A | 3 | drawn, signed off in the drawn checks; timing views pending |
+| inv_1 | Y = !A | 4 | drawn, signed off in the drawn checks; timing views pending |
 
 The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, mux2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
 
