@@ -89,7 +89,7 @@ The spine is a chain of inverters sized by logical effort on the path from the C
 
 The spine is always sized from committed wire capacitances. The capacitance of the trunk and of each word's clock wire is a sizing input committed with the bank, and neither a local extraction nor the technology LEF is read at build time. A clean checkout and a repeated build therefore size the same spine. This matters because a small change of F can change the stage count (with p = 0.5, F = 31 gives two stages and F = 33 gives four).
 
-A test extracts the freshly built bank and fails when any wire capacitance differs from its committed value by more than 10%. Until the bank has been extracted once, the committed values are computed from the technology LEF's capacitance per unit length. When the test fails, the committed values must be replaced by the extracted ones and the bank rebuilt and committed with them.
+A test extracts the freshly built bank and fails when any wire capacitance differs from its committed value by more than 10%. Because 10% is wider than the step from F = 31 to F = 33 that changes the stage count, the same test also sizes the spine from the extracted values and fails unless it gives the committed N and the committed finger count of every stage. Until the bank has been extracted once, the committed values are computed from the technology LEF's capacitance per unit length. When the test fails, the committed values must be replaced by the extracted ones and the bank rebuilt and committed with them.
 
 Timing at the macro pins
 ------------------------

@@ -80,7 +80,7 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11) 
    * - B3
      - A clean build and a repeated build size different spines, because the wire capacitance came from the technology LEF until a local extraction existed and from that extraction afterwards. With p = 0.5, F = 31 gives N* = 2 and two stages, while F = 33 gives N* = 3 and four stages (a predicted 11.6 inverter delays against 12.5 for two), so the committed CDL and LEF would describe a different bank from the CI rebuild.
      - medium
-     - The wire capacitances are a sizing input committed with the bank, the spine is always sized from them, and a test holds a fresh extraction to them within 10%. The rule is written in "Register bank bank_4x8", section Clock spine.
+     - The wire capacitances are a sizing input committed with the bank, the spine is always sized from them, and a test holds a fresh extraction to them within 10%. Because that tolerance is wider than the step in F that changes N, the test also sizes the spine from the extracted values and requires the committed N and finger counts. The rule is written in "Register bank bank_4x8", section Clock spine.
      - Pending: case:wire_capacitance.
    * - B4
      - The scan position of each bit was undefined in alternate words. Under one reading SO is bit 0 of word 3, under the other it is bit 7, and a bank loaded by scan under the wrong reading gets words 1 and 3 bit-reversed (00000001 becomes 10000000). A testbench written from the layout passes under either reading.

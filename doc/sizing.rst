@@ -24,7 +24,9 @@ The off nfet sets the leakage, and it falls steadily with length until it meets 
 
 Note that gmin must stay low for these currents to mean anything. With the ngspice default gmin of 1e-12 S, the same run measures 3.320 pA for the off pfet and 6.886 pA for the off nfet at L = 0.5 um, because gmin across 3.3 V adds about 3.3 pA to each device.
 
-Only tt at 25 C was simulated. The ss and ff corners, other temperatures and other widths were not run, and the states are built from the single-device currents rather than from a simulation of the whole cell. The delay cost of the longer gate was not measured by this comparison, and comes with the characterisation of inv_1.
+The states in the table are built from single-device currents. As a second simulation, inv_1 is written from the sizing table and simulated as one cell at each input state, and the study fails unless its supply current lies within 10% of the single-device state. At L = 1.05 um the whole cell draws 0.1755 pA with A = 0 and 0.01023 pA with A = 1.
+
+Only tt at 25 C was simulated. The ss and ff corners, other temperatures and other widths were not run. The delay cost of the longer gate was not measured by this comparison, and comes with the characterisation of inv_1.
 
 Rerunning the comparison
 ------------------------

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from oxscan import gate_length, tech
-from oxscan.gate_length import StudyError, off_current, parse_currents, pick_length, supply_current
+from oxscan.gate_length import StudyError, check_cell, off_current, parse_currents, pick_length, supply_current
 
 CANNED = Path(__file__).parent / "cases" / "gate_length" / "n_l0p50.txt"
 
@@ -179,3 +179,44 @@ def test_failed_ngspice_raises(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(stand_in.parent))
     with pytest.raises(StudyError, match="n_l0p50: ngspice exited with status 1"):
         gate_length.run_deck("n_l0p50", tmp_path)
+
+
+# whole-cell check
+
+SINGLE = {0: 0.1755e-12, 1: 0.0102e-12}
+
+
+def test_cell_check_passes_close_states():
+    rows = check_cell(SINGLE, {0: 0.1755e-12, 1: 0.01023e-12})
+    assert [state for state, _, _ in rows] == [0, 1]
+
+
+@pytest.mark.parametrize("factor", [0.90, 1.10])
+def test_cell_check_at_the_tolerance(factor):
+    check_cell(SINGLE, {0: SINGLE[0] * factor, 1: SINGLE[1]})
+
+
+@pytest.mark.parametrize("factor", [0.89, 1.11, 2.0, 0.5])
+def test_cell_check_just_past_the_tolerance(factor):
+    with pytest.raises(StudyError, match="more than 10% apart"):
+        check_cell(SINGLE, {0: SINGLE[0], 1: SINGLE[1] * factor})
+
+
+def test_cell_check_catches_swapped_states():
+    with pytest.raises(StudyError, match="A = 0"):
+        check_cell(SINGLE, {0: SINGLE[1], 1: SINGLE[0]})
+
+
+def test_cell_check_refuses_missing_state():
+    with pytest.raises(StudyError, match="missing"):
+        check_cell(SINGLE, {0: SINGLE[0]})
+
+
+def test_cell_deck_holds_both_devices():
+    from oxscan import sizing, tech
+    from oxscan.gate_length import CELL, Deck, cell_deck_text
+
+    cell = sizing.load(rules=tech.load())[CELL]
+    text = cell_deck_text(Deck("inv_1_a1", "cell", 1.05, "gmin=1e-18", 1), "models.lib", cell)
+    assert "Va A 0 3.3" in text
+    assert text.count("sky130_fd_pr__") == 2

@@ -52,3 +52,12 @@ The L = 0.50 um pair was run again with gmin and abstol dropped from the options
 Within one cell width the least mean leakage is picked. Starting from the narrowest cell, a wider one is taken only when it at least halves the mean leakage for every site that it adds.
 
 Picked: L = 1.05 um.
+
+## Whole-cell check
+
+inv_1 is written from the sizing table (L = 1.05 um) and simulated as one cell at each input state. Its supply current must lie within 10% of the single-device state above.
+
+| A | Single device (pA) | Whole cell (pA) |
+|---|--------------------|-----------------|
+| 0 | 0.1755 | 0.1755 |
+| 1 | 0.01020 | 0.01023 |
