@@ -45,4 +45,4 @@ The nwell starts 1.655 um above the bottom edge, so two nwells that face each ot
 Taps and fill
 -------------
 
-The cells carry no well ties of their own. The tap cell ties the nwell to VPWR and the substrate to VGND with taps centred on the rail lines, and you must place one at least every 28 um along a row, which keeps every diffusion within the kit's 15 um of a tap. Fill each row from end to end with fill_1 and fill_4 and leave no gap, because the hvi and nwell spacing rules do not allow one.
+The cells carry no well ties of their own. The tap cell ties the nwell to VPWR and the substrate to VGND with taps centred on the rail lines, and taps must be placed no more than 28 um apart along a row, which keeps every diffusion within the kit's 15 um of a tap. Fill each row from end to end with fill_1 and fill_4 and leave no gap, because the hvi and nwell spacing rules do not allow one.

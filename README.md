@@ -14,7 +14,7 @@ Every view is generated from the Python 3.11 sources here. Layout is drawn with 
 
 The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, mux2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
 
-Rows are 4.07 um high (11 met1 tracks of 0.37 um) on the site oxscan_core of 0.48 um. Adjacent rows are flipped and share their rails, so the nwell, thick oxide and implant bands lie at the same heights in every cell. Place a tap at least every 28 um along a row, and fill each row end to end with fill_1 and fill_4.
+Rows are 4.07 um high (11 met1 tracks of 0.37 um) on the site oxscan_core of 0.48 um. Adjacent rows are flipped and share their rails, so the nwell, thick oxide and implant bands lie at the same heights in every cell. Taps must be placed no more than 28 um apart along a row, and each row must be filled end to end with fill_1 and fill_4.
 
 ## Tools
 
