@@ -48,6 +48,9 @@ Pass the tests:
 
 | Run | Whole CI | Sign-off run |
 |---|---|---|
+| .ci/run on a clean clone of main, pinned to 2 cores with taskset, empty HOME, 2026-12-20 | 122 s (install 17 s, rebuild 2 s, gate-length study 86 s, tests 2 s, sign-off 15 s) | 15 s, ending SIGNOFF OPEN |
+
+The whole CI must end within 60 minutes on 2 cores. The gate-length study is the longest stage so far, because each of its 18 ngspice decks loads the kit's full model library.
 
 ## Repository
 
