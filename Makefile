@@ -41,7 +41,7 @@ report: study
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: all study
 	$(SIGNOFF) run signoff/oxscan.toml
 
 clean:

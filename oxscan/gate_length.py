@@ -6,7 +6,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -62,14 +61,7 @@ class Point:
 
 
 def read_options(path=CONFIG_PATH):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StudyError(f"signoff configuration {path} cannot be read: {error}") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"signoff configuration {path} is garbled: {error}") from None
+    table = tech.read_toml(path, "signoff configuration", StudyError)
     spice = table.get("spice")
     if not isinstance(spice, dict):
         raise StudyError(f"signoff configuration {path} has no [spice] table")
@@ -353,8 +345,8 @@ def report(options, study, floor, states, picked, sized_length, checked):
         "## inv_1 input states",
         "",
         "A = 0 leaves the nfet off and A = 1 leaves the pfet off, so each state draws the off device's supply "
-        "current. Sites are counted for a diffusion of 2 x 0.285 um plus L, with 0.30 um of diffusion spacing, "
-        "on 0.48 um sites.",
+        "current. Sites are counted from the diffusion length of one finger and the diffusion spacing of the "
+        "rule table.",
         "",
         "| L (um) | Diffusion (um) | Sites | A = 0 (pA) | A = 1 (pA) | Mean (pA) |",
         "|--------|----------------|-------|------------|------------|-----------|",

@@ -112,7 +112,7 @@ def abstract(gds_path, cell_sizing, rules):
     # signal pins reachable from met1 and met2
     met1 = layer_region(layout, cell, rules.layer("met1"))
     for net in (*cell_sizing.inputs, *cell_sizing.outputs):
-        pin = db.Region([box for boxes in pins[net].values() for box in boxes]) if pins[net] else db.Region()
+        pin = db.Region([box for boxes in pins[net].values() for box in boxes])
         if not access_points(rules, pin, met1, size.width(), size.height()):
             raise RuleError(f"{name}: pin {net} has no grid point where the L1M1 via fits inside it "
                             f"with its met1 pad clear of the cell's met1 (pin access rule)")

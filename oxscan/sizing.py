@@ -1,6 +1,5 @@
 """Sizing table"""
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -92,12 +91,7 @@ def parse_cell(rules, name, entry, source):
 def load(path=None, rules=None):
     path = Path(path) if path else SIZING_PATH
     rules = rules or tech.load()
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise RuleError(f"sizing table {path} cannot be read: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RuleError(f"sizing table {path} is garbled: {error}") from None
+    table = tech.read_toml(path, "sizing table")
     if not table:
         raise RuleError(f"sizing table {path} holds no cell")
     return {name: parse_cell(rules, name, entry, path.name) for name, entry in table.items()}

@@ -84,17 +84,21 @@ class Rules:
         return to_dbu(value, key)
 
 
+def read_toml(path, what, error=RuleError):
+    """Read a TOML file, naming it in the error when it is missing or garbled."""
+    try:
+        text = Path(path).read_text()
+    except OSError as reason:
+        raise error(f"{what} {path} cannot be read: {reason}") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as reason:
+        raise error(f"{what} {path} is garbled: {reason}") from None
+
+
 def load(path=None):
     path = Path(path) if path else RULES_PATH
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RuleError(f"rule table {path} cannot be read: {error}") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise RuleError(f"rule table {path} is garbled: {error}") from None
-    return Rules(table, source=str(path.name))
+    return Rules(read_toml(path, "rule table"), source=str(path.name))
 
 
 def site_lef(rules):

@@ -119,6 +119,7 @@ def test_options_read(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     (None, "cannot be read"),
+    ('[spice\noptions = "gmin=1e-18"\n', "is garbled"),
     ('[library]\ncells = []\n', "no \\[spice\\] table"),
     ('[spice]\nvntol = "1e-9"\n', "no options key"),
 ])

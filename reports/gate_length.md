@@ -26,7 +26,7 @@ Each device is biased off with |Vds| = 3.3 V and Vgs = 0. The off current is rea
 
 ## inv_1 input states
 
-A = 0 leaves the nfet off and A = 1 leaves the pfet off, so each state draws the off device's supply current. Sites are counted for a diffusion of 2 x 0.285 um plus L, with 0.30 um of diffusion spacing, on 0.48 um sites.
+A = 0 leaves the nfet off and A = 1 leaves the pfet off, so each state draws the off device's supply current. Sites are counted from the diffusion length of one finger and the diffusion spacing of the rule table.
 
 | L (um) | Diffusion (um) | Sites | A = 0 (pA) | A = 1 (pA) | Mean (pA) |
 |--------|----------------|-------|------------|------------|-----------|
