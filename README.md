@@ -44,7 +44,7 @@ Pass the tests:
 
 ## Build and CI
 
-.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every view, runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
+.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every view, reruns the gate-length study (`make study`), runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
 
 | Run | Whole CI | Sign-off run |
 |---|---|---|
