@@ -1,0 +1,199 @@
+"""ngspice module checks"""
+
+import numpy as np
+import pytest
+
+from oxscan import spice
+from oxscan.spice import SpiceError
+
+
+# options and corners
+
+def test_options_read(tmp_path):
+    path = tmp_path / "oxscan.toml"
+    path.write_text('[spice]\noptions = "gmin=1e-18  abstol=1e-16"\n')
+    assert spice.read_options(path) == "gmin=1e-18 abstol=1e-16"
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot be read"),
+    ('[spice\noptions = "gmin=1e-18"\n', "is garbled"),
+    ('[library]\ncells = []\n', "no \\[spice\\] table"),
+    ('[spice]\nvntol = "1e-9"\n', "no options key"),
+    ('[spice]\noptions = "  "\n', "non-empty string"),
+])
+def test_options_missing_raise(tmp_path, text, message):
+    path = tmp_path / "oxscan.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        spice.read_options(path)
+
+
+def test_project_options_are_the_low_gmin():
+    assert spice.read_options() == "gmin=1e-18 abstol=1e-16"
+
+
+def test_default_solver_drops_gmin_and_abstol():
+    assert spice.default_solver("gmin=1e-18 abstol=1e-16") == ""
+    assert spice.default_solver("gmin=1e-18 reltol=1e-4 abstol=1e-16") == "reltol=1e-4"
+
+
+def test_scaled_gmin():
+    assert spice.scaled_gmin("gmin=1e-18 abstol=1e-16", 0.1) == "gmin=1e-19 abstol=1e-16"
+    with pytest.raises(SpiceError, match="no gmin"):
+        spice.scaled_gmin("abstol=1e-16", 0.1)
+    with pytest.raises(SpiceError, match="not a number"):
+        spice.scaled_gmin("gmin=tiny", 0.1)
+
+
+def test_project_corners():
+    corners = spice.read_corners()
+    assert corners["tt_025C_3v30"] == spice.Corner("tt_025C_3v30", "tt", 3.3, 25)
+    assert corners["ss_100C_3v00"] == spice.Corner("ss_100C_3v00", "ss", 3.0, 100)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('kind = "cells"\n', "no \\[\\[corner\\]\\]"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\n', "needs name, process, vdd and temp"),
+    ('[[corner]]\nname = "x"\nprocess = "nokit"\nvdd = 3.3\ntemp = 25\n', "process 'nokit'"),
+])
+def test_bad_corners_raise(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        spice.read_corners(path)
+
+
+# device models
+
+def test_pdk_root_unset_raises(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        spice.kit_models()
+
+
+def test_pdk_without_kit_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceError, match="sky130.lib.spice is missing"):
+        spice.kit_models()
+
+
+def test_unknown_section_raises():
+    with pytest.raises(SpiceError, match="no section nokit"):
+        spice.subset_text("nokit")
+
+
+def test_subset_holds_both_fets_and_the_corner_parameters():
+    text = spice.subset_text("ss")
+    for model in spice.FET_MODELS:
+        assert f".subckt  {model}" in text or f".subckt {model}" in text
+        assert f".ends {model}" in text
+    assert "parameters_fet_ss.spice" in text
+    assert ".subckt  sky130_fd_pr__nfet_01v8 " not in text and ".subckt sky130_fd_pr__nfet_01v8 " not in text
+
+
+def test_subset_refuses_a_kit_without_the_fets(tmp_path):
+    folder = tmp_path / "combined"
+    (folder / "continuous").mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text(
+        ".lib tt\n.include continuous/parameters_fet_tt.spice\n.include continuous/models_global.spice\n.endl tt\n")
+    (folder / "continuous" / "parameters_fet_tt.spice").write_text(".param a = 1\n")
+    (folder / "continuous" / "models_global.spice").write_text(".param b = 1\n")
+    (folder / "continuous" / "models_fet.spice").write_text(".subckt other d g s b\n.ends other\n")
+    with pytest.raises(SpiceError, match="no subcircuit sky130_fd_pr__nfet_g5v0d10v5"):
+        spice.subset_text("tt", folder)
+
+
+def test_unknown_model_kind_raises():
+    with pytest.raises(SpiceError, match="models must be one of"):
+        spice.model_line("tt", "nokit")
+
+
+# printed results
+
+def test_printed_reads_named_values():
+    text = "Circuit: x\nleak0 = 1.5e-13\nleak1 = -2.0e-14\nother = 3\n"
+    assert spice.printed(text, ["leak0", "leak1"], "deck") == {"leak0": 1.5e-13, "leak1": -2.0e-14}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("leak0 = 1e-13\nleak0 = 2e-13\n", "printed twice"),
+    ("leak0 = 1.0o-13\n", "is not a number"),
+    ("leak0 = nan\n", "is not a number"),
+    ("leak0 1e-13\n", "unparsed"),
+    ("Error: no such vector\n", "no value for leak0"),
+    ("", "no value for leak0"),
+])
+def test_printed_garbled_raises(text, message):
+    with pytest.raises(SpiceError, match=f"deck: .*{message}|deck: {message}"):
+        spice.printed(text, ["leak0"], "deck")
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text(" time v(a) v(y)\n 0 0 3.3\n 1e-9 1.65 1.65\n 2e-9 3.3 0\n")
+    table = spice.read_table(path, ["v(a)", "v(y)"], "deck")
+    assert list(table) == ["time", "v(a)", "v(y)"]
+    assert np.allclose(table["v(y)"], [3.3, 1.65, 0])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot be read"),
+    ("", "is empty"),
+    (" time v(a)\n 0 0\n 1 1\n 2 2\n", "has columns"),
+    (" time v(a) v(y)\n 0 0 3.3\n 1 x 1\n 2 2 2\n", "not a number"),
+    (" time v(a) v(y)\n 0 0 3.3\n", "cut short"),
+    (" time v(a) v(y)\n 0 0 3.3\n 2 1 1\n 1 2 2\n", "back in time"),
+    (" time v(a) v(y)\n 0 0 3.3\n 1 inf 1\n 2 2 2\n", "not finite"),
+])
+def test_read_table_garbled_raises(tmp_path, text, message):
+    path = tmp_path / "point.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        spice.read_table(path, ["v(a)", "v(y)"], "deck")
+
+
+# runs, with a stand-in on the PATH
+
+def stand_in(monkeypatch, tmp_path, script):
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", str(program.parent))
+
+
+def test_missing_ngspice_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="n_l0p50: ngspice is not on the PATH"):
+        spice.run("n_l0p50", tmp_path / "run", "* deck\n.end\n", log=lambda line: None)
+
+
+def test_failed_ngspice_raises(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tmp_path, "echo 'Error: unknown subckt' >&2\nexit 1\n")
+    with pytest.raises(SpiceError, match="n_l0p50: ngspice exited with status 1"):
+        spice.run("n_l0p50", tmp_path / "run", "* deck\n.end\n", log=lambda line: None)
+
+
+def test_error_with_status_zero_raises(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tmp_path, "echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0\n")
+    with pytest.raises(SpiceError, match="n_l0p50: ngspice reported .*Timestep too small"):
+        spice.run("n_l0p50", tmp_path / "run", "* deck\n.end\n", log=lambda line: None)
+
+
+def test_run_all_stops_on_the_first_failure(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tmp_path, "exit 1\n")
+    decks = {name: (tmp_path / name, "* deck\n.end\n") for name in ("a", "b")}
+    with pytest.raises(SpiceError, match="ngspice exited with status 1"):
+        spice.run_all(decks, log=lambda line: None)
+
+
+def test_run_writes_deck_and_start_file(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tmp_path, "echo 'x = 1'\n")
+    output = spice.run("probe", tmp_path / "run", "* deck\n.end\n", log=lambda line: None)
+    assert output.strip() == "x = 1"
+    assert (tmp_path / "run" / "deck.spice").read_text() == "* deck\n.end\n"
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+    assert (tmp_path / "run" / "ngspice.log").is_file()
