@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from oxscan import tech
+from oxscan import logic, tech
 from oxscan.pcells.mos import check_size, diff_length
 from oxscan.tech import RuleError
 
@@ -34,6 +34,7 @@ class CellSizing:
     outputs: list
     nets: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    functions: dict = field(default_factory=dict)
 
     @property
     def ports(self):
@@ -44,7 +45,7 @@ def parse_cell(rules, name, entry, source):
     where = f"{source}: cell {name}"
     if not isinstance(entry, dict):
         raise RuleError(f"{where} is not a table")
-    unknown = set(entry) - {"sites", "inputs", "outputs", "nets", "devices"}
+    unknown = set(entry) - {"sites", "inputs", "outputs", "nets", "devices", "function"}
     if unknown:
         raise RuleError(f"{where} has unknown keys {sorted(unknown)}")
     sites = entry.get("sites")
@@ -60,6 +61,7 @@ def parse_cell(rules, name, entry, source):
     known = set(cell.ports) | set(cell.nets)
     if len(known) != len(cell.ports) + len(cell.nets):
         raise RuleError(f"{where} names a net twice")
+    cell.functions = parse_functions(where, entry.get("function", {}), cell)
     width = sites * tech.to_dbu(rules.template("site_width"))
     room = width - rules.kit_dbu("diff_spacing")
     for raw in entry.get("devices", []):
@@ -86,6 +88,22 @@ def parse_cell(rules, name, entry, source):
     if len(set(names)) != len(names):
         raise RuleError(f"{where} names a device twice")
     return cell
+
+
+def parse_functions(where, functions, cell):
+    """Check that every output has a Liberty function of the inputs alone."""
+    if not isinstance(functions, dict) or not all(isinstance(text, str) for text in functions.values()):
+        raise RuleError(f"{where}: function must be a table of output = \"expression\"")
+    if set(functions) != set(cell.outputs):
+        raise RuleError(f"{where}: function must give exactly the outputs {cell.outputs}, not {sorted(functions)}")
+    for output, text in functions.items():
+        try:
+            unknown = logic.names(logic.parse(text)) - set(cell.inputs)
+        except logic.FunctionError as error:
+            raise RuleError(f"{where}: {error}") from None
+        if unknown:
+            raise RuleError(f"{where}: function of {output} names {sorted(unknown)}, which are not inputs")
+    return dict(functions)
 
 
 def load(path=None, rules=None):

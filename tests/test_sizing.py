@@ -28,6 +28,8 @@ def toml_value(value):
         return json.dumps(value)
     if isinstance(value, list):
         return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
     return repr(value)
 
 
@@ -100,6 +102,12 @@ REFUSED = [
     ("zero_sites", lambda table: table["fill_1"].update(sites=0), r"fill_1 needs a whole number of sites"),
     ("port_named_twice", lambda table: table["inv_1"].update(outputs=["A"]), r"inv_1 names a net twice"),
     ("unknown_cell_key", lambda table: table["tap"].update(height=2), r"tap has unknown keys"),
+    ("function_of_unknown_pin", lambda table: table["inv_1"].update(function={"Y": "!B"}), r"names \['B'\]"),
+    ("function_missing", lambda table: table["inv_1"].pop("function"), r"exactly the outputs \['Y'\]"),
+    ("function_of_no_output", lambda table: table["inv_1"].update(function={"Y": "!A", "Z": "A"}), r"exactly the outputs"),
+    ("function_garbled", lambda table: table["inv_1"].update(function={"Y": "!(A"}), r"unclosed parenthesis"),
+    ("function_not_text", lambda table: table["inv_1"].update(function={"Y": 1}), r"output = \"expression\""),
+    ("function_on_a_tap", lambda table: table["tap"].update(function={"Y": "1"}), r"exactly the outputs \[\]"),
 ]
 
 
