@@ -1,0 +1,104 @@
+"""Characterisation decks"""
+
+from dataclasses import dataclass
+
+from oxscan import spice
+from oxscan.netlist import PREFIX
+from oxscan.sizing import SUPPLIES
+
+GENERATOR = "python3 -m oxscan.char"
+POWERED = ("VPWR", "VPB")
+
+
+@dataclass(frozen=True)
+class Point:
+    """One transient: the pin rises and then falls, with the other inputs held at side."""
+
+    name: str
+    side: tuple     # ((pin, level), ...)
+    slew: float     # s
+    load: float     # F
+
+
+def supply_level(port, vdd):
+    return vdd if port in POWERED else 0.0
+
+
+def node(port):
+    return port.lower()
+
+
+def ramp(slew, settings):
+    """Length of a straight input ramp whose slew between the thresholds is slew."""
+    return slew / (settings.thresholds["slew_upper"] - settings.thresholds["slew_lower"])
+
+
+def edges(point, settings):
+    """Times at which the pin crosses its input threshold, rising and then falling, and the end of the run."""
+    length = ramp(point.slew, settings)
+    rise = settings.lead + length * settings.thresholds["input"]
+    fall = rise + settings.half_period
+    return rise, fall, fall + settings.half_period
+
+
+def pulse(point, vdd, settings):
+    """PWL points of the pin's rising and falling ramps."""
+    length = ramp(point.slew, settings)
+    rise, fall, end = edges(point, settings)
+    before, after = settings.thresholds["input"] * length, (1 - settings.thresholds["input"]) * length
+    pairs = [(0, 0), (rise - before, 0), (rise + after, vdd), (fall - after, vdd), (fall + before, 0), (end, 0)]
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs)
+
+
+def columns(cell, pin):
+    """The vectors that each timing run writes, after time."""
+    return ([f"v({node(pin)})"] + [f"v({node(output)})" for output in cell.outputs]
+            + [f"i(v_{node(supply)})" for supply in POWERED] + [f"i(v_{node(pin)})"])
+
+
+def timing_deck(cell, corner, pin, points, netlist, options, settings, models="subset"):
+    """One deck that runs every point of one input pin, each writing its own waveform file."""
+    vdd = corner.vdd
+    lines = spice.header(f"{PREFIX}{cell.name} {pin} at {corner.name}", corner,
+                         f"{options} {settings.options}", models, GENERATOR)
+    lines.append(f".include {netlist}")
+    lines += [f"v_{node(port)} {node(port)} 0 {supply_level(port, vdd):g}" for port in SUPPLIES]
+    lines += [f"v_{node(name)} {node(name)} 0 pwl(0 0 1 0)" for name in cell.inputs]
+    lines += [f"c_{node(output)} {node(output)} 0 1f" for output in cell.outputs]
+    lines.append(f"x_{cell.name} {' '.join(node(port) for port in cell.ports)} {PREFIX}{cell.name}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    probes = " ".join(columns(cell, pin))
+    for point in points:
+        levels = dict(point.side)
+        for name in cell.inputs:
+            if name == pin:
+                lines.append(f"alter @v_{node(name)}[pwl] = [ {pulse(point, vdd, settings)} ]")
+            else:
+                level = vdd if levels[name] else 0.0
+                lines.append(f"alter @v_{node(name)}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+        lines += [f"alter c_{node(output)} = {point.load:.6g}" for output in cell.outputs]
+        end = edges(point, settings)[2]
+        lines += [f"tran {settings.max_step:.6g} {end:.6g} 0 {settings.max_step:.6g}",
+                  f"wrdata {point.name}.txt {probes}", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell, corner, states, netlist, options, models="subset"):
+    """One deck that holds one copy of the cell in each input state and solves them in one operating point."""
+    vdd = corner.vdd
+    lines = spice.header(f"{PREFIX}{cell.name} leakage at {corner.name}", corner, options, models, GENERATOR)
+    lines.append(f".include {netlist}")
+    prints = []
+    for index, state in enumerate(states):
+        levels = dict(state)
+        sources = {port: supply_level(port, vdd) for port in SUPPLIES}
+        sources |= {name: vdd if levels[name] else 0.0 for name in cell.inputs}
+        lines += [f"v{index}_{node(port)} {node(port)}_{index} 0 {volts:g}" for port, volts in sources.items()]
+        lines.append(f"x{index} {' '.join(f'{node(port)}_{index}' for port in cell.ports)} {PREFIX}{cell.name}")
+        drawn = " + ".join(f"{volts:g} * i(v{index}_{node(port)})" for port, volts in sources.items() if volts)
+        prints += [f"let leak{index} = -({drawn})", f"print leak{index}"]
+        for output in cell.outputs:
+            prints += [f"let out{index}_{node(output)} = v({node(output)}_{index})", f"print out{index}_{node(output)}"]
+    lines += [".control", "op", *prints, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

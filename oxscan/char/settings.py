@@ -1,0 +1,108 @@
+"""Characterisation settings"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from oxscan import tech
+
+SETTINGS_PATH = tech.ROOT / "cells" / "characterisation.toml"
+NS = 1e-9
+FF = 1e-15
+
+
+class SettingsError(ValueError):
+    """A characterisation setting that is missing or out of range, named in the message."""
+
+
+@dataclass(frozen=True)
+class Settings:
+    thresholds: dict
+    slews: tuple        # s
+    loads: dict         # cell: tuple of F
+    capacitance_slew: float
+    specify_slew: float
+    specify_load: float
+    lead: float
+    half_period: float
+    max_step: float
+    settle: float
+    options: str
+    dc_options: str
+    between_fraction: float
+    between_floor: float
+
+    def cell_loads(self, cell):
+        if cell not in self.loads:
+            raise SettingsError(f"characterisation settings give no loads for {cell}")
+        return self.loads[cell]
+
+
+def _section(table, section, where):
+    found = table.get(section, {})
+    if not isinstance(found, dict):
+        raise SettingsError(f"{where}: {section} must be a table")
+    return found
+
+
+def _number(table, section, key, where, low=0.0, high=math.inf):
+    value = _section(table, section, where).get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SettingsError(f"{where}: {section}.{key} must be a number")
+    if not low < value < high:
+        raise SettingsError(f"{where}: {section}.{key} = {value} is out of range")
+    return float(value)
+
+
+def _index(values, what, where):
+    if not isinstance(values, list) or len(values) < 2:
+        raise SettingsError(f"{where}: {what} needs at least two values")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SettingsError(f"{where}: {what} holds {value!r}, which is no positive number")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise SettingsError(f"{where}: {what} must rise")
+    return tuple(float(value) for value in values)
+
+
+def load(path=None):
+    path = Path(path) if path else SETTINGS_PATH
+    where = path.name
+    table = tech.read_toml(path, "characterisation settings", SettingsError)
+    thresholds = {key: _number(table, "thresholds", key, where, 0.0, 1.0)
+                  for key in ("input", "output", "slew_lower", "slew_upper")}
+    if thresholds["slew_lower"] >= thresholds["slew_upper"]:
+        raise SettingsError(f"{where}: thresholds.slew_lower must lie below slew_upper")
+    slews = _index(_section(table, "grid", where).get("slews"), "grid.slews", where)
+    loads = table.get("loads")
+    if not isinstance(loads, dict) or not loads:
+        raise SettingsError(f"{where}: [loads] gives no cell")
+    loads = {cell: tuple(value * FF for value in _index(values, f"loads.{cell}", where)) for cell, values in loads.items()}
+    options = {section: _section(table, section, where).get("options") for section in ("transient", "operating_point")}
+    for section, text in options.items():
+        if not isinstance(text, str) or not text.strip():
+            raise SettingsError(f"{where}: {section}.options must be a non-empty string")
+    settings = Settings(
+        thresholds=thresholds,
+        slews=tuple(value * NS for value in slews),
+        loads=loads,
+        capacitance_slew=_number(table, "capacitance", "slew", where) * NS,
+        specify_slew=_number(table, "specify", "slew", where) * NS,
+        specify_load=_number(table, "specify", "load", where) * FF,
+        lead=_number(table, "transient", "lead", where) * NS,
+        half_period=_number(table, "transient", "half_period", where) * NS,
+        max_step=_number(table, "transient", "max_step", where) * NS,
+        settle=_number(table, "transient", "settle", where, 0.0, 0.5),
+        options=" ".join(options["transient"].split()),
+        dc_options=" ".join(options["operating_point"].split()),
+        between_fraction=_number(table, "between", "percent", where, 0.0, 100.0) / 100,
+        between_floor=_number(table, "between", "ps", where) * 1e-12,
+    )
+    if settings.specify_slew not in settings.slews:
+        raise SettingsError(f"{where}: specify.slew must be one of grid.slews")
+    for cell, values in loads.items():
+        if settings.specify_load not in values:
+            raise SettingsError(f"{where}: specify.load must be one of loads.{cell}")
+    if settings.max_step >= settings.half_period:
+        raise SettingsError(f"{where}: transient.max_step must be shorter than transient.half_period")
+    return settings

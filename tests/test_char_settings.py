@@ -1,0 +1,182 @@
+"""Characterisation settings checks"""
+
+import re
+
+import pytest
+
+from oxscan.char import settings
+from oxscan.char.settings import SettingsError
+
+REAL = settings.SETTINGS_PATH.read_text()
+THRESHOLDS = "[thresholds]\ninput = 0.5\noutput = 0.5\nslew_lower = 0.2\nslew_upper = 0.8\n"
+GRID = "slews = [0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6, 2.1, 2.6, 3.2]"
+TRANSIENT_OPTIONS = 'options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"'
+POINT_OPTIONS = '[operating_point]\noptions = "klu"'
+
+
+def edited(tmp_path, old, new):
+    """A copy of the real settings with one piece of text replaced."""
+    assert REAL.count(old) == 1, old
+    path = tmp_path / "characterisation.toml"
+    path.write_text(REAL.replace(old, new))
+    return path
+
+
+@pytest.fixture(scope="module")
+def real():
+    return settings.load()
+
+
+# the real settings
+
+def test_real_file_loads(real):
+    assert real.thresholds == {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+    assert len(real.slews) == 14
+    assert real.slews[0] == pytest.approx(0.02e-9)
+    assert real.slews[-1] == pytest.approx(3.2e-9)
+    print(f"settings: {len(real.slews)} slews from {real.slews[0]:.3g} s to {real.slews[-1]:.3g} s")
+
+
+def test_real_inv_1_loads_in_farads(real):
+    loads = real.cell_loads("inv_1")
+    assert len(loads) == 12
+    assert loads[0] == pytest.approx(0.5e-15)
+    assert loads[-1] == pytest.approx(35e-15)
+    assert all(later > earlier for earlier, later in zip(loads, loads[1:]))
+
+
+def test_real_specify_point_is_on_the_grid(real):
+    assert real.specify_slew == pytest.approx(0.1e-9)
+    assert real.specify_load == pytest.approx(10e-15)
+    assert real.specify_slew in real.slews
+    assert real.specify_load in real.cell_loads("inv_1")
+    assert real.slews.index(real.specify_slew) == 2
+
+
+def test_real_transient(real):
+    assert real.capacitance_slew == pytest.approx(0.05e-9)
+    assert real.lead == pytest.approx(0.1e-9)
+    assert real.half_period == pytest.approx(100e-9)
+    assert real.max_step == pytest.approx(1e-9)
+    assert real.settle == 0.01
+    assert real.options == "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    assert real.dc_options == "klu"
+    assert real.between_fraction == pytest.approx(0.05)
+    assert real.between_floor == pytest.approx(2e-12)
+
+
+def test_options_spacing_is_folded(tmp_path):
+    path = edited(tmp_path, TRANSIENT_OPTIONS, 'options = "  klu   method=gear\\n reltol=1e-3 "')
+    assert settings.load(path).options == "klu method=gear reltol=1e-3"
+
+
+def test_cell_without_loads_raises(real):
+    with pytest.raises(SettingsError, match="no loads for nokit_cell"):
+        real.cell_loads("nokit_cell")
+
+
+# unreadable files
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(SettingsError, match="nokit.toml cannot be read"):
+        settings.load(tmp_path / "nokit.toml")
+
+
+def test_garbled_toml_raises(tmp_path):
+    path = edited(tmp_path, "[thresholds]", "[thresholds")
+    with pytest.raises(SettingsError, match="characterisation.toml is garbled"):
+        settings.load(path)
+
+
+# entries out of range
+
+@pytest.mark.parametrize("old, new, message", [
+    # thresholds
+    ("slew_upper = 0.8\n", "", "thresholds.slew_upper must be a number"),
+    ("input = 0.5", 'input = "0.5"', "thresholds.input must be a number"),
+    ("output = 0.5", "output = nan", "thresholds.output must be a number"),
+    ("input = 0.5", "input = 0.0", "thresholds.input = 0.0 is out of range"),
+    ("output = 0.5", "output = 1.0", "thresholds.output = 1.0 is out of range"),
+    ("slew_lower = 0.2", "slew_lower = 0.8", "thresholds.slew_lower must lie below slew_upper"),
+    ("slew_lower = 0.2", "slew_lower = 0.9", "thresholds.slew_lower must lie below slew_upper"),
+
+    # grid and loads
+    (GRID, "slews = [0.02, 0.1, 0.05, 0.2]", "grid.slews must rise"),
+    (GRID, "slews = [0.02, 0.1, 0.1, 0.2]", "grid.slews must rise"),
+    (GRID, "slews = [0.1]", "grid.slews needs at least two values"),
+    (GRID, "slews = []", "grid.slews needs at least two values"),
+    (GRID, "slews = 0.1", "grid.slews needs at least two values"),
+    ("slews = [0.02, ", "slews = [0.0, ", "grid.slews holds 0.0, which is no positive number"),
+    ("slews = [0.02, ", "slews = [-0.02, ", "grid.slews holds -0.02, which is no positive number"),
+    ("slews = [0.02, ", "slews = [true, ", "grid.slews holds True, which is no positive number"),
+    ("slews = [0.02, ", "slews = [inf, ", "grid.slews holds inf, which is no positive number"),
+    ("inv_1 = [0.5, ", "inv_1 = [0, ", "loads.inv_1 holds 0, which is no positive number"),
+    ("inv_1 = [0.5, 0.8, ", "inv_1 = [0.8, 0.5, ", "loads.inv_1 must rise"),
+    ("inv_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]", "inv_1 = [10.0]",
+     "loads.inv_1 needs at least two values"),
+    ("inv_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]", "",
+     re.escape("[loads] gives no cell")),
+
+    # single numbers
+    ("[capacitance]\nslew = 0.05", "[capacitance]\nslew = 0", "capacitance.slew = 0 is out of range"),
+    ("[capacitance]\nslew = 0.05", "[capacitance]\nslew = -0.05", "capacitance.slew = -0.05 is out of range"),
+    ("lead = 0.1", "lead = true", "transient.lead must be a number"),
+    ("lead = 0.1", "lead = false", "transient.lead must be a number"),
+    ("half_period = 100.0", "half_period = -100.0", "transient.half_period = -100.0 is out of range"),
+    ("settle = 0.01", "settle = 0.5", "transient.settle = 0.5 is out of range"),
+    ("settle = 0.01", "settle = 0.0", "transient.settle = 0.0 is out of range"),
+    ("percent = 5.0", "percent = 100.0", "between.percent = 100.0 is out of range"),
+    ("ps = 2.0", "ps = 0.0", "between.ps = 0.0 is out of range"),
+    ("ps = 2.0\n", "", "between.ps must be a number"),
+
+    # specify point
+    ("[specify]\nslew = 0.1", "[specify]\nslew = 0.12", "specify.slew must be one of grid.slews"),
+    ("[specify]\nslew = 0.1", "[specify]\nslew = 3.3", "specify.slew must be one of grid.slews"),
+    ("load = 10.0", "load = 11.0", "specify.load must be one of loads.inv_1"),
+    ("load = 10.0", "load = 0.0", "specify.load = 0.0 is out of range"),
+
+    # transient window
+    ("max_step = 1.0", "max_step = 100.0", "transient.max_step must be shorter than transient.half_period"),
+    ("max_step = 1.0", "max_step = 150.0", "transient.max_step must be shorter than transient.half_period"),
+
+    # simulator options
+    (TRANSIENT_OPTIONS, 'options = ""', "transient.options must be a non-empty string"),
+    (TRANSIENT_OPTIONS, 'options = "   "', "transient.options must be a non-empty string"),
+    (TRANSIENT_OPTIONS, "options = 3", "transient.options must be a non-empty string"),
+    (POINT_OPTIONS, '[operating_point]\noptions = ""', "operating_point.options must be a non-empty string"),
+    (POINT_OPTIONS, "[operating_point]", "operating_point.options must be a non-empty string"),
+])
+def test_bad_entry_raises(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(SettingsError, match=f"^characterisation.toml: {message}"):
+        settings.load(path)
+
+
+def test_loads_with_a_second_cell_checks_the_specify_load(tmp_path):
+    path = edited(tmp_path, "inv_1 = [", "nokit_cell = [1.0, 2.0]\ninv_1 = [")
+    with pytest.raises(SettingsError, match="specify.load must be one of loads.nokit_cell"):
+        settings.load(path)
+
+
+def test_section_that_is_no_table_raises(tmp_path):
+    path = tmp_path / "characterisation.toml"
+    path.write_text("thresholds = 0.5\n" + REAL.replace(THRESHOLDS, ""))
+    with pytest.raises(SettingsError, match="thresholds"):
+        settings.load(path)
+
+
+# just inside each limit
+
+@pytest.mark.parametrize("old, new, read, value", [
+    ("settle = 0.01", "settle = 0.4999", lambda loaded: loaded.settle, 0.4999),
+    ("max_step = 1.0", "max_step = 99.9", lambda loaded: loaded.max_step, 99.9e-9),
+    ("input = 0.5", "input = 0.999", lambda loaded: loaded.thresholds["input"], 0.999),
+    ("output = 0.5", "output = 0.001", lambda loaded: loaded.thresholds["output"], 0.001),
+    ("slew_lower = 0.2", "slew_lower = 0.799", lambda loaded: loaded.thresholds["slew_lower"], 0.799),
+    ("percent = 5.0", "percent = 99.9", lambda loaded: loaded.between_fraction, 0.999),
+    ("ps = 2.0", "ps = 0.001", lambda loaded: loaded.between_floor, 1e-15),
+    ("lead = 0.1", "lead = 1", lambda loaded: loaded.lead, 1e-9),
+])
+def test_just_inside_the_limit_loads(tmp_path, old, new, read, value):
+    assert read(settings.load(edited(tmp_path, old, new))) == pytest.approx(value)
+    print(f"settings: {new} loads")

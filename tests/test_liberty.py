@@ -1,0 +1,354 @@
+"""Liberty reader and writer checks"""
+
+import math
+
+import numpy as np
+import pytest
+
+from oxscan import sizing, spice, tech
+from oxscan.char import liberty
+from oxscan.char import settings as char_settings
+from oxscan.char.characterise import ArcTables, CellResult
+from oxscan.char.liberty import LibertyError
+
+TT = spice.Corner("tt_025C_3v30", "tt", 3.3, 25)
+GENERATOR = "tests/test_liberty.py"
+
+SMALL = r"""/* hand-written library
+   for the reader */
+library (nokit_lib) {
+  time_unit : "1ns";  // delays in ns
+  capacitive_load_unit (1, pf);
+  lu_table_template (timing_small) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.4");
+    index_2 ("0.001, 0.004");
+  }
+  power_lut_template (energy_small) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.4");
+    index_2 ("0.001, 0.004");
+  }
+  cell (oxscan__inv_1) {
+    area : 7.8144;
+    // one pin is enough
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (timing_small) {
+          values ( \
+            "0.12, 0.2", \
+            "0.25, 0.35" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_small) {
+          values ("0.011, 0.024", "0.013, 0.026");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.fixture(scope="module")
+def small():
+    return liberty.parse(SMALL, "small.lib")
+
+
+def garbled(old, new):
+    assert SMALL.count(old) == 1, old
+    return SMALL.replace(old, new)
+
+
+# reader
+
+def test_parse_groups_and_attributes(small):
+    assert (small.kind, small.name) == ("library", "nokit_lib")
+    assert small.get("time_unit") == "1ns"
+    assert small.complex == [("capacitive_load_unit", ["1", "pf"])]
+    cell = small.one("cell", "oxscan__inv_1")
+    assert cell.number("area") == pytest.approx(7.8144)
+    pin = cell.one("pin", "Y")
+    assert pin.get("function") == "!A"
+    assert [group.name for group in cell.all("pin")] == ["Y"]
+    timing = pin.one("timing")
+    assert timing.name == ""
+    assert timing.get("related_pin") == "A"
+    assert timing.get("timing_sense") == "negative_unate"
+
+
+def test_comments_are_dropped(small):
+    assert set(small.attributes) == {"time_unit"}
+    assert set(small.one("cell").attributes) == {"area"}
+
+
+def test_delay_table_in_seconds(small):
+    timing = small.one("cell").one("pin", "Y").one("timing")
+    slews, loads, values = liberty.table(small, timing.one("cell_rise"))
+    np.testing.assert_allclose(slews, [0.1e-9, 0.4e-9])
+    np.testing.assert_allclose(loads, [1e-15, 4e-15])
+    np.testing.assert_allclose(values, [[0.12e-9, 0.2e-9], [0.25e-9, 0.35e-9]])
+
+
+def test_power_table_in_joules(small):
+    power = small.one("cell").one("pin", "Y").one("internal_power")
+    assert power.get("related_pin") == "A"
+    slews, loads, values = liberty.table(small, power.one("rise_power"))
+    np.testing.assert_allclose(slews, [0.1e-9, 0.4e-9])
+    np.testing.assert_allclose(values, [[0.011e-12, 0.024e-12], [0.013e-12, 0.026e-12]])
+
+
+def test_group_lookups_that_fail(small):
+    cell = small.one("cell")
+    with pytest.raises(LibertyError, match="library nokit_lib holds 0 groups cell nokit, not one"):
+        small.one("cell", "nokit")
+    with pytest.raises(LibertyError, match="cell oxscan__inv_1 has no cell_leakage_power"):
+        cell.get("cell_leakage_power")
+    with pytest.raises(LibertyError, match="pin Y: direction 'output' is not a number"):
+        cell.one("pin").number("direction")
+    with pytest.raises(LibertyError, match="holds 0 values"):
+        cell.values()
+
+
+def test_two_cells_are_not_one():
+    library = liberty.parse(garbled("  cell (oxscan__inv_1) {", "  cell (oxscan__tap) {\n  }\n  cell (oxscan__inv_1) {"))
+    assert [cell.name for cell in library.all("cell")] == ["oxscan__tap", "oxscan__inv_1"]
+    assert library.one("cell", "oxscan__tap").attributes == {}
+    with pytest.raises(LibertyError, match="library nokit_lib holds 2 groups cell, not one"):
+        library.one("cell")
+
+
+def test_read_names_the_file(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(SMALL)
+    assert liberty.read(path).name == "nokit_lib"
+    path.write_text(garbled("    area : 7.8144;", "    area : 7.8144"))
+    with pytest.raises(LibertyError, match="^small.lib: attribute area"):
+        liberty.read(path)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(LibertyError, match="nokit.lib cannot be read"):
+        liberty.read(tmp_path / "nokit.lib")
+
+
+@pytest.mark.parametrize("text, message", [
+    (SMALL.rstrip()[:-1], "expected '}', found 'the end'"),
+    (garbled("    area : 7.8144;", "    area : 7.8144"), "attribute area of cell oxscan__inv_1 is garbled"),
+    (garbled('  time_unit : "1ns";', '  time_unit : "1ns"'), "attribute time_unit of library nokit_lib is garbled"),
+    (garbled("  cell (oxscan__inv_1) {", "  cell (oxscan__inv_1 {"), "unexpected '{' in a list"),
+    (garbled('      direction : output;', '      direction output;'), "statement direction of pin Y is garbled"),
+    (garbled('      function : "!A";', '      function : "!A;'), "unreadable text"),
+    (SMALL + "cell (oxscan__tap) {\n}\n", "text after the library group"),
+    ("cell (oxscan__tap) {\n  area : 1.9536;\n}\n", "the top group is cell, not library"),
+    ("", "expected a group name"),
+])
+def test_garbled_text_raises(text, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty.parse(text, "small.lib")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"0.25, 0.35"', '"0.25, fast"', "values holds a value that is not a number"),
+    ('"0.25, 0.35"', '"0.25, "', "values holds a value that is not a number"),
+    ('"0.25, 0.35"', '"0.25"', "values has rows of different lengths"),
+    ('"0.12, 0.2", \\\n            "0.25, 0.35"', '"0.12, 0.2, 0.3", \\\n            "0.25, 0.35, 0.45"',
+     "holds 2 x 3 values for a 2 x 2 template"),
+    ('"0.12, 0.2", \\\n            "0.25, 0.35"', '"0.12, 0.2"', "holds 1 x 2 values for a 2 x 2 template"),
+    ("cell_rise (timing_small)", "cell_rise (timing_nokit)", "holds 0 groups lu_table_template timing_nokit"),
+])
+def test_garbled_table_raises(old, new, message):
+    library = liberty.parse(garbled(old, new), "small.lib")
+    timing = library.one("cell").one("pin", "Y").one("timing")
+    with pytest.raises(LibertyError, match=message):
+        liberty.table(library, timing.one("cell_rise"))
+
+
+def test_shipped_library_reads():
+    library = liberty.read(tech.ROOT / "lib" / "oxscan__tt_025C_3v30.lib")
+    timing = library.one("cell", "oxscan__inv_1").one("pin", "Y").one("timing")
+    slews, loads, values = liberty.table(library, timing.one("cell_rise"))
+    assert values.shape == (14, 12)
+    assert slews[-1] == pytest.approx(3.2e-9)
+    assert loads[-1] == pytest.approx(35e-15)
+    print(f"liberty: shipped inv_1 cell_rise {values.min() * 1e12:.0f} to {values.max() * 1e12:.0f} ps")
+
+
+# writer
+
+@pytest.fixture(scope="module")
+def rules():
+    return tech.load()
+
+
+@pytest.fixture(scope="module")
+def cells(rules):
+    table = sizing.load(rules=rules)
+    return table["tap"], table["inv_1"]
+
+
+@pytest.fixture(scope="module")
+def settings():
+    return char_settings.load()
+
+
+def grid(slews, loads, start, step):
+    """A table that rises along both axes, in the unit of start."""
+    rows = np.arange(len(slews))[:, None]
+    columns = np.arange(len(loads))[None, :]
+    return start + step * (rows * 0.5 + columns * 0.25)
+
+
+def inverter_result(cell, slews, loads):
+    tables = ArcTables("A", "Y", "negative_unate")
+    tables.delay = {"rise": grid(slews, loads, 0.12e-9, 0.04e-9), "fall": grid(slews, loads, 0.06e-9, 0.02e-9)}
+    tables.transition = {"rise": grid(slews, loads, 0.11e-9, 0.05e-9), "fall": grid(slews, loads, 0.04e-9, 0.03e-9)}
+    tables.energy = {"rise": grid(slews, loads, 0.021e-12, 0.002e-12), "fall": grid(slews, loads, -0.004e-12, 0.001e-12)}
+    return CellResult(cell, TT, tuple(slews), tuple(loads), capacitance={"A": (3.76e-15, 3.74e-15)}, arcs=[tables],
+                      leakage=[({"A": 0}, 12.5e-12), ({"A": 1}, 0.25e-12)])
+
+
+def rendered(cells, settings, rules, result):
+    text = liberty.render(TT, list(cells), {("inv_1", TT.name): result}, settings, rules, GENERATOR)
+    return text, liberty.parse(text, "rendered.lib")
+
+
+@pytest.fixture(scope="module", params=["small", "full"])
+def written(request, cells, settings, rules):
+    if request.param == "small":
+        slews, loads = (0.1e-9, 0.4e-9), (1e-15, 4e-15)
+    else:
+        slews, loads = settings.slews, settings.cell_loads("inv_1")
+    result = inverter_result(cells[1], slews, loads)
+    text, library = rendered(cells, settings, rules, result)
+    print(f"liberty: {request.param} tables render to {len(text.splitlines())} lines")
+    return result, library
+
+
+def test_library_header(written, settings):
+    _, library = written
+    assert library.name == "oxscan__tt_025C_3v30"
+    assert library.get("default_operating_conditions") == "tt_025C_3v30"
+    assert library.number("nom_voltage") == pytest.approx(3.3)
+    assert library.number("slew_lower_threshold_pct_rise") == 20
+    assert library.number("slew_upper_threshold_pct_fall") == 80
+    assert library.number("input_threshold_pct_rise") == 50
+    assert library.number("default_max_transition") == pytest.approx(settings.slews[-1] / 1e-9)
+    maps = {args[0]: float(args[1]) for name, args in library.complex if name == "voltage_map"}
+    assert maps == {"VPWR": 3.3, "VGND": 0.0, "VPB": 3.3, "VNB": 0.0}
+
+
+def test_areas(written, cells):
+    _, library = written
+    for cell in cells:
+        area = library.one("cell", f"oxscan__{cell.name}").number("area")
+        assert area == pytest.approx(cell.sites * 0.48 * 4.07)
+    assert library.one("cell", "oxscan__inv_1").number("area") == pytest.approx(7.8144)
+
+
+def test_leakage(written):
+    _, library = written
+    cell = library.one("cell", "oxscan__inv_1")
+    states = {group.get("when"): group.number("value") for group in cell.all("leakage_power")}
+    assert states == {"!A": pytest.approx(12.5), "A": pytest.approx(0.25)}
+    assert cell.number("cell_leakage_power") == pytest.approx((12.5 + 0.25) / 2)
+
+
+def test_pins(written):
+    result, library = written
+    cell = library.one("cell", "oxscan__inv_1")
+    assert [pin.name for pin in cell.all("pin")] == ["A", "Y"]
+    pin = cell.one("pin", "A")
+    assert pin.get("direction") == "input"
+    assert pin.number("capacitance") == pytest.approx(0.00375)
+    assert pin.number("rise_capacitance") == pytest.approx(0.00376)
+    assert pin.number("fall_capacitance") == pytest.approx(0.00374)
+    output = cell.one("pin", "Y")
+    assert output.get("direction") == "output"
+    assert output.get("function") == "!A"
+    assert output.number("max_capacitance") == pytest.approx(result.loads[-1] / 1e-12)
+    assert [group.get("voltage_name") for group in cell.all("pg_pin")] == ["VPWR", "VGND", "VPB", "VNB"]
+
+
+def test_delay_tables_come_back(written):
+    result, library = written
+    tables = result.arcs[0]
+    timing = library.one("cell", "oxscan__inv_1").one("pin", "Y").one("timing")
+    assert timing.get("related_pin") == "A"
+    assert timing.get("timing_sense") == "negative_unate"
+    assert timing.get("timing_type") == "combinational"
+    for kind, source, edge in (("cell_rise", tables.delay, "rise"), ("cell_fall", tables.delay, "fall"),
+                               ("rise_transition", tables.transition, "rise"),
+                               ("fall_transition", tables.transition, "fall")):
+        slews, loads, values = liberty.table(library, timing.one(kind))
+        np.testing.assert_allclose(slews, result.slews, rtol=1e-9)
+        np.testing.assert_allclose(loads, result.loads, rtol=1e-9)
+        np.testing.assert_allclose(values, source[edge], rtol=1e-9)
+
+
+def test_energy_tables_come_back(written):
+    result, library = written
+    tables = result.arcs[0]
+    power = library.one("cell", "oxscan__inv_1").one("pin", "Y").one("internal_power")
+    assert power.get("related_pin") == "A"
+    for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+        _, _, values = liberty.table(library, power.one(kind))
+        np.testing.assert_allclose(values, tables.energy[edge], rtol=1e-9, atol=1e-24)
+
+
+def test_tap_has_supplies_only(written):
+    _, library = written
+    tap = library.one("cell", "oxscan__tap")
+    pg_pins = {group.name: group.get("pg_type") for group in tap.all("pg_pin")}
+    assert pg_pins == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    assert tap.all("pin") == []
+    assert "cell_leakage_power" not in tap.attributes
+    assert tap.number("area") == pytest.approx(1.9536)
+
+
+def test_untimed_cell_gets_no_template(written):
+    _, library = written
+    assert [group.name for group in library.all("lu_table_template")] == ["timing_inv_1"]
+    assert [group.name for group in library.all("power_lut_template")] == ["energy_inv_1"]
+
+
+def test_six_figures_survive(cells, settings, rules):
+    slews, loads = (0.1e-9, 0.4e-9), (1e-15, 4e-15)
+    result = inverter_result(cells[1], slews, loads)
+    result.arcs[0].delay["rise"] = np.array([[0.123456e-9, 0.234567e-9], [1.23456e-9, 12.3456e-9]])
+    _, library = rendered(cells, settings, rules, result)
+    timing = library.one("cell", "oxscan__inv_1").one("pin", "Y").one("timing")
+    _, _, values = liberty.table(library, timing.one("cell_rise"))
+    np.testing.assert_allclose(values, result.arcs[0].delay["rise"], rtol=1e-9)
+
+
+@pytest.mark.parametrize("spoil", ["delay", "energy", "leakage", "capacitance"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_bad_value_refuses_to_render(cells, settings, rules, spoil, bad):
+    result = inverter_result(cells[1], (0.1e-9, 0.4e-9), (1e-15, 4e-15))
+    if spoil == "delay":
+        result.arcs[0].delay["fall"][1, 0] = bad
+    elif spoil == "energy":
+        result.arcs[0].energy["rise"][0, 1] = bad
+    elif spoil == "leakage":
+        result.leakage[1] = ({"A": 1}, bad)
+    else:
+        result.capacitance["A"] = (bad, 3.74e-15)
+    with pytest.raises(LibertyError, match="cannot go into a Liberty file"):
+        liberty.render(TT, list(cells), {("inv_1", TT.name): result}, settings, rules, GENERATOR)
+
+
+def test_number_text():
+    assert liberty.number(7.8144) == "7.8144"
+    assert liberty.number(0.0) == "0"
+    assert liberty.number(1.234567891) == "1.23457"
+    assert liberty.row_text([0.1e-9, 0.25e-9], 1e-9) == "0.1, 0.25"
