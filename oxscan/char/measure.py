@@ -65,23 +65,24 @@ def interpolate(slews, loads, table, slew_value, load_value):
                  + (1 - x) * y * corner[0, 1] + x * y * corner[1, 1])
 
 
+def _ranked(values, what, noun, quantity, empty):
+    """Refuse an empty table or one with a value that is no finite number."""
+    if not values:
+        raise MeasureError(f"{what}: {empty}")
+    for state, value in values.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise MeasureError(f"{what}: {noun} {state} has no finite {quantity} ({value!r})")
+
+
 def slowest(delays, arc):
     """The side state whose delay is the greatest, from {state: delay}."""
-    if not delays:
-        raise MeasureError(f"{arc}: no side state was measured")
-    for state, value in delays.items():
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise MeasureError(f"{arc}: side state {state} has no finite delay ({value!r})")
+    _ranked(delays, arc, "side state", "delay", "no side state was measured")
     return max(delays, key=lambda state: delays[state])
 
 
 def extremes(states, what):
     """The least and the greatest of {state: value}, each as (state, value)."""
-    if not states:
-        raise MeasureError(f"{what}: there are no states to rank")
-    for state, value in states.items():
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise MeasureError(f"{what}: state {state} has no finite value ({value!r})")
+    _ranked(states, what, "state", "value", "there are no states to rank")
     least = min(states, key=lambda state: states[state])
     greatest = max(states, key=lambda state: states[state])
     return (least, states[least]), (greatest, states[greatest])
