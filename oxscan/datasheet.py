@@ -79,7 +79,7 @@ def page(cell, libraries, settings, rules):
         "",
     ]
 
-    # pins and capacitance
+    # list the pins and their capacitance
     rows = []
     for pin in [*cell.inputs, *cell.outputs]:
         direction = "input" if pin in cell.inputs else "output"
@@ -91,7 +91,7 @@ def page(cell, libraries, settings, rules):
     lines += list_table(["Pin", "Direction", "Function", *(f"Capacitance at {corner} (fF)" for corner in corners)], rows)
     lines += ["The capacitance of an input is the charge that it draws over a full swing, divided by the swing.", ""]
 
-    # delay excerpt
+    # excerpt the delay tables
     lines += ["Delay", "-----", ""]
     loads = settings.cell_loads(cell.name)
     picked_loads = sorted({loads[0], settings.specify_load, loads[-1]})
@@ -121,7 +121,7 @@ def page(cell, libraries, settings, rules):
         lines += ["A negative delay means that the output crosses 50% before the input does, which a slow input ramp "
                   "into a light load can give.", ""]
 
-    # leakage per state
+    # list the leakage of each state
     lines += ["Leakage", "-------", ""]
     states = {}
     for corner in corners:

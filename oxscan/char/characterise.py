@@ -113,7 +113,7 @@ def plan(cell, corner, settings, options, models="subset", extracted=EXTRACTED_D
     return result
 
 
-# reading one run
+# waveforms of one run
 
 def halves(table, point, settings):
     """The rising and the falling half of one run, split where the falling ramp starts."""
@@ -136,11 +136,13 @@ def read_point(plan_, pin, point):
     table = spice.read_table(plan_.folder / pin / f"{point.name}.txt", columns, deck)
     found, charges = {}, {}
     for edge, half in halves(table, point, settings).items():
+        # measure the input's charge and the supplies' energy over this half
         rising = edge == "rise"
         levels = dict(point.side) | {pin: int(rising)}
         source = half[f"v({benches.node(pin)})"]
         charges[edge] = measure.charge(half["time"], half[f"i(v_{benches.node(pin)})"])
         supplied = sum(measure.charge(half["time"], half[f"i(v_{benches.node(supply)})"]) for supply in POWERED) * vdd
+        # measure each output that the edge moves
         for output, text in cell.functions.items():
             tree = logic.parse(text)
             after = logic.evaluate(tree, levels)
@@ -188,7 +190,7 @@ def read_timing(plan_, pin, arcs):
             tables.between[out_edge] = check_between(plan_, measured, arc, output, out_edge, grids)
         results.append(tables)
 
-    # pin capacitance over every side state
+    # average the pin capacitance over side states
     rises, falls = [], []
     for point in plan_.points[pin]:
         if point.name.startswith("c"):
@@ -266,13 +268,17 @@ def read_leakage(plan_, text):
 def characterise(cells, corners, settings, options, models="subset", extracted=EXTRACTED_DIR, out=CHAR_DIR,
                  log=print):
     """Characterise every cell at every corner in one pool of ngspice runs; returns {(cell, corner): CellResult}."""
+    # write every deck
     plans = [plan(cell, corner, settings, options, models, extracted, out) for corner in corners for cell in cells]
     decks = {name: deck for one in plans for name, deck in one.decks.items()}
     log(f"{len(decks)} decks for {len(cells)} cells at {len(corners)} corners, {spice.workers()} at a time, "
         f"{models} models")
+    # run them side by side
     start = time.monotonic()
     outputs = spice.run_all(decks, log)
     log(f"ngspice runs took {time.monotonic() - start:.1f} s")
+
+    # read back each cell's tables and leakage
     results = {}
     for one in plans:
         cell, corner = one.cell, one.corner
