@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11) and every case of "Cases from a second review of the plan" (rows B1 to B4), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11), every case of "Cases from a second review of the plan" (rows B1 to B4) and the cases that the characterisation of inv_1 showed in the plan (rows C1 and C2), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11) 
      - At ngspice's default gmin of 1e-12 S every reverse-biased junction leaks a false 3.3 pA at 3.3 V. The review's runs of an off pfet_g5v0d10v5 of 0.42/0.5 um (tt, 25 C) read 3.32 pA at the default and 0.023 pA at gmin = 1e-18, so inv_1's two leakage states would differ by 2x instead of more than 100x. A sign-off re-simulation at other options would also disagree with the Liberty by far more than its tolerance.
      - high
      - gmin = 1e-18 and abstol = 1e-16, written once in the ``[spice]`` table of the sign-off configuration and read from there by the characteriser. Leakage is taken from a DC operating point with the stored value forced and then confirmed on Q.
-     - In part: ``signoff/oxscan.toml`` sets the options in its ``[spice]`` table, so the characteriser and the sign-off will simulate alike. The gate-length study (``python3 -m oxscan.gate_length``, rerun by CI) measures the effect at 25 C: the off pfet of 0.42/0.5 um reads 0.0204 pA at gmin = 1e-18 and 3.320 pA at the default, the off nfet 3.586 pA and 6.886 pA. Pending: check:gmin_tenfold, check:one_device_leakage, oxscan:arcs.
+     - ``signoff/oxscan.toml`` sets the options in its ``[spice]`` table, and the characteriser reads them from there. ``tests/test_char.py::test_leakage_moves_under_one_percent_with_gmin_tenfold_lower`` holds both states of inv_1 within 1% at tt_025C_3v30 and ss_100C_3v00, and ``test_leakage_states_within_2x_of_single_devices`` holds them within 2x of each extracted device simulated alone. The sign-off's arcs check passes inv_1's leakage states at both corners. The gate-length study measures the effect of the default gmin at 25 C (the off pfet of 0.42/0.5 um reads 0.0204 pA at gmin = 1e-18 and 3.320 pA at the default).
    * - 2
      - A bank configuration with tt and ss only cannot be signed off, because an analog sign-off needs a typical corner and two extremes of process. The fast corner is also where the scan chain's hold margin is smallest.
      - high
@@ -56,7 +56,7 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11) 
      - CI does not fit its hour. On 2 cores the estimate came to about 131 minutes: 104 decks paying 9 s of model loading each, 6,480 bisection runs, the bank testbenches at three corners with a 10 ps step, and the LVS fault copy rebuilding the whole flow.
      - high
      - The model subset is mandatory and has an equality test. Bisection runs inside one ngspice run, constraint tables are 3 x 3, the bank testbenches use a 50 ps maximum step, and every CI stage has a budget on 2 cores. ``.ci/run`` prints each stage's elapsed time and the core count.
-     - Pending: check:model_subset, check:ci_budget.
+     - ``tests/test_char.py::test_subset_matches_full_library`` holds a delay bench and a leakage bench on the subset equal to the full library. ``.ci/run`` prints each stage's time, the core count and the characterisation benchmark. Pending: check:ci_budget, until the test block and bank stages exist.
    * - 10
      - The SI and D swap fault rebuilt the whole flow in its copy. The swapped layout can stop the build (in extraction or in a characterisation search) before LVS runs, and a crash is no catch. When it completes, it costs most of the CI budget again.
      - high
@@ -87,3 +87,13 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11) 
      - high
      - A table gives the word, bit and Q index of each of the 32 chain positions and of SO (SO is Q[24]), and the generator, the testbenches and the user guide follow it. The rule is written in "Register bank bank_4x8", section Scan chain.
      - Pending: case:scan_order.
+   * - C1
+     - A leakage state at the femtoampere level is set by the solver's round-off. In inv_1 with A = 1 at tt_025C_3v30 the off pfet leaks 0.19 fA, while the default sparse solver leaves about 3e-17 A of round-off in each source current, so in a one-off run of its leakage deck the state read 0.54 fW at gmin = 1e-18 and 0.63 fW at 1e-19, a move of 17% against the plan's bound of 1%.
+     - medium
+     - Every leakage operating point is solved with KLU, set in ``cells/characterisation.toml``. The datasheets say that states under about 1 fW are at the simulator's resolution.
+     - ``tests/test_char.py::test_leakage_moves_under_one_percent_with_gmin_tenfold_lower`` at both corners.
+   * - C2
+     - The plan's one-device figures (an off pfet_g5v0d10v5 of 0.42/0.5 um at 0.023 pA) and the gate-length study's pfet floor of 0.010 pA come from devices given no drain or source area, for which the kit's model adds a drain junction leakage of about 0.010 pA. The drawn devices carry their areas from the extraction, and the off pfet of inv_1 leaks 0.19 fA, so a test against the undrawn figures fails by a factor of about 50.
+     - medium
+     - The second simulation of inv_1's leakage uses each device as extracted, with its drain and source areas. The gate-length study is rerun with drawn junctions when it is extended to 100 C.
+     - ``tests/test_char.py::test_leakage_states_within_2x_of_single_devices``. Pending: study:gate_length_junctions.

@@ -26,6 +26,8 @@ Note that gmin must stay low for these currents to mean anything. With the ngspi
 
 The states in the table are built from single-device currents. As a second simulation, inv_1 is written from the sizing table and simulated as one cell at each input state, and the study fails unless its supply current lies within 10% of the single-device state. At L = 1.05 um the whole cell draws 0.1755 pA with A = 0 and 0.01023 pA with A = 1.
 
+Note that every device of this comparison, the whole-cell check included, is simulated without drain and source areas. For such a device the kit's model adds a drain junction leakage of about 0.010 pA, which is the floor in the table. The drawn inv_1, whose devices carry their areas from the extraction, leaks 0.19 fA with A = 1 at tt_025C_3v30 (see "Characterisation", section Leakage), so the pfet figures here overstate what a drawn cell leaks. The nfet figures, and with them the choice of length, are not changed by it: the drawn inv_1 leaks 0.1655 pA with A = 0 against 0.1755 pA here. The comparison is rerun with drawn junctions when it is extended to 100 C.
+
 Only tt at 25 C was simulated. The ss and ff corners, other temperatures and other widths were not run. The delay cost of the longer gate was not measured by this comparison, and comes with the characterisation of inv_1.
 
 Rerunning the comparison
