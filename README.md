@@ -2,7 +2,7 @@
 
 Oxscan is a library of thick-oxide standard cells and register-bank macros for SKY130. Every cell is built from sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 with gate lengths of 0.5 um or more, and runs from 3.3 V in an always-on domain that holds trim, calibration and configuration bits while the rest of the chip sleeps. Sleep leakage per stored bit ranks every design choice, then area, then delay.
 
-Every view is generated from the Python 3.11 sources here. Layout is drawn with klayout.db through the project's own PCells, schematics (CDL) are written from the sizing table cells/sizing.toml and never from the layout, and LEF abstracts are read back from the layout. The template and every kit rule that the generators use are held in one rule table, tech/rules.toml.
+Every view is generated from the Python 3.11 sources here. Layout is drawn with klayout.db through the project's own PCells, schematics (CDL) are written from the sizing table cells/sizing.toml and never from the layout, and LEF abstracts are read back from the layout. Liberty comes from the project's own ngspice runs on the netlist that `signoff extract` writes, and the Verilog models and datasheets are written from the committed Liberty. The template and every kit rule that the generators use are held in one rule table, tech/rules.toml.
 
 ## Cells
 
@@ -10,9 +10,9 @@ Every view is generated from the Python 3.11 sources here. Layout is drawn with 
 |---|---|---|---|
 | tap | well ties, VPWR to the nwell and VGND to the substrate | 1 | drawn, signed off in the drawn checks |
 | fill_1, fill_4 | row fill, wells and bands only | 1, 4 | drawn, signed off in the drawn checks |
-| inv_1 | Y = !A | 4 | drawn, signed off in the drawn checks; timing views pending |
+| inv_1 | Y = !A | 4 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
 
-The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, mux2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
+Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, mux2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
 
 Rows are 4.07 um high (11 met1 tracks of 0.37 um) on the site oxscan_core of 0.48 um. Adjacent rows are flipped and share their rails, so the nwell, thick oxide and implant bands lie at the same heights in every cell. Taps must be placed no more than 28 um apart along a row, and each row must be filled end to end with fill_1 and fill_4.
 
@@ -25,8 +25,9 @@ You need these tools on the PATH, with the SKY130 PDK (sky130A) under $PDK_ROOT:
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and model checks |
 | Magic, Netgen | run by signoff for DRC, extraction and LVS |
 | ngspice 45 | characterisation and the studies |
+| Icarus Verilog, Yosys, OpenSTA | run by signoff to read the Verilog models and Liberty |
 | KLayout (the klayout Python module) | layout generation |
-| GNU make, Python 3.11 | the build |
+| GNU make, Python 3.11 with NumPy, SciPy and Jinja2 | the build |
 
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list signoff/pending, and no release is cut while that list holds a row.
 
@@ -40,27 +41,35 @@ Pass the tests:
 
     make test
 
-`make` writes the views into build/: the site LEF and track file (build/tech), the CDL (build/cdl), the GDS (build/gds) and the LEF (build/lef). After a change, `make views` copies the rebuilt CDL, LEF and template views over the committed ones, and `make signoff` judges the build with `signoff run signoff/oxscan.toml`.
+`make` writes the views into build/: the site LEF and track file (build/tech), the CDL (build/cdl), the GDS (build/gds), the LEF (build/lef), the extracted netlists (build/extracted), the Liberty (build/lib), and the Verilog models and datasheets written from the committed Liberty (build/verilog, build/doc/cells). The tests read the extracted netlists, so `make` must run before `make test`. After a change, `make views` copies the rebuilt views over the committed ones and writes the Verilog models and datasheets again from the new Liberty. `make signoff` judges the build with `signoff run signoff/oxscan.toml`.
 
 ## Build and CI
 
-.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every view, reruns the gate-length study (`make study`), runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
+.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every layout view, extracts the cells, characterises them on that extraction, writes the Verilog models and datasheets, reruns the gate-length study (`make study`), runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
 
-| Run | Whole CI | Sign-off run |
+| Run | Whole CI | Characterisation stage | Sign-off run |
+|---|---|---|---|
+| .ci/run on a clean clone of main at a9e8d84, 8 cores, empty HOME, 2026-12-20 | 90 s (install 12 s, rebuild 2 s, extraction 2 s, characterisation 37 s, models 1 s, study 2 s, tests 22 s, sign-off 12 s) | 37 s, of which the benchmark below takes 24 s | 12 s, ending SIGNOFF OPEN |
+| the same, pinned to 2 cores with taskset | 100 s (install 15 s, rebuild 2 s, extraction 3 s, characterisation 35 s, models 1 s, study 3 s, tests 25 s, sign-off 16 s) | 35 s, of which the benchmark takes 23 s | 16 s, ending SIGNOFF OPEN |
+
+The characterisation stage also times one cell at one corner with the model subset and with the kit's full model library. The whole stage with the full library was run once by hand, as `taskset -c 0,1 python3 -m oxscan.char /tmp/fulllib --models full` in the same clone, and gave Liberty equal to the subset's.
+
+| Characterisation, 2 cores (run above) | Model subset | Full library |
 |---|---|---|
-| .ci/run on a clean clone of main, pinned to 2 cores with taskset, empty HOME, 2026-12-20 | 122 s (install 17 s, rebuild 2 s, gate-length study 86 s, tests 2 s, sign-off 15 s) | 15 s, ending SIGNOFF OPEN |
+| inv_1 at tt_025C_3v30 | 7.0 s | 16.2 s |
+| whole stage, inv_1 at both corners | 9.5 s | 21.1 s |
 
-The whole CI must end within 60 minutes on 2 cores. The gate-length study is the longest stage so far, because each of its 18 ngspice decks loads the kit's full model library.
+The whole CI must end within 60 minutes on 2 cores, and the characterisation stage has a budget of 12 minutes.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| oxscan/ | the Python package: rule table, PCells, cell generators, CDL and LEF writers, studies |
+| oxscan/ | the Python package: rule table, PCells, cell generators, CDL and LEF writers, ngspice decks and runs, characteriser, Verilog and datasheet writers, studies |
 | tech/ | rules.toml, with the site LEF and track file generated from it |
-| cells/ | sizing.toml and the generated CDL |
-| lef/ | committed LEF abstracts |
+| cells/ | sizing.toml, characterisation.toml and the generated CDL |
+| lef/, lib/, verilog/ | committed LEF abstracts, Liberty and Verilog models |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | user guide pages and the design review table |
+| doc/ | user guide pages, the cells' datasheets (doc/cells/) and the design review table |
 | reports/ | short study reports |
 | tests/ | pytest tests; cases/ holds inputs written here, fixtures/ files taken from elsewhere, faults/ deliberate test bugs |
