@@ -303,3 +303,57 @@ def test_canned_leakage_reads(canned_plan):
 def test_garbled_leakage_fails(canned_plan, change, error, message):
     with pytest.raises(error, match=message):
         read_leakage(canned_plan, change(canned_leakage()))
+
+
+# the leakage level band
+
+@pytest.mark.parametrize("volts, passes", [(0.329, True), (0.331, False)])
+def test_leakage_output_level_at_the_band(canned_plan, volts, passes):
+    text = canned_leakage().replace("out1_y = 2.007228e-12", f"out1_y = {volts}")
+    if passes:
+        read_leakage(canned_plan, text)
+    else:
+        with pytest.raises(CharError, match=f"state A Y is at {volts} V"):
+            read_leakage(canned_plan, text)
+
+
+# the bound between grid points
+
+def between_case(plan_, settings, scale, floor_only=False):
+    """Tables on a plane, where interpolation is exact, and midpoint runs off the plane by scale."""
+    loads = settings.cell_loads("inv_1")
+    slews = np.array(settings.slews)
+    plane = 1e-12 if floor_only else 100e-12
+    grid = {kind: plane + 0 * np.add.outer(slews, np.array(loads)) for kind in ("delay", "transition", "energy")}
+    arc = arcs(["A"], {"Y": "!A"})["A", "Y"]
+    measured = {}
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            measured[f"bx_{i}_{j}"] = ({("Y", "fall", "rise"): (plane * scale, plane, 0.0)}, {})
+    return arc, measured, grid
+
+
+# the bound is 5% of the simulated value, so the table may lie 5.26% under it or 4.76% over it
+@pytest.mark.parametrize("scale, passes", [(1.052, True), (1.054, False), (0.953, True), (0.951, False)])
+def test_between_points_at_the_percentage(canned_plan, settings, scale, passes):
+    from oxscan.char.characterise import check_between
+
+    arc, measured, grid = between_case(canned_plan, settings, scale)
+    if passes:
+        assert check_between(canned_plan, measured, arc, "Y", "fall", grid) <= 1
+    else:
+        with pytest.raises(CharError, match="inv_1 A to Y fall delay at tt_025C_3v30: between points"):
+            check_between(canned_plan, measured, arc, "Y", "fall", grid)
+
+
+@pytest.mark.parametrize("scale, passes", [(2.99, True), (3.01, False)])
+def test_between_points_at_the_floor(canned_plan, settings, scale, passes):
+    from oxscan.char.characterise import check_between
+
+    # a table of 1 ps sits under the 2 ps floor, so a midpoint of 3 ps is just at the bound
+    arc, measured, grid = between_case(canned_plan, settings, scale, floor_only=True)
+    if passes:
+        check_between(canned_plan, measured, arc, "Y", "fall", grid)
+    else:
+        with pytest.raises(CharError, match="the grid needs more points"):
+            check_between(canned_plan, measured, arc, "Y", "fall", grid)
