@@ -47,7 +47,7 @@ Pin capacitance and energy
 
 The capacitance of an input is the charge that its source delivers over a full swing, beyond its standing current, divided by the swing. It is taken at a 0.05 ns ramp into the least load of the cell, in every state of the other inputs, as ``rise_capacitance`` and ``fall_capacitance``, with their mean as ``capacitance``.
 
-The internal energy of an output edge is the energy that VPWR and VPB deliver over the half period, beyond their standing current. For a rising output, the C V\ :sup:`2` of the external load is taken off, so that a tool that adds the load's switching energy counts it once. A falling output can come out slightly negative, because the output's junction and wiring capacitance to VPB give charge back.
+The internal energy of an output edge is the energy that VPWR and VPB deliver over the half period, beyond their standing current. For a rising output, the C V\ :sup:`2` of the external load is taken off, so that a tool that adds the load's switching energy counts it once. The figure of a falling output is negative for inv_1 (from -11.5 to 7.1 fJ at tt_025C_3v30 and from -9.4 to -1.3 fJ at ss_100C_3v00, in the committed Liberty), because the rising input drives charge through the pfet's gate and the wiring capacitance of A back into VPWR and VPB. The rise and fall figures are only meaningful as a pair, and the sign-off compares their sum.
 
 Leakage
 -------

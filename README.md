@@ -49,15 +49,15 @@ Pass the tests:
 
 | Run | Whole CI | Characterisation stage | Sign-off run |
 |---|---|---|---|
-| .ci/run on a clean clone of main at a9e8d84, 8 cores, empty HOME, 2026-12-20 | 90 s (install 12 s, rebuild 2 s, extraction 2 s, characterisation 37 s, models 1 s, study 2 s, tests 22 s, sign-off 12 s) | 37 s, of which the benchmark below takes 24 s | 12 s, ending SIGNOFF OPEN |
-| the same, pinned to 2 cores with taskset | 100 s (install 15 s, rebuild 2 s, extraction 3 s, characterisation 35 s, models 1 s, study 3 s, tests 25 s, sign-off 16 s) | 35 s, of which the benchmark takes 23 s | 16 s, ending SIGNOFF OPEN |
+| .ci/run on a clean clone of main at b1efd49, 8 cores, empty HOME, 2026-12-20 | 92 s (install 15 s, rebuild 2 s, extraction 2 s, characterisation 35 s, models 2 s, study 1 s, tests 23 s, sign-off 12 s) | 35 s, of which the benchmark below takes 23 s | 12 s, ending SIGNOFF OPEN |
+| the same, pinned to 2 cores with taskset | 95 s (install 15 s, rebuild 1 s, extraction 3 s, characterisation 35 s, models 1 s, study 2 s, tests 22 s, sign-off 16 s) | 35 s, of which the benchmark takes 23 s | 16 s, ending SIGNOFF OPEN |
 
-The characterisation stage also times one cell at one corner with the model subset and with the kit's full model library. The whole stage with the full library was run once by hand, as `taskset -c 0,1 python3 -m oxscan.char /tmp/fulllib --models full` in the same clone, and gave Liberty equal to the subset's.
+The characterisation stage also times one cell at one corner with the model subset and with the kit's full model library. The whole stage with the full library was run once outside CI, after the 2-core CI run, as `taskset -c 0,1 python3 -m oxscan.char /tmp/fulllib2 --models full` in the same clone, and gave Liberty equal to the subset's.
 
-| Characterisation, 2 cores (run above) | Model subset | Full library |
+| Characterisation, 2 cores (runs above) | Model subset | Full library |
 |---|---|---|
-| inv_1 at tt_025C_3v30 | 7.0 s | 16.2 s |
-| whole stage, inv_1 at both corners | 9.5 s | 21.1 s |
+| inv_1 at tt_025C_3v30 | 7.7 s | 15.4 s |
+| whole stage, inv_1 at both corners | 9.7 s | 29.5 s |
 
 The whole CI must end within 60 minutes on 2 cores, and the characterisation stage has a budget of 12 minutes.
 
