@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from oxscan import sizing, spice, tech
-from oxscan.char import benches, liberty, measure, settings as char_settings
+from oxscan.char import benches, liberty, measure
 from oxscan.char.benches import Point
 from oxscan.char.characterise import EXTRACTED_DIR, CharError, plan, read_leakage, read_point, read_timing
 from oxscan.logic import arcs
@@ -23,18 +23,8 @@ def cell():
 
 
 @pytest.fixture(scope="module")
-def settings():
-    return char_settings.load()
-
-
-@pytest.fixture(scope="module")
 def options():
     return spice.read_options()
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return spice.read_corners()
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,6 @@ import pytest
 
 from oxscan import sizing, spice, tech
 from oxscan.char import liberty
-from oxscan.char import settings as char_settings
 from oxscan.char.characterise import ArcTables, CellResult
 from oxscan.char.liberty import LibertyError
 
@@ -186,19 +185,9 @@ def test_shipped_library_reads():
 # writer
 
 @pytest.fixture(scope="module")
-def rules():
-    return tech.load()
-
-
-@pytest.fixture(scope="module")
 def cells(rules):
     table = sizing.load(rules=rules)
     return table["tap"], table["inv_1"]
-
-
-@pytest.fixture(scope="module")
-def settings():
-    return char_settings.load()
 
 
 def grid(slews, loads, start, step):

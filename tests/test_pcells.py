@@ -5,15 +5,9 @@ import math
 import klayout.db as db
 import pytest
 
-from oxscan import tech
 from oxscan.pcells import Canvas, contact_array, mos, tap, via_stack
 from oxscan.pcells.mos import diff_length
 from oxscan.tech import RuleError, to_dbu
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return tech.load()
 
 
 @pytest.fixture

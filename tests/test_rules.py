@@ -17,11 +17,6 @@ RAIL_WIDTH_LIMIT = 0.60
 
 
 @pytest.fixture(scope="module")
-def rules():
-    return tech.load()
-
-
-@pytest.fixture(scope="module")
 def raw():
     return tomllib.loads(tech.RULES_PATH.read_text())
 

@@ -6,14 +6,9 @@ import tomllib
 
 import pytest
 
-from oxscan import sizing, tech
+from oxscan import sizing
 from oxscan.pcells.mos import diff_length
 from oxscan.tech import RuleError
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return tech.load()
 
 
 @pytest.fixture(scope="module")

@@ -6,8 +6,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from oxscan import datasheet, sizing, spice, tech, verilog
-from oxscan.char import liberty, settings as char_settings
+from oxscan import datasheet, sizing, tech, verilog
+from oxscan.char import liberty
 
 LIB_DIR = tech.ROOT / "lib"
 
@@ -15,16 +15,6 @@ LIB_DIR = tech.ROOT / "lib"
 @pytest.fixture(scope="module")
 def table():
     return sizing.load()
-
-
-@pytest.fixture(scope="module")
-def settings():
-    return char_settings.load()
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return spice.read_corners()
 
 
 @pytest.fixture(scope="module")
