@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from oxscan import sizing, spice, tech
 from oxscan.char import liberty, measure, settings as char_settings
 from oxscan.netlist import PREFIX
@@ -48,9 +46,9 @@ def cell_group(library, cell, corner):
         raise DatasheetError(f"the Liberty of {corner} holds no cell {PREFIX}{cell.name}") from None
 
 
-def nearest(values, wanted, what):
-    at = int(np.argmin(np.abs(np.asarray(values) - wanted)))
-    if not np.isclose(values[at], wanted, rtol=1e-6, atol=0):
+def grid_entry(values, wanted, what):
+    at = liberty.grid_index(values, wanted)
+    if at is None:
         raise DatasheetError(f"{what}: the table has no entry at {wanted:g}")
     return at
 
@@ -110,9 +108,9 @@ def page(cell, libraries, settings, rules):
                     slews, table_loads, values = liberty.table(library, timing.one(kind))
                     for slew in picked_slews:
                         row = [corner, f"{related} to {output} {kind.split('_')[1]}", figure(slew * 1e9, 3)]
-                        i = nearest(slews, slew, f"{cell.name} {kind} at {corner}")
+                        i = grid_entry(slews, slew, f"{cell.name} {kind} at {corner}")
                         for load in picked_loads:
-                            j = nearest(table_loads, load, f"{cell.name} {kind} at {corner}")
+                            j = grid_entry(table_loads, load, f"{cell.name} {kind} at {corner}")
                             row.append(figure(values[i, j] * 1e9))
                         rows.append(row)
     header = ["Corner", "Arc", "Input slew (ns)", *(f"{figure(load * 1e15, 3)} fF" for load in picked_loads)]

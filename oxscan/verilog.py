@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from oxscan import logic, sizing, spice, tech
 from oxscan.char import liberty, settings as char_settings
 from oxscan.netlist import PREFIX
@@ -28,11 +26,10 @@ def typical_corner(corners):
 def entry(library, group, slew, load, what):
     """The table value at exactly this grid point, in ns."""
     slews, loads, values = liberty.table(library, group)
-    rows = np.flatnonzero(np.isclose(slews, slew, rtol=1e-6, atol=0))
-    columns = np.flatnonzero(np.isclose(loads, load, rtol=1e-6, atol=0))
-    if len(rows) != 1 or len(columns) != 1:
+    row, column = liberty.grid_index(slews, slew), liberty.grid_index(loads, load)
+    if row is None or column is None:
         raise ModelError(f"{what}: the table has no entry at slew {slew * 1e9:g} ns and load {load * 1e15:g} fF")
-    return float(values[rows[0], columns[0]]) / 1e-9
+    return float(values[row, column]) / 1e-9
 
 
 def delays(library, cell, slew, load):

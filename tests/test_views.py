@@ -125,4 +125,4 @@ def test_page_fails_without_leakage(table, settings, libraries):
 
 def test_excerpt_off_the_grid_fails():
     with pytest.raises(datasheet.DatasheetError, match="has no entry at 0.11"):
-        datasheet.nearest([0.1, 0.2], 0.11, "inv_1 cell_rise")
+        datasheet.grid_entry([0.1, 0.2], 0.11, "inv_1 cell_rise")

@@ -236,3 +236,9 @@ def table(library, group):
         raise LibertyError(f"{group.kind} ({group.name}) holds {values.shape[0]} x {values.shape[1]} values for a "
                            f"{len(slews)} x {len(loads)} template")
     return slews * NS, loads * PF, values * (PJ if energy else NS)
+
+
+def grid_index(index, value):
+    """The position of value among a table's index entries, or None where it is no entry."""
+    found = np.flatnonzero(np.isclose(index, value, rtol=1e-6, atol=0))
+    return int(found[0]) if len(found) == 1 else None
