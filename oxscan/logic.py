@@ -107,11 +107,6 @@ class Arc:
     sense: str
     sides: tuple  # of ((pin, level), ...) tuples, one per side state
 
-    def output_edge(self, side, input_rising, tree):
-        """1 when the output rises as the input makes this edge in this side state."""
-        levels = dict(side) | {self.pin: int(input_rising)}
-        return evaluate(tree, levels)
-
 
 def arcs(inputs, functions):
     """Every arc of a combinational cell: {(pin, output): Arc}."""

@@ -152,8 +152,8 @@ def test_inverter_arc():
     assert (arc.pin, arc.output, arc.sense) == ("A", "Y", "negative_unate")
     assert arc.sides == ((),)
     tree = logic.parse("!A")
-    assert arc.output_edge((), True, tree) == 0
-    assert arc.output_edge((), False, tree) == 1
+    assert logic.evaluate(tree, {"A": 1}) == 0
+    assert logic.evaluate(tree, {"A": 0}) == 1
 
 
 def test_nand_arcs():
@@ -173,8 +173,8 @@ def test_mux_arcs():
     assert select.sense == "non_unate"
     assert set(select.sides) == {(("A0", 0), ("A1", 1)), (("A0", 1), ("A1", 0))}
     tree = logic.parse(MUX)
-    assert select.output_edge((("A0", 0), ("A1", 1)), True, tree) == 1
-    assert select.output_edge((("A0", 1), ("A1", 0)), True, tree) == 0
+    assert logic.evaluate(tree, {"A0": 0, "A1": 1, "S": 1}) == 1
+    assert logic.evaluate(tree, {"A0": 1, "A1": 0, "S": 1}) == 0
 
     # check the data pins
     for pin, level in (("A0", 0), ("A1", 1)):

@@ -57,10 +57,6 @@ class Plan:
     points: dict = field(default_factory=dict)       # pin: [Point]
     states: list = field(default_factory=list)
 
-    @property
-    def label(self):
-        return f"{self.cell.name} at {self.corner.name}"
-
 
 def netlist_path(cell, folder=EXTRACTED_DIR):
     path = Path(folder) / f"{PREFIX}{cell.name}.spice"
@@ -134,23 +130,26 @@ def read_point(plan_, pin, point):
     deck = f"{cell.name} {pin} at {corner.name}"
     columns = benches.columns(cell, pin)
     table = spice.read_table(plan_.folder / pin / f"{point.name}.txt", columns, deck)
+    trees = {output: logic.parse(text) for output, text in cell.functions.items()}
+    where = (f"at {corner.name}, slew {point.slew * 1e9:.4g} ns, load {point.load * 1e15:.4g} fF, "
+             f"side {point.side or 'none'}")
     found, charges = {}, {}
     for edge, half in halves(table, point, settings).items():
         # measure the input's charge and the supplies' energy over this half
         rising = edge == "rise"
         levels = dict(point.side) | {pin: int(rising)}
         source = half[f"v({benches.node(pin)})"]
+        measure.settled(source, vdd if rising else 0.0, vdd, f"{cell.name} {pin} {edge} {where} (input)",
+                        settings.settle)
         charges[edge] = measure.charge(half["time"], half[f"i(v_{benches.node(pin)})"])
         supplied = sum(measure.charge(half["time"], half[f"i(v_{benches.node(supply)})"]) for supply in POWERED) * vdd
+
         # measure each output that the edge moves
-        for output, text in cell.functions.items():
-            tree = logic.parse(text)
+        for output, tree in trees.items():
             after = logic.evaluate(tree, levels)
             before = logic.evaluate(tree, dict(point.side) | {pin: int(not rising)})
             sink = half[f"v({benches.node(output)})"]
-            arc = (f"{cell.name} {pin} {edge} to {output} at {corner.name}, slew {point.slew * 1e9:.4g} ns, "
-                   f"load {point.load * 1e15:.4g} fF, side {point.side or 'none'}")
-            measure.settled(source, vdd if rising else 0.0, vdd, arc + " (input)", settings.settle)
+            arc = f"{cell.name} {pin} {edge} to {output} {where}"
             measure.settled(sink, vdd if after else 0.0, vdd, arc, settings.settle)
             if after == before:
                 continue
