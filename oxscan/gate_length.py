@@ -54,13 +54,9 @@ def deck_name(kind, length, suffix=""):
     return f"{kind}_l{length:.2f}".replace(".", "p") + suffix
 
 
-def deck_header(title, deck, corner, models):
-    return spice.header(title, corner, deck.options, models, COMMAND)
-
-
 def deck_text(deck, corner, models="subset"):
     bias = BIAS[deck.kind]
-    lines = deck_header(f"off {deck.kind}fet W {WIDTH} um L {deck.length} um", deck, corner, models)
+    lines = spice.header(f"off {deck.kind}fet W {WIDTH} um L {deck.length} um", corner, deck.options, models, COMMAND)
     lines += [f"V{terminal} {terminal} 0 {bias[terminal]}" for terminal in TERMINALS]
     lines += [
         f"X1 d g s b {MODELS[deck.kind]} w={WIDTH} l={deck.length}",
@@ -76,7 +72,7 @@ def deck_text(deck, corner, models="subset"):
 def cell_deck_text(deck, corner, cell, models="subset"):
     """inv_1 from the sizing table as one cell, with A held at the deck's state."""
     level = SUPPLY if deck.state else 0.0
-    lines = deck_header(f"{cell.name} with A = {deck.state}", deck, corner, models)
+    lines = spice.header(f"{cell.name} with A = {deck.state}", corner, deck.options, models, COMMAND)
     lines += [
         f"Vpwr VPWR 0 {SUPPLY}",
         f"Vpb VPB 0 {SUPPLY}",
