@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from oxscan import sizing, spice, tech
+from oxscan.char import settings as char_settings
+from oxscan.netlist import number
 from oxscan.pcells.mos import MODELS, diff_length
 from oxscan.spice import SpiceError
 
@@ -16,8 +18,7 @@ REPORT_PATH = tech.ROOT / "reports" / "gate_length.md"
 CORNER = "tt_025C_3v30"
 SUPPLY = 3.3
 WIDTH = 0.42
-WIDEST = 8
-SAVING = 0.5
+WIDEST = 12
 CELL = "inv_1"
 CELL_SOURCES = ("pwr", "pb", "gnd", "nb", "a")
 CELL_TOLERANCE = 0.10
@@ -48,18 +49,56 @@ class Point:
     deck: Deck
     off: float
     supply: float
+    ground: float
 
 
 def deck_name(kind, length, suffix=""):
     return f"{kind}_l{length:.2f}".replace(".", "p") + suffix
 
 
-def deck_text(deck, corner, models="subset"):
+def end_column(rules):
+    """Diffusion from the PCell's end edge to its gate, in um."""
+    keys = ("licon_diff_enclosure_end", "licon_size", "licon_to_gate")
+    return round(sum(rules.kit_dbu(key) for key in keys) * tech.DBU, 3)
+
+
+def junctions(width, column):
+    """Drain and source areas (um2) and perimeters (um) of one end column."""
+    area = width * column
+    perimeter = 2 * (width + column)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
+def sizes(width, length, column):
+    """Instance parameters of one finger with an end column at drain and source."""
+    areas = " ".join(f"{key}={value:.6g}" for key, value in junctions(width, column).items())
+    return f"{areas} w={number(width)} l={number(length)}"
+
+
+def device_line(cell, device, column):
+    """One device of a sizing-table cell as an X line, with the junctions of an end column."""
+    if device.fingers != 1:
+        raise StudyError(f"{cell.name} device {device.name} has {device.fingers} fingers; "
+                         "the junctions are set for one")
+    return (f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} {MODELS[device.kind]} "
+            f"{sizes(device.w, device.l, column)}")
+
+
+def junction_text(width, column):
+    """The report's account of the junctions given to every device."""
+    area = junctions(width, column)
+    return (f"Every device is given the junctions of the PCell's end column, which runs {column:g} um from the end "
+            f"of the diffusion to the gate: ad = as = W x {column:g} um = {area['ad']:.4g} um2 and "
+            f"pd = ps = 2 (W + {column:g} um) = {area['pd']:.4g} um. These are the values that the extraction of "
+            "inv_1 gives its devices.")
+
+
+def deck_text(deck, corner, column, models="subset"):
     bias = BIAS[deck.kind]
     lines = spice.header(f"off {deck.kind}fet W {WIDTH} um L {deck.length} um", corner, deck.options, models, COMMAND)
     lines += [f"V{terminal} {terminal} 0 {bias[terminal]}" for terminal in TERMINALS]
     lines += [
-        f"X1 d g s b {MODELS[deck.kind]} w={WIDTH} l={deck.length}",
+        f"X1 d g s b {MODELS[deck.kind]} {sizes(WIDTH, deck.length, column)}",
         ".control",
         "op",
         "print " + " ".join(f"i(v{terminal})" for terminal in TERMINALS),
@@ -69,8 +108,8 @@ def deck_text(deck, corner, models="subset"):
     return "\n".join(lines) + "\n"
 
 
-def cell_deck_text(deck, corner, cell, models="subset"):
-    """inv_1 from the sizing table as one cell, with A held at the deck's state."""
+def cell_deck_text(deck, corner, cell, column, models="subset"):
+    """inv_1 from the sizing table as one cell with end-column junctions, A held at the deck's state."""
     level = SUPPLY if deck.state else 0.0
     lines = spice.header(f"{cell.name} with A = {deck.state}", corner, deck.options, models, COMMAND)
     lines += [
@@ -80,9 +119,7 @@ def cell_deck_text(deck, corner, cell, models="subset"):
         "Vnb VNB 0 0",
         f"Va A 0 {level}",
     ]
-    for device in cell.devices:
-        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
-                     f"{MODELS[device.kind]} w={device.w} l={device.l} m={device.fingers}")
+    lines += [device_line(cell, device, column) for device in cell.devices]
     lines += [
         ".control",
         "op",
@@ -95,6 +132,10 @@ def cell_deck_text(deck, corner, cell, models="subset"):
 
 def cell_supply(currents):
     return -sum(currents[source] for source in ("pwr", "pb"))
+
+
+def cell_ground(currents):
+    return sum(currents[source] for source in ("gnd", "nb"))
 
 
 def check_cell(single, whole, tolerance=CELL_TOLERANCE):
@@ -136,6 +177,10 @@ def supply_current(kind, currents):
     return -sum(currents[terminal] for terminal in TERMINALS if BIAS[kind][terminal] == SUPPLY)
 
 
+def ground_current(kind, currents):
+    return sum(currents[terminal] for terminal in TERMINALS if BIAS[kind][terminal] == 0)
+
+
 def diffusion(rules, length):
     """Diffusion length and cell width in sites for one finger of length L, in um and sites."""
     length_dbu = diff_length(rules, tech.to_dbu(length), 1)
@@ -157,35 +202,87 @@ def lengths(rules):
     return [round(value * tech.DBU, 3) for value in found]
 
 
-def pick_length(rows):
-    """Pick L from (L, mean leakage, sites) rows.
+def nanometres(length):
+    return round(length * 1000)
 
-    Within one cell width the least leakage wins, the shorter L on a tie. Starting from the narrowest cell, a
-    wider one is taken only when it at least halves the mean leakage for every site that it adds.
+
+def pick_steps(rows, pitch):
+    """Apply the length rule to (L, mean leakage) rows from the shortest L; returns the pick and its steps.
+
+    Each step is (L, leakage, (L, leakage) it is held against, fall needed, taken). A longer L is taken only when
+    the mean leakage falls by at least 2 for every pitch of gate length added to every gate.
     """
     rows = list(rows)
     if not rows:
         raise ValueError("no gate lengths to pick from")
-    best = {}
-    for length, leakage, sites in rows:
+    if not (math.isfinite(pitch) and pitch > 0):
+        raise ValueError(f"the pitch {pitch} is not a positive length")
+    for length, leakage in rows:
+        if not (math.isfinite(length) and length > 0):
+            raise ValueError(f"L = {length} is not a positive length")
         if not math.isfinite(leakage) or leakage < 0:
             raise ValueError(f"L = {length} um has a leakage of {leakage}, not a finite non-negative number")
-        if sites not in best or (leakage, length) < (best[sites][1], best[sites][0]):
-            best[sites] = (length, leakage, sites)
-    widths = sorted(best)
-    chosen = best[widths[0]]
-    for sites in widths[1:]:
-        length, leakage, _ = best[sites]
-        if leakage <= chosen[1] * SAVING ** (sites - chosen[2]):
-            chosen = best[sites]
-    return chosen[0]
+    if len({nanometres(length) for length, _ in rows}) != len(rows):
+        raise ValueError("a gate length is given twice")
+    rows.sort()
+
+    # walk up from the shortest length
+    chosen = rows[0]
+    steps = [(*chosen, None, None, True)]
+    for length, leakage in rows[1:]:
+        needed = 2 ** ((nanometres(length) - nanometres(chosen[0])) / nanometres(pitch))
+        # Allow a part in 1e9 so that a fall of exactly the price survives round-off and is taken.
+        taken = leakage * needed <= chosen[1] * (1 + 1e-9)
+        steps.append((length, leakage, chosen, needed, taken))
+        if taken:
+            chosen = (length, leakage)
+    return chosen[0], steps
 
 
-def simulate(decks, corner, out=STUDY_DIR, cell=None, models="subset"):
+def pick_length(rows, pitch):
+    """The gate length that the length rule picks from (L, mean leakage) rows."""
+    return pick_steps(rows, pitch)[0]
+
+
+def pick_in_sweep(rows, pitch, name):
+    """Apply the length rule, refusing a pick at the longest length of the sweep.
+
+    A pick at the end of the sweep is no pick, because no longer length was held against it.
+    """
+    picked, steps = pick_steps(rows, pitch)
+    if steps[-1][4]:
+        raise StudyError(f"{name}: the rule took L = {picked:.2f} um, the longest length of the sweep, so the sweep "
+                         "must go longer (a pick at the end of the sweep is no pick)")
+    return picked, steps
+
+
+def fall(against, leakage):
+    return against / leakage if leakage > 0 else math.inf
+
+
+def steps_table(steps):
+    """Markdown rows of the length rule, one per length."""
+    lines = [
+        "| L (um) | Mean (pA) | Held against | Falls by | Needs | Taken |",
+        "|--------|-----------|--------------|----------|-------|-------|",
+    ]
+    for length, leakage, against, needed, taken in steps:
+        if against is None:
+            lines.append(f"| {length:.2f} | {pico(leakage)} | shortest | | | yes |")
+            continue
+        lines.append(f"| {length:.2f} | {pico(leakage)} | L = {against[0]:.2f} um | "
+                     f"{fall(against[1], leakage):.3g} | {needed:.3g} | {'yes' if taken else 'no'} |")
+    return lines
+
+
+def simulate(decks, corner, column, out=STUDY_DIR, cell=None, models="subset"):
     # write and run every deck, side by side
     jobs = {}
     for deck in decks:
-        text = cell_deck_text(deck, corner, cell, models) if deck.kind == "cell" else deck_text(deck, corner, models)
+        if deck.kind == "cell":
+            text = cell_deck_text(deck, corner, cell, column, models)
+        else:
+            text = deck_text(deck, corner, column, models)
         jobs[deck.name] = (Path(out) / deck.name, text)
     outputs = spice.run_all(jobs, log=lambda line: print(f"gate_length: {line}", flush=True))
 
@@ -194,10 +291,11 @@ def simulate(decks, corner, out=STUDY_DIR, cell=None, models="subset"):
     for deck in decks:
         if deck.kind == "cell":
             currents = parse_currents(outputs[deck.name], deck.name, CELL_SOURCES)
-            points[deck.name] = Point(deck, cell_supply(currents), cell_supply(currents))
+            points[deck.name] = Point(deck, cell_ground(currents), cell_supply(currents), cell_ground(currents))
             continue
         currents = parse_currents(outputs[deck.name], deck.name)
-        points[deck.name] = Point(deck, off_current(deck.kind, currents), supply_current(deck.kind, currents))
+        points[deck.name] = Point(deck, off_current(deck.kind, currents), supply_current(deck.kind, currents),
+                                  ground_current(deck.kind, currents))
     return points
 
 
@@ -205,30 +303,46 @@ def pico(amperes):
     return f"{amperes * 1e12:#.4g}"
 
 
-def report(corner, options, study, floor, states, picked, sized_length, checked):
+def device_table(points):
+    lines = [
+        "| Kind | L (um) | Off current (pA) | Supply current (pA) | Ground current (pA) |",
+        "|------|--------|------------------|---------------------|---------------------|",
+    ]
+    for point in points:
+        lines.append(f"| {point.deck.kind} | {point.deck.length:.2f} | {pico(point.off)} | {pico(point.supply)} | "
+                     f"{pico(point.ground)} |")
+    return lines
+
+
+def report(corner, options, column, study, floor, states, choice, sized_length, checked):
+    spice_options, dc_options = options
+    picked, steps, pitch = choice
     lines = [
         f"<!-- Generated by {COMMAND}; do not edit -->",
         "# inv_1 gate length",
         "",
         f"Measured by `{COMMAND}` at {corner.name} ({corner.process} models, {corner.temp:g} C, {corner.vdd:g} V) "
-        f"as a DC operating point, using the `[spice]` options `{options}`. Every device is W = {WIDTH} um with "
-        "one finger.",
+        f"as a DC operating point, using the `[spice]` options `{spice_options}` and the characteriser's "
+        f"operating-point options `{dc_options}`. Every device is W = {WIDTH} um with one finger.",
+        "",
+        junction_text(WIDTH, column),
         "",
         "## Off devices",
         "",
-        "Each device is biased off with |Vds| = 3.3 V and Vgs = 0. The off current is read at the drain source, "
-        "and the supply current is the sum drawn from every source at 3.3 V.",
+        "Each device is biased off with |Vds| = 3.3 V and Vgs = 0. The off current is read at the drain source. "
+        "The supply current is the sum drawn from every source at 3.3 V, and the ground current is the sum "
+        "returned to every source at 0 V.",
         "",
-        "| Kind | L (um) | Off current (pA) | Supply current (pA) |",
-        "|------|--------|------------------|---------------------|",
-    ]
-    for point in study:
-        lines.append(f"| {point.deck.kind} | {point.deck.length:.2f} | {pico(point.off)} | {pico(point.supply)} |")
-    lines += [
+        "The states below are read on the ground side. On the supply side of the off pfet, the body source "
+        "carries only the drain junction's current of under 1e-17 A, which lies under the resolution of the "
+        "solver, so it reads round-off of up to about 2.8e-17 A. On the ground side the drain source of the off "
+        "pfet carries the whole state, and the two sources of the off nfet agree with its drain source within 1%.",
+        "",
+        *device_table(study),
         "",
         "## inv_1 input states",
         "",
-        "A = 0 leaves the nfet off and A = 1 leaves the pfet off, so each state draws the off device's supply "
+        "A = 0 leaves the nfet off and A = 1 leaves the pfet off, so each state draws the off device's ground "
         "current. Sites are counted from the diffusion length of one finger and the diffusion spacing of the "
         "rule table.",
         "",
@@ -245,24 +359,23 @@ def report(corner, options, study, floor, states, picked, sized_length, checked)
         "ngspice used its own defaults. The default gmin of 1e-12 S across 3.3 V adds about 3.3 pA, which "
         "hides the device leakage.",
         "",
-        "| Kind | L (um) | Off current (pA) | Supply current (pA) |",
-        "|------|--------|------------------|---------------------|",
-    ]
-    for point in floor:
-        lines.append(f"| {point.deck.kind} | {point.deck.length:.2f} | {pico(point.off)} | {pico(point.supply)} |")
-    lines += [
+        *device_table(floor),
         "",
         "## Picked length",
         "",
-        "Within one cell width the least mean leakage is picked. Starting from the narrowest cell, a wider one "
-        "is taken only when it at least halves the mean leakage for every site that it adds.",
+        "Starting from the shortest length, a longer one is taken only when the mean leakage falls by at least "
+        f"2^(dL / {pitch:g} um), where dL is the length added to every gate. inv_1 holds one gate in each row, "
+        f"so {pitch:g} um of gate length is one site of cell width.",
+        "",
+        *steps_table(steps),
         "",
         f"Picked: L = {picked:.2f} um.",
         "",
         "## Whole-cell check",
         "",
-        f"{CELL} is written from the sizing table (L = {sized_length:.2f} um) and simulated as one cell at each input "
-        f"state. Its supply current must lie within {CELL_TOLERANCE:.0%} of the single-device state above.",
+        f"{CELL} is written from the sizing table (L = {sized_length:.2f} um), with the same junctions, and "
+        "simulated as one cell at each input state. The current that it returns to VGND and VNB must lie within "
+        f"{CELL_TOLERANCE:.0%} of the single-device state above.",
         "",
         "| A | Single device (pA) | Whole cell (pA) |",
         "|---|--------------------|-----------------|",
@@ -272,48 +385,55 @@ def report(corner, options, study, floor, states, picked, sized_length, checked)
     return "\n".join(lines) + "\n"
 
 
-def main(report_path=REPORT_PATH):
+def main(report_path=REPORT_PATH, out=STUDY_DIR):
     start = time.monotonic()
-    options = spice.read_options()
+    options = (spice.read_options(), char_settings.load().dc_options)
+    joined = " ".join(options)
     corner = spice.read_corners()[CORNER]
     if corner.vdd != SUPPLY:
         raise StudyError(f"{CORNER} runs at {corner.vdd} V, and the off bias of this study is {SUPPLY} V")
     rules = tech.load()
     sweep = lengths(rules)
+    column = end_column(rules)
     cell = sizing.load(rules=rules)[CELL]
     sized = {device.l for device in cell.devices}
     if len(sized) != 1 or sized.pop() not in sweep:
         raise StudyError(f"{CELL}'s gate lengths in the sizing table are not one length of the sweep {sweep}")
 
     # list the decks
-    study = [Deck(deck_name(kind, length), kind, length, options) for kind in BIAS for length in sweep]
-    floor = [Deck(deck_name(kind, sweep[0], "_default_gmin"), kind, sweep[0], spice.default_solver(options))
+    study = [Deck(deck_name(kind, length), kind, length, joined) for kind in BIAS for length in sweep]
+    floor = [Deck(deck_name(kind, sweep[0], "_default_gmin"), kind, sweep[0], spice.default_solver(joined))
              for kind in BIAS]
-    whole = [Deck(f"{CELL}_a{state}", "cell", cell.devices[0].l, options, state) for state in (0, 1)]
-    print(f"gate_length: {len(study) + len(floor) + len(whole)} decks at {CORNER}, options {options!r}", flush=True)
+    whole = [Deck(f"{CELL}_a{state}", "cell", cell.devices[0].l, joined, state) for state in (0, 1)]
+    print(f"gate_length: {len(study) + len(floor) + len(whole)} decks at {CORNER}, options {joined!r}, "
+          f"end column {column:g} um", flush=True)
 
-    points = simulate(study + floor + whole, corner, cell=cell)
+    points = simulate(study + floor + whole, corner, column, out, cell)
 
     # combine into inv_1 states
+    # Read each state on the ground side. The off pfet's body source carries its drain junction alone, under
+    # 1e-17 A, and reads the solver's round-off of up to 2.8e-17 A.
     states = []
     for length in sweep:
-        low = points[deck_name("n", length)].supply
-        high = points[deck_name("p", length)].supply
+        low = points[deck_name("n", length)].ground
+        high = points[deck_name("p", length)].ground
         span, sites = diffusion(rules, length)
         states.append((length, span, sites, low, high, (low + high) / 2))
-    picked = pick_length([(length, mean, sites) for length, _, sites, _, _, mean in states])
+        print(f"gate_length: L = {length:.2f} um, {sites} sites, mean {pico((low + high) / 2)} pA", flush=True)
+    pitch = rules.template("site_width")
+    picked, steps = pick_in_sweep([(length, mean) for length, _, _, _, _, mean in states], pitch, CELL)
 
     # hold the whole cell to its single-device states
     length = cell.devices[0].l
-    single = {0: points[deck_name("n", length)].supply, 1: points[deck_name("p", length)].supply}
-    checked = check_cell(single, {deck.state: points[deck.name].supply for deck in whole})
+    single = {0: points[deck_name("n", length)].ground, 1: points[deck_name("p", length)].ground}
+    checked = check_cell(single, {deck.state: points[deck.name].ground for deck in whole})
 
     # write the report
     report_path = Path(report_path)
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(report(
-        corner, options, [points[deck.name] for deck in study], [points[deck.name] for deck in floor], states, picked,
-        length, checked,
+        corner, options, column, [points[deck.name] for deck in study], [points[deck.name] for deck in floor], states,
+        (picked, steps, pitch), length, checked,
     ))
     print(f"gate_length: picked L = {picked:.2f} um", flush=True)
     print(f"gate_length: wrote {report_path} in {time.monotonic() - start:.1f} s", flush=True)

@@ -1,11 +1,14 @@
 """Gate-length study checks"""
 
+import re
 from pathlib import Path
 
 import pytest
 
-from oxscan import gate_length, spice, tech
-from oxscan.gate_length import StudyError, check_cell, off_current, parse_currents, pick_length, supply_current
+from oxscan import gate_length, sizing, spice, tech
+from oxscan.char.characterise import EXTRACTED_DIR
+from oxscan.gate_length import (StudyError, check_cell, end_column, ground_current, junctions, off_current,
+                                parse_currents, pick_in_sweep, pick_length, pick_steps, supply_current)
 from oxscan.spice import SpiceError
 
 CANNED = Path(__file__).parent / "cases" / "gate_length" / "n_l0p50.txt"
@@ -20,15 +23,17 @@ def canned():
 
 def test_parse_canned_output(canned):
     currents = parse_currents(canned, "n_l0p50")
-    assert currents == {"d": -3.58643e-12, "g": 0.0, "s": 3.570654e-12, "b": 1.578030e-14}
-    assert off_current("n", currents) == pytest.approx(3.58643e-12)
-    assert supply_current("n", currents) == pytest.approx(3.58643e-12)
+    assert currents == {"d": -3.57648e-12, "g": 0.0, "s": 3.570654e-12, "b": 5.830085e-15}
+    assert off_current("n", currents) == pytest.approx(3.57648e-12)
+    assert supply_current("n", currents) == pytest.approx(3.57648e-12)
+    assert ground_current("n", currents) == pytest.approx(3.576484e-12)
 
 
 def test_pfet_signs():
-    currents = {"d": 2.0e-14, "g": 0.0, "s": -1.0e-14, "b": -1.0e-14}
+    currents = {"d": 2.0e-14, "g": 0.0, "s": -1.5e-14, "b": -0.5e-14}
     assert off_current("p", currents) == pytest.approx(2.0e-14)
     assert supply_current("p", currents) == pytest.approx(2.0e-14)
+    assert ground_current("p", currents) == pytest.approx(2.0e-14)
 
 
 def test_garbled_number_raises(canned):
@@ -44,7 +49,7 @@ def test_unparsed_line_raises(canned):
 
 
 def test_missing_value_raises(canned):
-    cut = canned.replace("i(vb) = 1.578030e-14\n", "")
+    cut = canned.replace("i(vb) = 5.830085e-15\n", "")
     with pytest.raises(SpiceError, match="n_l0p50: no value for i\\(vb\\)"):
         parse_currents(cut, "n_l0p50")
 
@@ -56,58 +61,150 @@ def test_failed_run_raises():
 
 # length choice
 
-@pytest.mark.parametrize("rows", [
-    [(0.5, 1.8e-12, 3), (1.05, 0.09e-12, 4)],
-    [(1.05, 0.09e-12, 4), (0.5, 1.8e-12, 3)],
-])
-def test_pick_wider_cell_that_halves_leakage(rows):
-    assert pick_length(rows) == 1.05
+PITCH = 0.48
 
 
 @pytest.mark.parametrize("rows", [
-    [(1.05, 0.10e-12, 4), (1.53, 0.05e-12, 5)],
-    [(1.53, 0.05e-12, 5), (1.05, 0.10e-12, 4)],
+    [(0.5, 1.8e-12), (1.05, 0.09e-12)],
+    [(1.05, 0.09e-12), (0.5, 1.8e-12)],
 ])
-def test_pick_takes_a_site_at_exactly_half(rows):
-    assert pick_length(rows) == 1.53
+def test_pick_longer_gate_that_saves_enough(rows):
+    assert pick_length(rows, PITCH) == 1.05
 
 
 @pytest.mark.parametrize("rows", [
-    [(1.05, 0.10e-12, 4), (1.53, 0.0525e-12, 5)],
-    [(1.53, 0.0525e-12, 5), (1.05, 0.10e-12, 4)],
+    [(1.05, 0.10e-12), (1.53, 0.05e-12)],
+    [(1.53, 0.05e-12), (1.05, 0.10e-12)],
 ])
-def test_pick_refuses_a_site_just_short_of_half(rows):
-    assert pick_length(rows) == 1.05
-
-
-def test_pick_two_more_sites_need_a_quarter():
-    assert pick_length([(1.05, 0.10e-12, 4), (2.01, 0.025e-12, 6)]) == 2.01
-    assert pick_length([(1.05, 0.10e-12, 4), (2.01, 0.0263e-12, 6)]) == 1.05
+def test_pick_takes_one_pitch_at_exactly_half(rows):
+    assert pick_length(rows, PITCH) == 1.53
 
 
 @pytest.mark.parametrize("rows", [
-    [(0.8, 0.33e-12, 4), (1.05, 0.18e-12, 4)],
-    [(1.05, 0.18e-12, 4), (0.8, 0.33e-12, 4)],
+    [(1.05, 0.10e-12), (1.53, 0.05e-12 * (1 + 1e-6))],
+    [(1.53, 0.05e-12 * (1 + 1e-6)), (1.05, 0.10e-12)],
+    [(1.05, 0.10e-12), (1.53, 0.0525e-12)],
 ])
-def test_pick_least_leakage_within_one_width(rows):
-    assert pick_length(rows) == 1.05
+def test_pick_refuses_one_pitch_just_short_of_half(rows):
+    assert pick_length(rows, PITCH) == 1.05
 
 
-def test_pick_tie_within_one_width_goes_to_shorter_length():
-    rows = [(1.05, 0.10e-12, 4), (0.6, 0.10e-12, 4)]
-    assert pick_length(rows) == 0.6
-    assert pick_length(list(reversed(rows))) == 0.6
+def test_pick_two_pitches_need_a_quarter():
+    assert pick_length([(1.05, 0.10e-12), (2.01, 0.025e-12)], PITCH) == 2.01
+    assert pick_length([(1.05, 0.10e-12), (2.01, 0.025e-12 * (1 + 1e-6))], PITCH) == 1.05
 
 
-@pytest.mark.parametrize("leakage", [float("nan"), -1e-15])
-def test_pick_refuses_a_bad_leakage(leakage):
+def test_pick_prices_a_part_pitch():
+    # 0.07 um is 7/48 of a pitch, so the price is 2 ** (7 / 48), about 1.106
+    price = 2 ** (70 / 480)
+    assert pick_length([(0.5, 1.0e-12), (0.57, 1.0e-12 / price)], PITCH) == 0.57
+    assert pick_length([(0.5, 1.0e-12), (0.57, 1.0e-12 / price * (1 + 1e-6))], PITCH) == 0.5
+
+
+def test_pick_holds_each_length_against_the_running_choice():
+    rows = [(0.5, 1.0e-12), (0.98, 0.6e-12), (1.46, 0.24e-12)]
+    picked, steps = pick_steps(rows, PITCH)
+    assert picked == 1.46
+    assert [taken for *_, taken in steps] == [True, False, True]
+    assert steps[2][2] == (0.5, 1.0e-12)
+    assert steps[2][3] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("rows", [
+    [(0.8, 0.33e-12), (1.05, 0.18e-12)],
+    [(1.05, 0.18e-12), (0.8, 0.33e-12)],
+])
+def test_pick_unequal_lengths_in_both_orders(rows):
+    assert pick_length(rows, PITCH) == 1.05
+
+
+def test_pick_tie_goes_to_shorter_length():
+    rows = [(1.05, 0.10e-12), (0.6, 0.10e-12)]
+    assert pick_length(rows, PITCH) == 0.6
+    assert pick_length(list(reversed(rows)), PITCH) == 0.6
+
+
+@pytest.mark.parametrize("rows", [
+    [(0.5, 1.8e-12), (1.05, float("nan"))],
+    [(0.5, 1.8e-12), (1.05, -1e-15)],
+    [(0.5, float("nan")), (1.05, 0.09e-12)],
+    [(float("nan"), 1.8e-12), (1.05, 0.09e-12)],
+    [(-0.5, 1.8e-12), (1.05, 0.09e-12)],
+    [(1.05, 1.8e-12), (1.05, 0.09e-12)],
+])
+def test_pick_refuses_garbled_rows(rows):
     with pytest.raises(ValueError):
-        pick_length([(0.5, 1.8e-12, 3), (1.05, leakage, 4)])
+        pick_length(rows, PITCH)
+
+
+@pytest.mark.parametrize("pitch", [0.0, -0.48, float("nan")])
+def test_pick_refuses_a_bad_pitch(pitch):
+    with pytest.raises(ValueError, match="pitch"):
+        pick_length([(0.5, 1.8e-12), (1.05, 0.09e-12)], pitch)
 
 
 def test_pick_empty_raises():
-    with pytest.raises(ValueError):
-        pick_length([])
+    with pytest.raises(ValueError, match="no gate lengths"):
+        pick_length([], PITCH)
+
+
+# pick at the end of the sweep
+
+def test_pick_in_sweep_refuses_the_last_length():
+    rows = [(0.5, 1.8e-12), (0.57, 0.6e-12), (1.05, 0.08e-12)]
+    with pytest.raises(StudyError, match="inv_1: the rule took L = 1.05 um, the longest length of the sweep, so the "
+                                         "sweep must go longer"):
+        pick_in_sweep(rows, PITCH, "inv_1")
+
+
+def test_pick_in_sweep_refuses_a_sweep_of_one_length():
+    with pytest.raises(StudyError, match="must go longer"):
+        pick_in_sweep([(1.05, 0.08e-12)], PITCH, "inv_1")
+
+
+def test_pick_in_sweep_keeps_a_pick_that_a_longer_length_failed():
+    rows = [(0.5, 1.8e-12), (1.05, 0.08e-12), (1.53, 0.05e-12)]
+    picked, steps = pick_in_sweep(rows, PITCH, "inv_1")
+    assert picked == 1.05
+    assert [taken for *_, taken in steps] == [True, True, False]
+
+
+def committed_inv_1_means():
+    """(L, mean) rows of the inv_1 states table of the committed report, in amperes."""
+    text = gate_length.REPORT_PATH.read_text()
+    table = text.split("## inv_1 input states", 1)[1].split("##", 1)[0]
+    rows = []
+    for line in table.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 6 and re.fullmatch(r"[0-9.]+", cells[0]):
+            rows.append((float(cells[0]), float(cells[5]) * 1e-12))
+    return rows
+
+
+def test_inv_1_picks_3p45_from_the_committed_report(rules):
+    rows = committed_inv_1_means()
+    print(f"test: inv_1 means from the committed report: {rows}")
+    assert [length for length, _ in rows] == gate_length.lengths(rules)
+    picked, steps = pick_in_sweep(rows, rules.template("site_width"), "inv_1")
+    assert picked == 3.45
+    assert [length for length, *_, taken in steps if not taken] == [1.53, 3.93, 4.41, 4.89]
+
+
+def test_inv_1_sweep_cut_at_the_pick_must_go_longer(rules):
+    rows = [row for row in committed_inv_1_means() if row[0] <= 3.45]
+    with pytest.raises(StudyError, match="L = 3.45 um, the longest length of the sweep"):
+        pick_in_sweep(rows, rules.template("site_width"), "inv_1")
+
+
+def test_study_fails_when_it_picks_the_last_length(monkeypatch, tmp_path, rules):
+    sized = sizing.load(rules=rules)["inv_1"].devices[0].l
+    full = gate_length.lengths(rules)
+    monkeypatch.setattr(gate_length, "lengths", lambda rules: [length for length in full if length <= sized])
+    report = tmp_path / "gate_length.md"
+    with pytest.raises(StudyError, match=f"L = {sized:.2f} um, the longest length of the sweep, so the sweep must go "
+                                         "longer"):
+        gate_length.main(report, tmp_path / "study")
+    assert not report.exists()
 
 
 # decks and area
@@ -125,14 +222,34 @@ def fake_kit(monkeypatch, tmp_path):
 
 
 def test_deck_text(fake_kit):
-    deck = gate_length.Deck("p_l1p00", "p", 1.0, "gmin=1e-18 abstol=1e-16")
-    lines = gate_length.deck_text(deck, TT, "full").splitlines()
+    deck = gate_length.Deck("p_l1p00", "p", 1.0, "gmin=1e-18 abstol=1e-16 klu")
+    lines = gate_length.deck_text(deck, TT, 0.285, "full").splitlines()
     assert lines[0].startswith("* Generated by python3 -m oxscan.gate_length")
     assert f".lib {fake_kit / 'sky130.lib.spice'} tt" in lines
     assert ".temp 25" in lines
-    assert ".options gmin=1e-18 abstol=1e-16" in lines
+    assert ".options gmin=1e-18 abstol=1e-16 klu" in lines
     assert {"Vd d 0 0.0", "Vg g 0 3.3", "Vs s 0 3.3", "Vb b 0 3.3"} <= set(lines)
-    assert "X1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0" in lines
+    assert "X1 d g s b sky130_fd_pr__pfet_g5v0d10v5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 w=0.42 l=1" in lines
+
+
+# junctions
+
+def test_end_column_is_the_extracted_one(rules):
+    assert end_column(rules) == pytest.approx(0.285)
+    assert junctions(0.42, 0.285) == pytest.approx({"ad": 0.1197, "as": 0.1197, "pd": 1.41, "ps": 1.41})
+
+
+def test_junctions_match_the_extracted_inverter(rules):
+    netlist = EXTRACTED_DIR / "oxscan__inv_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing: build the library with make before the tests"
+    found = [dict(word.split("=") for word in line.split()[6:])
+             for line in netlist.read_text().splitlines() if line.startswith("X")]
+    print(f"test: extracted inv_1 devices {found}")
+    assert len(found) == 2
+    for sizes in found:
+        width = float(sizes["w"])
+        expected = junctions(width, end_column(rules))
+        assert {key: float(sizes[key]) for key in expected} == pytest.approx(expected, rel=1e-3)
 
 
 @pytest.mark.parametrize("length, span, sites", [(0.5, 1.07, 3), (0.6, 1.17, 4), (0.8, 1.37, 4), (1.0, 1.57, 4)])
@@ -142,11 +259,11 @@ def test_diffusion_and_sites(length, span, sites):
 
 # whole-cell check
 
-SINGLE = {0: 0.1755e-12, 1: 0.0102e-12}
+SINGLE = {0: 0.1655173e-12, 1: 0.0001993360e-12}
 
 
 def test_cell_check_passes_close_states():
-    rows = check_cell(SINGLE, {0: 0.1755e-12, 1: 0.01023e-12})
+    rows = check_cell(SINGLE, {0: 0.1655173e-12, 1: 0.0001993360e-12})
     assert [state for state, _, _ in rows] == [0, 1]
 
 
@@ -171,11 +288,32 @@ def test_cell_check_refuses_missing_state():
         check_cell(SINGLE, {0: SINGLE[0]})
 
 
-def test_cell_deck_holds_both_devices(fake_kit):
-    from oxscan import sizing, tech
+def test_cell_deck_holds_both_devices(fake_kit, rules):
     from oxscan.gate_length import CELL, Deck, cell_deck_text
 
-    cell = sizing.load(rules=tech.load())[CELL]
-    text = cell_deck_text(Deck("inv_1_a1", "cell", 1.05, "gmin=1e-18", 1), TT, cell, "full")
+    cell = sizing.load(rules=rules)[CELL]
+    text = cell_deck_text(Deck("inv_1_a1", "cell", 1.05, "gmin=1e-18", 1), TT, cell, 0.285, "full")
     assert "Va A 0 3.3" in text
     assert text.count("sky130_fd_pr__") == 2
+    assert text.count(" ad=0.1197 as=0.1197 pd=1.41 ps=1.41 w=0.42 ") == 2
+
+
+def test_whole_cell_against_single_devices(tmp_path, rules, settings, corners):
+    """Run inv_1 whole and as two single devices at the sizing table's length, all with end-column junctions.
+
+    Each state of the whole cell must lie within 10% of its single device, so a factor of 2 in a state, in the
+    reading of a source or in the junctions of one deck writer shows up here.
+    """
+    cell = sizing.load(rules=rules)["inv_1"]
+    length = cell.devices[0].l
+    options = f"{spice.read_options()} {settings.dc_options}"
+    decks = [gate_length.Deck(gate_length.deck_name(kind, length), kind, length, options) for kind in ("n", "p")]
+    decks += [gate_length.Deck(f"inv_1_a{state}", "cell", length, options, state) for state in (0, 1)]
+
+    # run the four decks side by side
+    points = gate_length.simulate(decks, corners[gate_length.CORNER], end_column(rules), tmp_path, cell)
+    single = {0: points[decks[0].name].ground, 1: points[decks[1].name].ground}
+    whole = {state: points[f"inv_1_a{state}"].ground for state in (0, 1)}
+    for state, expected, measured in check_cell(single, whole):
+        print(f"test: L = {length:.2f} um, A = {state}: single device {expected * 1e12:.5g} pA, "
+              f"whole cell {measured * 1e12:.5g} pA")

@@ -84,10 +84,10 @@ def timing_deck(cell, corner, pin, points, netlist, options, settings, models="s
     return "\n".join(lines) + "\n"
 
 
-def leakage_deck(cell, corner, states, netlist, options, models="subset"):
+def leakage_deck(cell, corner, states, netlist, options, models="subset", generator=GENERATOR):
     """One deck that holds one copy of the cell in each input state and solves them in one operating point."""
     vdd = corner.vdd
-    lines = spice.header(f"{PREFIX}{cell.name} leakage at {corner.name}", corner, options, models, GENERATOR)
+    lines = spice.header(f"{PREFIX}{cell.name} leakage at {corner.name}", corner, options, models, generator)
     lines.append(f".include {netlist}")
     prints = []
     for index, state in enumerate(states):
