@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 MODELS ?= subset
 BUILD := build
 
-.PHONY: all layout tech cdl gds lef extract char models verilog datasheet study views report test signoff clean
+.PHONY: all layout tech cdl gds lef extract char models verilog datasheet study views report pictures doc-pictures test signoff clean
 
 # Each step reads what the one before it wrote, so the steps run in this order and never side by side.
 .NOTPARALLEL:
@@ -47,27 +48,37 @@ verilog:
 datasheet:
 	$(PYTHON) -m oxscan.datasheet $(BUILD)/doc/cells
 
-# gate-length leakage study
+# gate-length leakage studies
 study:
 	$(PYTHON) -m oxscan.gate_length $(BUILD)/reports/gate_length.md
+	$(PYTHON) -m oxscan.mux2_gate_length $(BUILD)/reports/mux2_1_gate_length.md
 
 # copy rebuilt views over the committed ones, after a change
-views: all
+views: all pictures
 	cp $(BUILD)/tech/oxscan_site.lef $(BUILD)/tech/tracks.tcl tech/
 	cp $(BUILD)/cdl/*.cdl cells/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
+	$(PYTHON) -m oxscan.pictures publish $(BUILD)/pictures doc/cells/pictures
 	$(PYTHON) -m oxscan.verilog verilog
 	$(PYTHON) -m oxscan.datasheet doc/cells
 
-# copy a rerun study over the committed report
+# copy the rerun studies over the committed reports
 report: study
-	cp $(BUILD)/reports/gate_length.md reports/
+	cp $(BUILD)/reports/gate_length.md $(BUILD)/reports/mux2_1_gate_length.md reports/
+
+# layout pictures from the GDS that make gds wrote
+pictures:
+	$(KLAYOUT) -zz -r oxscan/pictures.py -rd gds=$(BUILD)/gds -rd out=$(BUILD)/pictures
+
+# copy the pictures for the datasheets, refusing any over the size limit
+doc-pictures: pictures
+	$(PYTHON) -m oxscan.pictures publish $(BUILD)/pictures doc/cells/pictures
 
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: all study
+signoff: all study pictures
 	$(SIGNOFF) run signoff/oxscan.toml
 
 clean:

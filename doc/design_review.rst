@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11), every case of "Cases from a second review of the plan" (rows B1 to B4) and the cases that the characterisation of inv_1 showed in the plan (rows C1 and C2), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11), every case of "Cases from a second review of the plan" (rows B1 to B4) and the cases that the characterisation of inv_1 and mux2_1 showed in the plan (rows C1 to C4), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
      - At ngspice's default gmin of 1e-12 S every reverse-biased junction leaks a false 3.3 pA at 3.3 V. The review's runs of an off pfet_g5v0d10v5 of 0.42/0.5 um (tt, 25 C) read 3.32 pA at the default and 0.023 pA at gmin = 1e-18, so inv_1's two leakage states would differ by 2x instead of more than 100x. A sign-off re-simulation at other options would also disagree with the Liberty by far more than its tolerance.
      - high
      - gmin = 1e-18 and abstol = 1e-16, written once in the ``[spice]`` table of the sign-off configuration and read from there by the characteriser. Leakage is taken from a DC operating point with the stored value forced and then confirmed on Q.
-     - ``signoff/oxscan.toml`` sets the options in its ``[spice]`` table, and the characteriser reads them from there. ``tests/test_char.py::test_leakage_moves_under_one_percent_with_gmin_tenfold_lower`` holds both states of inv_1 within 1% at tt_025C_3v30 and ss_100C_3v00, and ``test_leakage_states_within_2x_of_single_devices`` holds them within 2x of each extracted device simulated alone. The sign-off's arcs check passes inv_1's leakage states at both corners. The gate-length study measures the effect of the default gmin at 25 C (the off pfet of 0.42/0.5 um reads 0.0204 pA at gmin = 1e-18 and 3.320 pA at the default).
+     - ``signoff/oxscan.toml`` sets the options in its ``[spice]`` table, and the characteriser reads them from there. ``tests/test_char.py::test_leakage_moves_under_one_percent_with_gmin_tenfold_lower`` holds both states of inv_1 within 1% at tt_025C_3v30 and ss_100C_3v00, and ``test_leakage_states_within_2x_of_single_devices`` holds them within 2x of each extracted device simulated alone. The sign-off's arcs check passes inv_1's leakage states at both corners. The inv_1 gate-length study measures the effect of the default gmin at 25 C (the off pfet of 0.42/0.5 um with its drawn junctions reads 0.0104 pA at gmin = 1e-18 and 3.310 pA at the default).
    * - 2
      - A bank configuration with tt and ss only cannot be signed off, because an analog sign-off needs a typical corner and two extremes of process. The fast corner is also where the scan chain's hold margin is smallest.
      - high
@@ -93,7 +93,17 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
      - Every leakage operating point is solved with KLU, set in ``cells/characterisation.toml``. The datasheets say that states under about 1 fW are at the simulator's resolution.
      - ``tests/test_char.py::test_leakage_moves_under_one_percent_with_gmin_tenfold_lower`` at both corners.
    * - C2
-     - The plan's one-device figures (an off pfet_g5v0d10v5 of 0.42/0.5 um at 0.023 pA) and the gate-length study's pfet floor of 0.010 pA come from devices given no drain or source area, for which the kit's model adds a drain junction leakage of about 0.010 pA. The drawn devices carry their areas from the extraction, and the off pfet of inv_1 leaks 0.19 fA, so a test against the undrawn figures fails by a factor of about 50.
+     - The plan's one-device figures (an off pfet_g5v0d10v5 of 0.42/0.5 um at 0.023 pA) and the inv_1 gate-length study's pfet floor of 0.010 pA come from devices given no drain or source area, for which the kit's model adds a drain junction leakage of about 0.010 pA. The drawn devices carry their areas from the extraction, and the off pfet of inv_1 leaks 0.19 fA, so a test against the undrawn figures fails by a factor of about 50. The floor also held inv_1's mean leakage above 0.010 pA at every length, so the length rule refused the step from 1.05 to 2.01 um (a fall of 3.55 against 4) and picked 1.05 um.
      - medium
-     - The second simulation of inv_1's leakage uses each device as extracted, with its drain and source areas. The gate-length study is rerun with drawn junctions when it is extended to 100 C.
-     - ``tests/test_char.py::test_leakage_states_within_2x_of_single_devices``. Pending: study:gate_length_junctions.
+     - The second simulation of inv_1's leakage uses each device as extracted, with its drain and source areas. Both gate-length studies give every device the junctions of the PCell's end column (ad = as = 0.1197 um2 and pd = ps = 1.41 um at W = 0.42 um, as Magic extracts inv_1), sweep up to the longest length that fits 12 sites of inv_1 (4.89 um) and fail if the rule takes the last length of the sweep. With junctions the study picks L = 3.45 um for both inv_1 and mux2_1, and refuses the three longer lengths (3.93 um falls by 1.82 against 2 for inv_1 and by 1.86 for mux2_1).
+     - ``tests/test_char.py::test_leakage_states_within_2x_of_single_devices``. ``tests/test_gate_length.py::test_junctions_match_the_extracted_inverter`` holds the study's junctions to the extraction, ``test_whole_cell_against_single_devices`` holds the whole inv_1 within 10% of its single devices with junctions, ``test_inv_1_picks_3p45_from_the_committed_report`` and ``tests/test_mux2_gate_length.py::test_mux2_1_picks_3p45_from_the_committed_report`` hold the picks, and ``test_study_fails_when_it_picks_the_last_length`` in both files runs each study on a sweep that ends at the sized length and requires it to fail.
+   * - C3
+     - A side state that is slowest on one side of a grid point need not be slowest on the other. The S arc of mux2_1 makes X fall either through the S inverter (S rising with A0 high) or directly (S falling with A1 high), and the slower of the two changes between input slews of 1.2 and 1.6 ns. When the slew table took the slowest state's own slew, it stepped there, and at tt_025C_3v30 the table gave 201.9 ps between grid points where ngspice gave 185.7 ps, 8.7% off against the 5% bound.
+     - medium
+     - Each delay entry is the slowest side state's delay, as before, and each slew entry is the greatest slew over the side states, which bends where the slowest state changes but does not step. The sign-off takes a slew as right when it lies within the spread of the side states.
+     - ``tests/test_side_states.py`` checks the choice on unequal delays and slews given in both orders. The characteriser's own check between grid points and the sign-off's arcs check on mux2_1 at both corners.
+   * - C4
+     - With the transient options trtol=0.15 and chgtol=1e-16, one run of mux2_1 at L = 3.45 um (A0 rising with A1 high and S low, 0.05 ns into 0.8 fF, ss_100C_3v00) ran for minutes without reaching its end, while every neighbouring point took under a second. Runs cut short at 2.5 ns and at 5 ns crawled too, while runs to 3 ns and 4 ns ended at once, so the crawl depends on the step sequence and can strike any point.
+     - medium
+     - The characteriser uses trtol=0.5. At L = 1.05 um every delay and slew table of inv_1 and mux2_1 moved by under 1% (at most 0.2 of the arc bound) from trtol=0.15 to 0.5. A run that still crawls is not stopped by a count of steps.
+     - Pending: check:spice_crawl.

@@ -10,6 +10,7 @@ from oxscan.netlist import PREFIX
 COMMAND = "python3 -m oxscan.datasheet"
 LIB_DIR = tech.ROOT / "lib"
 DOC_DIR = tech.ROOT / "doc" / "cells"
+PICTURE_DIR = DOC_DIR / "pictures"
 
 
 class DatasheetError(ValueError):
@@ -53,6 +54,13 @@ def grid_entry(values, wanted, what):
     return at
 
 
+def picture(cell):
+    name = f"{PREFIX}{cell.name}.png"
+    if not (PICTURE_DIR / name).is_file():
+        return []
+    return [f".. image:: pictures/{name}", f"   :alt: Layout of {PREFIX}{cell.name}", ""]
+
+
 def page(cell, libraries, settings, rules):
     corners = list(libraries)
     sources = " and ".join(str(path.relative_to(tech.ROOT)) if path.is_relative_to(tech.ROOT) else str(path)
@@ -72,6 +80,7 @@ def page(cell, libraries, settings, rules):
         f"with an area of {area:.4f} um2. Every figure on this page is read from the committed Liberty files, which "
         "the characteriser writes from the netlist that ``signoff extract`` gives.",
         "",
+        *picture(cell),
         "Pins",
         "----",
         "",
@@ -130,8 +139,8 @@ def page(cell, libraries, settings, rules):
     rows = [[when, *(figure(values[corner]) for corner in corners)] for when, values in states.items()]
     rows.append(["mean", *(figure(groups[corner].number("cell_leakage_power")) for corner in corners)])
     lines += ["Leakage is the power drawn from every source in each input state, as a DC operating point with the "
-              "inputs held. States under about 1 fW are at the simulator's resolution, a round-off of about 3e-17 A "
-              "in each source current.", ""]
+              "inputs held. ngspice resolves each source current only in steps of about 8.7e-19 A, so a state under "
+              "about 0.03 fW (ten such steps at 3.3 V) is known only to 10% or worse.", ""]
     lines += list_table(["State", *(f"{corner} (pW)" for corner in corners)], rows)
     for corner in corners:
         (least, low), (worst, high) = measure.extremes({when: values[corner] for when, values in states.items()},

@@ -79,7 +79,13 @@ def test_subset_matches_full_library(tmp_path, cell, settings, options, corners,
 
 # leakage against gmin and against single devices
 
-@pytest.mark.parametrize("corner_name", ["tt_025C_3v30", "ss_100C_3v00"])
+# At L = 3.45 um the off pfet of inv_1 leaks about 5e-18 A at tt_025C_3v30, which is six steps of the 8.7e-19 A to
+# which ngspice resolves a source current, so the A = 1 state moves by one step (17%) with gmin. It is a listed miss.
+RESOLUTION_MISS = pytest.mark.xfail(strict=True, reason="inv_1 A = 1 at tt_025C_3v30 is six steps of the solver's "
+                                                       "current resolution; listed in signoff/pending")
+
+
+@pytest.mark.parametrize("corner_name", [pytest.param("tt_025C_3v30", marks=RESOLUTION_MISS), "ss_100C_3v00"])
 def test_leakage_moves_under_one_percent_with_gmin_tenfold_lower(tmp_path, cell, settings, options, corners,
                                                                  netlist, corner_name):
     corner = corners[corner_name]
@@ -167,7 +173,7 @@ Vpwr vpwr 0 {vdd}
 Vpb vpb 0 {vdd}
 Vgnd vgnd 0 0
 Vnb vnb 0 0
-Vin n0 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
+Vin n0 0 pwl(0 0 1n 0 1.1n {vdd} 101n {vdd} 101.1n 0)
 """
 
 
@@ -186,7 +192,7 @@ def test_fo4_delay_against_a_chain(tmp_path, cell, settings, options, corners, n
             lines += [f"X{stage}{copy} n{stage} d{stage}{copy} {supplies} oxscan__inv_1" for copy in "abc"]
     middle, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     lines += [
-        ".control", "tran 0.1n 20n 0 0.1n",
+        ".control", "tran 0.1n 200n 0 0.5n",
         f"meas tran fall trig v(n1) val={middle} rise=1 targ v(n2) val={middle} fall=1",
         f"meas tran rise trig v(n1) val={middle} fall=1 targ v(n2) val={middle} rise=1",
         f"meas tran slew_up trig v(n1) val={low} rise=1 targ v(n1) val={high} rise=1",
@@ -272,12 +278,16 @@ def test_table_stops_on_a_point_without_a_file(canned_plan, cell):
         read_timing(canned_plan, "A", arcs(cell.inputs, cell.functions))
 
 
+def leakage_inputs(plan_):
+    return plan_.cell, plan_.corner, plan_.states
+
+
 def canned_leakage():
     return (CASES / "inv_1_leakage_tt.txt").read_text()
 
 
 def test_canned_leakage_reads(canned_plan):
-    found = read_leakage(canned_plan, canned_leakage())
+    found = read_leakage(*leakage_inputs(canned_plan), canned_leakage())
     assert [levels for levels, _ in found] == [{"A": 0}, {"A": 1}]
     assert [watts for _, watts in found] == [5.460999e-13, 6.325669e-16]
 
@@ -292,7 +302,7 @@ def test_canned_leakage_reads(canned_plan):
 ])
 def test_garbled_leakage_fails(canned_plan, change, error, message):
     with pytest.raises(error, match=message):
-        read_leakage(canned_plan, change(canned_leakage()))
+        read_leakage(*leakage_inputs(canned_plan), change(canned_leakage()))
 
 
 # the leakage level band
@@ -301,10 +311,10 @@ def test_garbled_leakage_fails(canned_plan, change, error, message):
 def test_leakage_output_level_at_the_band(canned_plan, volts, passes):
     text = canned_leakage().replace("out1_y = 2.007228e-12", f"out1_y = {volts}")
     if passes:
-        read_leakage(canned_plan, text)
+        read_leakage(*leakage_inputs(canned_plan), text)
     else:
         with pytest.raises(CharError, match=f"state A Y is at {volts} V"):
-            read_leakage(canned_plan, text)
+            read_leakage(*leakage_inputs(canned_plan), text)
 
 
 # the bound between grid points

@@ -78,7 +78,7 @@ def test_abstract_refuses_unreachable_pin(tmp_path):
     met1 = layout.find_layer(*RULES.layer("met1"))
 
     # cover every access point of A with met1 so no pad clears it
-    cell.shapes(met1).insert(db.Box(um(0.3), um(1.0), um(1.0), um(2.4)))
+    cell.shapes(met1).insert(db.Box(0, um(1.0), cell.bbox().right, um(2.4)))
     layout.write(str(path))
     with pytest.raises(RuleError, match="pin A has no grid point"):
         lef.abstract(path, TABLE["inv_1"], RULES)

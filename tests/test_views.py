@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from oxscan import datasheet, sizing, tech, verilog
-from oxscan.char import liberty
+from oxscan.char import liberty, measure
 
 LIB_DIR = tech.ROOT / "lib"
 
@@ -126,3 +126,41 @@ def test_page_fails_without_leakage(table, settings, libraries):
 def test_excerpt_off_the_grid_fails():
     with pytest.raises(datasheet.DatasheetError, match="has no entry at 0.11"):
         datasheet.grid_entry([0.1, 0.2], 0.11, "inv_1 cell_rise")
+
+
+def mux_states(libraries, corner):
+    group = libraries[corner][1].one("cell", "oxscan__mux2_1")
+    return {entry.get("when"): entry.number("value") for entry in group.all("leakage_power")}
+
+
+def test_mux_page_names_the_worst_and_least_of_eight_states(table, settings, libraries):
+    text = datasheet.page(table["mux2_1"], libraries, settings, tech.load())
+    for corner in libraries:
+        states = mux_states(libraries, corner)
+        assert len(states) == 8
+        worst = max(states, key=states.get)
+        least = min(states, key=states.get)
+        print(f"test: {corner} worst {worst} {states[worst]:.4g} pW, least {least} {states[least]:.4g} pW")
+        assert f"At {corner} the worst state is {worst} ({datasheet.figure(states[worst])} pW)" in text
+        assert f"the least is {least} ({datasheet.figure(states[least])} pW)" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mux_extremes_in_either_order(libraries, reverse):
+    states = mux_states(libraries, "tt_025C_3v30")
+    ordered = dict(reversed(list(states.items()))) if reverse else states
+    print(f"test: eight mux2_1 states, {'reversed' if reverse else 'as written'}")
+    (least, _), (worst, _) = measure.extremes(ordered, "mux2_1 leakage")
+    assert worst == max(states, key=states.get)
+    assert least == min(states, key=states.get)
+    assert worst != least
+
+
+def test_page_fails_on_a_garbled_leakage_value(table, settings, libraries):
+    changed = {}
+    for corner, (path, _) in libraries.items():
+        text = re.sub(r"(leakage_power \(\) \{[^}]*?value : )[^;]*;", r"\1 lots;", path.read_text(), count=1)
+        changed[corner] = (path, liberty.parse(text))
+    print("test: one leakage value of each corner replaced by a word")
+    with pytest.raises(liberty.LibertyError, match="value 'lots' is not a number"):
+        datasheet.page(table["inv_1"], changed, settings, tech.load())

@@ -203,7 +203,11 @@ def read_timing(plan_, pin, arcs):
 
 
 def pick(measured, prefix, arc, output, out_edge, i, j):
-    """(delay, slew, energy) of the slowest side state at one grid point, or None where no side state makes the edge."""
+    """(delay, slew, energy) at one grid point, or None where no side state makes the edge.
+
+    Delay and energy are the slowest side state's. The slew is the greatest over the side states, because the
+    slowest state can change between grid points, and its own slew would then step where the delay only bends.
+    """
     candidates = {}
     for side in arc.sides:
         found = measured[f"{prefix}{side_name(side)}_{i}_{j}"][0]
@@ -214,7 +218,9 @@ def pick(measured, prefix, arc, output, out_edge, i, j):
         return None
     label = f"{arc.pin} to {output} {out_edge} at point {i} {j}"
     worst = measure.slowest({side: values[0] for side, values in candidates.items()}, label)
-    return candidates[worst]
+    widest = measure.slowest({side: values[1] for side, values in candidates.items()}, f"{label} slew")
+    delay, _, energy = candidates[worst]
+    return delay, candidates[widest][1], energy
 
 
 def check_between(plan_, measured, arc, output, out_edge, grids):
@@ -241,15 +247,14 @@ def check_between(plan_, measured, arc, output, out_edge, grids):
     return worst
 
 
-def read_leakage(plan_, text):
+def read_leakage(cell, corner, states, text):
     """(levels, W) of every input state, with each output confirmed at the level of the function."""
-    cell, corner = plan_.cell, plan_.corner
     deck = f"{cell.name} leakage at {corner.name}"
-    names = [f"leak{index}" for index in range(len(plan_.states))]
-    names += [f"out{index}_{benches.node(output)}" for index in range(len(plan_.states)) for output in cell.outputs]
+    names = [f"leak{index}" for index in range(len(states))]
+    names += [f"out{index}_{benches.node(output)}" for index in range(len(states)) for output in cell.outputs]
     values = spice.printed(text, names, deck)
     found = []
-    for index, state in enumerate(plan_.states):
+    for index, state in enumerate(states):
         levels = dict(state)
         for output, function in cell.functions.items():
             wanted = logic.evaluate(logic.parse(function), levels)
@@ -288,7 +293,7 @@ def characterise(cells, corners, settings, options, models="subset", extracted=E
                 tables, capacitance = read_timing(one, pin, arcs)
                 result.arcs += tables
                 result.capacitance[pin] = capacitance
-            result.leakage = read_leakage(one, outputs[f"{cell.name}/{corner.name}/leakage"])
+            result.leakage = read_leakage(cell, corner, one.states, outputs[f"{cell.name}/{corner.name}/leakage"])
         except (MeasureError, spice.SpiceError) as error:
             raise CharError(str(error)) from None
         for tables in result.arcs:

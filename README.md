@@ -10,9 +10,10 @@ Every view is generated from the Python 3.11 sources here. Layout is drawn with 
 |---|---|---|---|
 | tap | well ties, VPWR to the nwell and VGND to the substrate | 1 | drawn, signed off in the drawn checks |
 | fill_1, fill_4 | row fill, wells and bands only | 1, 4 | drawn, signed off in the drawn checks |
-| inv_1 | Y = !A | 4 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
+| inv_1 | Y = !A | 9 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
+| mux2_1 | X = S ? A1 : A0 | 50 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
 
-Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, mux2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
+Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. Every device of inv_1 and mux2_1 is W = 0.42 um and L = 3.45 um, the length that the leakage studies in doc/sizing.rst pick, so the cells are large and slow (inv_1 has an input of about 10 fF, and at tt_025C_3v30 it rises in 4.6 ns and falls in 1.6 ns into 20 fF). The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
 
 Rows are 4.07 um high (11 met1 tracks of 0.37 um) on the site oxscan_core of 0.48 um. Adjacent rows are flipped and share their rails, so the nwell, thick oxide and implant bands lie at the same heights in every cell. Taps must be placed no more than 28 um apart along a row, and each row must be filled end to end with fill_1 and fill_4.
 
@@ -26,7 +27,7 @@ You need these tools on the PATH, with the SKY130 PDK (sky130A) under $PDK_ROOT:
 | Magic, Netgen | run by signoff for DRC, extraction and LVS |
 | ngspice 45 | characterisation and the studies |
 | Icarus Verilog, Yosys, OpenSTA | run by signoff to read the Verilog models and Liberty |
-| KLayout (the klayout Python module) | layout generation |
+| KLayout (the klayout Python module, and the klayout program for `make pictures`) | layout generation and the layout pictures |
 | GNU make, Python 3.11 with NumPy, SciPy and Jinja2 | the build |
 
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list signoff/pending, and no release is cut while that list holds a row.
@@ -43,9 +44,11 @@ Pass the tests:
 
 `make` writes the views into build/: the site LEF and track file (build/tech), the CDL (build/cdl), the GDS (build/gds), the LEF (build/lef), the extracted netlists (build/extracted), the Liberty (build/lib), and the Verilog models and datasheets written from the committed Liberty (build/verilog, build/doc/cells). The tests read the extracted netlists, so `make` must run before `make test`. After a change, `make views` copies the rebuilt views over the committed ones and writes the Verilog models and datasheets again from the new Liberty. `make signoff` judges the build with `signoff run signoff/oxscan.toml`.
 
+`make pictures` draws a PNG picture of each cell's layout, and of a test row in which the cells are placed abutted and one of them is flipped, into build/pictures. It reads the GDS in build/gds, so you must run `make gds` first, and it fails with the cell's name when a generated cell or a cell of the row has no GDS there. The pictures are drawn by the klayout program without a display (`klayout -zz`), so it must be on the PATH as well as the Python module. The same GDS always gives the same picture. `make doc-pictures` copies the pictures into doc/cells/pictures for the datasheets, and refuses any picture over 200 kB (200,000 bytes).
+
 ## Build and CI
 
-.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every layout view, extracts the cells, characterises them on that extraction, writes the Verilog models and datasheets, reruns the gate-length study (`make study`), runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
+.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every layout view, extracts the cells, characterises them on that extraction, writes the Verilog models and datasheets, reruns the gate-length studies (`make study`), draws the layout pictures (`make pictures`), runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
 
 | Run | Whole CI | Characterisation stage | Sign-off run |
 |---|---|---|---|
