@@ -1,5 +1,8 @@
 """Shared test inputs"""
 
+import re
+from pathlib import Path
+
 import pytest
 
 from oxscan import spice, tech
@@ -19,3 +22,17 @@ def settings():
 @pytest.fixture(scope="session")
 def corners():
     return spice.read_corners()
+
+
+def report_means(path, section, width, column, before=None):
+    """(L, mean in A) rows of one markdown table of a committed study report, whose first column is L in um."""
+    text = Path(path).read_text()
+    table = text.split(f"## {section}", 1)[1].split("##", 1)[0]
+    if before:
+        table = table.split(before, 1)[0]
+    rows = []
+    for line in table.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == width and re.fullmatch(r"[0-9.]+", cells[0]):
+            rows.append((float(cells[0]), float(cells[column]) * 1e-12))
+    return rows

@@ -1,6 +1,5 @@
 """Gate-length study checks"""
 
-import re
 from pathlib import Path
 
 import pytest
@@ -10,6 +9,8 @@ from oxscan.char.characterise import EXTRACTED_DIR
 from oxscan.gate_length import (StudyError, check_cell, end_column, ground_current, junctions, off_current,
                                 parse_currents, pick_in_sweep, pick_length, pick_steps, supply_current)
 from oxscan.spice import SpiceError
+
+from conftest import report_means
 
 CANNED = Path(__file__).parent / "cases" / "gate_length" / "n_l0p50.txt"
 
@@ -170,15 +171,7 @@ def test_pick_in_sweep_keeps_a_pick_that_a_longer_length_failed():
 
 
 def committed_inv_1_means():
-    """(L, mean) rows of the inv_1 states table of the committed report, in amperes."""
-    text = gate_length.REPORT_PATH.read_text()
-    table = text.split("## inv_1 input states", 1)[1].split("##", 1)[0]
-    rows = []
-    for line in table.splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 6 and re.fullmatch(r"[0-9.]+", cells[0]):
-            rows.append((float(cells[0]), float(cells[5]) * 1e-12))
-    return rows
+    return report_means(gate_length.REPORT_PATH, "inv_1 input states", 6, 5)
 
 
 def test_inv_1_picks_3p45_from_the_committed_report(rules):

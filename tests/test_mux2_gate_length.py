@@ -13,6 +13,8 @@ from oxscan.char.characterise import EXTRACTED_DIR, every_state, read_leakage
 from oxscan.gate_length import CORNER, StudyError, end_column, lengths, pick_in_sweep
 from oxscan.mux2_gate_length import CELL, at_length, plan, read_states, subcircuit, summary
 
+from conftest import report_means
+
 CANNED = Path(__file__).parent / "cases" / "gate_length" / "mux2_1_l1p05.txt"
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_g5v0d10v5) (.*)$")
 
@@ -111,15 +113,7 @@ def test_garbled_states_fail(cell, corners, canned, change, message):
 # length choice
 
 def committed_mux2_1_means():
-    """(L, mean) rows of the states table of the committed report, in amperes."""
-    text = mux2_gate_length.REPORT_PATH.read_text()
-    table = text.split("## States", 1)[1].split("##", 1)[0].split("Every state", 1)[0]
-    rows = []
-    for line in table.splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 7 and re.fullmatch(r"[0-9.]+", cells[0]):
-            rows.append((float(cells[0]), float(cells[2]) * 1e-12))
-    return rows
+    return report_means(mux2_gate_length.REPORT_PATH, "States", 7, 2, before="Every state")
 
 
 def test_mux2_1_picks_3p45_from_the_committed_report(rules):
