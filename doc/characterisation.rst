@@ -56,7 +56,7 @@ Leakage
 
 Leakage is the power drawn from every source at VPWR and VPB and from every input held high, in every input state, as one DC operating point with one copy of the cell for each state. Each output is confirmed at the level that the function gives before the figure is used. The states are written as ``leakage_power`` groups with their ``when``, and ``cell_leakage_power`` is their mean.
 
-The operating point is solved with KLU. The default sparse solver leaves a round-off of about 3e-17 A in each source current, which is a sixth of the off pfet's leakage of inv_1 at 25 C. In a one-off run of inv_1's leakage deck at tt_025C_3v30 on the sparse solver, the A = 1 state moved by 17% when gmin was lowered tenfold. With KLU, ngspice still resolves a source current only in steps of about 8.7e-19 A. At L = 3.45 um the A = 1 state of inv_1 at tt_025C_3v30 draws about 5e-18 A, six such steps, and moves by one step (17%) when gmin is lowered tenfold. The test ``test_leakage_moves_under_one_percent_with_gmin_tenfold_lower`` holds every state of inv_1 at ss_100C_3v00 within 1% and keeps that state as an expected failure, listed in ``signoff/pending``.
+The operating point is solved with KLU. The default sparse solver leaves a round-off of about 3e-17 A in each source current, which is a sixth of the off pfet's leakage of inv_1 at 25 C. In a one-off run of inv_1's leakage deck at tt_025C_3v30 on the sparse solver, the A = 1 state moved by 17% when gmin was lowered tenfold. With KLU the solver still rounds. In inv_1's leakage deck at tt_025C_3v30, run at four values of gmin, every state came out as a whole multiple of 8.67e-19 A (2^-60 A) times 3.3 V, so a state under about 0.03 fW (ten such steps) is known only to 10% or worse. At L = 3.45 um the A = 1 state of inv_1 at tt_025C_3v30 draws about 5e-18 A, six such steps, and moves by one step (17%) when gmin is lowered tenfold. The test ``test_leakage_moves_under_one_percent_with_gmin_tenfold_lower`` holds every state of inv_1 at ss_100C_3v00 within 1% and keeps that state as an expected failure, listed in ``signoff/pending``.
 
 Views written from the Liberty
 ------------------------------

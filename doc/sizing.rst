@@ -36,7 +36,7 @@ The earlier choice of L = 1.05 um rested on devices simulated without drain and 
 
 Note that gmin must stay low for these currents to mean anything. With the ngspice default gmin of 1e-12 S, the same run measures 3.310 pA for the off pfet and 6.876 pA for the off nfet at L = 0.5 um, with junctions, because gmin across 3.3 V adds about 3.3 pA to each device.
 
-The states in the table are built from single-device currents. As a second simulation, inv_1 is written from the sizing table with the same junctions and simulated as one cell at each input state, and the study fails unless the current that it returns to VGND and VNB lies within 10% of the single-device state. The check runs at the length that the sizing table holds. At L = 1.05 um the whole cell returns 0.1655 pA with A = 0 and 0.0001993 pA with A = 1. The same check was run at L = 3.45 um in a copy of the tree whose sizing table held that length, and gave 0.001206 pA and 1.125e-05 pA. At both lengths the whole cell equals the single devices to four digits.
+The states in the table are built from single-device currents. As a second simulation, inv_1 is written from the sizing table with the same junctions and simulated as one cell at each input state, and the study fails unless the current that it returns to VGND and VNB lies within 10% of the single-device state. The check runs at the length that the sizing table holds, 3.45 um, where the whole cell returns 0.001206 pA with A = 0 and 1.125e-05 pA with A = 1, equal to the single devices to four digits. At 1.05 um, before the table held 3.45 um, the same check gave 0.1655 pA and 0.0001993 pA, again equal to four digits.
 
 Gate length of mux2_1
 ---------------------
@@ -86,7 +86,7 @@ The study picks L = 3.45 um (50 sites), the same length as for inv_1. The step f
 
 From 3.45 um on, the states of mux2_1 are only 16 to 130 times the round-off of a source current, and the characteriser's deck reads them on the supply side. The state A0 = 1, A1 = 0, S = 0 at 3.45 um reads 6% under the sum of its four off devices taken from the inv_1 study. An error of 6% in any one mean would move neither of the two steps around the pick, which clear their price by 13% and miss it by 7%.
 
-As a second simulation, the state A0 = 1, A1 = 0, S = 0 is checked against the extracted inv_1 at the length with which inv_1 was extracted. That state leaves exactly two off nfets (MNS and MNX) and two off pfets (MPA0 and MPSB) at the full off bias, so it must draw twice the sum of inv_1's two leakage states. With inv_1 simulated from its extraction by the characteriser's deck at L = 1.05 um, the mux2_1 state draws 0.3313 pA against 0.3314 pA. The test allows 2%, plus 5.6e-17 A (two steps of the source-current round-off) for the mux2_1 state and for each of the four inv_1 states in the sum. At L = 3.45 um, run with the extracted inv_1 netlist set to that length, the state draws 0.002292 pA against 0.002361 pA, which is 3% apart and inside that allowance.
+As a second simulation, the state A0 = 1, A1 = 0, S = 0 is checked against the extracted inv_1 at the length with which inv_1 was extracted. That state leaves exactly two off nfets (MNS and MNX) and two off pfets (MPA0 and MPSB) at the full off bias, so it must draw twice the sum of inv_1's two leakage states. With inv_1 simulated from its extraction by the characteriser's deck at L = 3.45 um, the mux2_1 state draws 0.002292 pA against 0.002361 pA, 3% apart. The test allows 2%, plus 5.6e-17 A (two steps of the source-current round-off) for the mux2_1 state and for each of the four inv_1 states in the sum. At 1.05 um, before the table held 3.45 um, the state drew 0.3313 pA against 0.3314 pA.
 
 What was not run
 ----------------

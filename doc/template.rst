@@ -46,3 +46,11 @@ Taps and fill
 -------------
 
 The cells carry no well ties of their own. The tap cell ties the nwell to VPWR and the substrate to VGND with taps centred on the rail lines, and taps must be placed no more than 28 um apart along a row, which keeps every diffusion within the kit's 15 um of a tap. Fill each row from end to end with fill_1 and fill_4 and leave no gap, because the hvi and nwell spacing rules do not allow one.
+
+Test row
+--------
+
+The picture below is drawn by ``make pictures`` from a test row of tap, inv_1, mux2_1, fill_1, inv_1 mirrored about its vertical axis, fill_4 and tap, placed abutted on the site grid. Merged in build/pictures/test_row.gds, the nwell, thick oxide, hvntm and each implant band is one piece from 0.33 um before the row to 0.33 um past it, and the met1 is the two rails alone.
+
+.. image:: cells/pictures/test_row.png
+   :alt: Test row of tap, inv_1, mux2_1, fill_1, flipped inv_1, fill_4 and tap

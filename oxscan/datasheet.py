@@ -139,8 +139,8 @@ def page(cell, libraries, settings, rules):
     rows = [[when, *(figure(values[corner]) for corner in corners)] for when, values in states.items()]
     rows.append(["mean", *(figure(groups[corner].number("cell_leakage_power")) for corner in corners)])
     lines += ["Leakage is the power drawn from every source in each input state, as a DC operating point with the "
-              "inputs held. ngspice resolves each source current only in steps of about 8.7e-19 A, so a state under "
-              "about 0.03 fW (ten such steps at 3.3 V) is known only to 10% or worse.", ""]
+              "inputs held. A state under about 0.03 fW is at the simulator's resolution and is known only to 10% or "
+              "worse.", ""]
     lines += list_table(["State", *(f"{corner} (pW)" for corner in corners)], rows)
     for corner in corners:
         (least, low), (worst, high) = measure.extremes({when: values[corner] for when, values in states.items()},

@@ -310,3 +310,10 @@ def test_whole_cell_against_single_devices(tmp_path, rules, settings, corners):
     for state, expected, measured in check_cell(single, whole):
         print(f"test: L = {length:.2f} um, A = {state}: single device {expected * 1e12:.5g} pA, "
               f"whole cell {measured * 1e12:.5g} pA")
+
+
+def test_sizing_table_holds_the_picked_length(rules):
+    picked, _ = pick_in_sweep(committed_inv_1_means(), rules.template("site_width"), "inv_1")
+    held = {device.l for device in sizing.load(rules=rules)["inv_1"].devices}
+    print(f"test: inv_1 picked L = {picked} um, sizing table holds {sorted(held)}")
+    assert held == {picked}

@@ -187,3 +187,10 @@ def test_state_against_the_extracted_inverter(tmp_path, rules, cell, settings, c
     print(f"test: at L = {length:.2f} um mux2_1 A0 A1 S = 1 0 0 draws {measured * 1e12:.5g} pA, twice inv_1's two "
           f"states {expected * 1e12:.5g} pA")
     assert measured == pytest.approx(expected, rel=0.02, abs=5 * 2 * SOURCE_STEP)
+
+
+def test_sizing_table_holds_the_picked_length(rules, cell):
+    picked, _ = pick_in_sweep(committed_mux2_1_means(), rules.template("site_width"), CELL)
+    held = {device.l for device in cell.devices}
+    print(f"test: mux2_1 picked L = {picked} um, sizing table holds {sorted(held)}")
+    assert held == {picked}
