@@ -15,7 +15,7 @@ tt_025C_3v30    tt       3.3 V  25 C         typical
 ss_100C_3v00    ss       3.0 V  100 C        slow
 ==============  =======  =====  ===========  =======
 
-Every deck takes gmin and abstol from the ``[spice]`` table of ``signoff/oxscan.toml``, which the sign-off's own runs also read, so both simulate the same circuit. The remaining settings are in ``cells/characterisation.toml``: the thresholds, the index grid, the input ramp and the solver options. The transients run with ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5``. With trtol=0.15, one run of mux2_1 at ss_100C_3v00 crawled for minutes without reaching its end while its neighbours took under a second, and at L = 1.05 um the change to 0.5 moved no delay or slew entry of inv_1 or mux2_1 by more than 1%. Nothing stops a run that crawls by a count of steps, and ``signoff/pending`` lists that as check:spice_crawl.
+Every deck takes gmin and abstol from the ``[spice]`` table of ``signoff/oxscan.toml``, which the sign-off's own runs also read, so both simulate the same circuit. The remaining settings are in ``cells/characterisation.toml``: the thresholds, the index grid, the input ramp and the solver options. The transients run with ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5``. With trtol=0.15, one run of mux2_1 at ss_100C_3v00 crawled for minutes without reaching its end while its neighbours took under a second, and at L = 1.05 um the change to 0.5 moved no delay or slew entry of inv_1 or mux2_1 by more than 1%. Every timing deck also sets ngspice's ``stop after`` to the ``max_points`` of the settings (50,000 time points, where a run takes a few hundred to a few thousand), so a transient that still crawls is cut short, and the build stops with the deck and the point named.
 
 The device models are a subset of the kit's ``libs.tech/combined/sky130.lib.spice``, cut at build time into ``build/models/``. It holds the corner's parameter files, the global model cards and the two subcircuits sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. You can run the characteriser on the full library with ``make char MODELS=full``. The test ``test_subset_matches_full_library`` holds one delay bench and one leakage bench on the subset equal to the same benches on the full library.
 

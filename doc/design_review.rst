@@ -105,5 +105,5 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
    * - C4
      - With the transient options trtol=0.15 and chgtol=1e-16, one run of mux2_1 at L = 3.45 um (A0 rising with A1 high and S low, 0.05 ns into 0.8 fF, ss_100C_3v00) ran for minutes without reaching its end, while every neighbouring point took under a second. Runs cut short at 2.5 ns and at 5 ns crawled too, while runs to 3 ns and 4 ns ended at once, so the crawl depends on the step sequence and can strike any point.
      - medium
-     - The characteriser uses trtol=0.5. At L = 1.05 um every delay and slew table of inv_1 and mux2_1 moved by under 1% (at most 0.2 of the arc bound) from trtol=0.15 to 0.5. A run that still crawls is not stopped by a count of steps.
-     - Pending: check:spice_crawl.
+     - The characteriser uses trtol=0.5. At L = 1.05 um every delay and slew table of inv_1 and mux2_1 moved by under 1% (at most 0.2 of the arc bound) from trtol=0.15 to 0.5. Every timing deck also stops a transient at 50,000 time points with ngspice's ``stop after``, and the build stops with the deck and point named.
+     - ``tests/test_char.py::test_timing_deck_stops_a_run_past_its_point_limit`` runs an inv_1 point against a limit of 20 points, and ``tests/test_spice.py`` checks the stopped point's name on canned and real output. The crawling point, run once more outside the characteriser with trtol=0.15 under ``stop after 20000``, was stopped there with its time stuck at 0.1834 ns, the end of its input ramp.

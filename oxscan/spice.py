@@ -206,8 +206,22 @@ def run(name, folder, text, log=print):
     problems = [line for line in output.splitlines() if re.search(r"error|timestep too small|aborted", line, re.I)]
     if problems:
         raise SpiceError(f"{name}: ngspice reported {problems[0].strip()!r}")
+    stopped = stopped_point(output)
+    if stopped:
+        raise SpiceError(f"{name}: ngspice stopped the transient of {stopped} at its limit of time points")
     log(f"finished {name} ({time.monotonic() - start:.1f} s)")
     return result.stdout
+
+
+def stopped_point(output):
+    """The point whose transient a stop condition cut short, from the echo before it, or None."""
+    point = "a point that it did not name"
+    for line in output.splitlines():
+        if line.startswith("point "):
+            point = line.split(None, 1)[1].strip()
+        elif re.search(r"condition met: stop", line):
+            return point
+    return None
 
 
 def workers():

@@ -1,6 +1,7 @@
 """Characteriser checks against second simulations and hand figures"""
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -357,3 +358,14 @@ def test_between_points_at_the_floor(canned_plan, settings, scale, passes):
     else:
         with pytest.raises(CharError, match="the grid needs more points"):
             check_between(canned_plan, measured, arc, "Y", "fall", grid)
+
+
+def test_timing_deck_stops_a_run_past_its_point_limit(tmp_path, cell, settings, options, corners, netlist):
+    corner = corners["tt_025C_3v30"]
+    limited = replace(settings, max_points=20)
+    points = [Point("tx_0_0", (), settings.slews[0], settings.cell_loads("inv_1")[0])]
+    text = benches.timing_deck(cell, corner, "A", points, netlist, options, limited)
+    assert "stop after 20" in text
+    print("test: one inv_1 point against a limit of 20 time points")
+    with pytest.raises(spice.SpiceError, match="stopped the transient of tx_0_0 at its limit of time points"):
+        run(tmp_path / "limited", text)

@@ -61,6 +61,7 @@ def test_real_transient(real):
     assert real.half_period == pytest.approx(200e-9)
     assert real.max_step == pytest.approx(2e-9)
     assert real.settle == 0.01
+    assert real.max_points == 50000
     assert real.options == "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5"
     assert real.dc_options == "klu"
     assert real.between_fraction == pytest.approx(0.05)
@@ -137,6 +138,13 @@ def test_garbled_toml_raises(tmp_path):
     ("load = 10.0", "load = 11.0", "specify.load must be one of loads.inv_1"),
     ("load = 10.0", "load = 0.0", "specify.load = 0.0 is out of range"),
 
+    # point limit
+    ("max_points = 50000", "max_points = 0", "transient.max_points = 0 is out of range"),
+    ("max_points = 50000", "max_points = 1.5", "transient.max_points must be a whole number"),
+    ("max_points = 50000", "max_points = true", "transient.max_points must be a whole number"),
+    ("max_points = 50000", 'max_points = "50000"', "transient.max_points must be a whole number"),
+    ("max_points = 50000\n", "", "transient.max_points must be a whole number"),
+
     # transient window
     ("max_step = 2.0", "max_step = 200.0", "transient.max_step must be shorter than transient.half_period"),
     ("max_step = 2.0", "max_step = 300.0", "transient.max_step must be shorter than transient.half_period"),
@@ -178,6 +186,7 @@ def test_section_that_is_no_table_raises(tmp_path):
     ("percent = 5.0", "percent = 99.9", lambda loaded: loaded.between_fraction, 0.999),
     ("ps = 2.0", "ps = 0.001", lambda loaded: loaded.between_floor, 1e-15),
     ("lead = 0.1", "lead = 1", lambda loaded: loaded.lead, 1e-9),
+    ("max_points = 50000", "max_points = 1", lambda loaded: loaded.max_points, 1),
 ])
 def test_just_inside_the_limit_loads(tmp_path, old, new, read, value):
     assert read(settings.load(edited(tmp_path, old, new))) == pytest.approx(value)

@@ -197,3 +197,39 @@ def test_run_writes_deck_and_start_file(monkeypatch, tmp_path):
     assert (tmp_path / "run" / "deck.spice").read_text() == "* deck\n.end\n"
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
     assert (tmp_path / "run" / "ngspice.log").is_file()
+
+
+# transients cut short at the limit of time points
+
+STOPPED = "point t01_0_0\npoint t01_0_1\n1 : condition met: stop  after 50\nlength(time) = 50\n"
+
+
+def test_stopped_point_names_the_last_echo():
+    assert spice.stopped_point(STOPPED) == "t01_0_1"
+
+
+def test_finished_runs_name_no_stopped_point():
+    assert spice.stopped_point("point t01_0_0\npoint t01_0_1\nx = 1\n") is None
+
+
+def test_stop_before_any_echo_is_still_caught():
+    assert spice.stopped_point("1 : condition met: stop  after 50\n") == "a point that it did not name"
+
+
+def test_stopped_run_raises_with_the_point(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tmp_path, "printf 'point t01_0_0\\npoint t01_0_1\\n1 : condition met: stop  after 50\\n'\n")
+    with pytest.raises(SpiceError, match="probe: ngspice stopped the transient of t01_0_1 at its limit"):
+        spice.run("probe", tmp_path / "run", "* deck\n.end\n", log=lambda line: None)
+
+
+def test_real_stop_condition_raises(tmp_path):
+    deck = "\n".join([
+        "* an RC charged for longer than the point limit allows",
+        "R1 a b 1k", "C1 b 0 1p", "V1 a 0 pwl(0 0 1n 1)",
+        ".control", "stop after 50",
+        "echo point short", "tran 0.01n 0.2n 0 0.01n", "destroy all",
+        "echo point long", "tran 0.01n 20n 0 0.01n",
+        ".endc", ".end", ""])
+    print("test: a 20 ns transient at a 10 ps step against a limit of 50 points")
+    with pytest.raises(SpiceError, match="stopped the transient of long at its limit of time points"):
+        spice.run("rc", tmp_path / "rc", deck, log=lambda line: print(f"test: {line}"))

@@ -66,7 +66,7 @@ def timing_deck(cell, corner, pin, points, netlist, options, settings, models="s
     lines += [f"v_{node(name)} {node(name)} 0 pwl(0 0 1 0)" for name in cell.inputs]
     lines += [f"c_{node(output)} {node(output)} 0 1f" for output in cell.outputs]
     lines.append(f"x_{cell.name} {' '.join(node(port) for port in cell.ports)} {PREFIX}{cell.name}")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"stop after {settings.max_points}"]
     probes = " ".join(columns(cell, pin))
     for point in points:
         levels = dict(point.side)
@@ -78,7 +78,7 @@ def timing_deck(cell, corner, pin, points, netlist, options, settings, models="s
                 lines.append(f"alter @v_{node(name)}[pwl] = [ 0 {level:g} 1 {level:g} ]")
         lines += [f"alter c_{node(output)} = {point.load:.6g}" for output in cell.outputs]
         end = edges(point, settings)[2]
-        lines += [f"tran {settings.max_step:.6g} {end:.6g} 0 {settings.max_step:.6g}",
+        lines += [f"echo point {point.name}", f"tran {settings.max_step:.6g} {end:.6g} 0 {settings.max_step:.6g}",
                   f"wrdata {point.name}.txt {probes}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

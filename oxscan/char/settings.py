@@ -26,6 +26,7 @@ class Settings:
     lead: float
     half_period: float
     max_step: float
+    max_points: int
     settle: float
     options: str
     dc_options: str
@@ -52,6 +53,15 @@ def _number(table, section, key, where, low=0.0, high=math.inf):
     if not low < value < high:
         raise SettingsError(f"{where}: {section}.{key} = {value} is out of range")
     return float(value)
+
+
+def _count(table, section, key, where):
+    value = _section(table, section, where).get(key)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SettingsError(f"{where}: {section}.{key} must be a whole number")
+    if value < 1:
+        raise SettingsError(f"{where}: {section}.{key} = {value} is out of range")
+    return value
 
 
 def _index(values, what, where):
@@ -92,6 +102,7 @@ def load(path=None):
         lead=_number(table, "transient", "lead", where) * NS,
         half_period=_number(table, "transient", "half_period", where) * NS,
         max_step=_number(table, "transient", "max_step", where) * NS,
+        max_points=_count(table, "transient", "max_points", where),
         settle=_number(table, "transient", "settle", where, 0.0, 0.5),
         options=" ".join(options["transient"].split()),
         dc_options=" ".join(options["operating_point"].split()),
