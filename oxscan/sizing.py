@@ -57,6 +57,11 @@ def parse_cell(rules, name, entry, source):
         if not isinstance(value, list) or not all(isinstance(item, str) and item for item in value):
             raise RuleError(f"{where}: {key} must be a list of net names")
         lists[key] = value
+    # cells carry no well ties, so each must fit between two taps
+    gap = tech.to_dbu(rules.template("tap_distance")) - tech.to_dbu(rules.template("tap_width"))
+    if sites * tech.to_dbu(rules.template("site_width")) > gap:
+        raise RuleError(f"{where}: {sites} sites are wider than the {gap / 1000:.2f} um between two taps "
+                        f"(tap_distance), and the cells carry no well ties of their own")
     cell = CellSizing(name, sites, lists["inputs"], lists["outputs"], lists["nets"])
     known = set(cell.ports) | set(cell.nets)
     if len(known) != len(cell.ports) + len(cell.nets):

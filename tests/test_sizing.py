@@ -135,6 +135,18 @@ def test_two_fingers_at_the_cell_width_limit(tmp_path, rules, real):
         load_changed(tmp_path, rules, real, fit_sites(sites, (limit + 5) / 1000))
 
 
+# Cell width against the tap distance
+
+def test_widest_cell_between_taps(tmp_path, rules, real):
+    gap = rules.template_dbu("tap_distance") - rules.template_dbu("tap_width")
+    widest = gap // rules.template_dbu("site_width")
+    print(f"sizing: {widest} sites fit the {gap} nm between two taps")
+    table = load_changed(tmp_path, rules, real, lambda table: table["fill_4"].update(sites=widest))
+    assert table["fill_4"].sites == widest
+    with pytest.raises(RuleError, match=r"fill_4: \d+ sites are wider than the 27.52 um between two taps"):
+        load_changed(tmp_path, rules, real, lambda table: table["fill_4"].update(sites=widest + 1))
+
+
 # Unreadable tables
 
 def test_garbled_table_is_refused(tmp_path, rules):
