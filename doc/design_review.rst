@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11), every case of "Cases from a second review of the plan" (rows B1 to B4) and the cases that the characterisation of inv_1 and mux2_1 showed in the plan (rows C1 to C4), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11), every case of "Cases from a second review of the plan" (rows B1 to B4) the cases that the characterisation of inv_1 and mux2_1 showed in the plan (rows C1 to C4), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,8 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
    * - C2
      - The plan's one-device figures (an off pfet_g5v0d10v5 of 0.42/0.5 um at 0.023 pA) and the inv_1 gate-length study's pfet floor of 0.010 pA come from devices given no drain or source area, for which the kit's model adds a drain junction leakage of about 0.010 pA. The drawn devices carry their areas from the extraction, and the off pfet of inv_1 leaks 0.19 fA, so a test against the undrawn figures fails by a factor of about 50. The floor also held inv_1's mean leakage above 0.010 pA at every length, so the length rule refused the step from 1.05 to 2.01 um (a fall of 3.55 against 4) and picked 1.05 um.
      - medium
-     - The second simulation of inv_1's leakage uses each device as extracted, with its drain and source areas. Both gate-length studies give every device the junctions of the PCell's end column (ad = as = 0.1197 um2 and pd = ps = 1.41 um at W = 0.42 um, as Magic extracts inv_1), sweep up to the longest length that fits 12 sites of inv_1 (4.89 um) and fail if the rule takes the last length of the sweep. With junctions the study picks L = 3.45 um for both inv_1 and mux2_1, and refuses the three longer lengths (3.93 um falls by 1.82 against 2 for inv_1 and by 1.86 for mux2_1).
-     - ``tests/test_char.py::test_leakage_states_within_2x_of_single_devices``. ``tests/test_gate_length.py::test_junctions_match_the_extracted_inverter`` holds the study's junctions to the extraction, ``test_whole_cell_against_single_devices`` holds the whole inv_1 within 10% of its single devices with junctions, ``test_inv_1_picks_3p45_from_the_committed_report`` and ``tests/test_mux2_gate_length.py::test_mux2_1_picks_3p45_from_the_committed_report`` hold the picks, and ``test_study_fails_when_it_picks_the_last_length`` in both files runs each study on a sweep that ends at the sized length and requires it to fail.
+     - The second simulation of inv_1's leakage uses each device as extracted, with its drain and source areas. Both gate-length studies give every device the junctions of the PCell's end column (ad = as = 0.1197 um2 and pd = ps = 1.41 um at W = 0.42 um, as Magic extracts inv_1), sweep up to the longest length that fits 12 sites of inv_1 (4.89 um) and fail if the rule takes the last length of the sweep. With junctions and judged at 25 C alone, the rule picked L = 3.45 um for both cells, which row R1 then showed to depend on temperature.
+     - ``tests/test_char.py::test_leakage_states_within_2x_of_single_devices``. ``tests/test_gate_length.py::test_junctions_match_the_extracted_inverter`` holds the study's junctions to the extraction, ``test_whole_cell_against_single_devices`` holds the whole inv_1 within 10% of its single devices with junctions, ``test_inv_1_picks_1p05_from_the_committed_report`` and ``tests/test_mux2_gate_length.py::test_mux2_1_picks_1p05_from_the_committed_report`` hold the picks, and ``test_study_fails_when_it_picks_the_last_length`` in both files runs each study on a sweep that ends at the sized length and requires it to fail.
    * - C3
      - A side state that is slowest on one side of a grid point need not be slowest on the other. The S arc of mux2_1 makes X fall either through the S inverter (S rising with A0 high) or directly (S falling with A1 high), and the slower of the two changes between input slews of 1.2 and 1.6 ns. When the slew table took the slowest state's own slew, it stepped there, and at tt_025C_3v30 the table gave 201.9 ps between grid points where ngspice gave 185.7 ps, 8.7% off against the 5% bound.
      - medium
@@ -107,3 +107,33 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
      - medium
      - The characteriser uses trtol=0.5. At L = 1.05 um every delay and slew table of inv_1 and mux2_1 moved by under 1% (at most 0.2 of the arc bound) from trtol=0.15 to 0.5. Every timing deck also stops a transient at 50,000 time points with ngspice's ``stop after``, and the build stops with the deck and point named.
      - ``tests/test_char.py::test_timing_deck_stops_a_run_past_its_point_limit`` runs an inv_1 point against a limit of 20 points, and ``tests/test_spice.py`` checks the stopped point's name on canned and real output. The crawling point, run once more outside the characteriser with trtol=0.15 under ``stop after 20000``, was stopped there with its time stuck at 0.1834 ns, the end of its input ramp.
+   * - R1
+     - The gate length was picked at 25 C alone, where the rule takes L = 3.45 um for both cells. The same rule on the same decks, run by the review, picks 3.45 um at 0 C and at 40 C (by a margin of 4.9%), 2.97 um at 55 C and 70 C, and 1.05 um at tt and ss at 100 C, where the step from 1.05 to 2.01 um cuts inv_1's mean leakage by 3.00 and mux2_1's by 2.86 against the 4 that it must buy. Leakage at 100 C is about 540 times that at 25 C at L = 3.45 um, so the charge that a sleeping part draws is set by its hot hours, and the sleep-leakage study of the plan judges tt_100C_3v30.
+     - high
+     - A longer gate must pay its price at both tt_025C_3v30 and tt_100C_3v30. Both studies run both temperatures, and both pick L = 1.05 um: every longer length pays at 25 C (2.01 um falls by 5.13 for inv_1 against 4) but not at 100 C. inv_1 and mux2_1 are drawn, characterised and signed off at 1.05 um.
+     - ``tests/test_gate_length.py`` and ``tests/test_mux2_gate_length.py`` test the two-temperature rule on steps that pay at one temperature only, in both orders, hold the picks of the committed reports, and hold the sizing table to them (``test_sizing_table_holds_the_picked_length``).
+   * - R2
+     - At L = 3.45 um no flip-flop fits between two taps. A strip of N gates needs 0.29 + 3.73 N um of diffusion, so eight nfets need 30.1 um against the 27.52 um between taps, and sdff_1 (at least 12 nfets) at least 45 um. The cells carry no well ties, so the middle of such a cell would lie over 15 um from a tap, and no placer could put it between taps.
+     - high
+     - The cells are drawn at L = 1.05 um (row R1), where twelve nfets need about 16 um. The sizing table is refused for any cell wider than the 27.52 um between two taps.
+     - ``tests/test_sizing.py::test_widest_cell_between_taps`` holds a cell of 57 sites and refuses one of 58.
+   * - R3
+     - The review estimated the characterisation of sdff_1, edff_1 and sedff_1 at L = 3.45 um, on the grid of that time, at about 70 minutes on 2 cores (27 minutes of clock-to-Q tables and 41 of constraint searches), from a stand-in flip-flop of extracted mux2_1 that took 0.83 s a point at ss_100C_3v00. The stage budget is 12 minutes.
+     - high
+     - No fix yet. At L = 1.05 um the figure was not estimated. A measured 2-core run of the sequential cells must come before they land, and a coarser grid or half period for them is the lever, never a weaker check.
+     - Pending: check:ci_budget.
+   * - R4
+     - The bank testbenches at a fixed 50 ps step are far over their 10-minute stage. By the review's per-point cost of a 1,610-device stand-in bank (52 ms a point at ss_100C_3v00), the shift and load testbenches take about 36 minutes on 2 cores at L = 1.05 um, and about 8.5 times that at L = 3.45 um. The setup and hold searches at the macro pins (row B2) are costed nowhere.
+     - high
+     - No fix yet. The step can follow the fastest edge of the corner, the shift-out of the complement can serve as the load testbench's preload, and the macro-pin searches can run on a cut of one bit a word with the spine.
+     - Pending: check:ci_budget, bench:macro_setup_hold.
+   * - R5
+     - A transient of many extracted mux2_1 driven from one source stops at its first time step with gmin = 1e-18 and abstol = 1e-16 ("Timestep too small" on the source's branch). In the review's chains of mux2_1 on one clock source, 64 cells ran and 128 failed at L = 1.05 um. The review's stand-in bank at L = 3.45 um, which stopped the same way, ran with abstol = 1e-15. The bank's SE drives 32 select pins.
+     - high
+     - No fix yet. Transient testbenches may need an abstol of 1e-15 or more, with 1e-16 kept for the DC leakage points, and the plan's rule that every simulation runs at abstol = 1e-16 must then say so.
+     - Pending: case:bench_abstol.
+   * - R6
+     - N* = round(log4 F) builds two stages for every F under 32, even where four are faster. At F = 31 with p = 0.37 the predicted delay is 11.9 inverter delays for two stages against 10.9 for four (computed by the review).
+     - low
+     - No fix yet. The spine generator must compare the predicted delay of the even counts on both sides of N*, not only break ties.
+     - Pending: study:spine_recomputation.
