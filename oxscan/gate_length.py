@@ -5,6 +5,7 @@ import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 from oxscan import sizing, spice, tech
 from oxscan.char import settings as char_settings
@@ -24,6 +25,11 @@ CELL_SOURCES = ("pwr", "pb", "gnd", "nb", "a")
 CELL_TOLERANCE = 0.10
 TERMINALS = ("d", "g", "s", "b")
 
+# The hot corner is no sign-off corner, so it is built here rather than read from the locked limits. Leakage at
+# 100 C is tens to hundreds of times that at 25 C, so the hot hours set the energy drawn asleep.
+HOT_CORNER = spice.Corner("tt_100C_3v30", "tt", SUPPLY, 100.0)
+JUDGED = (CORNER, HOT_CORNER.name)
+
 # Off bias with |Vds| = 3.3 V and Vgs = 0
 BIAS = {
     "n": {"d": SUPPLY, "g": 0.0, "s": 0.0, "b": 0.0},
@@ -40,8 +46,13 @@ class Deck:
     name: str
     kind: str
     length: float
+    corner: spice.Corner
     options: str
     state: int = None
+
+    @property
+    def path(self):
+        return f"{self.corner.name}/{self.name}"
 
 
 @dataclass
@@ -52,8 +63,29 @@ class Point:
     ground: float
 
 
+class Step(NamedTuple):
+    """One length of the length rule, held against the last length taken (None for the shortest)."""
+    length: float
+    means: dict
+    against: tuple
+    needed: float
+    taken: bool
+
+
 def deck_name(kind, length, suffix=""):
     return f"{kind}_l{length:.2f}".replace(".", "p") + suffix
+
+
+def study_corners(path=spice.LIMITS_PATH):
+    """The locked 25 C corner and the hot study corner, in the order of JUDGED."""
+    found = spice.read_corners(path)
+    if CORNER not in found:
+        raise StudyError(f"sign-off limits {path} name no corner {CORNER}")
+    corners = [found[CORNER], HOT_CORNER]
+    for corner in corners:
+        if corner.vdd != SUPPLY:
+            raise StudyError(f"{corner.name} runs at {corner.vdd:g} V, and the off bias of this study is {SUPPLY} V")
+    return corners
 
 
 def end_column(rules):
@@ -93,9 +125,10 @@ def junction_text(width, column):
             "inv_1 gives its devices.")
 
 
-def deck_text(deck, corner, column, models="subset"):
+def deck_text(deck, column, models="subset"):
     bias = BIAS[deck.kind]
-    lines = spice.header(f"off {deck.kind}fet W {WIDTH} um L {deck.length} um", corner, deck.options, models, COMMAND)
+    lines = spice.header(f"off {deck.kind}fet W {WIDTH} um L {deck.length} um", deck.corner, deck.options, models,
+                         COMMAND)
     lines += [f"V{terminal} {terminal} 0 {bias[terminal]}" for terminal in TERMINALS]
     lines += [
         f"X1 d g s b {MODELS[deck.kind]} {sizes(WIDTH, deck.length, column)}",
@@ -108,10 +141,10 @@ def deck_text(deck, corner, column, models="subset"):
     return "\n".join(lines) + "\n"
 
 
-def cell_deck_text(deck, corner, cell, column, models="subset"):
+def cell_deck_text(deck, cell, column, models="subset"):
     """inv_1 from the sizing table as one cell with end-column junctions, A held at the deck's state."""
     level = SUPPLY if deck.state else 0.0
-    lines = spice.header(f"{cell.name} with A = {deck.state}", corner, deck.options, models, COMMAND)
+    lines = spice.header(f"{cell.name} with A = {deck.state}", deck.corner, deck.options, models, COMMAND)
     lines += [
         f"Vpwr VPWR 0 {SUPPLY}",
         f"Vpb VPB 0 {SUPPLY}",
@@ -206,51 +239,66 @@ def nanometres(length):
     return round(length * 1000)
 
 
-def pick_steps(rows, pitch):
-    """Apply the length rule to (L, mean leakage) rows from the shortest L; returns the pick and its steps.
-
-    Each step is (L, leakage, (L, leakage) it is held against, fall needed, taken). A longer L is taken only when
-    the mean leakage falls by at least 2 for every pitch of gate length added to every gate.
-    """
-    rows = list(rows)
+def check_rows(rows, pitch, judged):
     if not rows:
         raise ValueError("no gate lengths to pick from")
     if not (math.isfinite(pitch) and pitch > 0):
         raise ValueError(f"the pitch {pitch} is not a positive length")
-    for length, leakage in rows:
+    if not judged or len(set(judged)) != len(judged):
+        raise ValueError(f"the temperatures judged, {judged!r}, are not a list of distinct names")
+    for length, means in rows:
         if not (math.isfinite(length) and length > 0):
             raise ValueError(f"L = {length} is not a positive length")
-        if not math.isfinite(leakage) or leakage < 0:
-            raise ValueError(f"L = {length} um has a leakage of {leakage}, not a finite non-negative number")
+        missing = [name for name in judged if name not in means]
+        if missing:
+            raise ValueError(f"L = {length} um has no mean leakage at {', '.join(missing)}")
+        extra = sorted(set(means) - set(judged))
+        if extra:
+            raise ValueError(f"L = {length} um has a mean leakage at {', '.join(map(str, extra))}, which is not judged")
+        for name in judged:
+            leakage = means[name]
+            if not math.isfinite(leakage) or leakage < 0:
+                raise ValueError(f"L = {length} um has a leakage of {leakage} at {name}, not a finite non-negative "
+                                 "number")
     if len({nanometres(length) for length, _ in rows}) != len(rows):
         raise ValueError("a gate length is given twice")
-    rows.sort()
+
+
+def pick_steps(rows, pitch, judged=JUDGED):
+    """Apply the length rule to (L, {temperature: mean leakage}) rows from the shortest L; returns the pick and steps.
+
+    A longer L is taken only when, at every temperature judged, the mean leakage falls by at least 2 for every pitch
+    of gate length added to every gate.
+    """
+    rows = [(length, dict(means)) for length, means in rows]
+    check_rows(rows, pitch, judged)
+    rows.sort(key=lambda row: row[0])
 
     # walk up from the shortest length
     chosen = rows[0]
-    steps = [(*chosen, None, None, True)]
-    for length, leakage in rows[1:]:
+    steps = [Step(*chosen, None, None, True)]
+    for length, means in rows[1:]:
         needed = 2 ** ((nanometres(length) - nanometres(chosen[0])) / nanometres(pitch))
         # Allow a part in 1e9 so that a fall of exactly the price survives round-off and is taken.
-        taken = leakage * needed <= chosen[1] * (1 + 1e-9)
-        steps.append((length, leakage, chosen, needed, taken))
+        taken = all(means[name] * needed <= chosen[1][name] * (1 + 1e-9) for name in judged)
+        steps.append(Step(length, means, chosen, needed, taken))
         if taken:
-            chosen = (length, leakage)
+            chosen = (length, means)
     return chosen[0], steps
 
 
-def pick_length(rows, pitch):
-    """The gate length that the length rule picks from (L, mean leakage) rows."""
-    return pick_steps(rows, pitch)[0]
+def pick_length(rows, pitch, judged=JUDGED):
+    """The gate length that the length rule picks from (L, {temperature: mean leakage}) rows."""
+    return pick_steps(rows, pitch, judged)[0]
 
 
-def pick_in_sweep(rows, pitch, name):
+def pick_in_sweep(rows, pitch, name, judged=JUDGED):
     """Apply the length rule, refusing a pick at the longest length of the sweep.
 
     A pick at the end of the sweep is no pick, because no longer length was held against it.
     """
-    picked, steps = pick_steps(rows, pitch)
-    if steps[-1][4]:
+    picked, steps = pick_steps(rows, pitch, judged)
+    if steps[-1].taken:
         raise StudyError(f"{name}: the rule took L = {picked:.2f} um, the longest length of the sweep, so the sweep "
                          "must go longer (a pick at the end of the sweep is no pick)")
     return picked, steps
@@ -260,42 +308,47 @@ def fall(against, leakage):
     return against / leakage if leakage > 0 else math.inf
 
 
-def steps_table(steps):
-    """Markdown rows of the length rule, one per length."""
-    lines = [
-        "| L (um) | Mean (pA) | Held against | Falls by | Needs | Taken |",
-        "|--------|-----------|--------------|----------|-------|-------|",
-    ]
-    for length, leakage, against, needed, taken in steps:
-        if against is None:
-            lines.append(f"| {length:.2f} | {pico(leakage)} | shortest | | | yes |")
+def steps_table(steps, corners):
+    """Markdown rows of the length rule, one per length, with the means and falls at each corner."""
+    temperatures = [f"{corner.temp:g} C" for corner in corners]
+    heads = ["L (um)", *(f"Mean {temp} (pA)" for temp in temperatures), "Held against",
+             *(f"Falls by {temp}" for temp in temperatures), "Needs", "Taken"]
+    lines = ["| " + " | ".join(heads) + " |", "|" + "|".join("-" * (len(head) + 2) for head in heads) + "|"]
+    for step in steps:
+        means = " | ".join(pico(step.means[corner.name]) for corner in corners)
+        if step.against is None:
+            lines.append(f"| {step.length:.2f} | {means} | shortest |" + " |" * len(corners) + " | yes |")
             continue
-        lines.append(f"| {length:.2f} | {pico(leakage)} | L = {against[0]:.2f} um | "
-                     f"{fall(against[1], leakage):.3g} | {needed:.3g} | {'yes' if taken else 'no'} |")
+        falls = " | ".join(f"{fall(step.against[1][corner.name], step.means[corner.name]):.3g}"
+                           for corner in corners)
+        lines.append(f"| {step.length:.2f} | {means} | L = {step.against[0]:.2f} um | {falls} | {step.needed:.3g} | "
+                     f"{'yes' if step.taken else 'no'} |")
     return lines
 
 
-def simulate(decks, corner, column, out=STUDY_DIR, cell=None, models="subset"):
+def simulate(decks, column, out=STUDY_DIR, cell=None, models="subset"):
+    """Run every deck at its own corner in one pool; returns {(corner name, deck name): Point}."""
     # write and run every deck, side by side
     jobs = {}
     for deck in decks:
         if deck.kind == "cell":
-            text = cell_deck_text(deck, corner, cell, column, models)
+            text = cell_deck_text(deck, cell, column, models)
         else:
-            text = deck_text(deck, corner, column, models)
-        jobs[deck.name] = (Path(out) / deck.name, text)
+            text = deck_text(deck, column, models)
+        jobs[deck.path] = (Path(out) / deck.path, text)
     outputs = spice.run_all(jobs, log=lambda line: print(f"gate_length: {line}", flush=True))
 
     # read the currents
     points = {}
     for deck in decks:
+        key = (deck.corner.name, deck.name)
         if deck.kind == "cell":
-            currents = parse_currents(outputs[deck.name], deck.name, CELL_SOURCES)
-            points[deck.name] = Point(deck, cell_ground(currents), cell_supply(currents), cell_ground(currents))
+            currents = parse_currents(outputs[deck.path], deck.path, CELL_SOURCES)
+            points[key] = Point(deck, cell_ground(currents), cell_supply(currents), cell_ground(currents))
             continue
-        currents = parse_currents(outputs[deck.name], deck.name)
-        points[deck.name] = Point(deck, off_current(deck.kind, currents), supply_current(deck.kind, currents),
-                                  ground_current(deck.kind, currents))
+        currents = parse_currents(outputs[deck.path], deck.path)
+        points[key] = Point(deck, off_current(deck.kind, currents), supply_current(deck.kind, currents),
+                            ground_current(deck.kind, currents))
     return points
 
 
@@ -314,68 +367,100 @@ def device_table(points):
     return lines
 
 
-def report(corner, options, column, study, floor, states, choice, sized_length, checked):
-    spice_options, dc_options = options
-    picked, steps, pitch = choice
+def corner_text(corner):
+    return f"{corner.name} ({corner.process} models, {corner.temp:g} C, {corner.vdd:g} V)"
+
+
+def temperatures_text(corners):
+    return " and at ".join(f"{corner.temp:g} C" for corner in corners)
+
+
+def states_table(states):
     lines = [
-        f"<!-- Generated by {COMMAND}; do not edit -->",
-        "# inv_1 gate length",
-        "",
-        f"Measured by `{COMMAND}` at {corner.name} ({corner.process} models, {corner.temp:g} C, {corner.vdd:g} V) "
-        f"as a DC operating point, using the `[spice]` options `{spice_options}` and the characteriser's "
-        f"operating-point options `{dc_options}`. Every device is W = {WIDTH} um with one finger.",
-        "",
-        junction_text(WIDTH, column),
-        "",
-        "## Off devices",
-        "",
-        "Each device is biased off with |Vds| = 3.3 V and Vgs = 0. The off current is read at the drain source. "
-        "The supply current is the sum drawn from every source at 3.3 V, and the ground current is the sum "
-        "returned to every source at 0 V.",
-        "",
-        "The states below are read on the ground side. On the supply side of the off pfet, the body source "
-        "carries only the drain junction's current of under 1e-17 A, which lies under the resolution of the "
-        "solver, so it reads round-off of up to about 2.8e-17 A. On the ground side the drain source of the off "
-        "pfet carries the whole state, and the two sources of the off nfet agree with its drain source within 1%.",
-        "",
-        *device_table(study),
-        "",
-        "## inv_1 input states",
-        "",
-        "A = 0 leaves the nfet off and A = 1 leaves the pfet off, so each state draws the off device's ground "
-        "current. Sites are counted from the diffusion length of one finger and the diffusion spacing of the "
-        "rule table.",
-        "",
         "| L (um) | Diffusion (um) | Sites | A = 0 (pA) | A = 1 (pA) | Mean (pA) |",
         "|--------|----------------|-------|------------|------------|-----------|",
     ]
     for length, span, sites, low, high, mean in states:
         lines.append(f"| {length:.2f} | {span:.3f} | {sites} | {pico(low)} | {pico(high)} | {pico(mean)} |")
+    return lines
+
+
+def report(corners, options, column, study, floor, states, choice, sized_length, checked):
+    spice_options, dc_options = options
+    picked, steps, pitch = choice
+    cool, *others = corners
+    lines = [
+        f"<!-- Generated by {COMMAND}; do not edit -->",
+        "# inv_1 gate length",
+        "",
+        f"Measured by `{COMMAND}` at {' and at '.join(corner_text(corner) for corner in corners)} as DC operating "
+        f"points, using the `[spice]` options `{spice_options}` and the characteriser's operating-point options "
+        f"`{dc_options}`. {', '.join(corner.name for corner in others)} is a study corner and is not among the "
+        f"corners of the sign-off limits. Every device is W = {WIDTH} um with one finger.",
+        "",
+        junction_text(WIDTH, column),
+    ]
+
+    # off devices at each corner
+    for corner in corners:
+        lines += ["", f"## Off devices at {corner.name}", ""]
+        if corner is cool:
+            lines += [
+                "Each device is biased off with |Vds| = 3.3 V and Vgs = 0. The off current is read at the drain "
+                "source. The supply current is the sum drawn from every source at 3.3 V, and the ground current is "
+                "the sum returned to every source at 0 V.",
+                "",
+                "The states below are read on the ground side. On the supply side of the off pfet, the body source "
+                "carries only the drain junction's current of under 1e-17 A, which lies under the resolution of the "
+                "solver, so it reads round-off of up to about 2.8e-17 A. On the ground side the drain source of the "
+                "off pfet carries the whole state, and the two sources of the off nfet agree with its drain source "
+                "within 1%.",
+                "",
+            ]
+        else:
+            lines += [f"The same devices and bias at {corner_text(corner)}.", ""]
+        lines += device_table(study[corner.name])
+
+    # inv_1 states at each corner
+    for corner in corners:
+        lines += ["", f"## inv_1 input states at {corner.name}", ""]
+        if corner is cool:
+            lines += [
+                "A = 0 leaves the nfet off and A = 1 leaves the pfet off, so each state draws the off device's "
+                "ground current. Sites are counted from the diffusion length of one finger and the diffusion "
+                "spacing of the rule table.",
+                "",
+            ]
+        else:
+            lines += [f"The same states at {corner_text(corner)}.", ""]
+        lines += states_table(states[corner.name])
+
     lines += [
         "",
         "## Default gmin",
         "",
-        f"The L = {floor[0].deck.length:.2f} um pair was run again with gmin and abstol dropped from the options, so "
-        "ngspice used its own defaults. The default gmin of 1e-12 S across 3.3 V adds about 3.3 pA, which "
-        "hides the device leakage.",
+        f"The L = {floor[0].deck.length:.2f} um pair was run again at {cool.name} with gmin and abstol dropped from "
+        "the options, so ngspice used its own defaults. The default gmin of 1e-12 S across 3.3 V adds about 3.3 pA, "
+        "which hides the device leakage.",
         "",
         *device_table(floor),
         "",
         "## Picked length",
         "",
-        "Starting from the shortest length, a longer one is taken only when the mean leakage falls by at least "
-        f"2^(dL / {pitch:g} um), where dL is the length added to every gate. inv_1 holds one gate in each row, "
-        f"so {pitch:g} um of gate length is one site of cell width.",
+        f"Starting from the shortest length, a longer one is taken only when, at {temperatures_text(corners)}, the "
+        f"mean leakage falls by at least 2^(dL / {pitch:g} um) against the last length taken, where dL is the length "
+        f"added to every gate. inv_1 holds one gate in each row, so {pitch:g} um of gate length is one site of cell "
+        "width.",
         "",
-        *steps_table(steps),
+        *steps_table(steps, corners),
         "",
         f"Picked: L = {picked:.2f} um.",
         "",
         "## Whole-cell check",
         "",
         f"{CELL} is written from the sizing table (L = {sized_length:.2f} um), with the same junctions, and "
-        "simulated as one cell at each input state. The current that it returns to VGND and VNB must lie within "
-        f"{CELL_TOLERANCE:.0%} of the single-device state above.",
+        f"simulated as one cell at each input state at {cool.name}. The current that it returns to VGND and VNB "
+        f"must lie within {CELL_TOLERANCE:.0%} of the single-device state above.",
         "",
         "| A | Single device (pA) | Whole cell (pA) |",
         "|---|--------------------|-----------------|",
@@ -389,9 +474,8 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR):
     start = time.monotonic()
     options = (spice.read_options(), char_settings.load().dc_options)
     joined = " ".join(options)
-    corner = spice.read_corners()[CORNER]
-    if corner.vdd != SUPPLY:
-        raise StudyError(f"{CORNER} runs at {corner.vdd} V, and the off bias of this study is {SUPPLY} V")
+    corners = study_corners()
+    cool = corners[0]
     rules = tech.load()
     sweep = lengths(rules)
     column = end_column(rules)
@@ -399,40 +483,50 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR):
     sized = {device.l for device in cell.devices}
     if len(sized) != 1 or sized.pop() not in sweep:
         raise StudyError(f"{CELL}'s gate lengths in the sizing table are not one length of the sweep {sweep}")
+    length = cell.devices[0].l
 
     # list the decks
-    study = [Deck(deck_name(kind, length), kind, length, joined) for kind in BIAS for length in sweep]
-    floor = [Deck(deck_name(kind, sweep[0], "_default_gmin"), kind, sweep[0], spice.default_solver(joined))
+    study = [Deck(deck_name(kind, size), kind, size, corner, joined)
+             for corner in corners for kind in BIAS for size in sweep]
+    floor = [Deck(deck_name(kind, sweep[0], "_default_gmin"), kind, sweep[0], cool, spice.default_solver(joined))
              for kind in BIAS]
-    whole = [Deck(f"{CELL}_a{state}", "cell", cell.devices[0].l, joined, state) for state in (0, 1)]
-    print(f"gate_length: {len(study) + len(floor) + len(whole)} decks at {CORNER}, options {joined!r}, "
-          f"end column {column:g} um", flush=True)
+    whole = [Deck(f"{CELL}_a{state}", "cell", length, cool, joined, state) for state in (0, 1)]
+    print(f"gate_length: {len(study) + len(floor) + len(whole)} decks at "
+          f"{', '.join(corner.name for corner in corners)}, options {joined!r}, end column {column:g} um", flush=True)
 
-    points = simulate(study + floor + whole, corner, column, out, cell)
+    points = simulate(study + floor + whole, column, out, cell)
 
     # combine into inv_1 states
     # Read each state on the ground side. The off pfet's body source carries its drain junction alone, under
     # 1e-17 A, and reads the solver's round-off of up to 2.8e-17 A.
-    states = []
-    for length in sweep:
-        low = points[deck_name("n", length)].ground
-        high = points[deck_name("p", length)].ground
-        span, sites = diffusion(rules, length)
-        states.append((length, span, sites, low, high, (low + high) / 2))
-        print(f"gate_length: L = {length:.2f} um, {sites} sites, mean {pico((low + high) / 2)} pA", flush=True)
+    states = {}
+    for corner in corners:
+        states[corner.name] = []
+        for size in sweep:
+            low = points[corner.name, deck_name("n", size)].ground
+            high = points[corner.name, deck_name("p", size)].ground
+            span, sites = diffusion(rules, size)
+            states[corner.name].append((size, span, sites, low, high, (low + high) / 2))
+            print(f"gate_length: {corner.name} L = {size:.2f} um, {sites} sites, mean {pico((low + high) / 2)} pA",
+                  flush=True)
+
+    # pick against every corner
     pitch = rules.template("site_width")
-    picked, steps = pick_in_sweep([(length, mean) for length, _, _, _, _, mean in states], pitch, CELL)
+    rows = [(size, {corner.name: states[corner.name][index][5] for corner in corners})
+            for index, size in enumerate(sweep)]
+    picked, steps = pick_in_sweep(rows, pitch, CELL, [corner.name for corner in corners])
 
     # hold the whole cell to its single-device states
-    length = cell.devices[0].l
-    single = {0: points[deck_name("n", length)].ground, 1: points[deck_name("p", length)].ground}
-    checked = check_cell(single, {deck.state: points[deck.name].ground for deck in whole})
+    single = {0: points[cool.name, deck_name("n", length)].ground, 1: points[cool.name, deck_name("p", length)].ground}
+    checked = check_cell(single, {deck.state: points[cool.name, deck.name].ground for deck in whole})
 
     # write the report
     report_path = Path(report_path)
     report_path.parent.mkdir(parents=True, exist_ok=True)
+    by_corner = {corner.name: [points[corner.name, deck.name] for deck in study if deck.corner is corner]
+                 for corner in corners}
     report_path.write_text(report(
-        corner, options, column, [points[deck.name] for deck in study], [points[deck.name] for deck in floor], states,
+        corners, options, column, by_corner, [points[cool.name, deck.name] for deck in floor], states,
         (picked, steps, pitch), length, checked,
     ))
     print(f"gate_length: picked L = {picked:.2f} um", flush=True)

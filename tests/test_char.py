@@ -80,13 +80,7 @@ def test_subset_matches_full_library(tmp_path, cell, settings, options, corners,
 
 # leakage against gmin and against single devices
 
-# At L = 3.45 um the off pfet of inv_1 leaks about 5e-18 A at tt_025C_3v30, which is six steps of the 8.7e-19 A to
-# which ngspice resolves a source current, so the A = 1 state moves by one step (17%) with gmin. It is a listed miss.
-RESOLUTION_MISS = pytest.mark.xfail(strict=True, reason="inv_1 A = 1 at tt_025C_3v30 is six steps of the solver's "
-                                                       "current resolution; listed in signoff/pending")
-
-
-@pytest.mark.parametrize("corner_name", [pytest.param("tt_025C_3v30", marks=RESOLUTION_MISS), "ss_100C_3v00"])
+@pytest.mark.parametrize("corner_name", ["tt_025C_3v30", "ss_100C_3v00"])
 def test_leakage_moves_under_one_percent_with_gmin_tenfold_lower(tmp_path, cell, settings, options, corners,
                                                                  netlist, corner_name):
     corner = corners[corner_name]

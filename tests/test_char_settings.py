@@ -9,11 +9,11 @@ from oxscan.char.settings import SettingsError
 
 REAL = settings.SETTINGS_PATH.read_text()
 THRESHOLDS = "[thresholds]\ninput = 0.5\noutput = 0.5\nslew_lower = 0.2\nslew_upper = 0.8\n"
-GRID = "slews = [0.02, 0.05, 0.1, 0.2, 0.35, 0.55, 0.8, 1.2, 1.8, 2.7, 4.0, 6.0, 8.5, 11.0, 14.0, 17.0, 20.0]"
+GRID = "slews = [0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6, 2.1, 2.6, 3.2]"
 TRANSIENT_OPTIONS = 'options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5"'
 POINT_OPTIONS = '[operating_point]\noptions = "klu"'
-INV_LOADS = "inv_1 = [2.0, 2.7, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0, 50.0]"
-MUX_LOADS = "mux2_1 = [2.0, 2.7, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0, 50.0]"
+INV_LOADS = "inv_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
+MUX_LOADS = "mux2_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
 
 
 def edited(tmp_path, old, new):
@@ -33,17 +33,17 @@ def real():
 
 def test_real_file_loads(real):
     assert real.thresholds == {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
-    assert len(real.slews) == 17
+    assert len(real.slews) == 14
     assert real.slews[0] == pytest.approx(0.02e-9)
-    assert real.slews[-1] == pytest.approx(20e-9)
+    assert real.slews[-1] == pytest.approx(3.2e-9)
     print(f"settings: {len(real.slews)} slews from {real.slews[0]:.3g} s to {real.slews[-1]:.3g} s")
 
 
 def test_real_inv_1_loads_in_farads(real):
     loads = real.cell_loads("inv_1")
-    assert len(loads) == 11
-    assert loads[0] == pytest.approx(2e-15)
-    assert loads[-1] == pytest.approx(50e-15)
+    assert len(loads) == 12
+    assert loads[0] == pytest.approx(0.5e-15)
+    assert loads[-1] == pytest.approx(35e-15)
     assert all(later > earlier for earlier, later in zip(loads, loads[1:]))
 
 
@@ -58,8 +58,8 @@ def test_real_specify_point_is_on_the_grid(real):
 def test_real_transient(real):
     assert real.capacitance_slew == pytest.approx(0.05e-9)
     assert real.lead == pytest.approx(0.1e-9)
-    assert real.half_period == pytest.approx(200e-9)
-    assert real.max_step == pytest.approx(2e-9)
+    assert real.half_period == pytest.approx(100e-9)
+    assert real.max_step == pytest.approx(1e-9)
     assert real.settle == 0.01
     assert real.max_points == 50000
     assert real.options == "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5"
@@ -113,8 +113,8 @@ def test_garbled_toml_raises(tmp_path):
     ("slews = [0.02, ", "slews = [-0.02, ", "grid.slews holds -0.02, which is no positive number"),
     ("slews = [0.02, ", "slews = [true, ", "grid.slews holds True, which is no positive number"),
     ("slews = [0.02, ", "slews = [inf, ", "grid.slews holds inf, which is no positive number"),
-    ("inv_1 = [2.0, ", "inv_1 = [0, ", "loads.inv_1 holds 0, which is no positive number"),
-    ("inv_1 = [2.0, 2.7, ", "inv_1 = [2.7, 2.0, ", "loads.inv_1 must rise"),
+    ("inv_1 = [0.5, ", "inv_1 = [0, ", "loads.inv_1 holds 0, which is no positive number"),
+    ("inv_1 = [0.5, 0.8, ", "inv_1 = [0.8, 0.5, ", "loads.inv_1 must rise"),
     (INV_LOADS, "inv_1 = [10.0]",
      "loads.inv_1 needs at least two values"),
     (INV_LOADS + "\n" + MUX_LOADS, "",
@@ -125,7 +125,7 @@ def test_garbled_toml_raises(tmp_path):
     ("[capacitance]\nslew = 0.05", "[capacitance]\nslew = -0.05", "capacitance.slew = -0.05 is out of range"),
     ("lead = 0.1", "lead = true", "transient.lead must be a number"),
     ("lead = 0.1", "lead = false", "transient.lead must be a number"),
-    ("half_period = 200.0", "half_period = -200.0", "transient.half_period = -200.0 is out of range"),
+    ("half_period = 100.0", "half_period = -100.0", "transient.half_period = -100.0 is out of range"),
     ("settle = 0.01", "settle = 0.5", "transient.settle = 0.5 is out of range"),
     ("settle = 0.01", "settle = 0.0", "transient.settle = 0.0 is out of range"),
     ("percent = 5.0", "percent = 100.0", "between.percent = 100.0 is out of range"),
@@ -146,8 +146,8 @@ def test_garbled_toml_raises(tmp_path):
     ("max_points = 50000\n", "", "transient.max_points must be a whole number"),
 
     # transient window
-    ("max_step = 2.0", "max_step = 200.0", "transient.max_step must be shorter than transient.half_period"),
-    ("max_step = 2.0", "max_step = 300.0", "transient.max_step must be shorter than transient.half_period"),
+    ("max_step = 1.0", "max_step = 100.0", "transient.max_step must be shorter than transient.half_period"),
+    ("max_step = 1.0", "max_step = 150.0", "transient.max_step must be shorter than transient.half_period"),
 
     # simulator options
     (TRANSIENT_OPTIONS, 'options = ""', "transient.options must be a non-empty string"),
@@ -179,7 +179,7 @@ def test_section_that_is_no_table_raises(tmp_path):
 
 @pytest.mark.parametrize("old, new, read, value", [
     ("settle = 0.01", "settle = 0.4999", lambda loaded: loaded.settle, 0.4999),
-    ("max_step = 2.0", "max_step = 199.9", lambda loaded: loaded.max_step, 199.9e-9),
+    ("max_step = 1.0", "max_step = 99.9", lambda loaded: loaded.max_step, 99.9e-9),
     ("input = 0.5", "input = 0.999", lambda loaded: loaded.thresholds["input"], 0.999),
     ("output = 0.5", "output = 0.001", lambda loaded: loaded.thresholds["output"], 0.001),
     ("slew_lower = 0.2", "slew_lower = 0.799", lambda loaded: loaded.thresholds["slew_lower"], 0.799),

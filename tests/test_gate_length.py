@@ -6,8 +6,9 @@ import pytest
 
 from oxscan import gate_length, sizing, spice, tech
 from oxscan.char.characterise import EXTRACTED_DIR
-from oxscan.gate_length import (StudyError, check_cell, end_column, ground_current, junctions, off_current,
-                                parse_currents, pick_in_sweep, pick_length, pick_steps, supply_current)
+from oxscan.gate_length import (CORNER, HOT_CORNER, JUDGED, StudyError, check_cell, end_column, ground_current,
+                                junctions, off_current, parse_currents, pick_in_sweep, pick_length, pick_steps,
+                                study_corners, supply_current)
 from oxscan.spice import SpiceError
 
 from conftest import report_means
@@ -63,6 +64,12 @@ def test_failed_run_raises():
 # length choice
 
 PITCH = 0.48
+COOL, HOT = JUDGED
+
+
+def at_both(rows):
+    """The rows with the same mean at both temperatures."""
+    return [(length, {COOL: mean, HOT: mean}) for length, mean in rows]
 
 
 @pytest.mark.parametrize("rows", [
@@ -70,7 +77,7 @@ PITCH = 0.48
     [(1.05, 0.09e-12), (0.5, 1.8e-12)],
 ])
 def test_pick_longer_gate_that_saves_enough(rows):
-    assert pick_length(rows, PITCH) == 1.05
+    assert pick_length(at_both(rows), PITCH) == 1.05
 
 
 @pytest.mark.parametrize("rows", [
@@ -78,7 +85,7 @@ def test_pick_longer_gate_that_saves_enough(rows):
     [(1.53, 0.05e-12), (1.05, 0.10e-12)],
 ])
 def test_pick_takes_one_pitch_at_exactly_half(rows):
-    assert pick_length(rows, PITCH) == 1.53
+    assert pick_length(at_both(rows), PITCH) == 1.53
 
 
 @pytest.mark.parametrize("rows", [
@@ -87,28 +94,28 @@ def test_pick_takes_one_pitch_at_exactly_half(rows):
     [(1.05, 0.10e-12), (1.53, 0.0525e-12)],
 ])
 def test_pick_refuses_one_pitch_just_short_of_half(rows):
-    assert pick_length(rows, PITCH) == 1.05
+    assert pick_length(at_both(rows), PITCH) == 1.05
 
 
 def test_pick_two_pitches_need_a_quarter():
-    assert pick_length([(1.05, 0.10e-12), (2.01, 0.025e-12)], PITCH) == 2.01
-    assert pick_length([(1.05, 0.10e-12), (2.01, 0.025e-12 * (1 + 1e-6))], PITCH) == 1.05
+    assert pick_length(at_both([(1.05, 0.10e-12), (2.01, 0.025e-12)]), PITCH) == 2.01
+    assert pick_length(at_both([(1.05, 0.10e-12), (2.01, 0.025e-12 * (1 + 1e-6))]), PITCH) == 1.05
 
 
 def test_pick_prices_a_part_pitch():
     # 0.07 um is 7/48 of a pitch, so the price is 2 ** (7 / 48), about 1.106
     price = 2 ** (70 / 480)
-    assert pick_length([(0.5, 1.0e-12), (0.57, 1.0e-12 / price)], PITCH) == 0.57
-    assert pick_length([(0.5, 1.0e-12), (0.57, 1.0e-12 / price * (1 + 1e-6))], PITCH) == 0.5
+    assert pick_length(at_both([(0.5, 1.0e-12), (0.57, 1.0e-12 / price)]), PITCH) == 0.57
+    assert pick_length(at_both([(0.5, 1.0e-12), (0.57, 1.0e-12 / price * (1 + 1e-6))]), PITCH) == 0.5
 
 
 def test_pick_holds_each_length_against_the_running_choice():
-    rows = [(0.5, 1.0e-12), (0.98, 0.6e-12), (1.46, 0.24e-12)]
+    rows = at_both([(0.5, 1.0e-12), (0.98, 0.6e-12), (1.46, 0.24e-12)])
     picked, steps = pick_steps(rows, PITCH)
     assert picked == 1.46
-    assert [taken for *_, taken in steps] == [True, False, True]
-    assert steps[2][2] == (0.5, 1.0e-12)
-    assert steps[2][3] == pytest.approx(4.0)
+    assert [step.taken for step in steps] == [True, False, True]
+    assert steps[2].against == (0.5, {COOL: 1.0e-12, HOT: 1.0e-12})
+    assert steps[2].needed == pytest.approx(4.0)
 
 
 @pytest.mark.parametrize("rows", [
@@ -116,13 +123,67 @@ def test_pick_holds_each_length_against_the_running_choice():
     [(1.05, 0.18e-12), (0.8, 0.33e-12)],
 ])
 def test_pick_unequal_lengths_in_both_orders(rows):
-    assert pick_length(rows, PITCH) == 1.05
+    assert pick_length(at_both(rows), PITCH) == 1.05
 
 
 def test_pick_tie_goes_to_shorter_length():
-    rows = [(1.05, 0.10e-12), (0.6, 0.10e-12)]
+    rows = at_both([(1.05, 0.10e-12), (0.6, 0.10e-12)])
     assert pick_length(rows, PITCH) == 0.6
     assert pick_length(list(reversed(rows)), PITCH) == 0.6
+
+
+# two temperatures
+
+@pytest.mark.parametrize("paying", JUDGED)
+def test_pick_refuses_a_step_that_pays_at_one_temperature(paying):
+    shorter = {COOL: 0.10e-12, HOT: 4.0e-12}
+    longer = {name: mean / (3 if name == paying else 1.9) for name, mean in shorter.items()}
+    picked, steps = pick_steps([(1.05, shorter), (1.53, longer)], PITCH)
+    print(f"test: a step that pays at {paying} only, picked {picked} um")
+    assert picked == 1.05
+    assert not steps[1].taken
+
+
+def test_pick_takes_a_step_that_pays_at_both_temperatures():
+    rows = [(1.05, {COOL: 0.10e-12, HOT: 4.0e-12}), (1.53, {COOL: 0.04e-12, HOT: 1.9e-12})]
+    assert pick_length(rows, PITCH) == 1.53
+
+
+@pytest.mark.parametrize("judged", JUDGED)
+@pytest.mark.parametrize("factor, picked", [(1 - 1e-6, 1.53), (1.0, 1.53), (1 + 1e-6, 1.05)])
+def test_pick_at_and_just_past_the_price_at_each_temperature(judged, factor, picked):
+    shorter = {COOL: 0.10e-12, HOT: 4.0e-12}
+    longer = {name: mean / 3 for name, mean in shorter.items()}
+    longer[judged] = shorter[judged] / 2 * factor
+    assert pick_length([(1.05, shorter), (1.53, longer)], PITCH) == picked
+
+
+def test_pick_runs_on_the_temperatures_it_is_given():
+    rows = [(1.05, {COOL: 0.10e-12}), (1.53, {COOL: 0.04e-12})]
+    assert pick_length(rows, PITCH, [COOL]) == 1.53
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([(0.5, {COOL: 1.8e-12, HOT: 60e-12}), (1.05, {COOL: 0.09e-12})], "L = 1.05 um has no mean leakage at " + HOT),
+    ([(0.5, {HOT: 60e-12}), (1.05, {COOL: 0.09e-12, HOT: 4e-12})], "L = 0.5 um has no mean leakage at " + COOL),
+    ([(0.5, {}), (1.05, {COOL: 0.09e-12, HOT: 4e-12})], "no mean leakage at " + COOL + ", " + HOT),
+    ([(0.5, {COOL: 1.8e-12, HOT: 60e-12, "ss_100C_3v00": 9e-12}), (1.05, {COOL: 0.09e-12, HOT: 4e-12})],
+     "ss_100C_3v00, which is not judged"),
+    ([(0.5, {COOL: 1.8e-12, HOT: 60e-12}), (1.05, {COOL: 0.09e-12, HOT: float("nan")})], f"nan at {HOT}"),
+    ([(0.5, {COOL: 1.8e-12, HOT: 60e-12}), (1.05, {COOL: float("nan"), HOT: 4e-12})], f"nan at {COOL}"),
+    ([(0.5, {COOL: 1.8e-12, HOT: 60e-12}), (1.05, {COOL: 0.09e-12, HOT: -4e-12})], f"-4e-12 at {HOT}"),
+    ([(0.5, {COOL: -1.8e-12, HOT: 60e-12}), (1.05, {COOL: 0.09e-12, HOT: 4e-12})], f"-1.8e-12 at {COOL}"),
+    ([(0.5, {COOL: 1.8e-12, HOT: float("inf")}), (1.05, {COOL: 0.09e-12, HOT: 4e-12})], f"inf at {HOT}"),
+])
+def test_pick_refuses_a_missing_or_garbled_temperature(rows, message):
+    with pytest.raises(ValueError, match=message):
+        pick_length(rows, PITCH)
+
+
+@pytest.mark.parametrize("judged", [[], [COOL, COOL]])
+def test_pick_refuses_a_bad_list_of_temperatures(judged):
+    with pytest.raises(ValueError, match="temperatures judged"):
+        pick_length(at_both([(0.5, 1.8e-12), (1.05, 0.09e-12)]), PITCH, judged)
 
 
 @pytest.mark.parametrize("rows", [
@@ -135,13 +196,13 @@ def test_pick_tie_goes_to_shorter_length():
 ])
 def test_pick_refuses_garbled_rows(rows):
     with pytest.raises(ValueError):
-        pick_length(rows, PITCH)
+        pick_length(at_both(rows), PITCH)
 
 
 @pytest.mark.parametrize("pitch", [0.0, -0.48, float("nan")])
 def test_pick_refuses_a_bad_pitch(pitch):
     with pytest.raises(ValueError, match="pitch"):
-        pick_length([(0.5, 1.8e-12), (1.05, 0.09e-12)], pitch)
+        pick_length(at_both([(0.5, 1.8e-12), (1.05, 0.09e-12)]), pitch)
 
 
 def test_pick_empty_raises():
@@ -152,7 +213,7 @@ def test_pick_empty_raises():
 # pick at the end of the sweep
 
 def test_pick_in_sweep_refuses_the_last_length():
-    rows = [(0.5, 1.8e-12), (0.57, 0.6e-12), (1.05, 0.08e-12)]
+    rows = at_both([(0.5, 1.8e-12), (0.57, 0.6e-12), (1.05, 0.08e-12)])
     with pytest.raises(StudyError, match="inv_1: the rule took L = 1.05 um, the longest length of the sweep, so the "
                                          "sweep must go longer"):
         pick_in_sweep(rows, PITCH, "inv_1")
@@ -160,32 +221,52 @@ def test_pick_in_sweep_refuses_the_last_length():
 
 def test_pick_in_sweep_refuses_a_sweep_of_one_length():
     with pytest.raises(StudyError, match="must go longer"):
-        pick_in_sweep([(1.05, 0.08e-12)], PITCH, "inv_1")
+        pick_in_sweep(at_both([(1.05, 0.08e-12)]), PITCH, "inv_1")
 
 
 def test_pick_in_sweep_keeps_a_pick_that_a_longer_length_failed():
-    rows = [(0.5, 1.8e-12), (1.05, 0.08e-12), (1.53, 0.05e-12)]
+    rows = at_both([(0.5, 1.8e-12), (1.05, 0.08e-12), (1.53, 0.05e-12)])
     picked, steps = pick_in_sweep(rows, PITCH, "inv_1")
     assert picked == 1.05
-    assert [taken for *_, taken in steps] == [True, True, False]
+    assert [step.taken for step in steps] == [True, True, False]
+
+
+def test_pick_in_sweep_keeps_a_pick_that_the_hot_corner_stopped():
+    rows = [(1.05, {COOL: 0.10e-12, HOT: 4.0e-12}), (1.53, {COOL: 0.04e-12, HOT: 3.0e-12})]
+    assert pick_in_sweep(rows, PITCH, "inv_1")[0] == 1.05
 
 
 def committed_inv_1_means():
-    return report_means(gate_length.REPORT_PATH, "inv_1 input states", 6, 5)
+    found = {name: report_means(gate_length.REPORT_PATH, f"inv_1 input states at {name}", 6, 5) for name in JUDGED}
+    assert [length for length, _ in found[COOL]] == [length for length, _ in found[HOT]]
+    return [(length, {name: dict(found[name])[length] for name in JUDGED}) for length, _ in found[COOL]]
 
 
-def test_inv_1_picks_3p45_from_the_committed_report(rules):
+def test_inv_1_picks_1p05_from_the_committed_report(rules):
     rows = committed_inv_1_means()
     print(f"test: inv_1 means from the committed report: {rows}")
     assert [length for length, _ in rows] == gate_length.lengths(rules)
     picked, steps = pick_in_sweep(rows, rules.template("site_width"), "inv_1")
-    assert picked == 3.45
-    assert [length for length, *_, taken in steps if not taken] == [1.53, 3.93, 4.41, 4.89]
+    assert picked == 1.05
+    assert [step.length for step in steps if not step.taken] == [1.53, 2.01, 2.49, 2.97, 3.45, 3.93, 4.41, 4.89]
+
+
+def test_inv_1_step_to_2p01_pays_cool_and_not_hot(rules):
+    rows = dict(committed_inv_1_means())
+    cool, hot = (rows[1.05][name] / rows[2.01][name] for name in JUDGED)
+    print(f"test: inv_1 1.05 -> 2.01 um falls {cool:.3g} at {COOL} and {hot:.3g} at {HOT}, against 4")
+    assert cool > 4 > hot
+
+
+@pytest.mark.parametrize("judged, picked", [([COOL], 3.45), ([HOT], 1.05)])
+def test_inv_1_pick_at_one_temperature(rules, judged, picked):
+    rows = [(length, {name: means[name] for name in judged}) for length, means in committed_inv_1_means()]
+    assert pick_in_sweep(rows, rules.template("site_width"), "inv_1", judged)[0] == picked
 
 
 def test_inv_1_sweep_cut_at_the_pick_must_go_longer(rules):
-    rows = [row for row in committed_inv_1_means() if row[0] <= 3.45]
-    with pytest.raises(StudyError, match="L = 3.45 um, the longest length of the sweep"):
+    rows = [row for row in committed_inv_1_means() if row[0] <= 1.05]
+    with pytest.raises(StudyError, match="L = 1.05 um, the longest length of the sweep"):
         pick_in_sweep(rows, rules.template("site_width"), "inv_1")
 
 
@@ -194,10 +275,38 @@ def test_study_fails_when_it_picks_the_last_length(monkeypatch, tmp_path, rules)
     full = gate_length.lengths(rules)
     monkeypatch.setattr(gate_length, "lengths", lambda rules: [length for length in full if length <= sized])
     report = tmp_path / "gate_length.md"
+    print(f"test: inv_1 study on a sweep that ends at the sized {sized:.2f} um")
     with pytest.raises(StudyError, match=f"L = {sized:.2f} um, the longest length of the sweep, so the sweep must go "
                                          "longer"):
         gate_length.main(report, tmp_path / "study")
     assert not report.exists()
+
+
+# corners
+
+def test_hot_corner_is_built_like_a_locked_one(corners):
+    assert HOT_CORNER == spice.Corner("tt_100C_3v30", "tt", 3.3, 100.0)
+    assert all(isinstance(value, float) for value in (HOT_CORNER.vdd, HOT_CORNER.temp))
+    assert HOT_CORNER.name not in corners
+    assert JUDGED == (CORNER, HOT_CORNER.name)
+
+
+def test_study_corners_are_the_locked_one_and_the_hot_one(corners):
+    assert study_corners() == [corners[CORNER], HOT_CORNER]
+
+
+def test_study_corners_refuse_limits_without_the_cool_corner(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_100C_3v00"\nprocess = "ss"\nvdd = 3.0\ntemp = 100\n')
+    with pytest.raises(StudyError, match="name no corner tt_025C_3v30"):
+        study_corners(limits)
+
+
+def test_study_corners_refuse_another_supply(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt_025C_3v30"\nprocess = "tt"\nvdd = 3.0\ntemp = 25\n')
+    with pytest.raises(StudyError, match="tt_025C_3v30 runs at 3 V"):
+        study_corners(limits)
 
 
 # decks and area
@@ -215,14 +324,24 @@ def fake_kit(monkeypatch, tmp_path):
 
 
 def test_deck_text(fake_kit):
-    deck = gate_length.Deck("p_l1p00", "p", 1.0, "gmin=1e-18 abstol=1e-16 klu")
-    lines = gate_length.deck_text(deck, TT, 0.285, "full").splitlines()
+    deck = gate_length.Deck("p_l1p00", "p", 1.0, TT, "gmin=1e-18 abstol=1e-16 klu")
+    lines = gate_length.deck_text(deck, 0.285, "full").splitlines()
     assert lines[0].startswith("* Generated by python3 -m oxscan.gate_length")
     assert f".lib {fake_kit / 'sky130.lib.spice'} tt" in lines
     assert ".temp 25" in lines
     assert ".options gmin=1e-18 abstol=1e-16 klu" in lines
     assert {"Vd d 0 0.0", "Vg g 0 3.3", "Vs s 0 3.3", "Vb b 0 3.3"} <= set(lines)
     assert "X1 d g s b sky130_fd_pr__pfet_g5v0d10v5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 w=0.42 l=1" in lines
+    assert deck.path == "tt_025C_3v30/p_l1p00"
+
+
+def test_hot_deck_text(fake_kit):
+    deck = gate_length.Deck("n_l1p05", "n", 1.05, HOT_CORNER, "gmin=1e-18")
+    lines = gate_length.deck_text(deck, 0.285, "full").splitlines()
+    assert ".temp 100" in lines
+    assert f".lib {fake_kit / 'sky130.lib.spice'} tt" in lines
+    assert {"Vd d 0 3.3", "Vg g 0 0.0", "Vs s 0 0.0", "Vb b 0 0.0"} <= set(lines)
+    assert deck.path == "tt_100C_3v30/n_l1p05"
 
 
 # junctions
@@ -285,7 +404,7 @@ def test_cell_deck_holds_both_devices(fake_kit, rules):
     from oxscan.gate_length import CELL, Deck, cell_deck_text
 
     cell = sizing.load(rules=rules)[CELL]
-    text = cell_deck_text(Deck("inv_1_a1", "cell", 1.05, "gmin=1e-18", 1), TT, cell, 0.285, "full")
+    text = cell_deck_text(Deck("inv_1_a1", "cell", 1.05, TT, "gmin=1e-18", 1), cell, 0.285, "full")
     assert "Va A 0 3.3" in text
     assert text.count("sky130_fd_pr__") == 2
     assert text.count(" ad=0.1197 as=0.1197 pd=1.41 ps=1.41 w=0.42 ") == 2
@@ -300,13 +419,15 @@ def test_whole_cell_against_single_devices(tmp_path, rules, settings, corners):
     cell = sizing.load(rules=rules)["inv_1"]
     length = cell.devices[0].l
     options = f"{spice.read_options()} {settings.dc_options}"
-    decks = [gate_length.Deck(gate_length.deck_name(kind, length), kind, length, options) for kind in ("n", "p")]
-    decks += [gate_length.Deck(f"inv_1_a{state}", "cell", length, options, state) for state in (0, 1)]
+    corner = corners[CORNER]
+    decks = [gate_length.Deck(gate_length.deck_name(kind, length), kind, length, corner, options)
+             for kind in ("n", "p")]
+    decks += [gate_length.Deck(f"inv_1_a{state}", "cell", length, corner, options, state) for state in (0, 1)]
 
     # run the four decks side by side
-    points = gate_length.simulate(decks, corners[gate_length.CORNER], end_column(rules), tmp_path, cell)
-    single = {0: points[decks[0].name].ground, 1: points[decks[1].name].ground}
-    whole = {state: points[f"inv_1_a{state}"].ground for state in (0, 1)}
+    points = gate_length.simulate(decks, end_column(rules), tmp_path, cell)
+    single = {0: points[CORNER, decks[0].name].ground, 1: points[CORNER, decks[1].name].ground}
+    whole = {state: points[CORNER, f"inv_1_a{state}"].ground for state in (0, 1)}
     for state, expected, measured in check_cell(single, whole):
         print(f"test: L = {length:.2f} um, A = {state}: single device {expected * 1e12:.5g} pA, "
               f"whole cell {measured * 1e12:.5g} pA")

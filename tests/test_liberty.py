@@ -176,9 +176,9 @@ def test_shipped_library_reads():
     library = liberty.read(tech.ROOT / "lib" / "oxscan__tt_025C_3v30.lib")
     timing = library.one("cell", "oxscan__inv_1").one("pin", "Y").one("timing")
     slews, loads, values = liberty.table(library, timing.one("cell_rise"))
-    assert values.shape == (17, 11)
-    assert slews[-1] == pytest.approx(20e-9)
-    assert loads[-1] == pytest.approx(50e-15)
+    assert values.shape == (14, 12)
+    assert slews[-1] == pytest.approx(3.2e-9)
+    assert loads[-1] == pytest.approx(35e-15)
     print(f"liberty: shipped inv_1 cell_rise {values.min() * 1e12:.0f} to {values.max() * 1e12:.0f} ps")
 
 
@@ -241,7 +241,7 @@ def test_areas(written, cells):
     for cell in cells:
         area = library.one("cell", f"oxscan__{cell.name}").number("area")
         assert area == pytest.approx(cell.sites * 0.48 * 4.07)
-    assert library.one("cell", "oxscan__inv_1").number("area") == pytest.approx(17.5824)
+    assert library.one("cell", "oxscan__inv_1").number("area") == pytest.approx(7.8144)
 
 
 def test_leakage(written):

@@ -8,7 +8,7 @@ module oxscan__inv_1 (A, Y);
 
   // delays at input slew 0.1 ns and load 10 fF
   specify
-    (A -=> Y) = (2.8492, 0.9837);
+    (A -=> Y) = (0.6952, 0.2856);
   endspecify
 endmodule
 `endcelldefine

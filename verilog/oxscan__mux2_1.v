@@ -10,9 +10,9 @@ module oxscan__mux2_1 (A0, A1, S, X);
 
   // delays at input slew 0.1 ns and load 10 fF
   specify
-    (A0 +=> X) = (7.2144, 13.1263);
-    (A1 +=> X) = (7.3412, 10.6818);
-    (S => X) = (10.4704, 11.1773);
+    (A0 +=> X) = (1.2257, 1.7338);
+    (A1 +=> X) = (1.2230, 1.5094);
+    (S => X) = (1.6084, 1.5605);
   endspecify
 endmodule
 `endcelldefine

@@ -10,10 +10,10 @@ Every view is generated from the Python 3.11 sources here. Layout is drawn with 
 |---|---|---|---|
 | tap | well ties, VPWR to the nwell and VGND to the substrate | 1 | drawn, signed off in the drawn checks |
 | fill_1, fill_4 | row fill, wells and bands only | 1, 4 | drawn, signed off in the drawn checks |
-| inv_1 | Y = !A | 9 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
-| mux2_1 | X = S ? A1 : A0 | 50 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
+| inv_1 | Y = !A | 4 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
+| mux2_1 | X = S ? A1 : A0 | 20 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
 
-Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. Every device of inv_1 and mux2_1 is W = 0.42 um and L = 3.45 um, the length that the leakage studies in doc/sizing.rst pick, so the cells are large and slow (inv_1 has an input of about 10 fF, and at tt_025C_3v30 it rises in 4.6 ns and falls in 1.6 ns into 20 fF). The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
+Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. Every device of inv_1 and mux2_1 is W = 0.42 um and L = 1.05 um, the length that the leakage studies in doc/sizing.rst pick when a longer gate must pay for its area at both 25 C and 100 C. inv_1 has an input of 3.75 fF, and at tt_025C_3v30 it rises in 1.22 ns and falls in 0.48 ns into 20 fF. The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
 
 Rows are 4.07 um high (11 met1 tracks of 0.37 um) on the site oxscan_core of 0.48 um. Adjacent rows are flipped and share their rails, so the nwell, thick oxide and implant bands lie at the same heights in every cell. Taps must be placed no more than 28 um apart along a row, and each row must be filled end to end with fill_1 and fill_4.
 
