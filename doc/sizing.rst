@@ -111,7 +111,7 @@ As a second simulation, the state A0 = 1, A1 = 0, S = 0 is checked against the e
 What was not run
 ----------------
 
-The studies simulate tt at 25 C and at 100 C, for both cells. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Other widths and lengths past 4.89 um were not run. The delay cost of the gate length was not measured, and comes with the characterisation of each cell. The mux2_1 cell simulated is the sizing table's schematic with the end-column junctions, not an extraction of the drawn mux2_1, whose shared columns are shorter and whose wiring is not included.
+The studies simulate tt at 25 C and at 100 C, for both cells. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Other widths and lengths past 4.89 um were not run. The studies do not measure delay. Both cells were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 cell simulated is the sizing table's schematic with the end-column junctions, not an extraction of the drawn mux2_1, whose shared columns are shorter and whose wiring is not included.
 
 Rerunning the studies
 ---------------------
