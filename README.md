@@ -52,15 +52,15 @@ Pass the tests:
 
 | Run | Whole CI | Characterisation stage | Sign-off run |
 |---|---|---|---|
-| .ci/run on a clean clone of main at 324238e, 8 cores, empty HOME, 2026-12-20 | 182 s (install 16 s, rebuild 2 s, extraction 2 s, characterisation 112 s, models 2 s, studies 3 s, pictures 5 s, tests 25 s, sign-off 15 s) | 112 s, of which the benchmark below takes about 23 s | 15 s, ending SIGNOFF OPEN |
-| .ci/run on a clean clone of main at a216cb7, pinned to 2 cores with taskset | 353 s (install 15 s, rebuild 2 s, extraction 4 s, characterisation 272 s, models 1 s, studies 4 s, pictures 5 s, tests 27 s, sign-off 23 s) | 272 s, of which the benchmark takes about 20 s | 23 s, ending SIGNOFF OPEN |
+| .ci/run on a clean clone of main at 94ff570, 8 cores, empty HOME, 2026-12-20 | 161 s (install 15 s, rebuild 2 s, extraction 2 s, characterisation 93 s, models 2 s, studies 3 s, pictures 5 s, tests 26 s, sign-off 13 s) | 93 s, of which the benchmark below takes 19 s | 13 s, ending SIGNOFF OPEN |
+| .ci/run on a clean clone of main at ea27c9e, pinned to 2 cores with taskset | 334 s (install 18 s, rebuild 2 s, extraction 4 s, characterisation 241 s, models 2 s, studies 8 s, pictures 5 s, tests 32 s, sign-off 22 s) | 241 s, of which the benchmark takes 24 s | 22 s, ending SIGNOFF OPEN |
 
-The characterisation stage also times one cell at one corner with the model subset and with the kit's full model library. The whole stage with the full library was run once outside CI, after the 2-core CI run, as `taskset -c 0,1 python3 -m oxscan.char /tmp/fulllib2 --models full` in the same clone, and gave Liberty byte for byte equal to the subset's. The subset saves less of the whole stage than it did, because each deck now runs hundreds of slower transients and the model load is a small part of it.
+The characterisation stage also times one cell at one corner with the model subset and with the kit's full model library. The whole stage with the full library was run once outside CI, after the 2-core CI run, as `taskset -c 0,1 python3 -m oxscan.char /tmp/fulllib3 --models full` in the same clone, and gave Liberty byte for byte equal to the subset's. The subset saves less of the whole stage than it did for inv_1 alone, because each mux2_1 deck runs hundreds of transients and its model load is a small part of them.
 
 | Characterisation, 2 cores (run above) | Model subset | Full library |
 |---|---|---|
-| inv_1 at tt_025C_3v30 | 6.5 s | 13.6 s |
-| whole stage, inv_1 and mux2_1 at both corners | 249 s | 300 s |
+| inv_1 at tt_025C_3v30 | 7.0 s | 16.6 s |
+| whole stage, inv_1 and mux2_1 at both corners | 216 s | 240 s |
 
 The whole CI must end within 60 minutes on 2 cores, and the characterisation stage has a budget of 12 minutes.
 
