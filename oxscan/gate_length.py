@@ -125,20 +125,19 @@ def junction_text(width, column):
             "inv_1 gives its devices.")
 
 
+def operating_point(lines, sources):
+    """Finish a deck with one operating point that prints the current of each named source."""
+    lines = lines + [".control", "op", "print " + " ".join(f"i(v{source})" for source in sources), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def deck_text(deck, column, models="subset"):
     bias = BIAS[deck.kind]
     lines = spice.header(f"off {deck.kind}fet W {WIDTH} um L {deck.length} um", deck.corner, deck.options, models,
                          COMMAND)
     lines += [f"V{terminal} {terminal} 0 {bias[terminal]}" for terminal in TERMINALS]
-    lines += [
-        f"X1 d g s b {MODELS[deck.kind]} {sizes(WIDTH, deck.length, column)}",
-        ".control",
-        "op",
-        "print " + " ".join(f"i(v{terminal})" for terminal in TERMINALS),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    lines.append(f"X1 d g s b {MODELS[deck.kind]} {sizes(WIDTH, deck.length, column)}")
+    return operating_point(lines, TERMINALS)
 
 
 def cell_deck_text(deck, cell, column, models="subset"):
@@ -153,14 +152,7 @@ def cell_deck_text(deck, cell, column, models="subset"):
         f"Va A 0 {level}",
     ]
     lines += [device_line(cell, device, column) for device in cell.devices]
-    lines += [
-        ".control",
-        "op",
-        "print " + " ".join(f"i(v{source})" for source in CELL_SOURCES),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return operating_point(lines, CELL_SOURCES)
 
 
 def cell_supply(currents):
