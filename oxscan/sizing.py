@@ -35,17 +35,34 @@ class CellSizing:
     nets: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     functions: dict = field(default_factory=dict)
+    flop: object = None     # Flop, for a cell that stores
 
     @property
     def ports(self):
         return [*self.inputs, *self.outputs, *SUPPLIES]
+
+    @property
+    def data_inputs(self):
+        """The inputs other than the clock."""
+        return [pin for pin in self.inputs if not self.flop or pin != self.flop.clocked_on]
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A rising-edge flip-flop: its state IQ takes next_state on each rise of clocked_on, and IQN is its complement."""
+
+    clocked_on: str
+    next_state: str
+
+
+STATE = ("IQ", "IQN")
 
 
 def parse_cell(rules, name, entry, source):
     where = f"{source}: cell {name}"
     if not isinstance(entry, dict):
         raise RuleError(f"{where} is not a table")
-    unknown = set(entry) - {"sites", "inputs", "outputs", "nets", "devices", "function"}
+    unknown = set(entry) - {"sites", "inputs", "outputs", "nets", "devices", "function", "flop"}
     if unknown:
         raise RuleError(f"{where} has unknown keys {sorted(unknown)}")
     sites = entry.get("sites")
@@ -66,6 +83,7 @@ def parse_cell(rules, name, entry, source):
     known = set(cell.ports) | set(cell.nets)
     if len(known) != len(cell.ports) + len(cell.nets):
         raise RuleError(f"{where} names a net twice")
+    cell.flop = parse_flop(where, entry.get("flop"), cell)
     cell.functions = parse_functions(where, entry.get("function", {}), cell)
     width = sites * tech.to_dbu(rules.template("site_width"))
     room = width - rules.kit_dbu("diff_spacing")
@@ -95,19 +113,39 @@ def parse_cell(rules, name, entry, source):
     return cell
 
 
+def parse_flop(where, flop, cell):
+    """A flip-flop's clock and next state, or None for a cell that stores nothing."""
+    if flop is None:
+        return None
+    if not isinstance(flop, dict) or set(flop) != {"clocked_on", "next_state"} or not all(
+            isinstance(value, str) for value in flop.values()):
+        raise RuleError(f"{where}: flop must be a table of exactly clocked_on and next_state, as text")
+    if flop["clocked_on"] not in cell.inputs:
+        raise RuleError(f"{where}: flop clocked_on {flop['clocked_on']!r} is not an input")
+    try:
+        named = logic.names(logic.parse(flop["next_state"]))
+    except logic.FunctionError as error:
+        raise RuleError(f"{where}: flop next_state: {error}") from None
+    if named - set(cell.inputs) or flop["clocked_on"] in named:
+        raise RuleError(f"{where}: flop next_state must name only inputs other than the clock, not "
+                        f"{sorted(named - set(cell.inputs) | named & {flop['clocked_on']})}")
+    return Flop(flop["clocked_on"], flop["next_state"])
+
+
 def parse_functions(where, functions, cell):
-    """Check that every output has a Liberty function of the inputs alone."""
+    """Check that every output has a Liberty function of the inputs alone, or of IQ and IQN for a flip-flop."""
     if not isinstance(functions, dict) or not all(isinstance(text, str) for text in functions.values()):
         raise RuleError(f"{where}: function must be a table of output = \"expression\"")
     if set(functions) != set(cell.outputs):
         raise RuleError(f"{where}: function must give exactly the outputs {cell.outputs}, not {sorted(functions)}")
     for output, text in functions.items():
         try:
-            unknown = logic.names(logic.parse(text)) - set(cell.inputs)
+            unknown = logic.names(logic.parse(text)) - set(STATE if cell.flop else cell.inputs)
         except logic.FunctionError as error:
             raise RuleError(f"{where}: {error}") from None
         if unknown:
-            raise RuleError(f"{where}: function of {output} names {sorted(unknown)}, which are not inputs")
+            allowed = "the state IQ and IQN" if cell.flop else "inputs"
+            raise RuleError(f"{where}: function of {output} names {sorted(unknown)}, which are not {allowed}")
     return dict(functions)
 
 

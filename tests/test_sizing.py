@@ -70,6 +70,15 @@ def test_real_table_loads(rules):
     assert [entry.name for entry in table["inv_1"].devices] == ["MN", "MP"]
 
 
+def test_flip_flop_reads_its_clock_and_next_state(rules):
+    cell = sizing.load(rules=rules)["sdff_1"]
+    print(f"sizing: sdff_1 {cell.flop}")
+    assert cell.flop == sizing.Flop("CLK", "(D&!SE) | (SI&SE)")
+    assert cell.data_inputs == ["D", "SI", "SE"]
+    assert cell.ports == ["D", "SI", "SE", "CLK", "Q", "VGND", "VNB", "VPB", "VPWR"]
+    assert sizing.load(rules=rules)["mux2_1"].flop is None
+
+
 def test_dumped_real_table_loads_the_same(tmp_path, rules, real):
     assert load_changed(tmp_path, rules, real, lambda table: None) == sizing.load(rules=rules)
 
@@ -103,6 +112,20 @@ REFUSED = [
     ("function_garbled", lambda table: table["inv_1"].update(function={"Y": "!(A"}), r"unclosed parenthesis"),
     ("function_not_text", lambda table: table["inv_1"].update(function={"Y": 1}), r"output = \"expression\""),
     ("function_on_a_tap", lambda table: table["tap"].update(function={"Y": "1"}), r"exactly the outputs \[\]"),
+    ("flop_clock_not_an_input", lambda table: table["sdff_1"]["flop"].update(clocked_on="CK"),
+     r"clocked_on 'CK' is not an input"),
+    ("flop_next_state_names_the_clock", lambda table: table["sdff_1"]["flop"].update(next_state="D&CLK"),
+     r"only inputs other than the clock, not \['CLK'\]"),
+    ("flop_next_state_unknown_pin", lambda table: table["sdff_1"]["flop"].update(next_state="D|B"),
+     r"not \['B'\]"),
+    ("flop_next_state_garbled", lambda table: table["sdff_1"]["flop"].update(next_state="(D&SE"),
+     r"flop next_state: .*unclosed parenthesis"),
+    ("flop_missing_key", lambda table: table["sdff_1"]["flop"].pop("next_state"), r"exactly clocked_on and next_state"),
+    ("flop_extra_key", lambda table: table["sdff_1"]["flop"].update(clear="R"), r"exactly clocked_on and next_state"),
+    ("flop_not_text", lambda table: table["sdff_1"]["flop"].update(clocked_on=1), r"exactly clocked_on and next_state"),
+    ("flop_output_of_an_input", lambda table: table["sdff_1"].update(function={"Q": "D"}),
+     r"names \['D'\], which are not the state IQ and IQN"),
+    ("state_without_a_flop", lambda table: table["sdff_1"].pop("flop"), r"names \['IQ'\], which are not inputs"),
 ]
 
 
