@@ -33,6 +33,8 @@ ROW = [
     ("inv_1", True),
     ("fill_4", False),
     ("tap", False),
+    ("sdff_1", False),
+    ("tap", False),
 ]
 
 # Picture scale and frame

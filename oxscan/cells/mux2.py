@@ -1,7 +1,7 @@
 """Two-input multiplexer"""
 
 from oxscan.cells.template import RowCell
-from oxscan.pcells import mos, poly_contact
+from oxscan.pcells import mos
 from oxscan.pcells.mos import diff_length
 from oxscan.tech import RuleError, to_dbu
 
@@ -85,14 +85,14 @@ def draw(layout, rules, sizing):
     # gate contacts; sb and xb each take two, so their own poly carries them across the middle
     select, data0, select_bar, data1, select_right = gates[:5]
     output_gate = gates[5]
-    low = _contact(cell, select_bar, 3, "left")
-    output_low = _contact(cell, output_gate, 3, "centre")
-    pin_a1 = _contact(cell, data1, 4, "centre")
-    select_left = _contact(cell, select, 5, "centre")
-    select_far = _contact(cell, select_right, 5, "centre")
-    pin_a0 = _contact(cell, data0, 6, "centre")
-    output_high = _contact(cell, output_gate, 6, "centre")
-    high = _contact(cell, select_bar, 7, "right")
+    low = cell.gate_contact(select_bar, 3, "left")
+    output_low = cell.gate_contact(output_gate, 3, "centre")
+    pin_a1 = cell.gate_contact(data1, 4, "centre")
+    select_left = cell.gate_contact(select, 5, "centre")
+    select_far = cell.gate_contact(select_right, 5, "centre")
+    pin_a0 = cell.gate_contact(data0, 6, "centre")
+    output_high = cell.gate_contact(output_gate, 6, "centre")
+    high = cell.gate_contact(select_bar, 7, "right")
 
     # sb from the n strip under the poly of its gate, and from the p strip over it
     _band(cell, n_columns["sb"], low, 3, up=True)
@@ -122,24 +122,6 @@ def draw(layout, rules, sizing):
                       low_drain.right, high_drain.top)
     cell.pin("X", output)
     return cell
-
-
-def _contact(cell, gate, track, side):
-    """Poly contact on a gate, on a pin column and a met1 track; side picks among the columns that fit."""
-    rules = cell.rules
-    pad = rules.kit_dbu("licon_size") // 2 + rules.kit_dbu("licon_poly_enclosure_end")
-    fits = [index for index in range(cell.sites)
-            if gate.left + pad <= cell.column(index) <= gate.right - pad]
-    if not fits:
-        raise RuleError(f"{cell.name}: no pin column fits a poly contact on the gate at x = {gate.left} nm; "
-                        f"widen L")
-    if side == "left":
-        index = fits[0]
-    elif side == "right":
-        index = fits[-1]
-    else:
-        index = min(fits, key=lambda i: abs(cell.column(i) - gate.center().x))
-    return poly_contact(cell, cell.column(index), cell.track(track), li1_vertical=False)
 
 
 def _band(cell, column, contact, track, up):

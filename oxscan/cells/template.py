@@ -3,8 +3,8 @@
 import klayout.db as db
 
 from oxscan.netlist import PREFIX
-from oxscan.pcells import Canvas
-from oxscan.tech import to_dbu
+from oxscan.pcells import Canvas, poly_contact
+from oxscan.tech import RuleError, to_dbu
 
 BANDS = [
     ("psdm", "psdm_bottom_band"),
@@ -62,6 +62,21 @@ class RowCell(Canvas):
                 self.box("mcon", x - half_mcon, y - half_mcon, x + half_mcon, y + half_mcon)
         self.label("nwell_label", "VPB", width // 2, height)
         self.label("pwell_label", "VNB", width // 2, 0)
+
+    def gate_contact(self, gate, track, side):
+        """Poly contact on a gate, on a pin column and a met1 track; side picks among the columns that fit."""
+        pad = self.rules.kit_dbu("licon_size") // 2 + self.rules.kit_dbu("licon_poly_enclosure_end")
+        fits = [index for index in range(self.sites) if gate.left + pad <= self.column(index) <= gate.right - pad]
+        if not fits:
+            raise RuleError(f"{self.name}: no pin column fits a poly contact on the gate at x = {gate.left} nm; "
+                            f"widen L")
+        if side == "left":
+            index = fits[0]
+        elif side == "right":
+            index = fits[-1]
+        else:
+            index = min(fits, key=lambda i: abs(self.column(i) - gate.center().x))
+        return poly_contact(self, self.column(index), self.track(track), li1_vertical=False)
 
     def pin(self, net, box):
         """Mark an li1 shape as a pin, labelled at its centre."""
