@@ -54,7 +54,77 @@ Leakage
 
 Leakage is the power drawn from every source at VPWR and VPB and from every input held high, in every input state, as one DC operating point with one copy of the cell for each state. Each output is confirmed at the level that the function gives before the figure is used. The states are written as ``leakage_power`` groups with their ``when``, and ``cell_leakage_power`` is their mean.
 
+A flip-flop has 32 states: each stored value, with CLK stopped low and stopped high, and every level of D, SI and SE. Its operating point alone can settle on either stored value, so each state is measured on a bench of the flip-flop sessions. A transient first stores the state, with the 100 ns half period of the combinational decks after each edge and edges of 0.3 ns (the middle slew of the constraint grid), and the nets that it leaves within 10% of a rail seed the state's operating point by ``.nodeset``. Edges of 20 ps after a wait that long stopped a transient with "Timestep too small" in the sdff_1 gate-length study (W = 0.63 um, 100 C), and a gate of 4.89 um at 25 C needs the long wait. Nets inside a stack of off devices are left to the solver, because they are still far from their operating point when the transient ends, and seeding them made Newton's method give up in the sdff_1 gate-length study at long gates. Q is confirmed at the stored value after the transient and in the operating point. The operating point may take up to 500 Newton iterations (``itl1=500`` in ``[operating_point]``), and one that falls back on gmin or source stepping stops the build, because the stepping starts from scratch and can lose the stored value. The ``when`` of each group names D, SI, SE, CLK and Q.
+
 The operating point is solved with KLU. The default sparse solver leaves a round-off of about 3e-17 A in each source current, which is a sixth of the off pfet's leakage of inv_1 at 25 C. In a one-off run of inv_1's leakage deck at tt_025C_3v30 on the sparse solver, the A = 1 state moved by 17% when gmin was lowered tenfold. With KLU the solver still rounds. In the leakage deck of an inv_1 drawn at L = 3.45 um, run at tt_025C_3v30 and four values of gmin, every state came out as a whole multiple of 8.67e-19 A (2^-60 A) times 3.3 V, so a state under about 0.03 fW (ten such steps) is known only to 10% or worse. There the A = 1 state drew about 5e-18 A, six such steps, and moved by one step (17%) when gmin was lowered tenfold. At L = 1.05 um that state draws 0.63 fW, and the test ``test_leakage_moves_under_one_percent_with_gmin_tenfold_lower`` holds every state of inv_1 within 1% at both corners.
+
+Flip-flops
+----------
+
+A flip-flop is characterised in ngspice sessions instead of batch decks. A session is one ngspice process in pipe mode, which the characteriser drives one transient at a time, so that a search can choose each probe from the outcome of the last. Each session runs in its own folder under ``build/char/CELL/CORNER/``, in the same pool as the decks of the other cells. The settings below are in the ``[constraint]``, ``[pulse]`` and ``[flop]`` tables of ``cells/characterisation.toml``.
+
+Every run starts from a stored state instead of a clock cycle that stores it. A session first stores each state that it needs once, in a transient that clocks in a value and then sets the data inputs, and it keeps the voltages that this leaves on the cell's nets. A deck of that state seeds its operating point with them by ``.nodeset``, and the build stops if Q does not start a run at the stored value. A run then holds only the edges under test and a wait of 20 ns, in which Q must settle within 1% of its rail. The 100 ns wait of the combinational decks would add about 80 time points to a run of about 190.
+
+Clock to Q
+~~~~~~~~~~
+
+The delay, slew and energy tables of Q are indexed by CLK slew and Q load, on the grid of the combinational cells with the loads of inv_1, and are measured as for them. Q rises from each of the four levels of D, SI and SE that store 1 while Q holds 0, and falls from each of the four that store 0. Every state runs at every grid point, and each entry is the slowest state's, with the greatest slew. The midpoint check runs only the state that is slowest at the most grid points, because the states differ by far less than the bound. In the runs so far, one state was the slowest at 166 to 168 of the 168 grid points. The energy of a Q edge is what VPWR and VPB deliver over the run beyond their standing current, less the load's C V\ :sup:`2` when Q rises.
+
+Setup, hold and pulse width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each limit is found by bisection on capture. A probe is one run of a race between two edges, with Q at the least load (0.5 fF).
+
+==========  ===========================================  =====================  ===============
+Limit       Race                                         Searched over          Stated value
+==========  ===========================================  =====================  ===============
+Setup       the data pin changes, then CLK rises         time of the data edge  minus the limit
+                                                         from the CLK edge
+Hold        CLK rises, then the data pin changes         the same               the limit
+High pulse  CLK rises, then falls                        width between the      the limit
+                                                         50% crossings
+Low pulse   CLK falls, then rises, with the data inputs  the same               the limit
+            at the value to store
+==========  ===========================================  =====================  ===============
+
+A probe captures when Q crosses 50% toward the value that the race must store, ends within 10% of that rail, and crosses no more than 10% later than in a run with the data edge at the safe end of the search range. A probe whose Q never crosses has not captured. The search starts from the value of another side state at the same grid point, or else from the plane through the grid points already found. It walks in strides that double until the outcome turns, and then halves the bracket until it is narrower than a tenth of the value or 2 ps, whichever is larger. The stated value is the capturing end of the bracket. The cell therefore captures at the stated value, and 30% of the value short of it, toward failure, Q is pushed out by more than 10% or does not capture. Negative values are legal, and every hold of sdff_1 is negative.
+
+The search range runs from 10 ns before the CLK edge to 10 ns after it, and a pulse from 0.01 ns to 10 ns. The safe end of the range (10 ns before the edge for setup, 10 ns after it for hold, and a 10 ns pulse) runs first. It gives the reference delay and it must capture, or the build stops with the cell, arc and corner named. The build also stops when the other end of the range still captures, because the limit then lies past the range, and when a search needs more than 40 probes. Any other probe that does not capture is an ordinary outcome of the search.
+
+The criterion of 10% push-out is chosen for the way the sign-off judges a limit at one grid point. The cell must store the right value with no glitch past half a swing at the stated value plus the larger of 5%, 2 ps or 3% of the CLK-to-Q delay, and it must be disturbed 30% short of the stated value (it fails, glitches more, or pushes Q out by more than 1%). A limit at the point of failure would meet the first test only by luck, since the cell is still on the edge of failure just past it. At 10% push-out the cell stores its value with a margin, and every point 30% short lies further past the knee of the push-out curve, where Q is late by more than 10% and so by more than 1%.
+
+Each race runs in every level of the other data inputs with which its pin decides the stored value, and the table holds the greatest limit of them.
+
+===  ============================================================
+Pin  Side states
+===  ============================================================
+D    SI low or high, with SE low
+SI   D low or high, with SE high
+SE   D and SI at opposite levels, one storing 1 and one storing 0
+===  ============================================================
+
+SE's limits therefore hold for storing either level. Each pulse runs from every level of D, SI and SE that stores 1 and every one that stores 0, and takes the greatest width.
+
+The setup and hold tables are 3 x 3, indexed by CLK slew (``index_1``) and by the data pin's slew (``index_2``), at 0.02, 0.3 and 3.2 ns. The pulse tables are indexed by CLK slew at the same three slews. Of a setup or hold group, ``rise_constraint`` is for the data pin rising and ``fall_constraint`` for it falling. Of the ``min_pulse_width`` group on CLK, ``rise_constraint`` is the least high pulse and ``fall_constraint`` the least low pulse.
+
+Pin capacitance is measured as for the combinational cells, on CLK as well. The states of the other inputs that it is averaged over include the level of CLK.
+
+Run time
+~~~~~~~~
+
+``taskset -c 0,1 python3 -m oxscan.char build/lib`` ran on the first extraction of sdff_1 in 586 s, against the stage budget of 12 minutes. The Liberty of inv_1 and mux2_1 came out equal to the committed files.
+
+=================================================  ================
+Part, both corners                                 Time on one core
+=================================================  ================
+sdff_1 clock to Q (8 states, 1,630 runs a corner)  419 s
+sdff_1 setup and hold (216 searches a corner)      293 s
+sdff_1 pulse width (48 searches a corner)          68 s
+sdff_1 leakage, stored states and capacitance      39 s
+inv_1 and mux2_1                                   327 s
+=================================================  ================
+
+A search ran 4.1 transients on average. The reference at the safe end runs once for each state and CLK slew, and the other searches of that state and slew reuse it.
 
 Views written from the Liberty
 ------------------------------
@@ -76,4 +146,4 @@ Pin capacitance of A       Cox x gate area, plus the extracted wiring on A, with
 FO4 delay, rise and fall   a chain of extracted inv_1, each driving four          within 15%
 =========================  =====================================================  ==============================
 
-inv_1 and mux2_1 are characterised so far, and only at the two corners above. The fast corner, sequential arcs and constraint searches are not built yet, and ``signoff/pending`` lists them.
+inv_1, mux2_1 and sdff_1 are characterised so far, and only at the two corners above. The fast corner is not built yet, and ``signoff/pending`` lists it.

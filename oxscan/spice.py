@@ -184,33 +184,50 @@ SPICEINIT = (
 
 # runs
 
-def run(name, folder, text, log=print):
-    """Write one deck into its own folder and run it in one single-threaded ngspice; returns its output."""
+def environment():
+    return dict(os.environ, OMP_NUM_THREADS="1")
+
+
+def prepare(folder, text):
+    """Write a deck and the start file into the deck's own folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.spice").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def run(name, folder, text, log=print):
+    """Write one deck into its own folder and run it in one single-threaded ngspice; returns its output."""
+    folder = prepare(folder, text)
     log(f"started {name}")
     start = time.monotonic()
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(),
                                 capture_output=True, text=True)
     except FileNotFoundError:
         raise SpiceError(f"{name}: ngspice is not on the PATH") from None
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
     if result.returncode != 0:
-        tail = "\n".join(output.strip().splitlines()[-5:])
-        raise SpiceError(f"{name}: ngspice exited with status {result.returncode}\n{tail}")
+        raise SpiceError(f"{name}: ngspice exited with status {result.returncode}\n{tail(output)}")
+    check_output(name, output)
+    log(f"finished {name} ({time.monotonic() - start:.1f} s)")
+    return result.stdout
+
+
+def tail(output, count=5):
+    return "\n".join(output.strip().splitlines()[-count:])
+
+
+def check_output(name, output):
+    """Refuse an output that reports an error or a transient cut short at its limit of time points."""
     problems = [line for line in output.splitlines() if re.search(r"error|timestep too small|aborted", line, re.I)]
     if problems:
         raise SpiceError(f"{name}: ngspice reported {problems[0].strip()!r}")
     stopped = stopped_point(output)
     if stopped:
         raise SpiceError(f"{name}: ngspice stopped the transient of {stopped} at its limit of time points")
-    log(f"finished {name} ({time.monotonic() - start:.1f} s)")
-    return result.stdout
 
 
 def stopped_point(output):
@@ -230,16 +247,104 @@ def workers():
 
 def run_all(decks, log=print):
     """Run {name: (folder, text)} side by side, one ngspice process a core; returns {name: output}."""
-    outputs = {}
+    return run_tasks({name: functools.partial(run, name, folder, text, log) for name, (folder, text) in decks.items()})
+
+
+def run_tasks(tasks):
+    """Call {name: task} side by side, one a core, where each task runs one ngspice process at a time.
+
+    Returns {name: what the task returned}. The first task that fails stops the rest from starting.
+    """
+    results = {}
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = {pool.submit(run, name, folder, text, log): name for name, (folder, text) in decks.items()}
+        futures = {pool.submit(task): name for name, task in tasks.items()}
         try:
             for future in as_completed(futures):
-                outputs[futures[future]] = future.result()
+                results[futures[future]] = future.result()
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
-    return outputs
+    return results
+
+
+class Session:
+    """One ngspice process in pipe mode, which takes its commands a batch at a time.
+
+    A batch ends with an echo of a marker, and its output is read up to that line, so the caller can read the
+    files that the batch wrote before it sends the next one. The whole output goes to ngspice.log.
+    """
+
+    def __init__(self, name, folder, text, log=print, commands=()):
+        self.name, self.log, self.count = name, log, 0
+        self.folder = prepare(folder, text)
+        self.output = open(self.folder / "ngspice.log", "w")
+        log(f"started {name}")
+        self.start = time.monotonic()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "deck.spice"], cwd=self.folder, env=environment(),
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            text=True, bufsize=1)
+        except FileNotFoundError:
+            self.output.close()
+            raise SpiceError(f"{name}: ngspice is not on the PATH") from None
+        try:
+            self.send(list(commands))
+        except BaseException as error:
+            self.__exit__(type(error), error, None)
+            raise
+
+    def send(self, commands):
+        """Run a batch of commands; returns its output, or raises on an error or a cut-short transient."""
+        self.count += 1
+        marker = f"oxscan batch {self.count} done"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self._died()
+        lines = []
+        for line in self.process.stdout:
+            self.output.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self._died("".join(lines))
+        output = "".join(lines)
+        check_output(self.name, output)
+        return output
+
+    def _died(self, output=""):
+        status = self.process.wait()
+        self.output.close()
+        raise SpiceError(f"{self.name}: ngspice ended with status {status} in the middle of a batch\n{tail(output)}")
+
+    def close(self):
+        """Quit ngspice and refuse a process that ends with a status other than 0."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        rest = self.process.stdout.read()
+        self.output.write(rest)
+        self.output.close()
+        status = self.process.wait()
+        if status != 0:
+            raise SpiceError(f"{self.name}: ngspice exited with status {status}\n{tail(rest)}")
+        self.log(f"finished {self.name} ({time.monotonic() - self.start:.1f} s)")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if error is None:
+            self.close()
+        elif self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.output.closed:
+            self.output.close()
 
 
 # results
@@ -269,6 +374,60 @@ def printed(text, names, deck):
     if missing:
         raise SpiceError(f"{deck}: no value for {', '.join(missing)} in the ngspice output")
     return {name: found[name.lower()] for name in names}
+
+
+def subcircuit_nodes(path, name):
+    """(ports, inner nets) of one subcircuit in a SPICE file, the inner nets sorted."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as reason:
+        raise SpiceError(f"netlist {path} cannot be read: {reason}") from None
+
+    # join continuation lines and drop comments
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports, nets, inside = None, set(), False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            if ports is not None:
+                raise SpiceError(f"netlist {path.name} defines {name} twice")
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and not keyword.startswith("."):
+            nets.update(_element_nets(words, path.name, name))
+    if ports is None:
+        raise SpiceError(f"netlist {path.name} has no subcircuit {name}")
+    if inside:
+        raise SpiceError(f"netlist {path.name}: subcircuit {name} has no .ends")
+    return ports, sorted(nets - set(ports) - {"0"})
+
+
+def _element_nets(words, source, name):
+    """The nets of one element line: four for a MOSFET, two for a two-terminal part, all for an instance."""
+    kind = words[0][0].lower()
+    if kind == "m":
+        nets = words[1:5]
+    elif kind in "crld":
+        nets = words[1:3]
+    elif kind == "x":
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+    else:
+        raise SpiceError(f"netlist {source}: subcircuit {name} holds an element {words[0]!r} that is not read here")
+    if len(nets) < 2:
+        raise SpiceError(f"netlist {source}: element {words[0]!r} of {name} has too few nets")
+    return nets
 
 
 def read_table(path, columns, deck):

@@ -11,9 +11,12 @@ REAL = settings.SETTINGS_PATH.read_text()
 THRESHOLDS = "[thresholds]\ninput = 0.5\noutput = 0.5\nslew_lower = 0.2\nslew_upper = 0.8\n"
 GRID = "slews = [0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6, 2.1, 2.6, 3.2]"
 TRANSIENT_OPTIONS = 'options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5"'
-POINT_OPTIONS = '[operating_point]\noptions = "klu"'
+POINT_OPTIONS = '[operating_point]\noptions = "klu itl1=500"'
 INV_LOADS = "inv_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
 MUX_LOADS = "mux2_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
+FLOP_LOADS = "sdff_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
+CONSTRAINT_SLEWS = "[constraint]\nslews = [0.02, 0.3, 3.2]"
+PULSE_SLEWS = "[pulse]\nslews = [0.02, 0.3, 3.2]"
 
 
 def edited(tmp_path, old, new):
@@ -63,9 +66,22 @@ def test_real_transient(real):
     assert real.settle == 0.01
     assert real.max_points == 50000
     assert real.options == "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5"
-    assert real.dc_options == "klu"
+    assert real.dc_options == "klu itl1=500"
     assert real.between_fraction == pytest.approx(0.05)
     assert real.between_floor == pytest.approx(2e-12)
+
+
+def test_real_flip_flop_settings(real):
+    assert real.cell_loads("sdff_1") == real.cell_loads("inv_1")
+    assert real.constraint_slews == pytest.approx((0.02e-9, 0.3e-9, 3.2e-9))
+    assert real.pulse_slews == pytest.approx((0.02e-9, 0.3e-9, 3.2e-9))
+    assert real.constraint_range == pytest.approx((-10e-9, 10e-9))
+    assert real.pulse_range == pytest.approx((0.01e-9, 10e-9))
+    assert real.step_fraction == pytest.approx(0.1)
+    assert real.step_floor == pytest.approx(2e-12)
+    assert real.push_out == pytest.approx(0.1)
+    assert real.max_probes == 40
+    assert real.flop_window == pytest.approx(20e-9)
 
 
 def test_options_spacing_is_folded(tmp_path):
@@ -109,15 +125,15 @@ def test_garbled_toml_raises(tmp_path):
     (GRID, "slews = [0.1]", "grid.slews needs at least two values"),
     (GRID, "slews = []", "grid.slews needs at least two values"),
     (GRID, "slews = 0.1", "grid.slews needs at least two values"),
-    ("slews = [0.02, ", "slews = [0.0, ", "grid.slews holds 0.0, which is no positive number"),
-    ("slews = [0.02, ", "slews = [-0.02, ", "grid.slews holds -0.02, which is no positive number"),
-    ("slews = [0.02, ", "slews = [true, ", "grid.slews holds True, which is no positive number"),
-    ("slews = [0.02, ", "slews = [inf, ", "grid.slews holds inf, which is no positive number"),
+    ("slews = [0.02, 0.05, ", "slews = [0.0, 0.05, ", "grid.slews holds 0.0, which is no positive number"),
+    ("slews = [0.02, 0.05, ", "slews = [-0.02, 0.05, ", "grid.slews holds -0.02, which is no positive number"),
+    ("slews = [0.02, 0.05, ", "slews = [true, 0.05, ", "grid.slews holds True, which is no positive number"),
+    ("slews = [0.02, 0.05, ", "slews = [inf, 0.05, ", "grid.slews holds inf, which is no positive number"),
     ("inv_1 = [0.5, ", "inv_1 = [0, ", "loads.inv_1 holds 0, which is no positive number"),
     ("inv_1 = [0.5, 0.8, ", "inv_1 = [0.8, 0.5, ", "loads.inv_1 must rise"),
     (INV_LOADS, "inv_1 = [10.0]",
      "loads.inv_1 needs at least two values"),
-    (INV_LOADS + "\n" + MUX_LOADS, "",
+    (INV_LOADS + "\n" + MUX_LOADS + "\n" + FLOP_LOADS, "",
      re.escape("[loads] gives no cell")),
 
     # single numbers
@@ -148,6 +164,41 @@ def test_garbled_toml_raises(tmp_path):
     # transient window
     ("max_step = 1.0", "max_step = 100.0", "transient.max_step must be shorter than transient.half_period"),
     ("max_step = 1.0", "max_step = 150.0", "transient.max_step must be shorter than transient.half_period"),
+    ("window = 20.0", "window = 0.0", "flop.window = 0.0 is out of range"),
+    ("window = 20.0\n", "", "flop.window must be a number"),
+
+    # constraint and pulse grids
+    (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.02, 3.2]", "constraint.slews must hold exactly three values"),
+    (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.02, 0.3, 1.0, 3.2]", "constraint.slews must hold exactly three"),
+    (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.02, 3.0, 0.3]", "constraint.slews must rise"),
+    (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.05, 0.3, 3.2]",
+     "constraint.slews must run from the first to the last of grid.slews"),
+    (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.02, 0.3, 2.6]",
+     "constraint.slews must run from the first to the last of grid.slews"),
+    (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.02, 0.3, 3.3]",
+     "constraint.slews must run from the first to the last of grid.slews"),
+    (CONSTRAINT_SLEWS, '[constraint]\nslews = [0.02, "0.3", 3.2]', "constraint.slews holds '0.3'"),
+    (CONSTRAINT_SLEWS, "[constraint]", "constraint.slews needs at least two values"),
+    (PULSE_SLEWS, "[pulse]\nslews = [0.02, 0.3]", "pulse.slews must hold exactly three values"),
+    (PULSE_SLEWS, "[pulse]\nslews = [0.01, 0.3, 3.2]", "pulse.slews must run from the first to the last"),
+
+    # search range, step and criterion
+    ("low = -10.0", "low = 10.0", "constraint.low must lie below constraint.high"),
+    ("low = -10.0", "low = 12.0", "constraint.low must lie below constraint.high"),
+    ("low = -10.0\nhigh = 10.0", "low = -10.0\nhigh = nan", "constraint.high must be a number"),
+    ("low = 0.01", "low = 0.0", "pulse.low = 0.0 is out of range"),
+    ("low = 0.01", "low = -0.5", "pulse.low = -0.5 is out of range"),
+    ("low = 0.01", "low = 10.0", "pulse.low must lie below pulse.high"),
+    ("low = 0.01\nhigh = 10.0", "low = 0.01\nhigh = true", "pulse.high must be a number"),
+    ("step_percent = 10.0", "step_percent = 0.0", "constraint.step_percent = 0.0 is out of range"),
+    ("step_percent = 10.0", "step_percent = 100.0", "constraint.step_percent = 100.0 is out of range"),
+    ("step_floor = 0.002", "step_floor = -0.002", "constraint.step_floor = -0.002 is out of range"),
+    ("step_floor = 0.002", 'step_floor = "2"', "constraint.step_floor must be a number"),
+    ("push_out_percent = 10.0", "push_out_percent = 0.0", "constraint.push_out_percent = 0.0 is out of range"),
+    ("push_out_percent = 10.0", "push_out_percent = 100.0", "constraint.push_out_percent = 100.0 is out of range"),
+    ("push_out_percent = 10.0\n", "", "constraint.push_out_percent must be a number"),
+    ("probes = 40", "probes = 0", "constraint.probes = 0 is out of range"),
+    ("probes = 40", "probes = 40.5", "constraint.probes must be a whole number"),
 
     # simulator options
     (TRANSIENT_OPTIONS, 'options = ""', "transient.options must be a non-empty string"),
@@ -187,6 +238,12 @@ def test_section_that_is_no_table_raises(tmp_path):
     ("ps = 2.0", "ps = 0.001", lambda loaded: loaded.between_floor, 1e-15),
     ("lead = 0.1", "lead = 1", lambda loaded: loaded.lead, 1e-9),
     ("max_points = 50000", "max_points = 1", lambda loaded: loaded.max_points, 1),
+    ("low = -10.0", "low = 9.999", lambda loaded: loaded.constraint_range[0], 9.999e-9),
+    ("low = 0.01", "low = 0.0001", lambda loaded: loaded.pulse_range[0], 1e-13),
+    ("step_percent = 10.0", "step_percent = 99.9", lambda loaded: loaded.step_fraction, 0.999),
+    ("push_out_percent = 10.0", "push_out_percent = 0.1", lambda loaded: loaded.push_out, 0.001),
+    ("window = 20.0", "window = 0.001", lambda loaded: loaded.flop_window, 1e-12),
+    ("step_floor = 0.002", "step_floor = 0.000001", lambda loaded: loaded.step_floor, 1e-15),
 ])
 def test_just_inside_the_limit_loads(tmp_path, old, new, read, value):
     assert read(settings.load(edited(tmp_path, old, new))) == pytest.approx(value)

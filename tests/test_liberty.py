@@ -341,3 +341,201 @@ def test_number_text():
     assert liberty.number(0.0) == "0"
     assert liberty.number(1.234567891) == "1.23457"
     assert liberty.row_text([0.1e-9, 0.25e-9], 1e-9) == "0.1, 0.25"
+
+
+# flip-flop writer
+
+CONSTRAINT_SLEWS = (0.02e-9, 0.3e-9, 3.2e-9)
+
+
+def flop_result(cell, slews, loads):
+    """A flip-flop's tables, with negative holds and each table distinct, in s, F and J."""
+    from oxscan.char.characterise import ConstraintTables
+
+    clock = ArcTables("CLK", "Q", "non_unate", kind="rising_edge")
+    clock.delay = {"rise": grid(slews, loads, 1.27e-9, 0.1e-9), "fall": grid(slews, loads, 1.41e-9, 0.08e-9)}
+    clock.transition = {"rise": grid(slews, loads, 0.16e-9, 0.3e-9), "fall": grid(slews, loads, 0.1e-9, 0.2e-9)}
+    clock.energy = {"rise": grid(slews, loads, 0.134e-12, 0.001e-12), "fall": grid(slews, loads, 0.12e-12, 0.001e-12)}
+    result = CellResult(cell, TT, tuple(slews), tuple(loads), arcs=[clock], constraint_slews=CONSTRAINT_SLEWS,
+                        pulse_slews=CONSTRAINT_SLEWS)
+    result.capacitance = {pin: (2.7e-15 + 0.1e-15 * index, 2.6e-15 + 0.1e-15 * index)
+                          for index, pin in enumerate(cell.inputs)}
+    for index, pin in enumerate(cell.data_inputs):
+        for kind, start in (("setup", 0.9e-9), ("hold", -0.5e-9)):
+            values = {"rise": grid(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, start + 0.01e-9 * index, 0.1e-9),
+                      "fall": grid(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, start + 0.3e-9, -0.05e-9)}
+            result.constraints.append(ConstraintTables(pin, kind, "CLK", values))
+    result.pulses = {"rise": np.array([0.63e-9, 0.64e-9, 2.96e-9]), "fall": np.array([1.31e-9, 1.32e-9, 3.39e-9])}
+    names = [*cell.inputs, "Q"]
+    result.leakage = [(dict(zip(names, map(int, f"{state:05b}"))), (1 + state) * 0.1e-12) for state in range(32)]
+    return result
+
+
+@pytest.fixture(scope="module")
+def flop_written(rules, settings):
+    table = sizing.load(rules=rules)
+    cells = [table["tap"], table["inv_1"], table["sdff_1"]]
+    slews, loads = (0.1e-9, 0.4e-9, 1.6e-9), (1e-15, 4e-15, 35e-15)
+    results = {("inv_1", TT.name): inverter_result(table["inv_1"], slews[:2], loads[:2]),
+               ("sdff_1", TT.name): flop_result(table["sdff_1"], slews, loads)}
+    text = liberty.render(TT, cells, results, settings, rules, GENERATOR)
+    print(f"liberty: sdff_1 renders to {len(text.splitlines())} lines")
+    return results, text, liberty.parse(text, "flop.lib")
+
+
+def test_flop_templates(flop_written):
+    _, _, library = flop_written
+    assert [group.name for group in library.all("lu_table_template")] == [
+        "timing_inv_1", "timing_sdff_1", "constraint_sdff_1", "pulse_sdff_1"]
+    constraint = library.one("lu_table_template", "constraint_sdff_1")
+    assert constraint.get("variable_1") == "related_pin_transition"
+    assert constraint.get("variable_2") == "constrained_pin_transition"
+    for axis in ("index_1", "index_2"):
+        np.testing.assert_allclose(constraint.values(axis)[0], [0.02, 0.3, 3.2])
+    pulse = library.one("lu_table_template", "pulse_sdff_1")
+    assert pulse.get("variable_1") == "related_pin_transition"
+    assert "variable_2" not in pulse.attributes
+    np.testing.assert_allclose(pulse.values("index_1")[0], [0.02, 0.3, 3.2])
+
+
+def test_flop_state_and_leakage(flop_written):
+    results, _, library = flop_written
+    cell = library.one("cell", "oxscan__sdff_1")
+    ff = cell.one("ff")
+    assert ff.args == ["IQ", "IQN"]
+    assert ff.get("clocked_on") == "CLK"
+    assert ff.get("next_state") == "(D&!SE) | (SI&SE)"
+    states = [(group.get("when"), group.number("value")) for group in cell.all("leakage_power")]
+    assert len(states) == 32
+    assert states[0] == ("!D&!SI&!SE&!CLK&!Q", pytest.approx(0.1))
+    assert states[22] == ("D&!SI&SE&CLK&!Q", pytest.approx(2.3))
+    assert cell.number("cell_leakage_power") == pytest.approx(sum(range(1, 33)) * 0.1 / 32)
+
+
+@pytest.mark.parametrize("pin", ["D", "SI", "SE"])
+def test_flop_setup_and_hold_groups(flop_written, pin):
+    results, _, library = flop_written
+    result = results["sdff_1", TT.name]
+    group = library.one("cell", "oxscan__sdff_1").one("pin", pin)
+    assert group.get("direction") == "input"
+    assert "clock" not in group.attributes
+    timings = group.all("timing")
+    assert [timing.get("timing_type") for timing in timings] == ["setup_rising", "hold_rising"]
+    for timing, kind in zip(timings, ("setup", "hold")):
+        assert timing.get("related_pin") == "CLK"
+        stated = next(tables for tables in result.constraints if (tables.pin, tables.kind) == (pin, kind))
+        for edge in ("rise", "fall"):
+            found = timing.one(f"{edge}_constraint")
+            assert found.name == "constraint_sdff_1"
+            np.testing.assert_allclose(found.values() * 1e-9, stated.values[edge], rtol=1e-6)
+    assert timings[1].one("rise_constraint").values().max() < 0
+
+
+def test_flop_clock_pin(flop_written):
+    results, _, library = flop_written
+    pin = library.one("cell", "oxscan__sdff_1").one("pin", "CLK")
+    assert pin.get("clock") == "true"
+    assert pin.number("rise_capacitance") == pytest.approx(3.0e-3)
+    timing = pin.one("timing")
+    assert (timing.get("related_pin"), timing.get("timing_type")) == ("CLK", "min_pulse_width")
+    pulses = results["sdff_1", TT.name].pulses
+    for edge in ("rise", "fall"):
+        found = timing.one(f"{edge}_constraint")
+        assert found.name == "pulse_sdff_1"
+        np.testing.assert_allclose(found.values()[0] * 1e-9, pulses[edge], rtol=1e-6)
+
+
+def test_flop_output(flop_written):
+    results, _, library = flop_written
+    clock = results["sdff_1", TT.name].arcs[0]
+    pin = library.one("cell", "oxscan__sdff_1").one("pin", "Q")
+    assert pin.get("function") == "IQ"
+    timing = pin.one("timing")
+    assert timing.get("related_pin") == "CLK"
+    assert timing.get("timing_sense") == "non_unate"
+    assert timing.get("timing_type") == "rising_edge"
+    for kind, source, edge in liberty.DELAY_KINDS:
+        slews, loads, values = liberty.table(library, timing.one(kind))
+        np.testing.assert_allclose(values, getattr(clock, source)[edge], rtol=1e-6)
+    power = pin.one("internal_power")
+    assert power.get("related_pin") == "CLK"
+    _, _, values = liberty.table(library, power.one("rise_power"))
+    np.testing.assert_allclose(values, clock.energy["rise"], rtol=1e-6)
+
+
+def test_flop_leaves_the_combinational_cells_as_they_were(flop_written, rules, settings):
+    results, text, _ = flop_written
+    table = sizing.load(rules=rules)
+    alone = liberty.render(TT, [table["tap"], table["inv_1"]], {key: value for key, value in results.items()
+                                                                  if key[0] == "inv_1"}, settings, rules, GENERATOR)
+    inverter = alone[alone.index("  cell (oxscan__inv_1)"):].rstrip().removesuffix("}").rstrip()
+    assert inverter in text
+    assert "timing_type : combinational;" in inverter and "ff (" not in inverter and "clock : true" not in inverter
+
+
+@pytest.mark.parametrize("spoil", ["setup", "pulse"])
+def test_flop_bad_constraint_refuses_to_render(rules, settings, spoil):
+    table = sizing.load(rules=rules)
+    result = flop_result(table["sdff_1"], (0.1e-9, 0.4e-9), (1e-15, 4e-15))
+    if spoil == "setup":
+        result.constraints[0].values["fall"][2, 1] = math.nan
+    else:
+        result.pulses["fall"][0] = math.inf
+    with pytest.raises(LibertyError, match="cannot go into a Liberty file"):
+        liberty.render(TT, [table["sdff_1"]], {("sdff_1", TT.name): result}, settings, rules, GENERATOR)
+
+
+# tables of one or two variables
+
+def small_with(template, values):
+    """SMALL with the delay template and the cell_rise values replaced."""
+    text = SMALL.replace('''    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.4");
+    index_2 ("0.001, 0.004");
+  }
+  power_lut_template''', template + "\n  }\n  power_lut_template", 1)
+    text = text.replace('''            "0.12, 0.2", \\
+            "0.25, 0.35" \\''', values, 1)
+    library = liberty.parse(text)
+    return library, library.one("cell").one("pin", "Y").one("timing").one("cell_rise")
+
+
+def test_lookup_reads_a_constraint_table_by_its_variables():
+    library, group = small_with('''    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.02, 0.3");
+    index_2 ("0.05, 3.2");''', '"0.5, 0.7", "-0.1, 0.9"')
+    axes, values = liberty.lookup(library, group)
+    assert list(axes) == ["related_pin_transition", "constrained_pin_transition"]
+    np.testing.assert_allclose(axes["constrained_pin_transition"], [0.05e-9, 3.2e-9])
+    np.testing.assert_allclose(values, [[0.5e-9, 0.7e-9], [-0.1e-9, 0.9e-9]])
+    with pytest.raises(liberty.LibertyError, match="is indexed by related_pin_transition, constrained_pin_transition, "
+                                                   "not by slew and load"):
+        liberty.table(library, group)
+
+
+def test_lookup_reads_a_table_of_one_variable_as_a_row():
+    library, group = small_with('''    variable_1 : related_pin_transition;
+    index_1 ("0.02, 0.3, 3.2");''', '"1.0, 1.1, 1.6"')
+    axes, values = liberty.lookup(library, group)
+    assert list(axes) == ["related_pin_transition"]
+    assert values.shape == (1, 3)
+
+
+@pytest.mark.parametrize("template, values, message", [
+    ('''    variable_1 : related_pin_transition;
+    index_1 ("0.02, 0.3, 3.2");''', '"1.0, 1.1"', r"holds 1 x 2 values for a 3 template"),
+    ('''    variable_1 : input_net_voltage;
+    index_1 ("0.02, 0.3");''', '"1.0, 1.1"', "indexed by input_net_voltage, which is not read here"),
+    ('''    variable_2 : related_pin_transition;
+    index_2 ("0.02, 0.3");''', '"1.0, 1.1"', r"has variables \['variable_2'\], not one or two"),
+    ('''    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    variable_3 : total_output_net_capacitance;
+    index_1 ("0.02"); index_2 ("0.3"); index_3 ("1");''', '"1.0"', "not one or two"),
+])
+def test_lookup_refuses_a_garbled_template(template, values, message):
+    library, group = small_with(template, values)
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.lookup(library, group)

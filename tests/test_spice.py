@@ -233,3 +233,87 @@ def test_real_stop_condition_raises(tmp_path):
     print("test: a 20 ns transient at a 10 ps step against a limit of 50 points")
     with pytest.raises(SpiceError, match="stopped the transient of long at its limit of time points"):
         spice.run("rc", tmp_path / "rc", deck, log=lambda line: print(f"test: {line}"))
+
+
+# pipe-mode sessions
+
+PIPE = """while IFS= read -r line; do
+  case "$line" in
+    "echo "*) echo "${line#echo }" ;;
+    quit) exit 0 ;;
+    boom) echo "Error: no such vector boom" ;;
+    die) exit 3 ;;
+    crawl) printf 'point p7\\n1 : condition met: stop  after 50\\n' ;;
+    *) echo "did $line" ;;
+  esac
+done
+"""
+
+
+def test_session_sends_batches_and_reads_their_output(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tmp_path, PIPE)
+    with spice.Session("probe", tmp_path / "run", "* deck\n.end\n", log=lambda line: None) as session:
+        assert session.send(["first", "second"]) == "did first\ndid second\n"
+        assert session.send(["third"]) == "did third\n"
+    assert (tmp_path / "run" / "deck.spice").read_text() == "* deck\n.end\n"
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+    assert "did third" in (tmp_path / "run" / "ngspice.log").read_text()
+
+
+@pytest.mark.parametrize("command, message", [
+    ("boom", "probe: ngspice reported 'Error: no such vector boom'"),
+    ("die", "probe: ngspice ended with status 3 in the middle of a batch"),
+    ("crawl", "probe: ngspice stopped the transient of p7 at its limit of time points"),
+])
+def test_session_failure_raises(monkeypatch, tmp_path, command, message):
+    stand_in(monkeypatch, tmp_path, PIPE)
+    with pytest.raises(SpiceError, match=message):
+        with spice.Session("probe", tmp_path / "run", "* deck\n.end\n", log=lambda line: None) as session:
+            session.send([command])
+
+
+def test_session_that_fails_its_first_batch_ends_its_process(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tmp_path, PIPE)
+    with pytest.raises(SpiceError, match="probe: ngspice reported 'Error: no such vector boom'"):
+        spice.Session("probe", tmp_path / "run", "* deck\n.end\n", log=lambda line: None, commands=["boom"])
+    assert "boom" in (tmp_path / "run" / "ngspice.log").read_text()
+
+
+def test_session_that_exits_badly_on_quit_raises(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tmp_path, PIPE.replace("quit) exit 0", "quit) exit 2"))
+    with pytest.raises(SpiceError, match="probe: ngspice exited with status 2"):
+        with spice.Session("probe", tmp_path / "run", "* deck\n.end\n", log=lambda line: None) as session:
+            session.send(["first"])
+
+
+def test_session_without_ngspice_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="probe: ngspice is not on the PATH"):
+        spice.Session("probe", tmp_path / "run", "* deck\n.end\n", log=lambda line: None)
+
+
+def test_real_session_runs_transients_one_at_a_time(tmp_path):
+    deck = "* an RC driven by a PWL source\nR1 a b 1k\nC1 b 0 1p\nV1 a 0 pwl(0 0 1 0)\n.end\n"
+    print("test: two transients of an RC in one ngspice session, each with its own source")
+    with spice.Session("rc", tmp_path / "rc", deck, log=lambda line: print(f"test: {line}")) as session:
+        session.send(["set wr_singlescale", "set wr_vecnames", "stop after 5000"])
+        finals = []
+        for name, volts in (("low", 1.0), ("high", 2.0)):
+            session.send([f"alter @v1[pwl] = [ 0 0 1e-10 {volts} ]", f"echo point {name}", "tran 1e-11 1e-8",
+                          f"wrdata {name}.txt v(b)", "destroy all"])
+            table = spice.read_table(tmp_path / "rc" / f"{name}.txt", ["v(b)"], "rc")
+            finals.append(table["v(b)"][-1])
+    assert finals == pytest.approx([1.0, 2.0], rel=1e-3)
+
+
+def test_run_tasks_returns_each_result_by_name():
+    results = spice.run_tasks({"a": lambda: 1, "b": lambda: 2})
+    assert results == {"a": 1, "b": 2}
+
+
+def test_run_tasks_raises_the_first_failure():
+    def failing():
+        raise SpiceError("b: ngspice exited with status 1")
+
+    with pytest.raises(SpiceError, match="b: ngspice exited"):
+        spice.run_tasks({"a": lambda: 1, "b": failing})

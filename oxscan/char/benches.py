@@ -47,7 +47,17 @@ def pulse(point, vdd, settings):
     rise, fall, end = edges(point, settings)
     before, after = settings.thresholds["input"] * length, (1 - settings.thresholds["input"]) * length
     pairs = [(0, 0), (rise - before, 0), (rise + after, vdd), (fall - after, vdd), (fall + before, 0), (end, 0)]
+    return pwl_text(pairs)
+
+
+def pwl_text(pairs):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs)
+
+
+def held(level, vdd):
+    """PWL points of an input held at one level."""
+    volts = vdd if level else 0.0
+    return f"0 {volts:g} 1 {volts:g}"
 
 
 def columns(cell, pin):
@@ -56,30 +66,36 @@ def columns(cell, pin):
             + [f"i(v_{node(supply)})" for supply in POWERED] + [f"i(v_{node(pin)})"])
 
 
-def timing_deck(cell, corner, pin, points, netlist, options, settings, models="subset"):
-    """One deck that runs every point of one input pin, each writing its own waveform file."""
+def fixture(cell, corner, title, netlist, options, models="subset", generator=GENERATOR):
+    """The lines of a deck before its control section: supplies, a PWL source on each input, a load on each output."""
     vdd = corner.vdd
-    lines = spice.header(f"{PREFIX}{cell.name} {pin} at {corner.name}", corner,
-                         f"{options} {settings.options}", models, GENERATOR)
+    lines = spice.header(title, corner, options, models, generator)
     lines.append(f".include {netlist}")
     lines += [f"v_{node(port)} {node(port)} 0 {supply_level(port, vdd):g}" for port in SUPPLIES]
     lines += [f"v_{node(name)} {node(name)} 0 pwl(0 0 1 0)" for name in cell.inputs]
     lines += [f"c_{node(output)} {node(output)} 0 1f" for output in cell.outputs]
     lines.append(f"x_{cell.name} {' '.join(node(port) for port in cell.ports)} {PREFIX}{cell.name}")
+    return lines
+
+
+def transient(cell, name, waves, load, end, probes, settings):
+    """Commands of one transient: every input's PWL points, the output load, the run and its waveform file."""
+    lines = [f"alter @v_{node(pin)}[pwl] = [ {waves[pin]} ]" for pin in cell.inputs]
+    lines += [f"alter c_{node(output)} = {load:.6g}" for output in cell.outputs]
+    return lines + [f"echo point {name}", f"tran {settings.max_step:.6g} {end:.6g} 0 {settings.max_step:.6g}",
+                    f"wrdata {name}.txt {' '.join(probes)}", "destroy all"]
+
+
+def timing_deck(cell, corner, pin, points, netlist, options, settings, models="subset"):
+    """One deck that runs every point of one input pin, each writing its own waveform file."""
+    vdd = corner.vdd
+    lines = fixture(cell, corner, f"{PREFIX}{cell.name} {pin} at {corner.name}", netlist,
+                    f"{options} {settings.options}", models)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"stop after {settings.max_points}"]
-    probes = " ".join(columns(cell, pin))
     for point in points:
         levels = dict(point.side)
-        for name in cell.inputs:
-            if name == pin:
-                lines.append(f"alter @v_{node(name)}[pwl] = [ {pulse(point, vdd, settings)} ]")
-            else:
-                level = vdd if levels[name] else 0.0
-                lines.append(f"alter @v_{node(name)}[pwl] = [ 0 {level:g} 1 {level:g} ]")
-        lines += [f"alter c_{node(output)} = {point.load:.6g}" for output in cell.outputs]
-        end = edges(point, settings)[2]
-        lines += [f"echo point {point.name}", f"tran {settings.max_step:.6g} {end:.6g} 0 {settings.max_step:.6g}",
-                  f"wrdata {point.name}.txt {probes}", "destroy all"]
+        waves = {name: pulse(point, vdd, settings) if name == pin else held(levels[name], vdd) for name in cell.inputs}
+        lines += transient(cell, point.name, waves, point.load, edges(point, settings)[2], columns(cell, pin), settings)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -1,6 +1,8 @@
 """Cell characterisation"""
 
+import functools
 import itertools
+import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from oxscan import logic, spice, tech
-from oxscan.char import benches, measure
+from oxscan.char import benches, measure, sequential
 from oxscan.char.benches import POWERED, Point
 from oxscan.char.measure import MeasureError
 from oxscan.netlist import PREFIX
@@ -32,6 +34,15 @@ class ArcTables:
     transition: dict = field(default_factory=dict)   # edge: array in s
     energy: dict = field(default_factory=dict)       # edge: array in J
     between: dict = field(default_factory=dict)      # edge: worst error over its bound
+    kind: str = "combinational"                      # Liberty timing_type
+
+
+@dataclass
+class ConstraintTables:
+    pin: str
+    kind: str                                        # setup or hold
+    related: str
+    values: dict = field(default_factory=dict)       # edge of the pin: array [clock slew, pin slew] in s
 
 
 @dataclass
@@ -43,6 +54,10 @@ class CellResult:
     capacitance: dict = field(default_factory=dict)  # pin: (rise, fall) in F
     arcs: list = field(default_factory=list)
     leakage: list = field(default_factory=list)      # (levels, W)
+    constraints: list = field(default_factory=list)  # ConstraintTables
+    pulses: dict = field(default_factory=dict)       # clock edge that starts the pulse: array [clock slew] in s
+    constraint_slews: tuple = ()
+    pulse_slews: tuple = ()
 
 
 @dataclass
@@ -72,6 +87,32 @@ def side_states(cell, pin):
 
 def every_state(cell):
     return [tuple(zip(cell.inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def stored_pin(cell):
+    """The output that shows a flip-flop's state IQ."""
+    found = [output for output, text in cell.functions.items() if "".join(text.split()) == "IQ"]
+    if len(found) != 1:
+        raise CharError(f"{cell.name}: {len(found)} outputs show the state IQ, not one")
+    return found[0]
+
+
+def flop_states(cell):
+    """Every input level, clock level and stored value of a flip-flop, as levels of its inputs and its output."""
+    stored = stored_pin(cell)
+    return [tuple(zip([*cell.inputs, stored], values))
+            for values in itertools.product((0, 1), repeat=len(cell.inputs) + 1)]
+
+
+def kept_seeds(log, deck):
+    """Refuse an operating point that left its .nodeset seeds for gmin or source stepping."""
+    if re.search(r"gmin stepping|source stepping", log, re.I):
+        raise CharError(f"{deck}: the operating point gave up its .nodeset seeds and stepped gmin or the sources "
+                        "from scratch, which can lose the stored value")
+
+
+def near_rail(volts, vdd):
+    return min(abs(volts), abs(vdd - volts)) <= LEVEL_BAND * vdd
 
 
 def side_name(side):
@@ -256,8 +297,9 @@ def read_leakage(cell, corner, states, text):
     found = []
     for index, state in enumerate(states):
         levels = dict(state)
+        known = levels | ({"IQ": levels[stored_pin(cell)], "IQN": 1 - levels[stored_pin(cell)]} if cell.flop else {})
         for output, function in cell.functions.items():
-            wanted = logic.evaluate(logic.parse(function), levels)
+            wanted = logic.evaluate(logic.parse(function), known)
             volts = values[f"out{index}_{benches.node(output)}"]
             if abs(volts - (corner.vdd if wanted else 0.0)) > LEVEL_BAND * corner.vdd:
                 raise CharError(f"{deck}: in state {logic.condition(levels)} {output} is at {volts:.4g} V, "
@@ -272,18 +314,40 @@ def read_leakage(cell, corner, states, text):
 def characterise(cells, corners, settings, options, models="subset", extracted=EXTRACTED_DIR, out=CHAR_DIR,
                  log=print):
     """Characterise every cell at every corner in one pool of ngspice runs; returns {(cell, corner): CellResult}."""
-    # write every deck
-    plans = [plan(cell, corner, settings, options, models, extracted, out) for corner in corners for cell in cells]
+    # write every deck, and plan the flip-flops' sessions
+    plans = [plan(cell, corner, settings, options, models, extracted, out)
+             for corner in corners for cell in cells if not cell.flop]
+    flops = [sequential.plan(cell, corner, settings, options, models, extracted, out, log)
+             for corner in corners for cell in cells if cell.flop]
+    tasks = {}
+    for one in flops:
+        tasks |= one.tasks
+        tasks[f"{one.cell.name}/{one.corner.name}/leakage"] = functools.partial(
+            sequential.flop_leakage, one.cell, one.corner, one.netlist, settings, options, models,
+            one.folder / "leakage", benches.GENERATOR, log)
     decks = {name: deck for one in plans for name, deck in one.decks.items()}
-    log(f"{len(decks)} decks for {len(cells)} cells at {len(corners)} corners, {spice.workers()} at a time, "
-        f"{models} models")
-    # run them side by side
+    tasks |= {name: functools.partial(spice.run, name, folder, text, log) for name, (folder, text) in decks.items()}
+    log(f"{len(tasks)} decks and sessions for {len(cells)} cells at {len(corners)} corners, {spice.workers()} at a "
+        f"time, {models} models")
+
+    # run them side by side, the flip-flops' long sessions first
     start = time.monotonic()
-    outputs = spice.run_all(decks, log)
+    outputs = spice.run_tasks(tasks)
     log(f"ngspice runs took {time.monotonic() - start:.1f} s")
 
     # read back each cell's tables and leakage
     results = {}
+    for one in flops:
+        cell, corner = one.cell, one.corner
+        try:
+            result = sequential.read(one, outputs)
+        except (MeasureError, spice.SpiceError) as error:
+            raise CharError(str(error)) from None
+        result.leakage = outputs[f"{cell.name}/{corner.name}/leakage"]
+        for edge, share in result.arcs[0].between.items():
+            log(f"{cell.name} {cell.flop.clocked_on} to {result.arcs[0].output} {edge} at {corner.name}: worst error "
+                f"between points {share:.0%} of the bound")
+        results[cell.name, corner.name] = result
     for one in plans:
         cell, corner = one.cell, one.corner
         result = CellResult(cell, corner, settings.slews, settings.cell_loads(cell.name))

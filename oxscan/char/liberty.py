@@ -17,6 +17,7 @@ NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
 DELAY_KINDS = (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
                ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall"))
 ENERGY_KINDS = (("rise_power", "rise"), ("fall_power", "fall"))
+EDGES = ("rise", "fall")
 
 
 class LibertyError(ValueError):
@@ -44,9 +45,12 @@ def cell_area(rules, cell):
 def cell_context(rules, cell, result=None):
     """What the template needs of one cell; a cell without a result has no pins but its supplies."""
     context = {"name": cell.name, "full_name": f"{PREFIX}{cell.name}", "area": number(cell_area(rules, cell)),
-               "inputs": [], "outputs": [], "leakage": []}
+               "inputs": [], "outputs": [], "leakage": [], "flop": cell.flop}
     if result is None:
         return context
+    if cell.flop:
+        context["constraint_slews"] = row_text(result.constraint_slews, NS)
+        context["pulse_slews"] = row_text(result.pulse_slews, NS)
     context["slews"] = row_text(result.slews, NS)
     context["loads"] = row_text(result.loads, PF)
     watts = [value for _, value in result.leakage]
@@ -55,7 +59,9 @@ def cell_context(rules, cell, result=None):
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]
         context["inputs"].append({"name": pin, "capacitance": number((rise + fall) / 2 / PF),
-                                  "rise": number(rise / PF), "fall": number(fall / PF)})
+                                  "rise": number(rise / PF), "fall": number(fall / PF),
+                                  "clock": bool(cell.flop) and pin == cell.flop.clocked_on,
+                                  "timing": constraint_groups(cell, result, pin)})
     for output in cell.outputs:
         arcs = []
         for tables in result.arcs:
@@ -64,6 +70,7 @@ def cell_context(rules, cell, result=None):
             arcs.append({
                 "related": tables.pin,
                 "sense": tables.sense,
+                "kind": tables.kind,
                 "tables": [(kind, [row_text(row, NS) for row in getattr(tables, source)[edge]])
                            for kind, source, edge in DELAY_KINDS if edge in tables.delay],
                 "energy": [(kind, [row_text(row, PJ) for row in tables.energy[edge]])
@@ -72,6 +79,21 @@ def cell_context(rules, cell, result=None):
         context["outputs"].append({"name": output, "function": cell.functions[output], "arcs": arcs,
                                    "max_capacitance": number(result.loads[-1] / PF)})
     return context
+
+
+def constraint_groups(cell, result, pin):
+    """The setup and hold groups of a flip-flop's data pin, or the pulse width group of its clock."""
+    groups = []
+    for tables in result.constraints:
+        if tables.pin == pin:
+            groups.append({"related": tables.related, "kind": f"{tables.kind}_rising",
+                           "template": f"constraint_{cell.name}",
+                           "tables": [(f"{edge}_constraint", [row_text(row, NS) for row in tables.values[edge]])
+                                      for edge in EDGES]})
+    if cell.flop and pin == cell.flop.clocked_on:
+        groups.append({"related": pin, "kind": "min_pulse_width", "template": f"pulse_{cell.name}",
+                       "tables": [(f"{edge}_constraint", [row_text(result.pulses[edge], NS)]) for edge in EDGES]})
+    return groups
 
 
 def render(corner, cells, results, settings, rules, generator):
@@ -226,16 +248,44 @@ def read(path):
     return parse(text, path.name)
 
 
-def table(library, group):
-    """(slews in s, loads in F, values in s or J) of a delay, slew or energy table group."""
+# Index variables of the tables read here, with their unit
+VARIABLES = {"input_net_transition": NS, "input_transition_time": NS, "total_output_net_capacitance": PF,
+             "related_pin_transition": NS, "constrained_pin_transition": NS}
+SLEW_LOAD = (("input_net_transition", "total_output_net_capacitance"),
+             ("input_transition_time", "total_output_net_capacitance"))
+
+
+def lookup(library, group):
+    """({variable: index in s or F}, values in s or J) of a table group, by the variables of its template.
+
+    A table of one variable holds its values as one row.
+    """
     energy = group.kind.endswith("_power")
     template = library.one("power_lut_template" if energy else "lu_table_template", group.name)
-    slews, loads = (template.values(f"index_{axis}")[0] for axis in (1, 2))
+    keys = sorted(key for key in template.attributes if key.startswith("variable_"))
+    if keys not in (["variable_1"], ["variable_1", "variable_2"]):
+        raise LibertyError(f"template {group.name} has variables {keys}, not one or two from variable_1")
+    axes = {}
+    for number, key in enumerate(keys, 1):
+        variable = template.get(key)
+        if variable not in VARIABLES:
+            raise LibertyError(f"template {group.name} is indexed by {variable}, which is not read here")
+        axes[variable] = template.values(f"index_{number}")[0] * VARIABLES[variable]
     values = group.values()
-    if values.shape != (len(slews), len(loads)):
+    sizes = [len(index) for index in axes.values()]
+    if values.shape != (sizes[0] if len(sizes) == 2 else 1, sizes[-1]):
         raise LibertyError(f"{group.kind} ({group.name}) holds {values.shape[0]} x {values.shape[1]} values for a "
-                           f"{len(slews)} x {len(loads)} template")
-    return slews * NS, loads * PF, values * (PJ if energy else NS)
+                           f"{' x '.join(str(size) for size in sizes)} template")
+    return axes, values * (PJ if energy else NS)
+
+
+def table(library, group):
+    """(slews in s, loads in F, values in s or J) of a delay, slew or energy table group."""
+    axes, values = lookup(library, group)
+    if tuple(axes) not in SLEW_LOAD:
+        raise LibertyError(f"{group.kind} ({group.name}) is indexed by {', '.join(axes)}, not by slew and load")
+    slews, loads = axes.values()
+    return slews, loads, values
 
 
 def grid_index(index, value):

@@ -32,6 +32,15 @@ class Settings:
     dc_options: str
     between_fraction: float
     between_floor: float
+    constraint_slews: tuple     # s
+    constraint_range: tuple     # s, (low, high)
+    pulse_slews: tuple          # s
+    pulse_range: tuple          # s, (low, high)
+    step_fraction: float
+    step_floor: float
+    push_out: float
+    max_probes: int
+    flop_window: float
 
     def cell_loads(self, cell):
         if cell not in self.loads:
@@ -75,6 +84,24 @@ def _index(values, what, where):
     return tuple(float(value) for value in values)
 
 
+def _sparse_index(table, section, slews, where):
+    """Three slews that cover the grid's, from its least to its greatest."""
+    values = _index(_section(table, section, where).get("slews"), f"{section}.slews", where)
+    if len(values) != 3:
+        raise SettingsError(f"{where}: {section}.slews must hold exactly three values")
+    if values[0] != slews[0] or values[-1] != slews[-1]:
+        raise SettingsError(f"{where}: {section}.slews must run from the first to the last of grid.slews")
+    return tuple(value * NS for value in values)
+
+
+def _range(table, section, where, least=-math.inf):
+    low = _number(table, section, "low", where, least)
+    high = _number(table, section, "high", where, least)
+    if low >= high:
+        raise SettingsError(f"{where}: {section}.low must lie below {section}.high")
+    return low * NS, high * NS
+
+
 def load(path=None):
     path = Path(path) if path else SETTINGS_PATH
     where = path.name
@@ -108,6 +135,15 @@ def load(path=None):
         dc_options=" ".join(options["operating_point"].split()),
         between_fraction=_number(table, "between", "percent", where, 0.0, 100.0) / 100,
         between_floor=_number(table, "between", "ps", where) * 1e-12,
+        constraint_slews=_sparse_index(table, "constraint", slews, where),
+        constraint_range=_range(table, "constraint", where),
+        pulse_slews=_sparse_index(table, "pulse", slews, where),
+        pulse_range=_range(table, "pulse", where, 0.0),
+        step_fraction=_number(table, "constraint", "step_percent", where, 0.0, 100.0) / 100,
+        step_floor=_number(table, "constraint", "step_floor", where) * NS,
+        push_out=_number(table, "constraint", "push_out_percent", where, 0.0, 100.0) / 100,
+        max_probes=_count(table, "constraint", "probes", where),
+        flop_window=_number(table, "flop", "window", where) * NS,
     )
     if settings.specify_slew not in settings.slews:
         raise SettingsError(f"{where}: specify.slew must be one of grid.slews")
