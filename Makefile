@@ -51,7 +51,8 @@ datasheet:
 # gate-length leakage studies
 study:
 	$(PYTHON) -m oxscan.gate_length $(BUILD)/reports/gate_length.md
-	$(PYTHON) -m oxscan.mux2_gate_length $(BUILD)/reports/mux2_1_gate_length.md
+	$(PYTHON) -m oxscan.cell_gate_length mux2_1 $(BUILD)/reports/mux2_1_gate_length.md
+	$(PYTHON) -m oxscan.cell_gate_length sdff_1 $(BUILD)/reports/sdff_1_gate_length.md
 
 # copy rebuilt views over the committed ones, after a change
 views: all pictures
@@ -65,7 +66,7 @@ views: all pictures
 
 # copy the rerun studies over the committed reports
 report: study
-	cp $(BUILD)/reports/gate_length.md $(BUILD)/reports/mux2_1_gate_length.md reports/
+	cp $(BUILD)/reports/gate_length.md $(BUILD)/reports/mux2_1_gate_length.md $(BUILD)/reports/sdff_1_gate_length.md reports/
 
 # layout pictures from the GDS that make gds wrote
 pictures:

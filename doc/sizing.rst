@@ -1,7 +1,7 @@
 Device sizing
 =============
 
-The cells are sized for sleep leakage first, then area, then delay. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 of W = 0.42 um (the kit's least width) with one finger, and every device of a cell has the same gate length. The gate length is picked by the leakage studies below, one for inv_1 and one for mux2_1. The sizing table holds the picked length.
+The cells are sized for sleep leakage first, then area, then delay. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 of W = 0.42 um (the kit's least width) with one finger, and every device of a cell has the same gate length. The gate length is picked by the leakage studies below, one each for inv_1, mux2_1 and sdff_1, and the sdff_1 study also compares widths. The sizing table holds the picked length and width.
 
 Gate length of inv_1
 --------------------
@@ -80,7 +80,7 @@ MNX     n     xb    output inverter, drives X
 MPX     p     xb    output inverter, drives X
 ======  ====  ====  ==================================
 
-The gate length is measured by ``python3 -m oxscan.mux2_gate_length``, which writes the report "mux2_1 gate length". The study writes mux2_1 from the sizing table as a subcircuit at each length of the inv_1 sweep, with every device at that length and given the end-column junctions of inv_1. The study holds one copy of the cell in each of the 8 input states and solves them in one ngspice DC operating point per length and corner, through the characteriser's own leakage deck, at the two corners of inv_1 (tt_025C_3v30 and tt_100C_3v30) and with the same options. The decks of both corners run in one pool. The study fails unless X in every state lies within 10% of the supply at the level of its function. The leakage of a state is the current drawn from VPWR and VPB.
+The gate length is measured by ``python3 -m oxscan.cell_gate_length mux2_1``, which writes the report "mux2_1 gate length". The study writes mux2_1 from the sizing table as a subcircuit at each length of the inv_1 sweep, with every device at that length and given the end-column junctions of inv_1. The study holds one copy of the cell in each of the 8 input states and solves them in one ngspice DC operating point per length and corner, through the characteriser's own leakage deck, at the two corners of inv_1 (tt_025C_3v30 and tt_100C_3v30) and with the same options. The decks of both corners run in one pool. The study fails unless X in every state lies within 10% of the supply at the level of its function. The leakage of a state is the current drawn from VPWR and VPB.
 
 The length is picked by the two-temperature rule of inv_1. The price is counted in gate length, so a step of 0.48 um costs the same factor of 2 here, although it adds 6 sites to mux2_1, which places six gates side by side.
 
@@ -108,14 +108,71 @@ From 3.45 um on, the 25 C states of mux2_1 are only 16 to 130 times the round-of
 
 As a second simulation, the state A0 = 1, A1 = 0, S = 0 is checked against the extracted inv_1 at the length with which inv_1 was extracted. That state leaves exactly two off nfets (MNS and MNX) and two off pfets (MPA0 and MPSB) at the full off bias, so it must draw twice the sum of inv_1's two leakage states. With inv_1 simulated from its extraction by the characteriser's deck at L = 1.05 um, the mux2_1 state draws 0.3313 pA against 0.3314 pA. At 3.45 um it drew 0.002292 pA against 0.002361 pA, 3% apart. The test allows 2%, plus 5.6e-17 A (two steps of the source-current round-off) for the mux2_1 state and for each of the four inv_1 states in the sum.
 
+Gate length and width of sdff_1
+-------------------------------
+
+The scan flip-flop sdff_1 (Q takes SE ? SI : D on the rise of CLK) holds 32 devices, all at W = 0.42 um with one finger and one gate length. The scan multiplexer is the complex gate of mux2_1 and drives db = !(SE ? SI : D). Two inverters make clkn and clkp from CLK, so the latches see sharp internal clocks and CLK loads one inverter. The master and the slave are transmission-gate latches, each with an inverter and a clocked inverter in its feedback. The feedback is cut while its latch is open, so no write fights a keeper and every device can be of the least width. Q is driven from s2 by an inverter of its own.
+
+======  ====  =====  ===========================================
+Device  Kind  Gate   Place
+======  ====  =====  ===========================================
+MNSE    n     SE     SE inverter, drives seb
+MPSE    p     SE     SE inverter, drives seb
+MND     n     D      pull-down of db, D stack
+MNSEB   n     seb    pull-down of db, D stack
+MNSI    n     SI     pull-down of db, SI stack
+MNSE1   n     SE     pull-down of db, SI stack
+MPSE1   p     SE     pull-up of db, D stack
+MPD     p     D      pull-up of db, D stack
+MPSEB   p     seb    pull-up of db, SI stack
+MPSI    p     SI     pull-up of db, SI stack
+MNCK    n     CLK    clock inverter, drives clkn
+MPCK    p     CLK    clock inverter, drives clkn
+MNCKB   n     clkn   clock inverter, drives clkp
+MPCKB   p     clkn   clock inverter, drives clkp
+MNTM    n     clkn   master transmission gate, db to m1
+MPTM    p     clkp   master transmission gate, db to m1
+MNM     n     m1     master inverter, drives m2
+MPM     p     m1     master inverter, drives m2
+MNFM    n     clkp   master feedback, enabled while CLK is high
+MNFMD   n     m2     master feedback
+MPFM    p     clkn   master feedback, enabled while CLK is high
+MPFMD   p     m2     master feedback
+MNTS    n     clkp   slave transmission gate, m2 to s1
+MPTS    p     clkn   slave transmission gate, m2 to s1
+MNS     n     s1     slave inverter, drives s2
+MPS     p     s1     slave inverter, drives s2
+MNFS    n     clkn   slave feedback, enabled while CLK is low
+MNFSD   n     s2     slave feedback
+MPFS    p     clkp   slave feedback, enabled while CLK is low
+MPFSD   p     s2     slave feedback
+MNQ     n     s2     output inverter, drives Q
+MPQ     p     s2     output inverter, drives Q
+======  ====  =====  ===========================================
+
+The gate length and width are measured by ``python3 -m oxscan.cell_gate_length sdff_1``, which writes the report "sdff_1 gate length". The study writes sdff_1 from the sizing table as a subcircuit with the end-column junctions of inv_1, once at each length of the inv_1 sweep and once at each width of 0.42, 0.63 and 0.84 um at the sized length. Each variant is measured at tt_025C_3v30 and tt_100C_3v30 in the 32 states of a bit asleep: each stored value, with CLK stopped low and stopped high, and every level of D, SI and SE. The characteriser's own flip-flop leakage measure is used. A transient stores each state, and the nets that it leaves within 10% of a rail seed a DC operating point of that state by .nodeset. Q is confirmed at the stored value after the transient and in the operating point. The leakage of a state is the current drawn from VPWR and VPB.
+
+The length is picked by the two-temperature rule of inv_1. It picks L = 1.05 um (50 sites), as for inv_1 and mux2_1. The step from 0.57 to 1.05 um cuts the mean by 6.90 at 25 C and 5.64 at 100 C against 2, and is taken. The step to 1.53 um falls short at both temperatures (1.75 and 1.61 against 2), and every longer step pays at 25 C and fails at 100 C (2.01 um cuts the mean by 5.09 at 25 C and 2.81 at 100 C against 4). The width is picked as the one with the least mean at both temperatures, which is the kit's least width of 0.42 um. Widening every device to 0.84 um raises the mean from 0.8393 to 1.081 pA at 25 C and from 46.26 to 66.78 pA at 100 C.
+
+States are given as D SI SE CLK Q.
+
+======  =========  ==========  ===========  ==========  ===========
+Corner  Mean (pA)  Worst (pA)  Worst state  Least (pA)  Least state
+======  =========  ==========  ===========  ==========  ===========
+25 C    0.8393     1.223       0 1 0 1 1    0.5744      1 1 1 1 1
+100 C   46.26      67.80       0 1 0 0 1    32.15       1 1 1 1 1
+======  =========  ==========  ===========  ==========  ===========
+
+These are the figures at L = 1.05 um and W = 0.42 um from the committed report, which CI reruns. Times 3.3 V, the mean at 25 C is 2.77 pW a bit. The worst states store 1 with D low and SI high, and the least stores 1 with every input high. The clock inverters cost about one off nfet (about 0.17 pA at 25 C) at either clock level, because one of clkn and clkp is always high. Driving the latches from CLK and clkn alone would save that in the states with CLK high only, and would load CLK with six gates and let a slow CLK edge overlap the two latches, so the second inverter is kept.
+
 What was not run
 ----------------
 
-The studies simulate tt at 25 C and at 100 C, for both cells. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Other widths and lengths past 4.89 um were not run. The studies do not measure delay. Both cells were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 cell simulated is the sizing table's schematic with the end-column junctions, not an extraction of the drawn mux2_1, whose shared columns are shorter and whose wiring is not included.
+The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Widths other than 0.42, 0.63 and 0.84 um and lengths past 4.89 um were not run, and every variant gives all devices of a cell one length and one width, so a shorter pfet beside a longer nfet was not studied. The studies do not measure delay. inv_1 and mux2_1 were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 and sdff_1 cells simulated are the sizing table's schematics with the end-column junctions, not extractions of the drawn cells, whose shared columns are shorter and whose wiring is not included. The sdff_1 study covers the 32 states of a stopped clock, and the leakage of a bit while its clock runs was not studied.
 
 Rerunning the studies
 ---------------------
 
-You can rerun the inv_1 study with ``python3 -m oxscan.gate_length`` and the mux2_1 study with ``python3 -m oxscan.mux2_gate_length``. Each needs ngspice on your PATH and PDK_ROOT set to the folder that holds sky130A, and reads its options from the sign-off configuration and the characterisation settings each time, so a change there shows up in the next run. The 25 C corner is read from the sign-off limits, and the 100 C corner is set in the inv_1 study and shared by both. The inv_1 study writes one deck and its ngspice log per device, length and corner under build/study/gate_length/, and the mux2_1 study one subcircuit, deck and log per length and corner under build/study/mux2_gate_length/, each in a folder named after the corner. Each rewrites its report.
+You can rerun the inv_1 study with ``python3 -m oxscan.gate_length`` and the mux2_1 and sdff_1 studies with ``python3 -m oxscan.cell_gate_length mux2_1`` and ``python3 -m oxscan.cell_gate_length sdff_1``. Each needs ngspice on your PATH and PDK_ROOT set to the folder that holds sky130A, and reads its options from the sign-off configuration and the characterisation settings each time, so a change there shows up in the next run. The 25 C corner is read from the sign-off limits, and the 100 C corner is set in the inv_1 study and shared by both. The inv_1 study writes one deck and its ngspice log per device, length and corner under build/study/gate_length/, and the cell studies one subcircuit with its decks and logs per variant and corner under build/study/cell_gate_length/CELL/, each in a folder named after the corner. Each rewrites its report.
 
-``make study`` runs both studies and writes their reports into build/reports/, and ``make report`` then copies them over the committed reports. CI reruns both studies and holds the committed reports equal to the new ones. Each study takes under two seconds on 8 cores.
+``make study`` runs the three studies and writes their reports into build/reports/, and ``make report`` then copies them over the committed reports. CI reruns them and holds the committed reports equal to the new ones. The inv_1 and mux2_1 studies take a few seconds, and the sdff_1 study took 136 s on 2 cores (a run pinned with taskset in this work).
