@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11), every case of "Cases from a second review of the plan" (rows B1 to B4) the cases that the characterisation of inv_1 and mux2_1 showed in the plan (rows C1 to C4), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C5), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
      - A setup or hold probe on the failing side leaves Q unswitched, its delay measure finds no crossing, and a characteriser that stops on any missing crossing stops the build. A coarse step also cannot resolve a hold near zero, while the sign-off judges the stated value and a point 30% short of it.
      - high
      - A probe whose output never crosses counts as not captured. The search steps below a tenth of the value or 2 ps, uses a push-out criterion near the knee and accepts negative values.
-     - Pending: check:constraint_search, cell:sdff_1, oxscan:arcs.
+     - ``tests/test_constraint.py`` runs the search on hand-made outcomes (``test_setup_like_search_converges_from_either_side``, ``test_hold_like_search_converges_from_either_side``, ``test_limit_just_past_the_search_range_fails_with_the_arc``, ``test_probe_that_must_capture_and_does_not_stops_with_the_arc``, ``test_output_that_never_crosses_did_not_capture`` and ``test_push_out_just_past_its_limit``). The sign-off's arcs check simulates setup, hold and pulse width of sdff_1 at one grid point at tt_025C_3v30 and ss_100C_3v00, at the stated value and 30% short of it. Every hold of sdff_1 is negative.
    * - 5
      - The spine's path effort counted the four-way split twice when each stage's fanout already held all branches. With a CLK pin capacitance of 1.5 C_in, F came out as 192 instead of 48 and the backward sizing ended at 0.25 C_in. The stage effort also came from N* while an even N was built, and with F = 64, four stages sized at 64^(1/3) left a first stage of a quarter of C_in.
      - medium
@@ -61,7 +61,7 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
      - The SI and D swap fault rebuilt the whole flow in its copy. The swapped layout can stop the build (in extraction or in a characterisation search) before LVS runs, and a crash is no catch. When it completes, it costs most of the CI budget again.
      - high
      - The fault's build remakes only sdff_1's GDS, and the fault must fail lvs.
-     - Pending: fault:sdff_swap_si_d.
+     - The ``[[fault]]`` entry of ``signoff/oxscan.toml`` plants ``tests/faults/sdff_swap_si_d.patch``, remakes only sdff_1's GDS with ``python3 -m oxscan.layout sdff_1``, and requires lvs to fail, in the sign-off's faults check.
    * - 11
      - The scan order was said to run against the clock's arrival in every word. With the spine at the row ends and a serpentine chain, alternate words shift with the clock's arrival.
      - medium
@@ -107,6 +107,11 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
      - medium
      - The characteriser uses trtol=0.5. At L = 1.05 um every delay and slew table of inv_1 and mux2_1 moved by under 1% (at most 0.2 of the arc bound) from trtol=0.15 to 0.5. Every timing deck also stops a transient at 50,000 time points with ngspice's ``stop after``, and the build stops with the deck and point named.
      - ``tests/test_char.py::test_timing_deck_stops_a_run_past_its_point_limit`` runs an inv_1 point against a limit of 20 points, and ``tests/test_spice.py`` checks the stopped point's name on canned and real output. The crawling point, run once more outside the characteriser with trtol=0.15 under ``stop after 20000``, was stopped there with its time stuck at 0.1834 ns, the end of its input ramp.
+   * - C5
+     - A leakage operating point of sdff_1 seeded by .nodeset can settle on the other stored value, and its storing transient can stop. In the sdff_1 gate-length study, seeds taken before the other inputs reached their state lost the value at L = 0.50 um (state D&SI&!SE&CLK&!Q read Q = 3.3 V). Seeds of nets inside off stacks, which a transient leaves far from their operating point, and one deck of all 32 states made Newton's method give up at L = 2.97 and 3.93 um, and the gmin stepping that followed lost the value. Eight states in one deck needed more than 100 iterations at W = 0.84 um. Storing transients stopped with "Timestep too small" where a 20 ps edge followed a 100 ns wait (W = 0.63 um, 100 C), and a 20 ns wait was too short to store a value at L = 4.89 um.
+     - high
+     - Each state is stored by its own transient on a bench of the flip-flop sessions, with 100 ns after each edge and edges of 0.3 ns, and only nets within 10% of a rail seed its operating point. The operating point may take 500 iterations (``itl1=500``), Q is confirmed after the transient and in the operating point, and an operating point that falls back on gmin or source stepping stops the build.
+     - The sdff_1 gate-length study, which CI reruns, measures all 32 states at every length and width of its sweep at 25 C and 100 C, and the characteriser at both sign-off corners. ``tests/test_flop_leakage.py`` tests the states, the seeds, the refusal of stepping and of a lost value, and one run of the stand-in netlist.
    * - R1
      - The gate length was picked at 25 C alone, where the rule takes L = 3.45 um for both cells. The same rule on the same decks, run by the review, picks 3.45 um at 0 C and at 40 C (by a margin of 4.9%), 2.97 um at 55 C and 70 C, and 1.05 um at tt and ss at 100 C, where the step from 1.05 to 2.01 um cuts inv_1's mean leakage by 3.00 and mux2_1's by 2.86 against the 4 that it must buy. Leakage at 100 C is about 540 times that at 25 C at L = 3.45 um, so the charge that a sleeping part draws is set by its hot hours, and the sleep-leakage study of the plan judges tt_100C_3v30.
      - high

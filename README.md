@@ -12,8 +12,9 @@ Every view is generated from the Python 3.11 sources here. Layout is drawn with 
 | fill_1, fill_4 | row fill, wells and bands only | 1, 4 | drawn, signed off in the drawn checks |
 | inv_1 | Y = !A | 4 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
 | mux2_1 | X = S ? A1 : A0 | 20 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
+| sdff_1 | on CLK rise, Q = SE ? SI : D | 50 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00 with its setup, hold and pulse widths, signed off in the drawn and models checks |
 
-Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. Every device of inv_1 and mux2_1 is W = 0.42 um and L = 1.05 um, the length that the leakage studies in doc/sizing.rst pick when a longer gate must pay for its area at both 25 C and 100 C. inv_1 has an input of 3.75 fF, and at tt_025C_3v30 it rises in 1.22 ns and falls in 0.48 ns into 20 fF. The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, sdff_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
+Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. Every device of inv_1, mux2_1 and sdff_1 is W = 0.42 um and L = 1.05 um, the size that the leakage studies in doc/sizing.rst pick when a longer gate must pay for its area at both 25 C and 100 C. inv_1 has an input of 3.75 fF, and at tt_025C_3v30 it rises in 1.22 ns and falls in 0.48 ns into 20 fF. The remaining cells of the library (conb_1, inv_4, buf_2, nand2_1, edff_1, sedff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
 
 Rows are 4.07 um high (11 met1 tracks of 0.37 um) on the site oxscan_core of 0.48 um. Adjacent rows are flipped and share their rails, so the nwell, thick oxide and implant bands lie at the same heights in every cell. Taps must be placed no more than 28 um apart along a row, and each row must be filled end to end with fill_1 and fill_4.
 
