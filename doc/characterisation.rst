@@ -112,7 +112,7 @@ Pin capacitance is measured as for the combinational cells, on CLK as well. The 
 Run time
 ~~~~~~~~
 
-``taskset -c 0,1 python3 -m oxscan.char build/lib`` ran on the first extraction of sdff_1 in 586 s, against the stage budget of 12 minutes. The Liberty of inv_1 and mux2_1 came out equal to the committed files.
+In CI on a clean clone at e672339, pinned to 2 cores, the characterisation of inv_1, mux2_1 and sdff_1 at both corners took 543.6 s, and the whole stage with its model benchmark 565 s, against the stage budget of 12 minutes. An earlier run of ``taskset -c 0,1 python3 -m oxscan.char build/lib`` on the first extraction of sdff_1, before the leakage moved onto the flip-flop sessions, took 586 s and gave the parts below. The Liberty of inv_1 and mux2_1 came out equal to the committed files in both runs.
 
 =================================================  ================
 Part, both corners                                 Time on one core

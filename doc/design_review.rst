@@ -125,8 +125,8 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
    * - R3
      - The review estimated the characterisation of sdff_1, edff_1 and sedff_1 at L = 3.45 um, on the grid of that time, at about 70 minutes on 2 cores (27 minutes of clock-to-Q tables and 41 of constraint searches), from a stand-in flip-flop of extracted mux2_1 that took 0.83 s a point at ss_100C_3v00. The stage budget is 12 minutes.
      - high
-     - No fix yet. At L = 1.05 um the figure was not estimated. A measured 2-core run of the sequential cells must come before they land, and a coarser grid or half period for them is the lever, never a weaker check.
-     - Pending: check:ci_budget.
+     - The cells are drawn at L = 1.05 um, each constraint search drives one ngspice session from stored states instead of clocking each probe in, and the constraint and pulse tables are 3 x 3 and 3 points. With sdff_1 added, the characterisation of inv_1, mux2_1 and sdff_1 took 543.6 s in CI on 2 cores (e672339), of which sdff_1's clock-to-Q tables and searches are most. edff_1 and sedff_1 are not drawn, and the stage has about 3 minutes left for both.
+     - CI prints the stage's time and core count. Pending: check:ci_budget.
    * - R4
      - The bank testbenches at a fixed 50 ps step are far over their 10-minute stage. By the review's per-point cost of a 1,610-device stand-in bank (52 ms a point at ss_100C_3v00), the shift and load testbenches take about 36 minutes on 2 cores at L = 1.05 um, and about 8.5 times that at L = 3.45 um. The setup and hold searches at the macro pins (row B2) are costed nowhere.
      - high

@@ -55,6 +55,7 @@ Pass the tests:
 |---|---|---|---|
 | .ci/run on a clean clone of main at 94ff570, 8 cores, empty HOME, 2026-12-20 | 161 s (install 15 s, rebuild 2 s, extraction 2 s, characterisation 93 s, models 2 s, studies 3 s, pictures 5 s, tests 26 s, sign-off 13 s) | 93 s, of which the benchmark below takes 19 s | 13 s, ending SIGNOFF OPEN |
 | .ci/run on a clean clone of main at ea27c9e, pinned to 2 cores with taskset | 334 s (install 18 s, rebuild 2 s, extraction 4 s, characterisation 241 s, models 2 s, studies 8 s, pictures 5 s, tests 32 s, sign-off 22 s) | 241 s, of which the benchmark takes 24 s | 22 s, ending SIGNOFF OPEN |
+| .ci/run on a clean clone of main at e672339 (sdff_1 added), pinned to 2 cores with taskset, empty HOME | 938 s (install 19 s, rebuild 2 s, extraction 4 s, characterisation 565 s, models 2 s, studies 209 s, pictures 6 s, tests 54 s, sign-off 77 s) | 565 s, of which the benchmark takes 20 s | 77 s, ending SIGNOFF OPEN |
 
 The characterisation stage also times one cell at one corner with the model subset and with the kit's full model library. The whole stage with the full library was run once outside CI, after the 2-core CI run, as `taskset -c 0,1 python3 -m oxscan.char /tmp/fulllib3 --models full` in the same clone, and gave Liberty byte for byte equal to the subset's. The subset saves less of the whole stage than it did for inv_1 alone, because each mux2_1 deck runs hundreds of transients and its model load is a small part of them.
 
@@ -63,7 +64,7 @@ The characterisation stage also times one cell at one corner with the model subs
 | inv_1 at tt_025C_3v30 | 7.0 s | 16.6 s |
 | whole stage, inv_1 and mux2_1 at both corners | 216 s | 240 s |
 
-The whole CI must end within 60 minutes on 2 cores, and the characterisation stage has a budget of 12 minutes.
+The whole CI must end within 60 minutes on 2 cores. With sdff_1 added, the characterisation stage (565 s) keeps within its budget of 12 minutes, and the sign-off run (77 s) within its 10 minutes. The studies and tests together took 263 s against their budget of 4 minutes, because the sdff_1 gate-length study alone took 199 s, and signoff/pending lists that overrun.
 
 ## Repository
 
