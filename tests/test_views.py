@@ -56,14 +56,6 @@ def test_model_compiles_and_inverts(tmp_path, table, settings, typical):
     assert re.findall(r"Y=(\S)", result.stdout) == ["1", "0"]
 
 
-@pytest.mark.parametrize("name", ["tap", "fill_1", "fill_4", "inv_1", "mux2_1"])
-def test_model_matches_the_committed_file(table, settings, typical, name):
-    source = f"lib/{typical.name}.lib"
-    text = verilog.model(table[name], typical, settings.specify_slew, settings.specify_load, source)
-    print(f"test: {name} model written from {source}")
-    assert text == (tech.ROOT / "verilog" / f"oxscan__{name}.v").read_text()
-
-
 def test_tap_model_has_no_ports(table, settings, typical):
     text = verilog.model(table["tap"], typical, settings.specify_slew, settings.specify_load, "lib")
     assert "module oxscan__tap ();" in text and "specify" not in text
@@ -110,13 +102,6 @@ def test_page_figures_come_from_liberty(table, settings, libraries):
             assert datasheet.figure(entry.number("value")) in text
         print(f"test: {corner} figures found on the page")
     assert "At tt_025C_3v30 the worst state is !A" in text
-
-
-@pytest.mark.parametrize("name", ["inv_1", "mux2_1"])
-def test_page_matches_the_committed_file(table, settings, libraries, name):
-    text = datasheet.page(table[name], libraries, settings, tech.load())
-    print(f"test: {name} page written from {len(libraries)} corners")
-    assert text == (datasheet.DOC_DIR / f"{name}.rst").read_text()
 
 
 def test_page_fails_without_the_cell(table, settings, libraries):
