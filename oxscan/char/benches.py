@@ -100,6 +100,25 @@ def timing_deck(cell, corner, pin, points, netlist, options, settings, models="s
     return "\n".join(lines) + "\n"
 
 
+def state_sources(cell, levels, vdd):
+    """{port: volts} of the supplies and of every input held at its level in one state."""
+    return {port: supply_level(port, vdd) for port in SUPPLIES} | {name: vdd * levels[name] for name in cell.inputs}
+
+
+def leakage_lines(cell, index, sources, numbered):
+    """Control lines that print the power drawn from every source above ground, and each output, of state index.
+
+    The sources and outputs carry the state's number where one deck holds a numbered copy of the cell for each state.
+    """
+    tag = str(index) if numbered else ""
+    drawn = " + ".join(f"{volts:g} * i(v{tag}_{node(port)})" for port, volts in sources.items() if volts)
+    lines = [f"let leak{index} = -({drawn})", f"print leak{index}"]
+    for output in cell.outputs:
+        where = f"{node(output)}_{index}" if numbered else node(output)
+        lines += [f"let out{index}_{node(output)} = v({where})", f"print out{index}_{node(output)}"]
+    return lines
+
+
 def leakage_deck(cell, corner, states, netlist, options, models="subset", generator=GENERATOR):
     """One deck that holds one copy of the cell in each input state and solves them in one operating point."""
     vdd = corner.vdd
@@ -107,14 +126,9 @@ def leakage_deck(cell, corner, states, netlist, options, models="subset", genera
     lines.append(f".include {netlist}")
     prints = []
     for index, state in enumerate(states):
-        levels = dict(state)
-        sources = {port: supply_level(port, vdd) for port in SUPPLIES}
-        sources |= {name: vdd if levels[name] else 0.0 for name in cell.inputs}
+        sources = state_sources(cell, dict(state), vdd)
         lines += [f"v{index}_{node(port)} {node(port)}_{index} 0 {volts:g}" for port, volts in sources.items()]
         lines.append(f"x{index} {' '.join(f'{node(port)}_{index}' for port in cell.ports)} {PREFIX}{cell.name}")
-        drawn = " + ".join(f"{volts:g} * i(v{index}_{node(port)})" for port, volts in sources.items() if volts)
-        prints += [f"let leak{index} = -({drawn})", f"print leak{index}"]
-        for output in cell.outputs:
-            prints += [f"let out{index}_{node(output)} = v({node(output)}_{index})", f"print out{index}_{node(output)}"]
+        prints += leakage_lines(cell, index, sources, True)
     lines += [".control", "op", *prints, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

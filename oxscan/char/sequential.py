@@ -417,13 +417,9 @@ def flop_leakage(cell, corner, netlist, settings, options, models="subset", fold
             bench.use(start)
 
             # hold the inputs and solve
-            sources = {port: benches.supply_level(port, vdd) for port in benches.SUPPLIES}
-            sources |= {pin: vdd * levels[pin] for pin in cell.inputs}
-            drawn = " + ".join(f"{volts:g} * i(v_{node(port)})" for port, volts in sources.items() if volts)
             commands = [f"alter @v_{node(pin)}[pwl] = [ {benches.held(levels[pin], vdd)} ]" for pin in cell.inputs]
-            commands += [f"option {settings.dc_options}", "op", f"let leak{index} = -({drawn})", f"print leak{index}"]
-            for pin in cell.outputs:
-                commands += [f"let out{index}_{node(pin)} = v({node(pin)})", f"print out{index}_{node(pin)}"]
+            commands += [f"option {settings.dc_options}", "op"]
+            commands += benches.leakage_lines(cell, index, benches.state_sources(cell, levels, vdd), False)
             output = bench.session.send(commands)
             characterise.kept_seeds(output, f"{cell.name} leakage in state {logic.condition(levels)} at {corner.name}")
             outputs.append(output)
