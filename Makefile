@@ -29,7 +29,7 @@ gds:
 
 # abstracts from the layouts
 lef: gds
-	$(PYTHON) -m oxscan.lef
+	$(PYTHON) -m oxscan.views.lef
 
 # netlists with parasitics, as the sign-off simulates them
 extract:
@@ -43,16 +43,16 @@ char:
 models: verilog datasheet
 
 verilog:
-	$(PYTHON) -m oxscan.verilog $(BUILD)/verilog
+	$(PYTHON) -m oxscan.views.verilog $(BUILD)/verilog
 
 datasheet:
-	$(PYTHON) -m oxscan.datasheet $(BUILD)/doc/cells
+	$(PYTHON) -m oxscan.views.datasheet $(BUILD)/doc/cells
 
 # gate-length leakage studies
 study:
-	$(PYTHON) -m oxscan.gate_length $(BUILD)/reports/gate_length.md
-	$(PYTHON) -m oxscan.cell_gate_length mux2_1 $(BUILD)/reports/mux2_1_gate_length.md
-	$(PYTHON) -m oxscan.cell_gate_length sdff_1 $(BUILD)/reports/sdff_1_gate_length.md
+	$(PYTHON) -m oxscan.studies.gate_length $(BUILD)/reports/gate_length.md
+	$(PYTHON) -m oxscan.studies.cell_gate_length mux2_1 $(BUILD)/reports/mux2_1_gate_length.md
+	$(PYTHON) -m oxscan.studies.cell_gate_length sdff_1 $(BUILD)/reports/sdff_1_gate_length.md
 
 # copy rebuilt views over the committed ones, after a change
 views: all pictures
@@ -60,9 +60,9 @@ views: all pictures
 	cp $(BUILD)/cdl/*.cdl cells/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
-	$(PYTHON) -m oxscan.pictures publish $(BUILD)/pictures doc/cells/pictures
-	$(PYTHON) -m oxscan.verilog verilog
-	$(PYTHON) -m oxscan.datasheet doc/cells
+	$(PYTHON) -m oxscan.views.pictures publish $(BUILD)/pictures doc/cells/pictures
+	$(PYTHON) -m oxscan.views.verilog verilog
+	$(PYTHON) -m oxscan.views.datasheet doc/cells
 
 # copy the rerun studies over the committed reports
 report: study
@@ -70,11 +70,11 @@ report: study
 
 # layout pictures from the GDS that make gds wrote
 pictures:
-	$(KLAYOUT) -zz -r oxscan/pictures.py -rd gds=$(BUILD)/gds -rd out=$(BUILD)/pictures
+	$(KLAYOUT) -zz -r oxscan/views/pictures.py -rd gds=$(BUILD)/gds -rd out=$(BUILD)/pictures
 
 # copy the pictures for the datasheets, refusing any over the size limit
 doc-pictures: pictures
-	$(PYTHON) -m oxscan.pictures publish $(BUILD)/pictures doc/cells/pictures
+	$(PYTHON) -m oxscan.views.pictures publish $(BUILD)/pictures doc/cells/pictures
 
 test:
 	$(PYTHON) -m pytest -q

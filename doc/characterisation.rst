@@ -129,7 +129,7 @@ A search ran 4.1 transients on average. The reference at the safe end runs once 
 Views written from the Liberty
 ------------------------------
 
-``python3 -m oxscan.verilog`` writes ``verilog/CELL.v`` from the committed typical Liberty. Each path delay in a ``specify`` block is the table entry at an input slew of 0.1 ns and a load of 10 fF. ``python3 -m oxscan.datasheet`` writes one datasheet a cell into ``doc/cells/`` from the committed Liberty of both corners. The sign-off holds the committed Liberty within 1% of the one just characterised, and the models and datasheets equal to those written again.
+``python3 -m oxscan.views.verilog`` writes ``verilog/CELL.v`` from the committed typical Liberty. Each path delay in a ``specify`` block is the table entry at an input slew of 0.1 ns and a load of 10 fF. ``python3 -m oxscan.views.datasheet`` writes one datasheet a cell into ``doc/cells/`` from the committed Liberty of both corners. The sign-off holds the committed Liberty within 1% of the one just characterised, and the models and datasheets equal to those written again.
 
 Checks against a second simulation
 ----------------------------------

@@ -6,7 +6,7 @@ The cells are sized for sleep leakage first, then area, then delay. Every device
 Gate length of inv_1
 --------------------
 
-The gate length is chosen by the mean leakage of inv_1's two input states, measured by ``python3 -m oxscan.gate_length``, which writes the report "inv_1 gate length". Each device is simulated alone, biased off with \|Vds\| = 3.3 V and Vgs = 0, as an ngspice DC operating point at two corners. The first is tt_025C_3v30 (tt models, 25 C, 3.3 V), read from the locked sign-off limits. The second is tt_100C_3v30 (tt models, 100 C, 3.3 V), a study corner that the study builds itself because the sign-off limits do not hold it. The decks of both corners run side by side in one pool. The options are those of the ``[spice]`` table of the sign-off configuration (gmin=1e-18 abstol=1e-16) and the characteriser's operating-point option ``klu``. With A = 0 the cell draws the off nfet's current, and with A = 1 the off pfet's. The sweep holds the kit's least length and the longest length that fits each cell width from 3 to 12 sites.
+The gate length is chosen by the mean leakage of inv_1's two input states, measured by ``python3 -m oxscan.studies.gate_length``, which writes the report "inv_1 gate length". Each device is simulated alone, biased off with \|Vds\| = 3.3 V and Vgs = 0, as an ngspice DC operating point at two corners. The first is tt_025C_3v30 (tt models, 25 C, 3.3 V), read from the locked sign-off limits. The second is tt_100C_3v30 (tt models, 100 C, 3.3 V), a study corner that the study builds itself because the sign-off limits do not hold it. The decks of both corners run side by side in one pool. The options are those of the ``[spice]`` table of the sign-off configuration (gmin=1e-18 abstol=1e-16) and the characteriser's operating-point option ``klu``. With A = 0 the cell draws the off nfet's current, and with A = 1 the off pfet's. The sweep holds the kit's least length and the longest length that fits each cell width from 3 to 12 sites.
 
 Every device is given the drain and source junctions of the PCell's end column, which runs 0.285 um from the end of the diffusion to the gate, so ad = as = W x 0.285 um = 0.1197 um2 and pd = ps = 2 (W + 0.285 um) = 1.41 um. These are the values that Magic's extraction of inv_1 gives its two devices, and the tests hold the study's junctions to that extraction.
 
@@ -80,7 +80,7 @@ MNX     n     xb    output inverter, drives X
 MPX     p     xb    output inverter, drives X
 ======  ====  ====  ==================================
 
-The gate length is measured by ``python3 -m oxscan.cell_gate_length mux2_1``, which writes the report "mux2_1 gate length". The study writes mux2_1 from the sizing table as a subcircuit at each length of the inv_1 sweep, with every device at that length and given the end-column junctions of inv_1. The study holds one copy of the cell in each of the 8 input states and solves them in one ngspice DC operating point per length and corner, through the characteriser's own leakage deck, at the two corners of inv_1 (tt_025C_3v30 and tt_100C_3v30) and with the same options. The decks of both corners run in one pool. The study fails unless X in every state lies within 10% of the supply at the level of its function. The leakage of a state is the current drawn from VPWR and VPB.
+The gate length is measured by ``python3 -m oxscan.studies.cell_gate_length mux2_1``, which writes the report "mux2_1 gate length". The study writes mux2_1 from the sizing table as a subcircuit at each length of the inv_1 sweep, with every device at that length and given the end-column junctions of inv_1. The study holds one copy of the cell in each of the 8 input states and solves them in one ngspice DC operating point per length and corner, through the characteriser's own leakage deck, at the two corners of inv_1 (tt_025C_3v30 and tt_100C_3v30) and with the same options. The decks of both corners run in one pool. The study fails unless X in every state lies within 10% of the supply at the level of its function. The leakage of a state is the current drawn from VPWR and VPB.
 
 The length is picked by the two-temperature rule of inv_1. The price is counted in gate length, so a step of 0.48 um costs the same factor of 2 here, although it adds 6 sites to mux2_1, which places six gates side by side.
 
@@ -150,7 +150,7 @@ MNQ     n     s2     output inverter, drives Q
 MPQ     p     s2     output inverter, drives Q
 ======  ====  =====  ===========================================
 
-The gate length and width are measured by ``python3 -m oxscan.cell_gate_length sdff_1``, which writes the report "sdff_1 gate length". The study writes sdff_1 from the sizing table as a subcircuit with the end-column junctions of inv_1, once at each length of the inv_1 sweep and once at each width of 0.42, 0.63 and 0.84 um at the sized length. Each variant is measured at tt_025C_3v30 and tt_100C_3v30 in the 32 states of a bit asleep: each stored value, with CLK stopped low and stopped high, and every level of D, SI and SE. The characteriser's own flip-flop leakage measure is used. A transient stores each state, and the nets that it leaves within 10% of a rail seed a DC operating point of that state by .nodeset. Q is confirmed at the stored value after the transient and in the operating point. The leakage of a state is the current drawn from VPWR and VPB.
+The gate length and width are measured by ``python3 -m oxscan.studies.cell_gate_length sdff_1``, which writes the report "sdff_1 gate length". The study writes sdff_1 from the sizing table as a subcircuit with the end-column junctions of inv_1, once at each length of the inv_1 sweep and once at each width of 0.42, 0.63 and 0.84 um at the sized length. Each variant is measured at tt_025C_3v30 and tt_100C_3v30 in the 32 states of a bit asleep: each stored value, with CLK stopped low and stopped high, and every level of D, SI and SE. The characteriser's own flip-flop leakage measure is used. A transient stores each state, and the nets that it leaves within 10% of a rail seed a DC operating point of that state by .nodeset. Q is confirmed at the stored value after the transient and in the operating point. The leakage of a state is the current drawn from VPWR and VPB.
 
 The length is picked by the two-temperature rule of inv_1. It picks L = 1.05 um (50 sites), as for inv_1 and mux2_1. The step from 0.57 to 1.05 um cuts the mean by 6.90 at 25 C and 5.64 at 100 C against 2, and is taken. The step to 1.53 um falls short at both temperatures (1.75 and 1.61 against 2), and every longer step pays at 25 C and fails at 100 C (2.01 um cuts the mean by 5.09 at 25 C and 2.81 at 100 C against 4). The width is picked as the one with the least mean at both temperatures, which is the kit's least width of 0.42 um. Widening every device to 0.84 um raises the mean from 0.8393 to 1.081 pA at 25 C and from 46.26 to 66.78 pA at 100 C.
 
@@ -173,6 +173,6 @@ The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and
 Rerunning the studies
 ---------------------
 
-You can rerun the inv_1 study with ``python3 -m oxscan.gate_length`` and the mux2_1 and sdff_1 studies with ``python3 -m oxscan.cell_gate_length mux2_1`` and ``python3 -m oxscan.cell_gate_length sdff_1``. Each needs ngspice on your PATH and PDK_ROOT set to the folder that holds sky130A, and reads its options from the sign-off configuration and the characterisation settings each time, so a change there shows up in the next run. The 25 C corner is read from the sign-off limits, and the 100 C corner is set in the inv_1 study and shared by both. The inv_1 study writes one deck and its ngspice log per device, length and corner under build/study/gate_length/, and the cell studies one subcircuit with its decks and logs per variant and corner under build/study/cell_gate_length/CELL/, each in a folder named after the corner. Each rewrites its report.
+You can rerun the inv_1 study with ``python3 -m oxscan.studies.gate_length`` and the mux2_1 and sdff_1 studies with ``python3 -m oxscan.studies.cell_gate_length mux2_1`` and ``python3 -m oxscan.studies.cell_gate_length sdff_1``. Each needs ngspice on your PATH and PDK_ROOT set to the folder that holds sky130A, and reads its options from the sign-off configuration and the characterisation settings each time, so a change there shows up in the next run. The 25 C corner is read from the sign-off limits, and the 100 C corner is set in the inv_1 study and shared by both. The inv_1 study writes one deck and its ngspice log per device, length and corner under build/study/gate_length/, and the cell studies one subcircuit with its decks and logs per variant and corner under build/study/cell_gate_length/CELL/, each in a folder named after the corner. Each rewrites its report.
 
 ``make study`` runs the three studies and writes their reports into build/reports/, and ``make report`` then copies them over the committed reports. CI reruns them and holds the committed reports equal to the new ones. The inv_1 and mux2_1 studies take a few seconds, and the sdff_1 study took 136 s on 2 cores (a run pinned with taskset in this work).

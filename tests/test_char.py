@@ -10,7 +10,8 @@ import pytest
 from oxscan import sizing, spice, tech
 from oxscan.char import benches, liberty, measure
 from oxscan.char.benches import Point
-from oxscan.char.characterise import EXTRACTED_DIR, CharError, plan, read_leakage, read_point, read_timing
+from oxscan.char.combinational import plan, read_point, read_timing
+from oxscan.char.common import EXTRACTED_DIR, CharError, read_leakage
 from oxscan.logic import arcs
 
 CASES = Path(__file__).parent / "cases" / "char"
@@ -331,7 +332,7 @@ def between_case(plan_, settings, scale, floor_only=False):
 # the bound is 5% of the simulated value, so the table may lie 5.26% under it or 4.76% over it
 @pytest.mark.parametrize("scale, passes", [(1.052, True), (1.054, False), (0.953, True), (0.951, False)])
 def test_between_points_at_the_percentage(canned_plan, settings, scale, passes):
-    from oxscan.char.characterise import check_between
+    from oxscan.char.common import check_between
 
     arc, measured, grid = between_case(canned_plan, settings, scale)
     if passes:
@@ -343,7 +344,7 @@ def test_between_points_at_the_percentage(canned_plan, settings, scale, passes):
 
 @pytest.mark.parametrize("scale, passes", [(2.99, True), (3.01, False)])
 def test_between_points_at_the_floor(canned_plan, settings, scale, passes):
-    from oxscan.char.characterise import check_between
+    from oxscan.char.common import check_between
 
     # a table of 1 ps sits under the 2 ps floor, so a midpoint of 3 ps is just at the bound
     arc, measured, grid = between_case(canned_plan, settings, scale, floor_only=True)

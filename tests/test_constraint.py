@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from oxscan import logic, sizing
-from oxscan.char import characterise, measure, sequential
-from oxscan.char.characterise import CharError
+from oxscan.char import common, measure, sequential
+from oxscan.char.common import CharError
 from oxscan.char.sequential import HOLD_LIKE, SETUP_LIKE
 
 NS, PS = 1e-9, 1e-12
@@ -212,13 +212,13 @@ def test_worst_of_nothing_fails():
 def test_clock_arc_takes_the_slower_state(cell, delays):
     states = [state for state in sequential.clock_states(cell) if state.master == 1][:2]
     arc = logic.Arc("CLK", "Q", "non_unate", tuple(state.levels for state in sequential.clock_states(cell)))
-    measured = {f"t{characterise.side_name(state.levels)}_0_0": ({}, {}) for state in sequential.clock_states(cell)}
+    measured = {f"t{common.side_name(state.levels)}_0_0": ({}, {}) for state in sequential.clock_states(cell)}
     for state, delay in zip(states, delays):
-        measured[f"t{characterise.side_name(state.levels)}_0_0"] = ({("Q", "rise", "rise"): (delay, 2e-10, 1e-13)},
+        measured[f"t{common.side_name(state.levels)}_0_0"] = ({("Q", "rise", "rise"): (delay, 2e-10, 1e-13)},
                                                                     {})
     print(f"test: CLK to Q rise with delays {delays}")
-    assert characterise.pick(measured, "t", arc, "Q", "rise", 0, 0)[0] == max(delays)
-    assert characterise.pick(measured, "t", arc, "Q", "fall", 0, 0) is None
+    assert common.pick(measured, "t", arc, "Q", "rise", 0, 0)[0] == max(delays)
+    assert common.pick(measured, "t", arc, "Q", "fall", 0, 0) is None
 
 
 @pytest.mark.parametrize("order", [0, 1])

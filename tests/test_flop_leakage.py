@@ -1,16 +1,14 @@
 """Flip-flop leakage checks"""
 
-import re
 from dataclasses import replace
 
 import pytest
 
 from oxscan import sizing, spice
-from oxscan.char import benches
-from oxscan.char.characterise import CharError, flop_states, kept_seeds, near_rail, read_leakage, stored_pin
+from oxscan.char.common import CharError, flop_states, kept_seeds, near_rail, read_leakage, stored_pin
 from oxscan.char.sequential import State, flop_leakage, leakage_state
-from oxscan.cell_gate_length import subcircuit
-from oxscan.gate_length import end_column
+from oxscan.studies.cell_gate_length import subcircuit
+from oxscan.studies.gate_length import end_column
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,8 @@
 import klayout.db as db
 import pytest
 
-from oxscan import lef, sizing, tech
+from oxscan import sizing, tech
+from oxscan.views import lef
 from oxscan.cells.template import new_layout
 from oxscan.layout import GENERATORS
 from oxscan.netlist import PREFIX

@@ -7,7 +7,7 @@ import pytest
 
 from oxscan import sizing, spice, tech
 from oxscan.char import liberty
-from oxscan.char.characterise import ArcTables, CellResult
+from oxscan.char.common import ArcTables, CellResult
 from oxscan.char.liberty import LibertyError
 
 TT = spice.Corner("tt_025C_3v30", "tt", 3.3, 25)
@@ -350,7 +350,7 @@ CONSTRAINT_SLEWS = (0.02e-9, 0.3e-9, 3.2e-9)
 
 def flop_result(cell, slews, loads):
     """A flip-flop's tables, with negative holds and each table distinct, in s, F and J."""
-    from oxscan.char.characterise import ConstraintTables
+    from oxscan.char.common import ConstraintTables
 
     clock = ArcTables("CLK", "Q", "non_unate", kind="rising_edge")
     clock.delay = {"rise": grid(slews, loads, 1.27e-9, 0.1e-9), "fall": grid(slews, loads, 1.41e-9, 0.08e-9)}

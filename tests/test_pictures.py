@@ -8,7 +8,8 @@ import zlib
 import klayout.db as db
 import pytest
 
-from oxscan import layout, pictures, tech
+from oxscan import layout, tech
+from oxscan.views import pictures
 from oxscan.netlist import PREFIX
 
 # Row and cells without mux2_1, so that the same GDS also shows the failure on a missing cell
@@ -112,7 +113,7 @@ def test_klayout_draws_the_cells_and_names_the_missing_one(gds_dir, tmp_path):
     klayout = shutil.which("klayout")
     assert klayout, "the klayout program is not on the PATH"
     out = tmp_path / "pictures"
-    result = subprocess.run([klayout, "-zz", "-r", str(tech.ROOT / "oxscan" / "pictures.py"),
+    result = subprocess.run([klayout, "-zz", "-r", str(tech.ROOT / "oxscan" / "views" / "pictures.py"),
                              "-rd", f"gds={gds_dir}", "-rd", f"out={out}"],
                             capture_output=True, text=True, timeout=120)
     print(result.stdout + result.stderr)

@@ -4,7 +4,7 @@ import pytest
 
 from oxscan import logic, sizing
 from oxscan.char import measure
-from oxscan.char.characterise import pick, side_name
+from oxscan.char.common import pick, side_name
 
 FUNCTION = {"X": "(A0&!S) | (A1&S)"}
 INPUTS = ["A0", "A1", "S"]

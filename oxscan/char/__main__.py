@@ -7,7 +7,8 @@ from pathlib import Path
 
 from oxscan import sizing, spice, tech
 from oxscan.char import liberty, settings as char_settings
-from oxscan.char.characterise import CHAR_DIR, CharError, characterise
+from oxscan.char.characterise import characterise
+from oxscan.char.common import CHAR_DIR, CharError
 from oxscan.char.measure import MeasureError
 
 COMMAND = "python3 -m oxscan.char"

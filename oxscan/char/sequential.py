@@ -10,11 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from oxscan import logic, spice
-from oxscan.char import benches, characterise, measure
+from oxscan.char import benches, measure
 from oxscan.char.benches import POWERED, node
+from oxscan.char.common import (CHAR_DIR, EDGES, LEVEL_BAND, ArcTables, CellResult, CharError, ConstraintTables,
+                                check_between, flop_states, halves, kept_seeds, midpoints, near_rail, netlist_path,
+                                pick, read_leakage, side_name, side_states, stored_pin)
 from oxscan.netlist import PREFIX
 
-EDGES = ("rise", "fall")
 KINDS = ("setup", "hold")
 PULSES = (("rise", "high"), ("fall", "low"))     # Liberty's rise_constraint of a pulse is the least high pulse
 SETUP_LIKE, HOLD_LIKE = -1, 1
@@ -34,7 +36,7 @@ class State:
 
     @property
     def name(self):
-        return f"{characterise.side_name(self.levels)}_c{self.clock}m{self.master}q{self.stored}"
+        return f"{side_name(self.levels)}_c{self.clock}m{self.master}q{self.stored}"
 
 
 @dataclass
@@ -189,7 +191,7 @@ def search(probe, guess, span, sense, settings, arc, stride=None):
         nonlocal count
         count += 1
         if count > settings.max_probes:
-            raise characterise.CharError(f"{arc}: no limit after {settings.max_probes} probes")
+            raise CharError(f"{arc}: no limit after {settings.max_probes} probes")
         return probe(value)
 
     def width(value):
@@ -197,7 +199,7 @@ def search(probe, guess, span, sense, settings, arc, stride=None):
 
     # check the safe end, which must capture
     if not outcome(safe):
-        raise characterise.CharError(f"{arc}: the cell does not capture even at {safe / NS:.4g} ns, the safe end of "
+        raise CharError(f"{arc}: the cell does not capture even at {safe / NS:.4g} ns, the safe end of "
                                      f"the search range")
     captured, failed = safe, None
     value = min(max(guess, low), high)
@@ -213,7 +215,7 @@ def search(probe, guess, span, sense, settings, arc, stride=None):
     # walk toward failure until a probe fails
     while failed is None:
         if captured == far:
-            raise characterise.CharError(f"{arc}: the cell still captures at {far / NS:.4g} ns, the end of the search "
+            raise CharError(f"{arc}: the cell still captures at {far / NS:.4g} ns, the end of the search "
                                          f"range, so the limit lies past it")
         value = captured - sense * stride
         if sense * (value - far) < 0:
@@ -264,10 +266,10 @@ def start_value(tables, table, i, j):
 def worst(values, what):
     """The greatest value at each grid point of {side: array}, which holds for every side."""
     if not values:
-        raise characterise.CharError(f"{what}: no side state was searched")
+        raise CharError(f"{what}: no side state was searched")
     for side, array in values.items():
         if not np.isfinite(array).all():
-            raise characterise.CharError(f"{what}: side {describe(side)} has a value that is no finite number")
+            raise CharError(f"{what}: side {describe(side)} has a value that is no finite number")
     return np.max(np.stack(list(values.values())), axis=0)
 
 
@@ -289,7 +291,7 @@ class Bench:
         self.name = f"{cell.name} {job} at {corner.name}"
         self.folder = plan_.folder / job.replace(" ", "_")
         self.clock = cell.flop.clocked_on
-        self.output = characterise.stored_pin(cell)
+        self.output = stored_pin(cell)
         self.deck = functools.partial(benches.fixture, cell, corner, netlist=plan_.netlist,
                                       options=f"{options} {settings.options}", models=models, generator=generator)
         self.seeds, self.loaded = {}, None
@@ -320,8 +322,8 @@ class Bench:
             self.session.send(lines[:-1] + [f"wrnodev {name}.nodes", lines[-1]])
             table = spice.read_table(self.folder / f"{name}.txt", [f"v({node(self.output)})"], self.name)
             final = float(table[f"v({node(self.output)})"][-1])
-            if abs(final - vdd * state.stored) > characterise.LEVEL_BAND * vdd:
-                raise characterise.CharError(f"{self.name}: storing {describe(state.levels)} {clock}={state.clock} "
+            if abs(final - vdd * state.stored) > LEVEL_BAND * vdd:
+                raise CharError(f"{self.name}: storing {describe(state.levels)} {clock}={state.clock} "
                                              f"left {self.output} at {final:.4g} V, not at {state.stored}")
             self.seeds[state] = self.nodesets(self.folder / f"{name}.nodes")
 
@@ -342,10 +344,10 @@ class Bench:
         for line in path.read_text().splitlines():
             match = NODESET.match(line.strip())
             if (match and (match[1].lower().startswith(inner) or match[1].lower() in outputs)
-                    and characterise.near_rail(float(match[2]), self.corner.vdd)):
+                    and near_rail(float(match[2]), self.corner.vdd)):
                 lines.append(f".nodeset v({match[1]})={match[2]}")
         if not any(line.lower().startswith(f".nodeset v({inner}") for line in lines):
-            raise characterise.CharError(f"{self.name}: {path.name} holds no net of the cell")
+            raise CharError(f"{self.name}: {path.name} holds no net of the cell")
         return lines
 
     def use(self, state):
@@ -371,8 +373,8 @@ class Bench:
         self.session.send(benches.transient(self.cell, name, waves, load, end, probes, settings))
         table = spice.read_table(self.folder / f"{name}.txt", probes, self.name)
         first = float(table[f"v({node(self.output)})"][0])
-        if abs(first - vdd * state.stored) > characterise.LEVEL_BAND * vdd:
-            raise characterise.CharError(f"{self.name}: run {name} starts with {self.output} at {first:.4g} V, so the "
+        if abs(first - vdd * state.stored) > LEVEL_BAND * vdd:
+            raise CharError(f"{self.name}: run {name} starts with {self.output} at {first:.4g} V, so the "
                                          f"operating point of state {state.name} lost its stored {state.stored}")
         return table
 
@@ -388,7 +390,7 @@ class Bench:
 def leakage_state(cell, levels):
     """The State of one leakage state: its data inputs, clock level and stored value, with the master's value."""
     data = {pin: levels[pin] for pin in cell.data_inputs}
-    clock, stored = levels[cell.flop.clocked_on], levels[characterise.stored_pin(cell)]
+    clock, stored = levels[cell.flop.clocked_on], levels[stored_pin(cell)]
     return State(ordered(cell, data), clock, stored if clock else next_value(cell, data), stored)
 
 
@@ -401,8 +403,8 @@ def flop_leakage(cell, corner, netlist, settings, options, models="subset", fold
     stored value after the transient and in the operating point, and an operating point that falls back on gmin or
     source stepping stops the build.
     """
-    vdd, states = corner.vdd, characterise.flop_states(cell)
-    folder = Path(folder) if folder else characterise.CHAR_DIR / cell.name / corner.name / "leakage"
+    vdd, states = corner.vdd, flop_states(cell)
+    folder = Path(folder) if folder else CHAR_DIR / cell.name / corner.name / "leakage"
     plan_ = FlopPlan(cell, corner, folder, settings, Path(netlist))
     outputs = []
     # Store each state with the combinational cells' half period, which a gate of 4.89 um at 25 C needs, and with
@@ -421,9 +423,9 @@ def flop_leakage(cell, corner, netlist, settings, options, models="subset", fold
             commands += [f"option {settings.dc_options}", "op"]
             commands += benches.leakage_lines(cell, index, benches.state_sources(cell, levels, vdd), False)
             output = bench.session.send(commands)
-            characterise.kept_seeds(output, f"{cell.name} leakage in state {logic.condition(levels)} at {corner.name}")
+            kept_seeds(output, f"{cell.name} leakage in state {logic.condition(levels)} at {corner.name}")
             outputs.append(output)
-    return characterise.read_leakage(cell, corner, states, "".join(outputs))
+    return read_leakage(cell, corner, states, "".join(outputs))
 
 
 def deck_text(lines):
@@ -461,20 +463,20 @@ def clock_to_q(bench, edge):
     # run every state at every grid point
     found = {}
     for state in states:
-        side = characterise.side_name(state.levels)
+        side = side_name(state.levels)
         for (i, slew), (j, load) in itertools.product(enumerate(settings.slews), enumerate(loads)):
             found[f"t{side}_{i}_{j}"] = measured(state, f"t{side}_{i}_{j}", slew, load)
         bench.log(f"{bench.name}: {len(settings.slews) * len(loads)} grid points from {describe(state.levels)}")
 
     # run the midpoints in the state that is slowest at the most grid points
     grid = list(itertools.product(range(len(settings.slews)), range(len(loads))))
-    delays = {state: [found[f"t{characterise.side_name(state.levels)}_{i}_{j}"][0][output, edge, "rise"][0]
+    delays = {state: [found[f"t{side_name(state.levels)}_{i}_{j}"][0][output, edge, "rise"][0]
                       for i, j in grid] for state in states}
     slowest, wins = most_often_slowest(delays, f"{bench.name}: {clock} to {output} {edge}")
     for state in states:
-        side = characterise.side_name(state.levels)
-        for (i, slew), (j, load) in itertools.product(enumerate(characterise.midpoints(settings.slews)),
-                                                      enumerate(characterise.midpoints(loads))):
+        side = side_name(state.levels)
+        for (i, slew), (j, load) in itertools.product(enumerate(midpoints(settings.slews)),
+                                                      enumerate(midpoints(loads))):
             name = f"b{side}_{i}_{j}"
             found[name] = measured(state, name, slew, load) if state == slowest else ({}, {})
     bench.log(f"{bench.name}: midpoints from {describe(slowest.levels)}, the slowest state at {wins} of "
@@ -517,7 +519,7 @@ class Searches:
             self.count += 1
             table = bench.run(state, f"probe{self.count}", events(value), bench.cell_load, columns)
             delay = capture_delay(table["time"], table[columns[0]], table[columns[1]], vdd, rising,
-                                  settings.thresholds, characterise.LEVEL_BAND)
+                                  settings.thresholds, LEVEL_BAND)
             if value == self.safe:
                 if delay is None:
                     return False
@@ -606,10 +608,10 @@ def session(plan_, job, options, models, log, work):
 
 def plan(cell, corner, settings, options, models, extracted, out, log=print):
     """The tasks of one flip-flop at one corner: clock to Q from every state, constraints, pulses and capacitance."""
-    netlist = characterise.netlist_path(cell, extracted)
+    netlist = netlist_path(cell, extracted)
     folder = Path(out) / cell.name / corner.name
     result = FlopPlan(cell, corner, folder, settings, netlist)
-    clock, output, key = cell.flop.clocked_on, characterise.stored_pin(cell), f"{cell.name}/{corner.name}"
+    clock, output, key = cell.flop.clocked_on, stored_pin(cell), f"{cell.name}/{corner.name}"
     result.clock_states = clock_states(cell)
     for edge in EDGES:
         job = f"{clock} to {output} {edge}"
@@ -625,8 +627,8 @@ def plan(cell, corner, settings, options, models, extracted, out, log=print):
     # measure pin capacitance in plain decks, as for the combinational cells
     load = settings.cell_loads(cell.name)[0]
     for pin in cell.inputs:
-        points = [benches.Point(f"c{characterise.side_name(side)}", side, settings.capacitance_slew, load)
-                  for side in characterise.side_states(cell, pin)]
+        points = [benches.Point(f"c{side_name(side)}", side, settings.capacitance_slew, load)
+                  for side in side_states(cell, pin)]
         result.points[pin] = points
         deck = benches.timing_deck(cell, corner, pin, points, netlist, options, settings, models)
         result.tasks[f"{key}/{pin} capacitance"] = functools.partial(
@@ -643,7 +645,7 @@ def capacitance(plan_, pin):
     for point in plan_.points[pin]:
         table = spice.read_table(plan_.folder / f"{pin}_capacitance" / f"{point.name}.txt", columns,
                                  f"{cell.name} {pin} capacitance at {corner.name}")
-        for edge, half in characterise.halves(table, point, settings).items():
+        for edge, half in halves(table, point, settings).items():
             rising = edge == "rise"
             measure.settled(half[f"v({node(pin)})"], vdd if rising else 0.0, vdd,
                             f"{cell.name} {pin} {edge} at {corner.name}, side {describe(point.side)} (input)",
@@ -652,16 +654,16 @@ def capacitance(plan_, pin):
             (rises if rising else falls).append(charge / vdd if rising else -charge / vdd)
     found = (float(np.mean(rises)), float(np.mean(falls)))
     if not all(value > 0 for value in found):
-        raise characterise.CharError(f"{cell.name} {pin} at {corner.name}: pin capacitance {found} is not positive")
+        raise CharError(f"{cell.name} {pin} at {corner.name}: pin capacitance {found} is not positive")
     return found
 
 
 def read(plan_, outputs):
     """The CellResult of one flip-flop at one corner, without its leakage, from the outputs of its tasks."""
     cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
-    clock, output, key = cell.flop.clocked_on, characterise.stored_pin(cell), f"{cell.name}/{corner.name}"
+    clock, output, key = cell.flop.clocked_on, stored_pin(cell), f"{cell.name}/{corner.name}"
     loads = settings.cell_loads(cell.name)
-    result = characterise.CellResult(cell, corner, settings.slews, loads, constraint_slews=settings.constraint_slews,
+    result = CellResult(cell, corner, settings.slews, loads, constraint_slews=settings.constraint_slews,
                                      pulse_slews=settings.pulse_slews)
 
     # take each clock to Q entry from its slowest state
@@ -669,18 +671,18 @@ def read(plan_, outputs):
     for edge in EDGES:
         measured |= outputs[f"{key}/{clock} to {output} {edge}"]
     arc = logic.Arc(clock, output, "non_unate", tuple(state.levels for state in plan_.clock_states))
-    tables = characterise.ArcTables(clock, output, arc.sense, kind="rising_edge")
+    tables = ArcTables(clock, output, arc.sense, kind="rising_edge")
     for edge in EDGES:
         grids = {kind: np.full((len(settings.slews), len(loads)), np.nan) for kind in ("delay", "transition", "energy")}
         for i, j in itertools.product(range(len(settings.slews)), range(len(loads))):
-            chosen = characterise.pick(measured, "t", arc, output, edge, i, j)
+            chosen = pick(measured, "t", arc, output, edge, i, j)
             if chosen is None:
-                raise characterise.CharError(f"{cell.name} {clock} to {output} {edge} at {corner.name}: no state "
+                raise CharError(f"{cell.name} {clock} to {output} {edge} at {corner.name}: no state "
                                              f"makes the edge at point {i} {j}")
             grids["delay"][i, j], grids["transition"][i, j], grids["energy"][i, j] = chosen
         tables.delay[edge], tables.transition[edge], tables.energy[edge] = (
             grids["delay"], grids["transition"], grids["energy"])
-        tables.between[edge] = characterise.check_between(plan_, measured, arc, output, edge, grids)
+        tables.between[edge] = check_between(plan_, measured, arc, output, edge, grids)
     result.arcs.append(tables)
 
     # take each constraint as the worst of its side states
@@ -688,7 +690,7 @@ def read(plan_, outputs):
         found = outputs[f"{key}/{pin} {kind}"]
         values = {edge: worst({side: table for (other, side), table in found.items() if other == edge},
                               f"{cell.name} {pin} {kind} {edge} at {corner.name}") for edge in EDGES}
-        result.constraints.append(characterise.ConstraintTables(pin, kind, clock, values))
+        result.constraints.append(ConstraintTables(pin, kind, clock, values))
     for edge, kind in PULSES:
         found = outputs[f"{key}/{clock} {kind} pulse"]
         result.pulses[edge] = worst({state.levels + (("stored", state.stored),): widths

@@ -13,7 +13,7 @@ from oxscan.netlist import number
 from oxscan.pcells.mos import MODELS, diff_length
 from oxscan.spice import SpiceError
 
-COMMAND = "python3 -m oxscan.gate_length"
+COMMAND = "python3 -m oxscan.studies.gate_length"
 STUDY_DIR = tech.ROOT / "build" / "study" / "gate_length"
 REPORT_PATH = tech.ROOT / "reports" / "gate_length.md"
 CORNER = "tt_025C_3v30"

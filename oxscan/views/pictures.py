@@ -8,7 +8,7 @@ from pathlib import Path
 
 # klayout -r runs this file as a plain script, outside its package, so the repository goes on the path first.
 if not __package__:
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import klayout.db as db
 import klayout.lay as lay
@@ -17,7 +17,7 @@ from oxscan import tech
 from oxscan.layout import GENERATORS
 from oxscan.netlist import PREFIX
 
-COMMAND = "klayout -zz -r oxscan/pictures.py"
+COMMAND = "klayout -zz -r oxscan/views/pictures.py"
 GDS_DIR = tech.ROOT / "build" / "gds"
 OUT_DIR = tech.ROOT / "build" / "pictures"
 DOC_DIR = tech.ROOT / "doc" / "cells" / "pictures"

@@ -3,11 +3,12 @@
 import sys
 from pathlib import Path
 
-from oxscan import sizing, spice, tech, verilog
+from oxscan import sizing, spice, tech
+from oxscan.views import verilog
 from oxscan.char import liberty, measure, settings as char_settings
 from oxscan.netlist import PREFIX
 
-COMMAND = "python3 -m oxscan.datasheet"
+COMMAND = "python3 -m oxscan.views.datasheet"
 LIB_DIR = tech.ROOT / "lib"
 DOC_DIR = tech.ROOT / "doc" / "cells"
 PICTURE_DIR = DOC_DIR / "pictures"

@@ -12,13 +12,13 @@ from oxscan import sizing, spice, tech
 from oxscan.cells import mux2, sdff
 from oxscan.char import benches
 from oxscan.char import settings as char_settings
-from oxscan.char.characterise import CharError, every_state, flop_states, read_leakage
+from oxscan.char.common import CharError, every_state, flop_states, read_leakage
 from oxscan.char.sequential import flop_leakage
-from oxscan.gate_length import (StudyError, corner_text, deck_name, device_line, junction_text, end_column, lengths,
+from oxscan.studies.gate_length import (StudyError, corner_text, deck_name, device_line, junction_text, end_column, lengths,
                                  pick_in_sweep, pico, steps_table, study_corners, temperatures_text)
 from oxscan.netlist import PREFIX
 
-COMMAND = "python3 -m oxscan.cell_gate_length"
+COMMAND = "python3 -m oxscan.studies.cell_gate_length"
 STUDY_DIR = tech.ROOT / "build" / "study" / "cell_gate_length"
 REPORT_DIR = tech.ROOT / "reports"
 

@@ -9,7 +9,7 @@ from oxscan import logic, sizing, spice, tech
 from oxscan.char import liberty, settings as char_settings
 from oxscan.netlist import PREFIX
 
-COMMAND = "python3 -m oxscan.verilog"
+COMMAND = "python3 -m oxscan.views.verilog"
 LIB_DIR = tech.ROOT / "lib"
 SENSES = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 CHECKS = (("setup", "setup_rising"), ("hold", "hold_rising"))
