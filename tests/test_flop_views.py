@@ -53,7 +53,7 @@ def timing_of(library, pin, kind):
 def table_at(library, group, slew):
     """A constraint table's value with both slews at slew, read without the model's code."""
     template = library.one("lu_table_template", group.name)
-    axes = 2 if "variable_2" in template.attributes else 1
+    axes = 2 if "variable_2" in template.group else 1
     positions = [int(np.argmin(abs(template.values(f"index_{axis}")[0] - slew * 1e9))) for axis in range(1, axes + 1)]
     values = group.values()
     return values[tuple(positions)] if axes == 2 else values[0, positions[0]]
@@ -191,15 +191,15 @@ def test_model_compiles_without_specify(tmp_path, cell, library, settings):
 def without_timing(library, pin, kind):
     changed = copy.deepcopy(library)
     pin_group = changed.one("cell", NAME).one("pin", pin)
-    pin_group.groups = [group for group in pin_group.groups
-                        if not (group.kind == "timing" and group.attributes.get("timing_type") == kind)]
+    pin_group.group.groups = [group for group in pin_group.group.groups
+                              if not (group.group_name == "timing" and group.get("timing_type") == kind)]
     return changed
 
 
 def without_table(library, pin, kind, table):
     changed = copy.deepcopy(library)
     timing = timing_of(changed, pin, kind)
-    timing.groups = [group for group in timing.groups if group.kind != table]
+    timing.group.groups = [group for group in timing.group.groups if group.group_name != table]
     return changed
 
 
@@ -217,6 +217,7 @@ def test_missing_timing_group_fails(cell, library, settings, pin, kind):
 def test_missing_setup_table_fails(cell, library, settings):
     changed = without_table(library, "SI", "setup_rising", "fall_constraint")
     message = "sdff_1 pin SI setup_rising holds 0 fall_constraint tables, not one"
+    print("test: fall_constraint of the SI setup removed")
     with pytest.raises(verilog.ModelError, match=message):
         write_model(cell, changed, settings)
     with pytest.raises(datasheet.DatasheetError, match=message):
@@ -234,9 +235,11 @@ def test_garbled_constraint_value_fails(cell, settings, row, pin, kind):
     garbled[1] = "0.4x5"
     changed = edited(lambda text: text.replace(row, ", ".join(garbled), 1))
     print(f"test: {row} of {pin} {kind} written as {', '.join(garbled)}")
-    with pytest.raises(verilog.ModelError, match=f"sdff_1 pin {pin} {kind}: .* is not a number"):
+    message = (f"sdff_1 pin {pin} {kind}: sdff_1_tt.lib: cell {NAME} pin {pin} timing CLK {kind} .*: values holds "
+               "a value that is not a number")
+    with pytest.raises(verilog.ModelError, match=message):
         write_model(cell, changed, settings)
-    with pytest.raises(datasheet.DatasheetError, match=f"sdff_1 pin {pin} {kind}: .* is not a number"):
+    with pytest.raises(datasheet.DatasheetError, match=message):
         write_page(cell, changed, settings)
 
 
@@ -262,8 +265,9 @@ def test_constraint_over_a_load_fails(cell, settings):
 
 def test_pulse_table_of_the_wrong_size_fails(cell, settings):
     changed = edited(lambda text: text.replace('"1.082, 1.114, 1.618"', '"1.082, 1.114"', 1))
-    with pytest.raises(verilog.ModelError, match=r"sdff_1 pin CLK min_pulse_width: rise_constraint \(pulse_sdff_1\) holds "
-                                                 "1 x 2 values for a 3 template"):
+    message = ("sdff_1 pin CLK min_pulse_width: sdff_1_tt.lib: cell oxscan__sdff_1 pin CLK timing CLK min_pulse_width "
+               "rise_constraint pulse_sdff_1 holds 1 x 2 values for a 3 template")
+    with pytest.raises(verilog.ModelError, match=message):
         write_model(cell, changed, settings)
 
 
@@ -310,7 +314,7 @@ def test_least_and_worst_leakage_in_either_order(cell, library, settings, revers
     changed = copy.deepcopy(library)
     group = changed.one("cell", NAME)
     if reverse:
-        group.groups = list(reversed(group.groups))
+        group.group.groups = list(reversed(group.group.groups))
     states = case_states(library)
     least, worst = min(states, key=states.get), max(states, key=states.get)
     print(f"test: 32 states {'reversed' if reverse else 'as written'}, least {least}, worst {worst}")
@@ -325,9 +329,9 @@ def test_swapped_extremes_swap_the_named_states(cell, library, settings):
     changed = copy.deepcopy(library)
     for entry in changed.one("cell", NAME).all("leakage_power"):
         if entry.get("when") == least:
-            entry.attributes["value"] = str(states[worst])
+            entry.group["value"] = states[worst]
         elif entry.get("when") == worst:
-            entry.attributes["value"] = str(states[least])
+            entry.group["value"] = states[least]
     row = leakage_row(write_page(cell, changed, settings))
     print(f"test: values of {least} and {worst} swapped, page names {row[1]} least and {row[4]} worst")
     assert (row[1], row[4]) == (worst, least)
@@ -336,6 +340,6 @@ def test_swapped_extremes_swap_the_named_states(cell, library, settings):
 def test_page_fails_without_leakage(cell, library, settings):
     changed = copy.deepcopy(library)
     group = changed.one("cell", NAME)
-    group.groups = [entry for entry in group.groups if entry.kind != "leakage_power"]
+    group.group.groups = [entry for entry in group.group.groups if entry.group_name != "leakage_power"]
     with pytest.raises(datasheet.DatasheetError, match=f"sdff_1 has no leakage_power groups at {CORNER}"):
         write_page(cell, changed, settings)

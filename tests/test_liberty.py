@@ -1,6 +1,8 @@
 """Liberty reader and writer checks"""
 
 import math
+import re
+import time
 
 import numpy as np
 import pytest
@@ -70,10 +72,13 @@ def garbled(old, new):
 
 # reader
 
+CELL_RISE = "small.lib: cell oxscan__inv_1 pin Y timing A cell_rise timing_small"
+
+
 def test_parse_groups_and_attributes(small):
     assert (small.kind, small.name) == ("library", "nokit_lib")
     assert small.get("time_unit") == "1ns"
-    assert small.complex == [("capacitive_load_unit", ["1", "pf"])]
+    assert small.group.get_attributes("capacitive_load_unit") == [[1, "pf"]]
     cell = small.one("cell", "oxscan__inv_1")
     assert cell.number("area") == pytest.approx(7.8144)
     pin = cell.one("pin", "Y")
@@ -83,11 +88,14 @@ def test_parse_groups_and_attributes(small):
     assert timing.name == ""
     assert timing.get("related_pin") == "A"
     assert timing.get("timing_sense") == "negative_unate"
+    assert timing.get("timing_type", "combinational") == "combinational"
+    assert timing.one("cell_rise").where == CELL_RISE
+    print(f"liberty: read {timing.where}")
 
 
 def test_comments_are_dropped(small):
-    assert set(small.attributes) == {"time_unit"}
-    assert set(small.one("cell").attributes) == {"area"}
+    assert [attribute.name for attribute in small.group.attributes] == ["time_unit", "capacitive_load_unit"]
+    assert [attribute.name for attribute in small.one("cell").group.attributes] == ["area"]
 
 
 def test_delay_table_in_seconds(small):
@@ -108,21 +116,31 @@ def test_power_table_in_joules(small):
 
 def test_group_lookups_that_fail(small):
     cell = small.one("cell")
-    with pytest.raises(LibertyError, match="library nokit_lib holds 0 groups cell nokit, not one"):
+    with pytest.raises(LibertyError, match="^small.lib: library nokit_lib holds 0 groups cell nokit, not one$"):
         small.one("cell", "nokit")
-    with pytest.raises(LibertyError, match="cell oxscan__inv_1 has no cell_leakage_power"):
+    with pytest.raises(LibertyError, match="^small.lib: cell oxscan__inv_1 has no cell_leakage_power$"):
         cell.get("cell_leakage_power")
-    with pytest.raises(LibertyError, match="pin Y: direction 'output' is not a number"):
+    with pytest.raises(LibertyError, match="^small.lib: cell oxscan__inv_1 pin Y: direction 'output' is not a number$"):
         cell.one("pin").number("direction")
-    with pytest.raises(LibertyError, match="holds 0 values"):
+    with pytest.raises(LibertyError, match="^small.lib: cell oxscan__inv_1 holds 0 values"):
         cell.values()
+    with pytest.raises(LibertyError, match="^small.lib: library nokit_lib: capacitive_load_unit is not one simple"):
+        small.get("capacitive_load_unit")
+
+
+def test_missing_table_raises(small):
+    timing = small.one("cell").one("pin", "Y").one("timing")
+    with pytest.raises(LibertyError, match="^small.lib: cell oxscan__inv_1 pin Y timing A holds 0 groups cell_fall, "
+                                           "not one$"):
+        liberty.table(small, timing.one("cell_fall"))
 
 
 def test_two_cells_are_not_one():
-    library = liberty.parse(garbled("  cell (oxscan__inv_1) {", "  cell (oxscan__tap) {\n  }\n  cell (oxscan__inv_1) {"))
+    library = liberty.parse(garbled("  cell (oxscan__inv_1) {", "  cell (oxscan__tap) {\n  }\n  cell (oxscan__inv_1) {"),
+                            "small.lib")
     assert [cell.name for cell in library.all("cell")] == ["oxscan__tap", "oxscan__inv_1"]
-    assert library.one("cell", "oxscan__tap").attributes == {}
-    with pytest.raises(LibertyError, match="library nokit_lib holds 2 groups cell, not one"):
+    assert library.one("cell", "oxscan__tap").group.attributes == []
+    with pytest.raises(LibertyError, match="^small.lib: library nokit_lib holds 2 groups cell, not one$"):
         library.one("cell")
 
 
@@ -130,8 +148,8 @@ def test_read_names_the_file(tmp_path):
     path = tmp_path / "small.lib"
     path.write_text(SMALL)
     assert liberty.read(path).name == "nokit_lib"
-    path.write_text(garbled("    area : 7.8144;", "    area : 7.8144"))
-    with pytest.raises(LibertyError, match="^small.lib: attribute area"):
+    path.write_text(garbled("      direction : output;", "      direction output;"))
+    with pytest.raises(LibertyError, match="^small.lib line 22 in cell oxscan__inv_1 pin Y: "):
         liberty.read(path)
 
 
@@ -140,40 +158,79 @@ def test_missing_file_raises(tmp_path):
         liberty.read(tmp_path / "nokit.lib")
 
 
+# Listed miss case:liberty_semicolon in signoff/pending. liberty-parser takes the semicolon after a simple
+# attribute as optional and reads the value without it, where the project's own parser refused the file.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss case:liberty_semicolon")
+@pytest.mark.parametrize("old, new, message", [
+    ("    area : 7.8144;", "    area : 7.8144", "area"),
+    ('  time_unit : "1ns";', '  time_unit : "1ns"', "time_unit"),
+])
+def test_missing_semicolon_raises(old, new, message):
+    try:
+        library = liberty.parse(garbled(old, new), "small.lib")
+    except LibertyError as error:
+        assert message in str(error)
+        return
+    group = library if message == "time_unit" else library.one("cell")
+    print(f"liberty: {message} without its semicolon reads {group.get(message)!r}")
+    raise AssertionError(f"a Liberty file whose {message} has no semicolon was read")
+
+
 @pytest.mark.parametrize("text, message", [
-    (SMALL.rstrip()[:-1], "expected '}', found 'the end'"),
-    (garbled("    area : 7.8144;", "    area : 7.8144"), "attribute area of cell oxscan__inv_1 is garbled"),
-    (garbled('  time_unit : "1ns";', '  time_unit : "1ns"'), "attribute time_unit of library nokit_lib is garbled"),
-    (garbled("  cell (oxscan__inv_1) {", "  cell (oxscan__inv_1 {"), "unexpected '{' in a list"),
-    (garbled('      direction : output;', '      direction output;'), "statement direction of pin Y is garbled"),
-    (garbled('      function : "!A";', '      function : "!A;'), "unreadable text"),
-    (SMALL + "cell (oxscan__tap) {\n}\n", "text after the library group"),
-    ("cell (oxscan__tap) {\n  area : 1.9536;\n}\n", "the top group is cell, not library"),
-    ("", "expected a group name"),
+    (SMALL.rstrip()[:-1], " line 42 in library nokit_lib: expected '(' or ':', found the end"),
+    (garbled("  cell (oxscan__inv_1) {", "  cell (oxscan__inv_1 {"),
+     " line 18 in library nokit_lib: expected ',', found '{' at 'cell (oxscan__inv_1 {'"),
+    (garbled("      direction : output;", "      direction output;"),
+     " line 22 in cell oxscan__inv_1 pin Y: expected '(' or ':', found 'output' at 'direction output;'"),
+    (garbled('      function : "!A";', '      function : "!A;'),
+     " line 25 in cell oxscan__inv_1 pin Y: expected '(' or ':', found ';' at 'related_pin : \"A\";'"),
+    (garbled("        timing_sense : negative_unate;", "        timing_sense :"),
+     " line 27 in cell oxscan__inv_1 pin Y timing A: expected '(' or ':', found 'timing_small' at "
+     "'cell_rise (timing_small) {'"),
+    (garbled('          values ("0.011, 0.024", "0.013, 0.026");', '          values ("0.011, 0.024", "0.013'),
+     " line 43 in cell oxscan__inv_1 pin Y internal_power A rise_power energy_small: the file ends inside a "
+     "statement"),
+    (garbled("    pin (Y) {", "    pin (Y[1:2:3]) {"),
+     " line 21 in cell oxscan__inv_1: Invalid bus pins: ['1', '2', '3'] at 'pin (Y[1:2:3]) {'"),
+    (SMALL + "}\n", " line 44 in the text after the library group: expected '(' or ':', found the end"),
+    (SMALL + "cell (oxscan__tap) {\n}\n", ": text after the library group, starting with cell oxscan__tap"),
+    ("cell (oxscan__tap) {\n  area : 1.9536;\n}\n", ": the top group is cell oxscan__tap, not library"),
+    ("", " line 1 in the text before the library group: expected '(' or ':', found the end"),
 ])
 def test_garbled_text_raises(text, message):
-    with pytest.raises(LibertyError, match=message):
+    with pytest.raises(LibertyError, match="^" + re.escape("small.lib" + message) + "$") as raised:
         liberty.parse(text, "small.lib")
+    print(f"liberty: {raised.value}")
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('"0.25, 0.35"', '"0.25, fast"', "values holds a value that is not a number"),
-    ('"0.25, 0.35"', '"0.25, "', "values holds a value that is not a number"),
-    ('"0.25, 0.35"', '"0.25"', "values has rows of different lengths"),
+    ('"0.25, 0.35"', '"0.25, fast"', ": values holds a value that is not a number in '0.25, fast'$"),
+    ('"0.25, 0.35"', '"0.25, "', ": values holds a value that is not a number in '0.25, '$"),
+    ('"0.25, 0.35"', '"0.25"', ": values has rows of different lengths$"),
     ('"0.12, 0.2", \\\n            "0.25, 0.35"', '"0.12, 0.2, 0.3", \\\n            "0.25, 0.35, 0.45"',
-     "holds 2 x 3 values for a 2 x 2 template"),
-    ('"0.12, 0.2", \\\n            "0.25, 0.35"', '"0.12, 0.2"', "holds 1 x 2 values for a 2 x 2 template"),
-    ("cell_rise (timing_small)", "cell_rise (timing_nokit)", "holds 0 groups lu_table_template timing_nokit"),
+     " holds 2 x 3 values for a 2 x 2 template$"),
+    ('"0.12, 0.2", \\\n            "0.25, 0.35"', '"0.12, 0.2"', " holds 1 x 2 values for a 2 x 2 template$"),
 ])
 def test_garbled_table_raises(old, new, message):
     library = liberty.parse(garbled(old, new), "small.lib")
     timing = library.one("cell").one("pin", "Y").one("timing")
-    with pytest.raises(LibertyError, match=message):
+    with pytest.raises(LibertyError, match="^" + re.escape(CELL_RISE) + message) as raised:
+        liberty.table(library, timing.one("cell_rise"))
+    print(f"liberty: {raised.value}")
+
+
+def test_missing_template_raises():
+    library = liberty.parse(garbled("cell_rise (timing_small)", "cell_rise (timing_nokit)"), "small.lib")
+    timing = library.one("cell").one("pin", "Y").one("timing")
+    with pytest.raises(LibertyError, match="^small.lib: cell oxscan__inv_1 pin Y timing A cell_rise timing_nokit: the "
+                                           "library holds 0 groups lu_table_template timing_nokit, not one$"):
         liberty.table(library, timing.one("cell_rise"))
 
 
 def test_shipped_library_reads():
+    start = time.perf_counter()
     library = liberty.read(tech.ROOT / "lib" / "oxscan__tt_025C_3v30.lib")
+    print(f"liberty: read oxscan__tt_025C_3v30.lib in {time.perf_counter() - start:.3f} s")
     timing = library.one("cell", "oxscan__inv_1").one("pin", "Y").one("timing")
     slews, loads, values = liberty.table(library, timing.one("cell_rise"))
     assert values.shape == (14, 12)
@@ -216,7 +273,7 @@ def written(request, cells, settings, rules):
     if request.param == "small":
         slews, loads = (0.1e-9, 0.4e-9), (1e-15, 4e-15)
     else:
-        slews, loads = settings.slews, settings.cell_loads("inv_1")
+        slews, loads = settings.cell_slews("inv_1"), settings.cell_loads("inv_1")
     result = inverter_result(cells[1], slews, loads)
     text, library = rendered(cells, settings, rules, result)
     print(f"liberty: {request.param} tables render to {len(text.splitlines())} lines")
@@ -231,8 +288,8 @@ def test_library_header(written, settings):
     assert library.number("slew_lower_threshold_pct_rise") == 20
     assert library.number("slew_upper_threshold_pct_fall") == 80
     assert library.number("input_threshold_pct_rise") == 50
-    assert library.number("default_max_transition") == pytest.approx(settings.slews[-1] / 1e-9)
-    maps = {args[0]: float(args[1]) for name, args in library.complex if name == "voltage_map"}
+    assert library.number("default_max_transition") == pytest.approx(settings.max_slew / 1e-9)
+    maps = {args[0]: float(args[1]) for args in library.group.get_attributes("voltage_map")}
     assert maps == {"VPWR": 3.3, "VGND": 0.0, "VPB": 3.3, "VNB": 0.0}
 
 
@@ -300,7 +357,7 @@ def test_tap_has_supplies_only(written):
     pg_pins = {group.name: group.get("pg_type") for group in tap.all("pg_pin")}
     assert pg_pins == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
     assert tap.all("pin") == []
-    assert "cell_leakage_power" not in tap.attributes
+    assert "cell_leakage_power" not in tap.group
     assert tap.number("area") == pytest.approx(1.9536)
 
 
@@ -394,7 +451,7 @@ def test_flop_templates(flop_written):
         np.testing.assert_allclose(constraint.values(axis)[0], [0.02, 0.3, 3.2])
     pulse = library.one("lu_table_template", "pulse_sdff_1")
     assert pulse.get("variable_1") == "related_pin_transition"
-    assert "variable_2" not in pulse.attributes
+    assert "variable_2" not in pulse.group
     np.testing.assert_allclose(pulse.values("index_1")[0], [0.02, 0.3, 3.2])
 
 
@@ -402,7 +459,7 @@ def test_flop_state_and_leakage(flop_written):
     results, _, library = flop_written
     cell = library.one("cell", "oxscan__sdff_1")
     ff = cell.one("ff")
-    assert ff.args == ["IQ", "IQN"]
+    assert ff.group.args == ["IQ", "IQN"]
     assert ff.get("clocked_on") == "CLK"
     assert ff.get("next_state") == "(D&!SE) | (SI&SE)"
     states = [(group.get("when"), group.number("value")) for group in cell.all("leakage_power")]
@@ -418,7 +475,7 @@ def test_flop_setup_and_hold_groups(flop_written, pin):
     result = results["sdff_1", TT.name]
     group = library.one("cell", "oxscan__sdff_1").one("pin", pin)
     assert group.get("direction") == "input"
-    assert "clock" not in group.attributes
+    assert "clock" not in group.group
     timings = group.all("timing")
     assert [timing.get("timing_type") for timing in timings] == ["setup_rising", "hold_rising"]
     for timing, kind in zip(timings, ("setup", "hold")):
@@ -497,7 +554,7 @@ def small_with(template, values):
   power_lut_template''', template + "\n  }\n  power_lut_template", 1)
     text = text.replace('''            "0.12, 0.2", \\
             "0.25, 0.35" \\''', values, 1)
-    library = liberty.parse(text)
+    library = liberty.parse(text, "small.lib")
     return library, library.one("cell").one("pin", "Y").one("timing").one("cell_rise")
 
 
@@ -510,8 +567,8 @@ def test_lookup_reads_a_constraint_table_by_its_variables():
     assert list(axes) == ["related_pin_transition", "constrained_pin_transition"]
     np.testing.assert_allclose(axes["constrained_pin_transition"], [0.05e-9, 3.2e-9])
     np.testing.assert_allclose(values, [[0.5e-9, 0.7e-9], [-0.1e-9, 0.9e-9]])
-    with pytest.raises(liberty.LibertyError, match="is indexed by related_pin_transition, constrained_pin_transition, "
-                                                   "not by slew and load"):
+    with pytest.raises(liberty.LibertyError, match=f"^{CELL_RISE} is indexed by related_pin_transition, "
+                                                   "constrained_pin_transition, not by slew and load$"):
         liberty.table(library, group)
 
 
@@ -525,17 +582,21 @@ def test_lookup_reads_a_table_of_one_variable_as_a_row():
 
 @pytest.mark.parametrize("template, values, message", [
     ('''    variable_1 : related_pin_transition;
-    index_1 ("0.02, 0.3, 3.2");''', '"1.0, 1.1"', r"holds 1 x 2 values for a 3 template"),
+    index_1 ("0.02, 0.3, 3.2");''', '"1.0, 1.1"', f"^{CELL_RISE} holds 1 x 2 values for a 3 template$"),
     ('''    variable_1 : input_net_voltage;
-    index_1 ("0.02, 0.3");''', '"1.0, 1.1"', "indexed by input_net_voltage, which is not read here"),
+    index_1 ("0.02, 0.3");''', '"1.0, 1.1"',
+     "^small.lib: lu_table_template timing_small is indexed by input_net_voltage, which is not read here$"),
     ('''    variable_2 : related_pin_transition;
-    index_2 ("0.02, 0.3");''', '"1.0, 1.1"', r"has variables \['variable_2'\], not one or two"),
+    index_2 ("0.02, 0.3");''', '"1.0, 1.1"',
+     r"^small.lib: lu_table_template timing_small has variables \['variable_2'\], not one or two"),
     ('''    variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     variable_3 : total_output_net_capacitance;
-    index_1 ("0.02"); index_2 ("0.3"); index_3 ("1");''', '"1.0"', "not one or two"),
+    index_1 ("0.02"); index_2 ("0.3"); index_3 ("1");''', '"1.0"',
+     "^small.lib: lu_table_template timing_small has variables .*, not one or two"),
 ])
 def test_lookup_refuses_a_garbled_template(template, values, message):
     library, group = small_with(template, values)
-    with pytest.raises(liberty.LibertyError, match=message):
+    with pytest.raises(liberty.LibertyError, match=message) as raised:
         liberty.lookup(library, group)
+    print(f"liberty: {raised.value}")

@@ -1,5 +1,6 @@
 """Verilog model and datasheet checks"""
 
+import copy
 import re
 import subprocess
 
@@ -69,7 +70,7 @@ def test_point_off_the_grid_fails(table, settings, typical):
 
 def test_unknown_sense_fails(table, settings):
     text = (LIB_DIR / "oxscan__tt_025C_3v30.lib").read_text().replace("negative_unate", "nokit_unate")
-    library = liberty.parse(text)
+    library = liberty.parse(text, "oxscan__tt_025C_3v30.lib")
     with pytest.raises(verilog.ModelError, match="timing_sense 'nokit_unate'"):
         verilog.model(table["inv_1"], library, settings.specify_slew, settings.specify_load, "lib")
 
@@ -81,7 +82,7 @@ def test_one_typical_corner_is_needed(corners):
 
 
 def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(liberty.LibertyError, match="cannot be read"):
+    with pytest.raises(liberty.LibertyError, match="oxscan__tt_025C_3v30.lib cannot be read"):
         verilog.write_all(tmp_path / "out", tmp_path)
 
 
@@ -108,8 +109,8 @@ def test_page_figures_come_from_liberty(table, settings, libraries):
 def test_page_fails_without_the_cell(table, settings, libraries):
     changed = dict(libraries)
     path, library = changed["ss_100C_3v00"]
-    stripped = liberty.Group(library.kind, library.args, library.attributes, library.complex,
-                             [group for group in library.groups if group.name != "oxscan__inv_1"])
+    stripped = copy.deepcopy(library)
+    stripped.group.groups = [group for group in stripped.group.groups if liberty.label(group) != "cell oxscan__inv_1"]
     changed["ss_100C_3v00"] = (path, stripped)
     with pytest.raises(datasheet.DatasheetError, match="the Liberty of ss_100C_3v00 holds no cell oxscan__inv_1"):
         datasheet.page(table["inv_1"], changed, settings, tech.load())
@@ -119,7 +120,7 @@ def test_page_fails_without_leakage(table, settings, libraries):
     changed = {}
     for corner, (path, _) in libraries.items():
         text = re.sub(r"leakage_power \(\) \{[^}]*\}", "", path.read_text())
-        changed[corner] = (path, liberty.parse(text))
+        changed[corner] = (path, liberty.parse(text, path.name))
     with pytest.raises(datasheet.DatasheetError, match="inv_1 has no leakage_power groups"):
         datasheet.page(table["inv_1"], changed, settings, tech.load())
 
@@ -161,7 +162,8 @@ def test_page_fails_on_a_garbled_leakage_value(table, settings, libraries):
     changed = {}
     for corner, (path, _) in libraries.items():
         text = re.sub(r"(leakage_power \(\) \{[^}]*?value : )[^;]*;", r"\1 lots;", path.read_text(), count=1)
-        changed[corner] = (path, liberty.parse(text))
+        changed[corner] = (path, liberty.parse(text, path.name))
     print("test: one leakage value of each corner replaced by a word")
-    with pytest.raises(liberty.LibertyError, match="value 'lots' is not a number"):
+    with pytest.raises(liberty.LibertyError, match="^oxscan__tt_025C_3v30.lib: cell oxscan__inv_1 leakage_power !A: "
+                                                   "value 'lots' is not a number$"):
         datasheet.page(table["inv_1"], changed, settings, tech.load())

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import jinja2
 import numpy as np
+from liberty.parser import ExceptionWithLineNum, UnexpectedEndOfFile, UnexpectedToken, parse_multi_liberty
+from liberty.types import EscapedString, Group
 
 from oxscan import logic
 from oxscan.netlist import PREFIX
@@ -105,138 +107,137 @@ def render(corner, cells, results, settings, rules, generator):
     voltages = [(name, number(corner.vdd if kind in ("primary_power", "nwell") else 0.0)) for name, kind in PG_PINS]
     return environment.get_template(TEMPLATE).render(
         generator=generator, library=library_name(corner), corner=corner, thresholds=thresholds,
-        max_transition=number(settings.slews[-1] / NS), voltages=voltages, pg_pins=PG_PINS,
+        max_transition=number(settings.max_slew / NS), voltages=voltages, pg_pins=PG_PINS,
         timed=[context for context in contexts if context["outputs"]], cells=contexts)
 
 
 # reader
 
+REQUIRED = object()
+
+# Group headers, related pins and closing braces, past comments and quoted text that may run to the end
+BRACES = re.compile(r'/\*.*?\*/|//[^\n]*|related_pin\s*:\s*"?(\w+)"?|"(?:[^"\\]|\\.)*(?:"|\Z)'
+                    r'|(\w+)\s*\(([^(){};]*)\)\s*\{|(\})', re.S)
+
+
+def label(group):
+    """A liberty-parser group as a message names it: kind and name, or the pin and type of a timing group."""
+    if group.args:
+        return f"{group.group_name} {group.args[0]}"
+    details = [str(getattr(value, "value", value)) for key in ("related_pin", "timing_type", "when")
+               for value in group.get_attributes(key)[:1]]
+    return " ".join([group.group_name, *details])
+
+
 @dataclass
-class Group:
-    kind: str
-    args: list
-    attributes: dict = field(default_factory=dict)
-    complex: list = field(default_factory=list)     # (name, args)
-    groups: list = field(default_factory=list)
+class Node:
+    """A group that liberty-parser read, with the file and the groups above it for messages."""
+    group: Group = field(repr=False)
+    source: str
+    path: tuple = ()
+
+    @property
+    def kind(self):
+        return self.group.group_name
 
     @property
     def name(self):
-        return self.args[0] if self.args else ""
+        return str(self.group.args[0]) if self.group.args else ""
+
+    @property
+    def where(self):
+        return f"{self.source}: {' '.join(self.path) or label(self.group)}"
 
     def all(self, kind):
-        return [group for group in self.groups if group.kind == kind]
+        return [Node(group, self.source, (*self.path, label(group))) for group in self.group.get_groups(kind)]
 
     def one(self, kind, name=None):
-        found = [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
+        found = [node for node in self.all(kind) if name is None or node.name == name]
         if len(found) != 1:
             what = f"{kind} {name}" if name else kind
-            raise LibertyError(f"{self.kind} {self.name} holds {len(found)} groups {what}, not one")
+            raise LibertyError(f"{self.where} holds {len(found)} groups {what}, not one")
         return found[0]
 
-    def get(self, key):
-        if key not in self.attributes:
-            raise LibertyError(f"{self.kind} {self.name} has no {key}")
-        return self.attributes[key]
+    def get(self, key, default=REQUIRED):
+        """The text of a simple attribute, or default where the group has none."""
+        found = self.group.get_attributes(key)
+        if not found and default is not REQUIRED:
+            return default
+        if not found:
+            raise LibertyError(f"{self.where} has no {key}")
+        if len(found) > 1 or isinstance(found[0], list):
+            raise LibertyError(f"{self.where}: {key} is not one simple attribute")
+        return found[0].value if isinstance(found[0], EscapedString) else str(found[0])
 
     def number(self, key):
         try:
             return float(self.get(key))
         except ValueError:
-            raise LibertyError(f"{self.kind} {self.name}: {key} {self.get(key)!r} is not a number") from None
+            raise LibertyError(f"{self.where}: {key} {self.get(key)!r} is not a number") from None
 
     def values(self, key="values"):
         """A complex attribute of quoted lists of numbers, as a 2-D array."""
-        found = [args for name, args in self.complex if name == key]
-        if len(found) != 1:
-            raise LibertyError(f"{self.kind} {self.name} holds {len(found)} {key}, not one")
-        try:
-            rows = [[float(word) for word in text.split(",")] for text in found[0]]
-        except ValueError:
-            raise LibertyError(f"{self.kind} {self.name}: {key} holds a value that is not a number") from None
+        found = self.group.get_attributes(key)
+        if len(found) != 1 or not isinstance(found[0], list):
+            raise LibertyError(f"{self.where} holds {len(found)} {key}, not one list")
+        rows = []
+        for text in found[0]:
+            row = str(getattr(text, "value", text))
+            try:
+                rows.append([float(word) for word in row.split(",")])
+            except ValueError:
+                raise LibertyError(f"{self.where}: {key} holds a value that is not a number in {row!r}") from None
         if len({len(row) for row in rows}) != 1:
-            raise LibertyError(f"{self.kind} {self.name}: {key} has rows of different lengths")
+            raise LibertyError(f"{self.where}: {key} has rows of different lengths")
         return np.array(rows)
 
 
-TOKENS = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"((?:[^"\\]|\\.)*)"|([{}();:,])|([^\s{}();:,"]+)', re.S)
+def garbled(text, source, error):
+    """The line where liberty-parser stopped, with the groups open there."""
+    # liberty-parser gives only a line and column, so the open groups are found again from the text before them.
+    lines = text.split("\n")
+    offset = sum(len(line) + 1 for line in lines[:error.line_num]) + error.char_num
+    stack, closed = [], False
+    for match in BRACES.finditer(text[:offset]):
+        related, kind, args, brace = match.groups()
+        if related and stack and " " not in stack[-1]:
+            stack[-1] += f" {related}"
+        elif kind:
+            name = args.split(",")[0].strip().strip('"')
+            stack.append(f"{kind} {name}".strip())
+        elif brace and stack:
+            stack.pop()
+            closed = not stack
+    if stack:
+        where = " ".join(stack[1:]) or stack[0]
+    else:
+        where = "the text after the library group" if closed else "the text before the library group"
 
-
-def tokenize(text, source):
-    tokens, at = [], 0
-    while at < len(text):
-        match = TOKENS.match(text, at)
-        if not match:
-            line = text.count("\n", 0, at) + 1
-            raise LibertyError(f"{source}: unreadable text at line {line}")
-        quoted, mark, word = match.groups()
-        if quoted is not None:
-            tokens.append(("text", quoted))
-        elif mark:
-            tokens.append(("mark", mark))
-        elif word:
-            tokens.append(("text", word))
-        at = match.end()
-    return tokens
+    # say what liberty-parser found
+    reason = error.e
+    if isinstance(reason, UnexpectedToken):
+        expected = reason.expected
+        expected = repr("".join(expected)) if isinstance(expected, list) else expected.replace(" | ", " or ")
+        found = "the end" if reason.actual is None else repr("".join(reason.actual))
+        reason = f"expected {expected}, found {found}"
+    elif isinstance(reason, UnexpectedEndOfFile):
+        reason = "the file ends inside a statement"
+    line = lines[error.line_num].strip() if error.line_num < len(lines) else ""
+    return f"{source} line {error.line_num + 1} in {where}: {str(reason) or type(reason).__name__}" + (
+        f" at {line!r}" if line else "")
 
 
 def parse(text, source="Liberty"):
     """Parse a Liberty file into its library group."""
-    tokens = tokenize(text, source)
-    group, at = _group(tokens, 0, source)
-    if at != len(tokens):
-        raise LibertyError(f"{source}: text after the library group")
-    if group.kind != "library":
-        raise LibertyError(f"{source}: the top group is {group.kind}, not library")
-    return group
-
-
-def _expect(tokens, at, mark, source):
-    if at >= len(tokens) or tokens[at] != ("mark", mark):
-        found = tokens[at][1] if at < len(tokens) else "the end"
-        raise LibertyError(f"{source}: expected {mark!r}, found {found!r}")
-    return at + 1
-
-
-def _arguments(tokens, at, source):
-    at = _expect(tokens, at, "(", source)
-    args = []
-    while at < len(tokens) and tokens[at] != ("mark", ")"):
-        kind, value = tokens[at]
-        if kind == "text":
-            args.append(value)
-        elif value != ",":
-            raise LibertyError(f"{source}: unexpected {value!r} in a list")
-        at += 1
-    return args, _expect(tokens, at, ")", source)
-
-
-def _group(tokens, at, source):
-    if at >= len(tokens) or tokens[at][0] != "text":
-        raise LibertyError(f"{source}: expected a group name")
-    kind = tokens[at][1]
-    args, at = _arguments(tokens, at + 1, source)
-    group = Group(kind, args)
-    at = _expect(tokens, at, "{", source)
-    while at < len(tokens) and tokens[at] != ("mark", "}"):
-        if tokens[at][0] != "text":
-            raise LibertyError(f"{source}: unexpected {tokens[at][1]!r} in {kind} {group.name}")
-        name = tokens[at][1]
-        if at + 1 < len(tokens) and tokens[at + 1] == ("mark", ":"):
-            if at + 3 >= len(tokens) or tokens[at + 2][0] != "text" or tokens[at + 3] != ("mark", ";"):
-                raise LibertyError(f"{source}: attribute {name} of {kind} {group.name} is garbled")
-            group.attributes[name] = tokens[at + 2][1]
-            at += 4
-        elif at + 1 < len(tokens) and tokens[at + 1] == ("mark", "("):
-            args, after = _arguments(tokens, at + 1, source)
-            if after < len(tokens) and tokens[after] == ("mark", "{"):
-                child, at = _group(tokens, at, source)
-                group.groups.append(child)
-            else:
-                group.complex.append((name, args))
-                at = _expect(tokens, after, ";", source)
-        else:
-            raise LibertyError(f"{source}: statement {name} of {kind} {group.name} is garbled")
-    return group, _expect(tokens, at, "}", source)
+    try:
+        groups = parse_multi_liberty(text)
+    except ExceptionWithLineNum as error:
+        raise LibertyError(garbled(text, source, error)) from None
+    if len(groups) > 1:
+        raise LibertyError(f"{source}: text after the library group, starting with {label(groups[1])}")
+    if groups[0].group_name != "library":
+        raise LibertyError(f"{source}: the top group is {label(groups[0])}, not library")
+    return Node(groups[0], source)
 
 
 def read(path):
@@ -261,20 +262,24 @@ def lookup(library, group):
     A table of one variable holds its values as one row.
     """
     energy = group.kind.endswith("_power")
-    template = library.one("power_lut_template" if energy else "lu_table_template", group.name)
-    keys = sorted(key for key in template.attributes if key.startswith("variable_"))
+    kind = "power_lut_template" if energy else "lu_table_template"
+    found = [template for template in library.all(kind) if template.name == group.name]
+    if len(found) != 1:
+        raise LibertyError(f"{group.where}: the library holds {len(found)} groups {kind} {group.name}, not one")
+    template = found[0]
+    keys = sorted({attribute.name for attribute in template.group.attributes if attribute.name.startswith("variable_")})
     if keys not in (["variable_1"], ["variable_1", "variable_2"]):
-        raise LibertyError(f"template {group.name} has variables {keys}, not one or two from variable_1")
+        raise LibertyError(f"{template.where} has variables {keys}, not one or two from variable_1")
     axes = {}
     for number, key in enumerate(keys, 1):
         variable = template.get(key)
         if variable not in VARIABLES:
-            raise LibertyError(f"template {group.name} is indexed by {variable}, which is not read here")
+            raise LibertyError(f"{template.where} is indexed by {variable}, which is not read here")
         axes[variable] = template.values(f"index_{number}")[0] * VARIABLES[variable]
     values = group.values()
     sizes = [len(index) for index in axes.values()]
     if values.shape != (sizes[0] if len(sizes) == 2 else 1, sizes[-1]):
-        raise LibertyError(f"{group.kind} ({group.name}) holds {values.shape[0]} x {values.shape[1]} values for a "
+        raise LibertyError(f"{group.where} holds {values.shape[0]} x {values.shape[1]} values for a "
                            f"{' x '.join(str(size) for size in sizes)} template")
     return axes, values * (PJ if energy else NS)
 
@@ -283,7 +288,7 @@ def table(library, group):
     """(slews in s, loads in F, values in s or J) of a delay, slew or energy table group."""
     axes, values = lookup(library, group)
     if tuple(axes) not in SLEW_LOAD:
-        raise LibertyError(f"{group.kind} ({group.name}) is indexed by {', '.join(axes)}, not by slew and load")
+        raise LibertyError(f"{group.where} is indexed by {', '.join(axes)}, not by slew and load")
     slews, loads = axes.values()
     return slews, loads, values
 

@@ -57,7 +57,7 @@ def delays(library, cell, slew, load):
 
 def path_edge(cell, timing, what):
     """posedge for a clock-to-output arc of a flip-flop, None for a combinational arc."""
-    kind = timing.attributes.get("timing_type", "combinational")
+    kind = timing.get("timing_type", "combinational")
     if kind == "combinational":
         return None
     if kind != "rising_edge" or not cell.flop:
@@ -70,7 +70,7 @@ def path_edge(cell, timing, what):
 def timing_to(group, cell, pin, related, kind):
     """The one timing group of this pin to related with this timing_type."""
     found = [timing for timing in group.one("pin", pin).all("timing")
-             if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == kind]
+             if timing.get("related_pin", None) == related and timing.get("timing_type", None) == kind]
     if len(found) != 1:
         raise ModelError(f"{cell.name} pin {pin} holds {len(found)} {kind} timing groups to {related}, not one")
     return found[0]
