@@ -4,6 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 MODELS ?= subset
+CELLS ?=
+CORNERS ?=
 BUILD := build
 
 .PHONY: all layout tech cdl gds lef extract char models verilog datasheet study views report pictures doc-pictures test signoff clean
@@ -35,9 +37,9 @@ lef: gds
 extract:
 	$(SIGNOFF) extract signoff/oxscan.toml
 
-# Liberty from the extracted netlists
+# Liberty from the extracted netlists, of every cell and corner unless CELLS or CORNERS names some
 char:
-	$(PYTHON) -m oxscan.char $(BUILD)/lib --models $(MODELS)
+	$(PYTHON) -m oxscan.char $(CELLS) $(foreach corner,$(CORNERS),--corner $(corner)) --out $(BUILD)/lib --models $(MODELS)
 
 # models and datasheets from the committed Liberty
 models: verilog datasheet

@@ -1,10 +1,12 @@
 """ngspice decks and runs"""
 
+import contextlib
 import functools
 import math
 import os
 import re
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -26,6 +28,10 @@ PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
 
 class SpiceError(RuntimeError):
     """A missing input or a failed or unreadable simulation, named in the message."""
+
+
+class Stopped(SpiceError):
+    """A task or ngspice run that was ended because another task of the same run_tasks call failed."""
 
 
 @dataclass(frozen=True)
@@ -179,6 +185,8 @@ SPICEINIT = (
     "set ngbehavior=hsa\n"
     "set ng_nomodcheck\n"
     "set num_threads=1\n"
+    # noinit leaves out the node table of every transient's starting point, which a session's reader would only skip
+    "option noinit\n"
 )
 
 
@@ -199,21 +207,27 @@ def prepare(folder, text):
 
 def run(name, folder, text, log=print):
     """Write one deck into its own folder and run it in one single-threaded ngspice; returns its output."""
+    group = current_group()
+    refuse_stopped(group, name)
     folder = prepare(folder, text)
     log(f"started {name}")
     start = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(),
-                                capture_output=True, text=True)
+        process = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(),
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     except FileNotFoundError:
         raise SpiceError(f"{name}: ngspice is not on the PATH") from None
-    output = result.stdout + result.stderr
+    with watched(group, process):
+        stdout, stderr = process.communicate()
+    output = stdout + stderr
     (folder / "ngspice.log").write_text(output)
-    if result.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited with status {result.returncode}\n{tail(output)}")
+    if killed(group, process):
+        raise Stopped(f"{name}: ngspice was stopped because another task failed")
+    if process.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited with status {process.returncode}\n{tail(output)}")
     check_output(name, output)
     log(f"finished {name} ({time.monotonic() - start:.1f} s)")
-    return result.stdout
+    return stdout
 
 
 def tail(output, count=5):
@@ -253,18 +267,116 @@ def run_all(decks, log=print):
 def run_tasks(tasks):
     """Call {name: task} side by side, one a core, where each task runs one ngspice process at a time.
 
-    Returns {name: what the task returned}. The first task that fails stops the rest from starting.
+    Returns {name: what the task returned}. The first task that fails keeps the rest from starting and kills the
+    ngspice processes of the tasks that are running, and its own error is raised once they have ended.
     """
+    group = Group()
     results = {}
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = {pool.submit(task): name for name, task in tasks.items()}
+        futures = {pool.submit(group.call, name, task): name for name, task in tasks.items()}
         try:
             for future in as_completed(futures):
+                if future.exception() is not None:
+                    break
                 results[futures[future]] = future.result()
-        except BaseException:
+        except BaseException as error:
+            group.stop(error)
             pool.shutdown(cancel_futures=True)
             raise
+        if group.error is not None:
+            pool.shutdown(cancel_futures=True)
+    if group.error is not None:
+        raise group.error
     return results
+
+
+# stopping a failed run
+
+_worker = threading.local()
+
+
+class Group:
+    """The tasks of one run_tasks call and the ngspice processes that they have running.
+
+    The first error is kept, and the processes are killed rather than asked to quit, because a batch run reads no
+    input and a session in the middle of a transient reads its next command only when the transient ends.
+    """
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = set()
+        self.killed = set()
+        self.error = None
+
+    @property
+    def stopped(self):
+        return self.error is not None
+
+    def call(self, name, task):
+        """Run one task in this worker thread, unless the group has stopped, and stop the group if it fails."""
+        _worker.group = self
+        try:
+            refuse_stopped(self, name)
+            return task()
+        except BaseException as error:
+            self.stop(error)
+            raise
+        finally:
+            _worker.group = None
+
+    def stop(self, error):
+        """Keep the first error, and kill every process that is running."""
+        with self.lock:
+            if self.error is not None:
+                return
+            self.error = error
+            running = list(self.running)
+        for process in running:
+            self.kill(process)
+
+    def kill(self, process):
+        with self.lock:
+            self.killed.add(process)
+        process.kill()
+
+    def add(self, process):
+        """Watch a process, or kill it at once if the group stopped while it was starting."""
+        with self.lock:
+            if self.error is None:
+                self.running.add(process)
+                return
+        self.kill(process)
+
+    def remove(self, process):
+        with self.lock:
+            self.running.discard(process)
+
+
+def current_group():
+    """The group of the run_tasks worker that calls this, or None outside run_tasks."""
+    return getattr(_worker, "group", None)
+
+
+def refuse_stopped(group, name):
+    if group is not None and group.stopped:
+        raise Stopped(f"{name}: not started because another task failed")
+
+
+def killed(group, process):
+    return group is not None and process in group.killed
+
+
+@contextlib.contextmanager
+def watched(group, process):
+    """Let the group kill the process while the block runs."""
+    if group is None:
+        yield
+        return
+    group.add(process)
+    try:
+        yield
+    finally:
+        group.remove(process)
 
 
 class Session:
@@ -276,6 +388,8 @@ class Session:
 
     def __init__(self, name, folder, text, log=print, commands=()):
         self.name, self.log, self.count = name, log, 0
+        self.group = current_group()
+        refuse_stopped(self.group, name)
         self.folder = prepare(folder, text)
         self.output = open(self.folder / "ngspice.log", "w")
         log(f"started {name}")
@@ -287,6 +401,8 @@ class Session:
         except FileNotFoundError:
             self.output.close()
             raise SpiceError(f"{name}: ngspice is not on the PATH") from None
+        if self.group is not None:
+            self.group.add(self.process)
         try:
             self.send(list(commands))
         except BaseException as error:
@@ -315,8 +431,10 @@ class Session:
         return output
 
     def _died(self, output=""):
-        status = self.process.wait()
+        status = self._ended()
         self.output.close()
+        if killed(self.group, self.process):
+            raise Stopped(f"{self.name}: ngspice was stopped because another task failed")
         raise SpiceError(f"{self.name}: ngspice ended with status {status} in the middle of a batch\n{tail(output)}")
 
     def close(self):
@@ -329,7 +447,9 @@ class Session:
         rest = self.process.stdout.read()
         self.output.write(rest)
         self.output.close()
-        status = self.process.wait()
+        status = self._ended()
+        if killed(self.group, self.process):
+            raise Stopped(f"{self.name}: ngspice was stopped because another task failed")
         if status != 0:
             raise SpiceError(f"{self.name}: ngspice exited with status {status}\n{tail(rest)}")
         self.log(f"finished {self.name} ({time.monotonic() - self.start:.1f} s)")
@@ -340,11 +460,19 @@ class Session:
     def __exit__(self, kind, error, trace):
         if error is None:
             self.close()
-        elif self.process.poll() is None:
+            return
+        if self.process.poll() is None:
             self.process.kill()
-            self.process.wait()
+        self._ended()
         if not self.output.closed:
             self.output.close()
+
+    def _ended(self):
+        """Wait for the process and stop watching it."""
+        status = self.process.wait()
+        if self.group is not None:
+            self.group.remove(self.process)
+        return status
 
 
 # results

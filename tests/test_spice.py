@@ -1,5 +1,11 @@
 """ngspice module checks"""
 
+import signal
+import subprocess
+import threading
+import time
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -317,3 +323,148 @@ def test_run_tasks_raises_the_first_failure():
 
     with pytest.raises(SpiceError, match="b: ngspice exited"):
         spice.run_tasks({"a": lambda: 1, "b": failing})
+
+
+# a run that stops at its first failure
+
+def recording(started, name, announce=None, before=None, seconds=0.0, error=None):
+    """A plain task that notes its start, waits for an event and a while, and then fails or returns its name."""
+    def task():
+        started.append(name)
+        if announce is not None:
+            announce.set()
+        if before is not None:
+            assert before.wait(10), f"{name} waited in vain"
+        time.sleep(seconds)
+        if error:
+            raise SpiceError(f"{name}: {error}")
+        return name
+    return task
+
+
+@pytest.mark.parametrize("order", [("bad", "later", "last"), ("good", "bad", "later", "last")])
+def test_tasks_after_a_failure_never_start(monkeypatch, order):
+    monkeypatch.setattr(spice, "workers", lambda: 1)
+    started = []
+    tasks = {name: recording(started, name, error="ngspice exited with status 1" if name == "bad" else None)
+             for name in order}
+    with pytest.raises(SpiceError, match="^bad: ngspice exited with status 1$"):
+        spice.run_tasks(tasks)
+    print(f"test: submitted {order}, started {started}")
+    assert started == list(order[:order.index("bad") + 1])
+
+
+@pytest.mark.parametrize("order", [("slow", "bad"), ("bad", "slow")])
+def test_failure_beside_a_running_task_starts_nothing_more(monkeypatch, order):
+    monkeypatch.setattr(spice, "workers", lambda: 2)
+    started, running = [], threading.Event()
+    first = {"slow": recording(started, "slow", announce=running, seconds=0.3),
+             "bad": recording(started, "bad", before=running, error="ngspice exited with status 1")}
+    tasks = {name: first[name] for name in order} | {name: recording(started, name) for name in ("later", "last")}
+    with pytest.raises(SpiceError, match="^bad: ngspice exited"):
+        spice.run_tasks(tasks)
+    print(f"test: submitted {list(tasks)}, started {started}")
+    assert sorted(started) == ["bad", "slow"]
+
+
+@pytest.mark.parametrize("order", [("early", "late"), ("late", "early")])
+def test_the_first_failure_is_the_one_raised(monkeypatch, order):
+    monkeypatch.setattr(spice, "workers", lambda: 2)
+    started, both = [], threading.Barrier(2)
+    delays = {"early": 0.0, "late": 0.3}
+
+    def failing(name):
+        def task():
+            started.append(name)
+            both.wait(10)
+            time.sleep(delays[name])
+            raise SpiceError(f"{name}: ngspice exited with status 1")
+        return task
+
+    with pytest.raises(SpiceError, match="^early: "):
+        spice.run_tasks({name: failing(name) for name in order})
+    print(f"test: submitted {order}, both started, the early failure raised")
+    assert sorted(started) == ["early", "late"]
+
+
+@pytest.mark.parametrize("kind", ["run", "session"])
+def test_running_task_starts_no_ngspice_after_a_failure(monkeypatch, tmp_path, kind):
+    stand_in(monkeypatch, tmp_path, PIPE)
+    monkeypatch.setattr(spice, "workers", lambda: 2)
+    running = threading.Event()
+    folder = tmp_path / "late"
+
+    def late():
+        running.set()
+        time.sleep(0.3)
+        if kind == "run":
+            return spice.run("late", folder, "* deck\n.end\n", log=lambda line: print(f"test: {line}"))
+        with spice.Session("late", folder, "* deck\n.end\n", log=lambda line: print(f"test: {line}")) as session:
+            return session.send(["first"])
+
+    bad = recording([], "bad", before=running, error="ngspice exited with status 1")
+    with pytest.raises(SpiceError, match="^bad: "):
+        spice.run_tasks({"late": late, "bad": bad})
+    print(f"test: the late {kind} found the run stopped, and its folder exists: {folder.exists()}")
+    assert not folder.exists()
+
+
+# a real failing deck beside a long real run
+
+RC = ["* an RC driven by a 1 GHz pulse", "R1 a b 1k", "C1 b 0 1p", "V1 a 0 pulse(0 1 0 10p 10p 0.5n 1n)"]
+# Each 10 ns transient at 1 ps steps takes about 85 ms, so the whole loop would run for about three minutes.
+REPEATS = ["repeat 2000", "tran 1p 10n 0 1p", "destroy all", "end"]
+BAD = "* a FET of a model that no library holds\nM1 d g 0 0 nomodel\nV1 g 0 1\nR1 d 0 1k\n.tran 1n 10n\n.end\n"
+BOUND = 10.0
+
+
+@pytest.mark.parametrize("order", [("long", "bad"), ("bad", "long")])
+@pytest.mark.parametrize("kind", ["run", "session"])
+def test_failing_deck_stops_a_long_run(monkeypatch, tmp_path, kind, order):
+    monkeypatch.setattr(spice, "workers", lambda: 2)
+    processes, lines, ended = {}, [], []
+
+    # note each ngspice by its folder
+    class Recorded(subprocess.Popen):
+        def __init__(self, *args, cwd=None, **kwargs):
+            super().__init__(*args, cwd=cwd, **kwargs)
+            processes[Path(cwd).name] = self
+
+    monkeypatch.setattr(spice.subprocess, "Popen", Recorded)
+
+    def log(line):
+        lines.append(line)
+        print(f"test: {line}")
+
+    def long():
+        try:
+            if kind == "run":
+                return spice.run("long", tmp_path / "long",
+                                 "\n".join(RC + [".control", *REPEATS, ".endc", ".end", ""]), log)
+            with spice.Session("long", tmp_path / "long", "\n".join(RC + [".end", ""]), log) as session:
+                return session.send(REPEATS)
+        except SpiceError as error:
+            ended.append(error)
+            raise
+
+    # fail only once the long ngspice runs
+    def bad():
+        for _ in range(100):
+            if "long" in processes:
+                break
+            time.sleep(0.05)
+        time.sleep(0.3)
+        return spice.run("bad deck", tmp_path / "bad", BAD, log)
+
+    tasks = {"long": long, "bad": bad}
+    start = time.monotonic()
+    with pytest.raises(SpiceError, match="^bad deck: ngspice exited with status 1") as caught:
+        spice.run_tasks({name: tasks[name] for name in order})
+    elapsed = time.monotonic() - start
+    print(f"test: the {kind} ended {elapsed:.1f} s after the start with status {processes['long'].returncode}")
+    print(f"test: the long {kind} ended with {ended[0]}")
+    assert not isinstance(caught.value, spice.Stopped)
+    assert isinstance(ended[0], spice.Stopped) and str(ended[0]).startswith("long: ngspice was stopped")
+    assert processes["long"].returncode == -signal.SIGKILL
+    assert "started long" in lines and not any(line.startswith("finished long") for line in lines)
+    assert elapsed < BOUND
