@@ -10,9 +10,8 @@ import pytest
 from oxscan import sizing, spice, tech
 from oxscan.char import benches, liberty, measure
 from oxscan.char.benches import Point
-from oxscan.char.combinational import plan, read_point, read_timing
+from oxscan.char.combinational import PinBench, plan, read_edge
 from oxscan.char.common import EXTRACTED_DIR, CharError, read_leakage
-from oxscan.logic import arcs
 
 CASES = Path(__file__).parent / "cases" / "char"
 LIB_DIR = tech.ROOT / "lib"
@@ -226,52 +225,46 @@ def canned_plan(tmp_path, cell, settings, options, corners):
     return plan(cell, corners["tt_025C_3v30"], settings, options, "full", extracted, tmp_path / "char")
 
 
-def write_point(folder, point, settings, vdd, output):
-    """A waveform file with an ideal input pulse and the given output, as a function of time."""
-    rise, fall, end = benches.edges(point, settings)
-    time_values = np.unique(np.concatenate([np.linspace(0, end, 401), np.linspace(rise - 1e-9, rise + 1e-9, 2001),
-                                            np.linspace(fall - 1e-9, fall + 1e-9, 2001)]))
-    length = benches.ramp(point.slew, settings)
-    source = np.clip((time_values - rise) / length + 0.5, 0, 1) - np.clip((time_values - fall) / length + 0.5, 0, 1)
-    folder.mkdir(parents=True, exist_ok=True)
-    columns = np.column_stack([time_values, source * vdd, output(time_values, rise, fall),
-                               np.zeros_like(time_values), np.zeros_like(time_values), np.zeros_like(time_values)])
-    header = " time v(a) v(y) i(v_vpwr) i(v_vpb) i(v_a)"
-    np.savetxt(folder / f"{point.name}.txt", columns, header=header, comments="")
+def edge_table(settings, rising, output, slew=0.02e-9, vdd=3.3):
+    """Waveforms of one ideal input edge at the lead and the given output, as a function of time."""
+    length = benches.ramp(slew, settings)
+    at = settings.lead + settings.thresholds["input"] * length
+    end = settings.lead + length + settings.wait
+    time_values = np.unique(np.concatenate([np.linspace(0, end, 401), np.linspace(at - 1e-9, at + 1e-9, 2001)]))
+    source = np.clip((time_values - at) / length + 0.5, 0, 1)
+    zeros = np.zeros_like(time_values)
+    return {"time": time_values, "v(a)": (source if rising else 1 - source) * vdd, "v(y)": output(time_values, at),
+            "i(v_vpwr)": zeros, "i(v_vpb)": zeros, "i(v_a)": zeros}
 
 
-def test_missing_waveform_fails(canned_plan):
-    point = canned_plan.points["A"][0]
-    with pytest.raises(spice.SpiceError, match=f"inv_1 A at tt_025C_3v30: waveform file {point.name}.txt cannot"):
-        read_point(canned_plan, "A", point)
+def test_output_that_never_switches_names_the_arc(cell, corners, settings):
+    table = edge_table(settings, True, lambda time, at: np.full_like(time, 3.3))
+    with pytest.raises(measure.MeasureError, match=r"inv_1 A rise to Y at tt_025C_3v30, slew 0.02 ns"):
+        read_edge(cell, corners["tt_025C_3v30"], settings, "A", ((), "rise"), table, 0.02e-9, 1e-15)
 
 
-def test_output_that_never_switches_names_the_arc(canned_plan, settings):
-    point = canned_plan.points["A"][0]
-    write_point(canned_plan.folder / "A", point, settings, 3.3, lambda time, rise, fall: np.full_like(time, 3.3))
-    with pytest.raises(measure.MeasureError, match="inv_1 A rise to Y at tt_025C_3v30, slew 0.02 ns"):
-        read_point(canned_plan, "A", point)
-
-
-def test_ideal_inverter_reads_its_delay(canned_plan, settings):
-    point = canned_plan.points["A"][0]
+@pytest.mark.parametrize("rising", [True, False])
+def test_ideal_inverter_reads_its_delay(cell, corners, settings, rising):
     shift = 50e-12
 
-    def inverted(time, rise, fall):
-        return 3.3 * (1 - np.clip((time - rise - shift) / 20e-12 + 0.5, 0, 1)
-                      + np.clip((time - fall - shift) / 20e-12 + 0.5, 0, 1))
+    def inverted(time, at):
+        moved = np.clip((time - at - shift) / 20e-12 + 0.5, 0, 1)
+        return 3.3 * (1 - moved if rising else moved)
 
-    write_point(canned_plan.folder / "A", point, settings, 3.3, inverted)
-    found, charges = read_point(canned_plan, "A", point)
-    assert found["Y", "fall", "rise"][0] == pytest.approx(shift, abs=1e-12)
-    assert found["Y", "rise", "fall"][0] == pytest.approx(shift, abs=1e-12)
-    assert found["Y", "fall", "rise"][1] == pytest.approx(0.6 * 20e-12, rel=0.05)
-    assert charges == {"rise": 0.0, "fall": 0.0}
+    found = read_edge(cell, corners["tt_025C_3v30"], settings, "A", ((), "rise" if rising else "fall"),
+                      edge_table(settings, rising, inverted), 0.02e-9, 1e-15)
+    edge = "fall" if rising else "rise"
+    print(f"test: ideal inverter, input {'rise' if rising else 'fall'}, read {found}")
+    assert list(found) == [("Y", edge)]
+    assert found["Y", edge][0] == pytest.approx(shift, abs=1e-12)
+    assert found["Y", edge][1] == pytest.approx(0.6 * 20e-12, rel=0.05)
 
 
-def test_table_stops_on_a_point_without_a_file(canned_plan, cell):
-    with pytest.raises(spice.SpiceError, match="cannot be read"):
-        read_timing(canned_plan, "A", arcs(cell.inputs, cell.functions))
+def test_input_that_never_settles_fails(cell, corners, settings):
+    table = edge_table(settings, True, lambda time, at: np.zeros_like(time))
+    table["v(a)"] = table["v(a)"] * 0.9
+    with pytest.raises(measure.MeasureError, match=r"inv_1 A rise at tt_025C_3v30.*\(input\)"):
+        read_edge(cell, corners["tt_025C_3v30"], settings, "A", ((), "rise"), table, 0.02e-9, 1e-15)
 
 
 def leakage_inputs(plan_):
@@ -313,54 +306,37 @@ def test_leakage_output_level_at_the_band(canned_plan, volts, passes):
             read_leakage(*leakage_inputs(canned_plan), text)
 
 
-# the bound between grid points
-
-def between_case(plan_, settings, scale, floor_only=False):
-    """Tables on a plane, where interpolation is exact, and midpoint runs off the plane by scale."""
-    loads = settings.cell_loads("inv_1")
-    slews = np.array(settings.slews)
-    plane = 1e-12 if floor_only else 100e-12
-    grid = {kind: plane + 0 * np.add.outer(slews, np.array(loads)) for kind in ("delay", "transition", "energy")}
-    arc = arcs(["A"], {"Y": "!A"})["A", "Y"]
-    measured = {}
-    for i in range(len(slews) - 1):
-        for j in range(len(loads) - 1):
-            measured[f"bx_{i}_{j}"] = ({("Y", "fall", "rise"): (plane * scale, plane, 0.0)}, {})
-    return arc, measured, grid
-
-
-# the bound is 5% of the simulated value, so the table may lie 5.26% under it or 4.76% over it
-@pytest.mark.parametrize("scale, passes", [(1.052, True), (1.054, False), (0.953, True), (0.951, False)])
-def test_between_points_at_the_percentage(canned_plan, settings, scale, passes):
-    from oxscan.char.common import check_between
-
-    arc, measured, grid = between_case(canned_plan, settings, scale)
-    if passes:
-        assert check_between(canned_plan, measured, arc, "Y", "fall", grid) <= 1
-    else:
-        with pytest.raises(CharError, match="inv_1 A to Y fall delay at tt_025C_3v30: between points"):
-            check_between(canned_plan, measured, arc, "Y", "fall", grid)
-
-
-@pytest.mark.parametrize("scale, passes", [(2.99, True), (3.01, False)])
-def test_between_points_at_the_floor(canned_plan, settings, scale, passes):
-    from oxscan.char.common import check_between
-
-    # a table of 1 ps sits under the 2 ps floor, so a midpoint of 3 ps is just at the bound
-    arc, measured, grid = between_case(canned_plan, settings, scale, floor_only=True)
-    if passes:
-        check_between(canned_plan, measured, arc, "Y", "fall", grid)
-    else:
-        with pytest.raises(CharError, match="the grid needs more points"):
-            check_between(canned_plan, measured, arc, "Y", "fall", grid)
-
-
 def test_timing_deck_stops_a_run_past_its_point_limit(tmp_path, cell, settings, options, corners, netlist):
     corner = corners["tt_025C_3v30"]
     limited = replace(settings, max_points=20)
-    points = [Point("tx_0_0", (), settings.slews[0], settings.cell_loads("inv_1")[0])]
+    points = [Point("tx_0_0", (), settings.cell_slews("inv_1")[0], settings.cell_loads("inv_1")[0])]
     text = benches.timing_deck(cell, corner, "A", points, netlist, options, limited)
     assert "stop after 20" in text
     print("test: one inv_1 point against a limit of 20 time points")
     with pytest.raises(spice.SpiceError, match="stopped the transient of tx_0_0 at its limit of time points"):
         run(tmp_path / "limited", text)
+
+
+def test_pin_session_stops_a_run_past_its_point_limit(tmp_path, cell, settings, options, corners, netlist):
+    limited = replace(settings, max_points=20)
+    one = plan(cell, corners["tt_025C_3v30"], limited, options, "subset", netlist.parent, tmp_path)
+    print("test: one inv_1 edge in a pin session against a limit of 20 time points")
+    with pytest.raises(spice.SpiceError, match="stopped the transient of rx_t_0_0 at its limit of time points"):
+        with PinBench(one, "A", options, "subset", lambda line: None) as bench:
+            bench.edge(((), "rise"), "t_0_0", settings.cell_slews("inv_1")[0], settings.cell_loads("inv_1")[0])
+
+
+def test_cost_sums_each_cell_and_corner():
+    from oxscan.char.characterise import cost
+
+    seconds = {"sdff_1/tt_025C_3v30/D setup": 20.0, "sdff_1/tt_025C_3v30/leakage": 5.0,
+               "sdff_1/ss_100C_3v00/D setup": 7.0, "inv_1/tt_025C_3v30/A": 3.0}
+    assert cost(seconds) == {("inv_1", "tt_025C_3v30"): 3.0, ("sdff_1", "ss_100C_3v00"): 7.0,
+                             ("sdff_1", "tt_025C_3v30"): 25.0}
+
+
+def test_cost_refuses_a_task_without_cell_and_corner():
+    from oxscan.char.characterise import cost
+
+    with pytest.raises(CharError, match="task benchmark is not named CELL/CORNER/JOB"):
+        cost({"benchmark": 1.0})

@@ -9,12 +9,13 @@ from oxscan.char.settings import SettingsError
 
 REAL = settings.SETTINGS_PATH.read_text()
 THRESHOLDS = "[thresholds]\ninput = 0.5\noutput = 0.5\nslew_lower = 0.2\nslew_upper = 0.8\n"
-GRID = "slews = [0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6, 2.1, 2.6, 3.2]"
+GRID = "inv_1 = [0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6, 2.1, 2.6, 3.2]"
 TRANSIENT_OPTIONS = 'options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5"'
 POINT_OPTIONS = '[operating_point]\noptions = "klu itl1=500"'
 INV_LOADS = "inv_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
-MUX_LOADS = "mux2_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
-FLOP_LOADS = "sdff_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
+MUX_LOADS = "mux2_1 = [0.5, 1.2, 3.5, 5.0, 10.0, 20.0, 35.0]"
+FLOP_LOADS = "sdff_1 = [0.5, 2.0, 5.0, 10.0, 20.0, 35.0]"
+MUX_SLEWS = "mux2_1 = [0.02, 0.1, 0.2, 0.45, 0.9, 1.6, 2.6, 3.2]"
 CONSTRAINT_SLEWS = "[constraint]\nslews = [0.02, 0.3, 3.2]"
 PULSE_SLEWS = "[pulse]\nslews = [0.02, 0.3, 3.2]"
 
@@ -36,10 +37,13 @@ def real():
 
 def test_real_file_loads(real):
     assert real.thresholds == {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
-    assert len(real.slews) == 14
-    assert real.slews[0] == pytest.approx(0.02e-9)
-    assert real.slews[-1] == pytest.approx(3.2e-9)
-    print(f"settings: {len(real.slews)} slews from {real.slews[0]:.3g} s to {real.slews[-1]:.3g} s")
+    slews = real.cell_slews("inv_1")
+    assert len(slews) == 14
+    assert slews[0] == pytest.approx(0.02e-9)
+    assert slews[-1] == pytest.approx(3.2e-9) == real.max_slew
+    print(f"settings: {len(slews)} slews of inv_1 from {slews[0]:.3g} s to {slews[-1]:.3g} s")
+    for cell in ("mux2_1", "sdff_1"):
+        assert real.cell_slews(cell)[0] == slews[0] and real.cell_slews(cell)[-1] == slews[-1]
 
 
 def test_real_inv_1_loads_in_farads(real):
@@ -53,15 +57,18 @@ def test_real_inv_1_loads_in_farads(real):
 def test_real_specify_point_is_on_the_grid(real):
     assert real.specify_slew == pytest.approx(0.1e-9)
     assert real.specify_load == pytest.approx(10e-15)
-    assert real.specify_slew in real.slews
-    assert real.specify_load in real.cell_loads("inv_1")
-    assert real.slews.index(real.specify_slew) == 2
+    for cell in ("inv_1", "mux2_1", "sdff_1"):
+        assert real.specify_slew in real.cell_slews(cell)
+        assert real.specify_load in real.cell_loads(cell)
+    assert real.cell_slews("inv_1").index(real.specify_slew) == 2
 
 
 def test_real_transient(real):
     assert real.capacitance_slew == pytest.approx(0.05e-9)
     assert real.lead == pytest.approx(0.1e-9)
-    assert real.half_period == pytest.approx(100e-9)
+    assert real.wait == pytest.approx(30e-9)
+    assert real.store_wait == pytest.approx(100e-9)
+    assert real.side_stride == 2
     assert real.max_step == pytest.approx(1e-9)
     assert real.settle == 0.01
     assert real.max_points == 50000
@@ -72,7 +79,7 @@ def test_real_transient(real):
 
 
 def test_real_flip_flop_settings(real):
-    assert real.cell_loads("sdff_1") == real.cell_loads("inv_1")
+    assert real.cell_loads("sdff_1")[-1] == real.cell_loads("inv_1")[-1]
     assert real.constraint_slews == pytest.approx((0.02e-9, 0.3e-9, 3.2e-9))
     assert real.pulse_slews == pytest.approx((0.02e-9, 0.3e-9, 3.2e-9))
     assert real.constraint_range == pytest.approx((-10e-9, 10e-9))
@@ -120,15 +127,22 @@ def test_garbled_toml_raises(tmp_path):
     ("slew_lower = 0.2", "slew_lower = 0.9", "thresholds.slew_lower must lie below slew_upper"),
 
     # grid and loads
-    (GRID, "slews = [0.02, 0.1, 0.05, 0.2]", "grid.slews must rise"),
-    (GRID, "slews = [0.02, 0.1, 0.1, 0.2]", "grid.slews must rise"),
-    (GRID, "slews = [0.1]", "grid.slews needs at least two values"),
-    (GRID, "slews = []", "grid.slews needs at least two values"),
-    (GRID, "slews = 0.1", "grid.slews needs at least two values"),
-    ("slews = [0.02, 0.05, ", "slews = [0.0, 0.05, ", "grid.slews holds 0.0, which is no positive number"),
-    ("slews = [0.02, 0.05, ", "slews = [-0.02, 0.05, ", "grid.slews holds -0.02, which is no positive number"),
-    ("slews = [0.02, 0.05, ", "slews = [true, 0.05, ", "grid.slews holds True, which is no positive number"),
-    ("slews = [0.02, 0.05, ", "slews = [inf, 0.05, ", "grid.slews holds inf, which is no positive number"),
+    (GRID, "inv_1 = [0.02, 0.1, 0.05, 3.2]", "slews.inv_1 must rise"),
+    (GRID, "inv_1 = [0.02, 0.1, 0.1, 3.2]", "slews.inv_1 must rise"),
+    (GRID, "inv_1 = [0.1]", "slews.inv_1 needs at least two values"),
+    (GRID, "inv_1 = []", "slews.inv_1 needs at least two values"),
+    (GRID, "inv_1 = 0.1", "slews.inv_1 needs at least two values"),
+    ("inv_1 = [0.02, 0.05, ", "inv_1 = [0.0, 0.05, ", "slews.inv_1 holds 0.0, which is no positive number"),
+    ("inv_1 = [0.02, 0.05, ", "inv_1 = [-0.02, 0.05, ", "slews.inv_1 holds -0.02, which is no positive number"),
+    ("inv_1 = [0.02, 0.05, ", "inv_1 = [true, 0.05, ", "slews.inv_1 holds True, which is no positive number"),
+    ("inv_1 = [0.02, 0.05, ", "inv_1 = [inf, 0.05, ", "slews.inv_1 holds inf, which is no positive number"),
+    (MUX_SLEWS, "mux2_1 = [0.02, 0.1, 0.2, 0.45, 0.9, 1.6, 2.6]",
+     "every cell's slews must run from the same least to the same greatest slew"),
+    (MUX_SLEWS, "mux2_1 = [0.05, 0.1, 0.2, 0.45, 0.9, 1.6, 2.6, 3.2]",
+     "every cell's slews must run from the same least to the same greatest slew"),
+    (MUX_SLEWS, "", re.escape("[slews] and [loads] must name the same cells")),
+    (MUX_SLEWS, MUX_SLEWS + "\nnokit_cell = [0.02, 0.1, 3.2]", re.escape("[slews] and [loads] must name the same cells")),
+    ("[slews]", "[slews_of_cells]", re.escape("[slews] gives no cell")),
     ("inv_1 = [0.5, ", "inv_1 = [0, ", "loads.inv_1 holds 0, which is no positive number"),
     ("inv_1 = [0.5, 0.8, ", "inv_1 = [0.8, 0.5, ", "loads.inv_1 must rise"),
     (INV_LOADS, "inv_1 = [10.0]",
@@ -141,7 +155,12 @@ def test_garbled_toml_raises(tmp_path):
     ("[capacitance]\nslew = 0.05", "[capacitance]\nslew = -0.05", "capacitance.slew = -0.05 is out of range"),
     ("lead = 0.1", "lead = true", "transient.lead must be a number"),
     ("lead = 0.1", "lead = false", "transient.lead must be a number"),
-    ("half_period = 100.0", "half_period = -100.0", "transient.half_period = -100.0 is out of range"),
+    ("wait = 30.0", "wait = -30.0", "transient.wait = -30.0 is out of range"),
+    ("wait = 30.0\n", "", "transient.wait must be a number"),
+    ("store = 100.0", "store = 0.0", "flop.store = 0.0 is out of range"),
+    ("stride = 2", "stride = 1", "sides.stride = 1 thins nothing; it must be 2 or more"),
+    ("stride = 2", "stride = 0", "sides.stride = 0 is out of range"),
+    ("stride = 2", "stride = 2.5", "sides.stride must be a whole number"),
     ("settle = 0.01", "settle = 0.5", "transient.settle = 0.5 is out of range"),
     ("settle = 0.01", "settle = 0.0", "transient.settle = 0.0 is out of range"),
     ("percent = 5.0", "percent = 100.0", "between.percent = 100.0 is out of range"),
@@ -149,8 +168,9 @@ def test_garbled_toml_raises(tmp_path):
     ("ps = 2.0\n", "", "between.ps must be a number"),
 
     # specify point
-    ("[specify]\nslew = 0.1", "[specify]\nslew = 0.12", "specify.slew must be one of grid.slews"),
-    ("[specify]\nslew = 0.1", "[specify]\nslew = 3.3", "specify.slew must be one of grid.slews"),
+    ("[specify]\nslew = 0.1", "[specify]\nslew = 0.12", "specify.slew must be one of slews.inv_1"),
+    ("[specify]\nslew = 0.1", "[specify]\nslew = 3.3", "specify.slew must be one of slews.inv_1"),
+    (MUX_SLEWS, "mux2_1 = [0.02, 0.2, 0.45, 0.9, 1.6, 2.6, 3.2]", "specify.slew must be one of slews.mux2_1"),
     ("load = 10.0", "load = 11.0", "specify.load must be one of loads.inv_1"),
     ("load = 10.0", "load = 0.0", "specify.load = 0.0 is out of range"),
 
@@ -162,8 +182,8 @@ def test_garbled_toml_raises(tmp_path):
     ("max_points = 50000\n", "", "transient.max_points must be a whole number"),
 
     # transient window
-    ("max_step = 1.0", "max_step = 100.0", "transient.max_step must be shorter than transient.half_period"),
-    ("max_step = 1.0", "max_step = 150.0", "transient.max_step must be shorter than transient.half_period"),
+    ("max_step = 1.0", "max_step = 30.0", "transient.max_step must be shorter than transient.wait"),
+    ("max_step = 1.0", "max_step = 45.0", "transient.max_step must be shorter than transient.wait"),
     ("window = 20.0", "window = 0.0", "flop.window = 0.0 is out of range"),
     ("window = 20.0\n", "", "flop.window must be a number"),
 
@@ -172,11 +192,11 @@ def test_garbled_toml_raises(tmp_path):
     (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.02, 0.3, 1.0, 3.2]", "constraint.slews must hold exactly three"),
     (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.02, 3.0, 0.3]", "constraint.slews must rise"),
     (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.05, 0.3, 3.2]",
-     "constraint.slews must run from the first to the last of grid.slews"),
+     "constraint.slews must run from the first to the last of the cells' slews"),
     (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.02, 0.3, 2.6]",
-     "constraint.slews must run from the first to the last of grid.slews"),
+     "constraint.slews must run from the first to the last of the cells' slews"),
     (CONSTRAINT_SLEWS, "[constraint]\nslews = [0.02, 0.3, 3.3]",
-     "constraint.slews must run from the first to the last of grid.slews"),
+     "constraint.slews must run from the first to the last of the cells' slews"),
     (CONSTRAINT_SLEWS, '[constraint]\nslews = [0.02, "0.3", 3.2]', "constraint.slews holds '0.3'"),
     (CONSTRAINT_SLEWS, "[constraint]", "constraint.slews needs at least two values"),
     (PULSE_SLEWS, "[pulse]\nslews = [0.02, 0.3]", "pulse.slews must hold exactly three values"),
@@ -214,7 +234,8 @@ def test_bad_entry_raises(tmp_path, old, new, message):
 
 
 def test_loads_with_a_second_cell_checks_the_specify_load(tmp_path):
-    path = edited(tmp_path, "inv_1 = [", "nokit_cell = [1.0, 2.0]\ninv_1 = [")
+    path = edited(tmp_path, "[loads]\ninv_1 = [", "[loads]\nnokit_cell = [1.0, 2.0]\ninv_1 = [")
+    path.write_text(path.read_text().replace("[slews]\n", "[slews]\nnokit_cell = [0.02, 0.1, 3.2]\n"))
     with pytest.raises(SettingsError, match="specify.load must be one of loads.nokit_cell"):
         settings.load(path)
 
@@ -230,7 +251,8 @@ def test_section_that_is_no_table_raises(tmp_path):
 
 @pytest.mark.parametrize("old, new, read, value", [
     ("settle = 0.01", "settle = 0.4999", lambda loaded: loaded.settle, 0.4999),
-    ("max_step = 1.0", "max_step = 99.9", lambda loaded: loaded.max_step, 99.9e-9),
+    ("max_step = 1.0", "max_step = 29.9", lambda loaded: loaded.max_step, 29.9e-9),
+    ("stride = 2", "stride = 3", lambda loaded: loaded.side_stride, 3),
     ("input = 0.5", "input = 0.999", lambda loaded: loaded.thresholds["input"], 0.999),
     ("output = 0.5", "output = 0.001", lambda loaded: loaded.thresholds["output"], 0.001),
     ("slew_lower = 0.2", "slew_lower = 0.799", lambda loaded: loaded.thresholds["slew_lower"], 0.799),

@@ -6,8 +6,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from oxscan import logic, sizing
-from oxscan.char import common, measure, sequential
+from oxscan import sizing
+from oxscan.char import measure, sequential
 from oxscan.char.common import CharError
 from oxscan.char.sequential import HOLD_LIKE, SETUP_LIKE
 
@@ -188,50 +188,38 @@ def test_push_out_just_past_its_limit(settings, time_values, rising, share, pass
 
 # worst over side states and the slowest state of the clock arc
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_worst_side_state_in_either_order(order):
-    first = np.array([[0.9, 1.0], [1.2, -0.3]]) * NS
-    second = np.array([[0.95, 0.8], [1.1, -0.2]]) * NS
-    values = dict([(((("D", 0),), first)), ((("D", 1),), second)][::1 if order == 0 else -1])
-    found = sequential.worst(values, "sdff_1 SE setup rise at tt_025C_3v30")
-    np.testing.assert_allclose(found, np.array([[0.95, 1.0], [1.2, -0.2]]) * NS)
+# first guesses of a search
+
+def test_guess_takes_the_plane_through_three_neighbours():
+    table = np.full((3, 3), np.nan)
+    table[1, 0], table[1, 1], table[2, 0] = 1516.0, 1591.0, 1014.0
+    assert sequential.start_value(table, (2, 1)) == pytest.approx(1089.0)
 
 
-def test_worst_refuses_a_missing_value():
-    values = {(("D", 0),): np.array([1.0, np.nan]), (("D", 1),): np.array([1.0, 2.0])}
-    with pytest.raises(CharError, match="^sdff_1 CLK high pulse: side D=0 has a value that is no finite number"):
-        sequential.worst(values, "sdff_1 CLK high pulse")
+def test_guess_moves_a_neighbour_by_the_step_of_the_other_edge():
+    table, guide = np.full((3, 3), np.nan), np.full((3, 3), np.nan)
+    table[1, 0] = 1500.0
+    guide[1, 0], guide[2, 0] = 1600.0, 1100.0
+    assert sequential.start_value(table, (2, 0), [guide]) == pytest.approx(1000.0)
 
 
-def test_worst_of_nothing_fails():
-    with pytest.raises(CharError, match="no side state was searched"):
-        sequential.worst({}, "sdff_1 D hold rise")
+def test_guess_takes_the_mean_of_the_neighbours_without_a_guide():
+    table = np.full((3, 3), np.nan)
+    table[0, 0], table[2, 0] = 1.0, 3.0
+    assert sequential.start_value(table, (1, 0)) == 2.0
 
 
-@pytest.mark.parametrize("delays", [(1.31e-9, 1.30e-9), (1.30e-9, 1.31e-9)])
-def test_clock_arc_takes_the_slower_state(cell, delays):
-    states = [state for state in sequential.clock_states(cell) if state.master == 1][:2]
-    arc = logic.Arc("CLK", "Q", "non_unate", tuple(state.levels for state in sequential.clock_states(cell)))
-    measured = {f"t{common.side_name(state.levels)}_0_0": ({}, {}) for state in sequential.clock_states(cell)}
-    for state, delay in zip(states, delays):
-        measured[f"t{common.side_name(state.levels)}_0_0"] = ({("Q", "rise", "rise"): (delay, 2e-10, 1e-13)},
-                                                                    {})
-    print(f"test: CLK to Q rise with delays {delays}")
-    assert common.pick(measured, "t", arc, "Q", "rise", 0, 0)[0] == max(delays)
-    assert common.pick(measured, "t", arc, "Q", "fall", 0, 0) is None
+def test_guess_takes_the_nearest_value_where_no_neighbour_is_known():
+    table = np.full((3, 3), np.nan)
+    table[0, 0], table[2, 2] = 1.0, 3.0
+    assert sequential.start_value(table, (2, 1)) == 3.0
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_midpoint_state_is_the_one_slowest_most_often(order):
-    delays = {"a": [1.0, 2.0, 3.0], "b": [1.1, 1.9, 3.1]}
-    if order:
-        delays = dict(reversed(list(delays.items())))
-    assert sequential.most_often_slowest(delays, "sdff_1 CLK to Q rise") == ("b", 2)
-
-
-def test_midpoint_state_refuses_a_missing_delay():
-    with pytest.raises(measure.MeasureError, match="has no finite delay"):
-        sequential.most_often_slowest({"a": [1.0, float("nan")], "b": [1.0, 2.0]}, "sdff_1 CLK to Q rise")
+def test_guess_falls_back_on_the_guide_and_then_on_nothing():
+    table, guide = np.full(3, np.nan), np.full(3, np.nan)
+    guide[1] = 5.0
+    assert sequential.start_value(table, (1,), [guide]) == 5.0
+    assert sequential.start_value(table, (1,)) is None
 
 
 # states and waveforms
@@ -284,3 +272,53 @@ def test_place_starts_at_the_lead(settings):
 def test_pwl_text_never_repeats_a_time():
     text = sequential.pwl([(0.0, 0.0), (1e-9, 0.0), (1e-9 + 1e-22, 0.0), (2e-9, 3.3)])
     assert text == "0 0 1e-09 0 2e-09 3.3"
+
+
+# the worst limit over side states
+
+class Limits:
+    """Side states with a known limit at each point, where a probe captures at or above the limit."""
+
+    def __init__(self, limits):
+        self.limits, self.searched, self.probed = limits, [], []
+
+    def search_at(self, run, point, guess):
+        self.searched.append((run, point))
+        return self.limits[run][point]
+
+    def captures_at(self, run, point, value):
+        self.probed.append((run, point))
+        return value >= self.limits[run][point]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_table_takes_the_greatest_limit_in_either_order(order):
+    limits = {"a": np.array([1.0, 2.0, 3.0]), "b": np.array([1.5, 1.0, 3.5])}
+    runs = list(limits)[::1 if order == 0 else -1]
+    found = Limits(limits)
+    table = sequential.worst_table(runs, found.search_at, found.captures_at, (3,), "sdff_1 CLK high pulse",
+                                   lambda line: print(f"test: {line}"), str)
+    np.testing.assert_allclose(table, [1.5, 2.0, 3.5])
+
+
+def test_worst_table_searches_another_state_only_where_it_fails():
+    # other fails at the limit of first at (0, 1) and goes first from then on, until first fails at (1, 1)
+    found = Limits({"first": np.array([[1.0, 2.0], [3.0, 4.0]]), "other": np.array([[0.5, 2.5], [3.0, 3.9]])})
+    table = sequential.worst_table(["first", "other"], found.search_at, found.captures_at, (2, 2),
+                                   "sdff_1 D setup rise", lambda line: None, str)
+    np.testing.assert_allclose(table, [[1.0, 2.5], [3.0, 4.0]])
+    assert found.searched == [("first", (0, 0)), ("first", (0, 1)), ("other", (0, 1)), ("other", (1, 0)),
+                              ("other", (1, 1)), ("first", (1, 1))]
+    assert found.probed == [("other", (0, 0)), ("other", (0, 1)), ("first", (1, 0)), ("first", (1, 1))]
+
+
+def test_worst_table_refuses_a_limit_that_is_no_number():
+    found = Limits({"first": np.array([1.0, np.nan])})
+    with pytest.raises(CharError, match="sdff_1 D hold fall: a limit is no finite number"):
+        sequential.worst_table(["first"], found.search_at, found.captures_at, (2,), "sdff_1 D hold fall",
+                               lambda line: None, str)
+
+
+def test_worst_table_of_no_state_fails():
+    with pytest.raises(CharError, match="no side state was searched"):
+        sequential.worst_table([], None, None, (3,), "sdff_1 D hold rise", lambda line: None, str)

@@ -37,8 +37,8 @@ def edges(point, settings):
     """Times at which the pin crosses its input threshold, rising and then falling, and the end of the run."""
     length = ramp(point.slew, settings)
     rise = settings.lead + length * settings.thresholds["input"]
-    fall = rise + settings.half_period
-    return rise, fall, fall + settings.half_period
+    fall = rise + settings.wait
+    return rise, fall, fall + settings.wait
 
 
 def pulse(point, vdd, settings):
@@ -48,6 +48,14 @@ def pulse(point, vdd, settings):
     before, after = settings.thresholds["input"] * length, (1 - settings.thresholds["input"]) * length
     pairs = [(0, 0), (rise - before, 0), (rise + after, vdd), (fall - after, vdd), (fall + before, 0), (end, 0)]
     return pwl_text(pairs)
+
+
+def edge(slew, rising, vdd, settings):
+    """PWL points of one input ramp at the lead, and the end of its run after the wait."""
+    length = ramp(slew, settings)
+    start, end = settings.lead, settings.lead + length + settings.wait
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return pwl_text([(0, low), (start, low), (start + length, high), (end, high)]), end
 
 
 def pwl_text(pairs):

@@ -13,7 +13,7 @@ def characterise(cells, corners, settings, options, models="subset", extracted=E
                  log=print):
     """Characterise every cell at every corner in one pool of ngspice runs; returns {(cell, corner): CellResult}."""
     # write every deck, and plan the flip-flops' sessions
-    plans = [combinational.plan(cell, corner, settings, options, models, extracted, out)
+    plans = [combinational.plan(cell, corner, settings, options, models, extracted, out, log)
              for corner in corners for cell in cells if not cell.flop]
     flops = [sequential.plan(cell, corner, settings, options, models, extracted, out, log)
              for corner in corners for cell in cells if cell.flop]
@@ -23,15 +23,18 @@ def characterise(cells, corners, settings, options, models="subset", extracted=E
         tasks[f"{one.cell.name}/{one.corner.name}/leakage"] = functools.partial(
             sequential.flop_leakage, one.cell, one.corner, one.netlist, settings, options, models,
             one.folder / "leakage", benches.GENERATOR, log)
-    decks = {name: deck for one in plans for name, deck in one.decks.items()}
-    tasks |= {name: functools.partial(spice.run, name, folder, text, log) for name, (folder, text) in decks.items()}
+    for one in plans:
+        tasks |= one.tasks
     log(f"{len(tasks)} decks and sessions for {len(cells)} cells at {len(corners)} corners, {spice.workers()} at a "
         f"time, {models} models")
 
-    # run them side by side, the flip-flops' long sessions first
+    # run them side by side, the flip-flops' long sessions first, and time each one
     start = time.monotonic()
-    outputs = spice.run_tasks(tasks)
-    log(f"ngspice runs took {time.monotonic() - start:.1f} s")
+    seconds = {}
+    outputs = spice.run_tasks({name: functools.partial(timed, task, seconds, name) for name, task in tasks.items()})
+    log(f"ngspice runs took {time.monotonic() - start:.1f} s on {spice.workers()} cores")
+    for (cell, corner), total in cost(seconds).items():
+        log(f"cost of {cell} at {corner}: {total:.1f} CPU s")
 
     # read back each cell's tables and leakage
     results = {}
@@ -51,3 +54,22 @@ def characterise(cells, corners, settings, options, models="subset", extracted=E
                     f"points {share:.0%} of the bound")
         results[cell.name, corner.name] = result
     return results
+
+
+def timed(task, seconds, name):
+    """Run one task and keep its run time, which is its CPU time, since each task runs one single-threaded ngspice."""
+    start = time.monotonic()
+    found = task()
+    seconds[name] = time.monotonic() - start
+    return found
+
+
+def cost(seconds):
+    """{(cell, corner): CPU seconds} summed over the tasks, which are named CELL/CORNER/JOB."""
+    totals = {}
+    for name, value in seconds.items():
+        parts = name.split("/")
+        if len(parts) < 3:
+            raise CharError(f"task {name} is not named CELL/CORNER/JOB")
+        totals[parts[0], parts[1]] = totals.get((parts[0], parts[1]), 0.0) + value
+    return dict(sorted(totals.items()))

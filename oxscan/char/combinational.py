@@ -1,145 +1,184 @@
 """Combinational characterisation"""
 
-import itertools
+import functools
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import numpy as np
 
 from oxscan import logic, spice
 from oxscan.char import benches, measure
 from oxscan.char.benches import POWERED, Point
-from oxscan.char.common import (CHAR_DIR, EDGES, EXTRACTED_DIR, ArcTables, CellResult, CharError, check_between,
-                                every_state, halves, midpoints, netlist_path, pick, read_leakage, side_name,
-                                side_states)
+from oxscan.char.common import (CHAR_DIR, EDGES, EXTRACTED_DIR, ArcTables, CellResult, CharError, capacitance,
+                                edge_tables, every_state, netlist_path, read_leakage, side_name, side_states)
+from oxscan.netlist import PREFIX
 
 
 @dataclass
 class Plan:
-    """The decks of one cell at one corner, and how to read them back."""
+    """The tasks of one cell at one corner: a session for each input pin and a deck for leakage."""
 
     cell: object
     corner: object
     folder: Path
     settings: object
-    decks: dict = field(default_factory=dict)        # name: (folder, text)
-    points: dict = field(default_factory=dict)       # pin: [Point]
+    netlist: Path
+    tasks: dict = field(default_factory=dict)        # name: callable
     states: list = field(default_factory=list)
 
 
-def plan(cell, corner, settings, options, models="subset", extracted=EXTRACTED_DIR, out=CHAR_DIR):
-    """Write the decks of one cell at one corner: one for each input pin and one for leakage."""
+def plan(cell, corner, settings, options, models="subset", extracted=EXTRACTED_DIR, out=CHAR_DIR, log=print):
+    """The tasks of one cell at one corner."""
     netlist = netlist_path(cell, extracted)
     folder = Path(out) / cell.name / corner.name
-    result = Plan(cell, corner, folder, settings)
-    loads = settings.cell_loads(cell.name)
-    arcs = logic.arcs(cell.inputs, cell.functions)
+    result = Plan(cell, corner, folder, settings, netlist)
     for pin in cell.inputs:
-        sensitive = sorted({side for (name, _), arc in arcs.items() if name == pin for side in arc.sides})
-        points = []
-        for side in sensitive:
-            points += [Point(f"t{side_name(side)}_{i}_{j}", side, slew, load)
-                       for (i, slew), (j, load) in itertools.product(enumerate(settings.slews), enumerate(loads))]
-            points += [Point(f"b{side_name(side)}_{i}_{j}", side, slew, load)
-                       for (i, slew), (j, load) in itertools.product(enumerate(midpoints(settings.slews)),
-                                                                     enumerate(midpoints(loads)))]
-        points += [Point(f"c{side_name(side)}", side, settings.capacitance_slew, loads[0])
-                   for side in side_states(cell, pin)]
-        result.points[pin] = points
-        text = benches.timing_deck(cell, corner, pin, points, netlist, options, settings, models)
-        result.decks[f"{cell.name}/{corner.name}/{pin}"] = (folder / pin, text)
+        result.tasks[f"{cell.name}/{corner.name}/{pin}"] = functools.partial(pin_job, result, pin, options, models,
+                                                                             log)
     result.states = every_state(cell)
     text = benches.leakage_deck(cell, corner, result.states, netlist, f"{options} {settings.dc_options}", models)
-    result.decks[f"{cell.name}/{corner.name}/leakage"] = (folder / "leakage", text)
+    name = f"{cell.name}/{corner.name}/leakage"
+    result.tasks[name] = functools.partial(spice.run, name, folder / "leakage", text, log)
     return result
 
 
-def read_point(plan_, pin, point):
-    """{(output, output edge, input edge): (delay, slew, energy)} and the input charge of each input edge."""
-    cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
+def runs_of(cell, pin, output, out_edge, sides):
+    """(side, input edge) of every run of pin that moves output in the direction out_edge."""
+    tree = logic.parse(cell.functions[output])
+    found = []
+    for side in sides:
+        for in_edge in EDGES:
+            rising = in_edge == "rise"
+            before = logic.evaluate(tree, dict(side) | {pin: int(not rising)})
+            after = logic.evaluate(tree, dict(side) | {pin: int(rising)})
+            if before != after and ("rise" if after else "fall") == out_edge:
+                found.append((side, in_edge))
+    return found
+
+
+def run_name(run):
+    side, in_edge = run
+    return f"{in_edge[0]}{side_name(side)}"
+
+
+def read_edge(cell, corner, settings, pin, run, table, slew, load):
+    """{(output, output edge): (delay, slew, energy)} of one run's waveforms, each output checked where it settles."""
     vdd = corner.vdd
-    deck = f"{cell.name} {pin} at {corner.name}"
-    columns = benches.columns(cell, pin)
-    table = spice.read_table(plan_.folder / pin / f"{point.name}.txt", columns, deck)
-    trees = {output: logic.parse(text) for output, text in cell.functions.items()}
-    where = (f"at {corner.name}, slew {point.slew * 1e9:.4g} ns, load {point.load * 1e15:.4g} fF, "
-             f"side {point.side or 'none'}")
-    found, charges = {}, {}
-    for edge, half in halves(table, point, settings).items():
-        # measure the input's charge and the supplies' energy over this half
-        rising = edge == "rise"
-        levels = dict(point.side) | {pin: int(rising)}
-        source = half[f"v({benches.node(pin)})"]
-        measure.settled(source, vdd if rising else 0.0, vdd, f"{cell.name} {pin} {edge} {where} (input)",
-                        settings.settle)
-        charges[edge] = measure.charge(half["time"], half[f"i(v_{benches.node(pin)})"])
-        supplied = sum(measure.charge(half["time"], half[f"i(v_{benches.node(supply)})"]) for supply in POWERED) * vdd
+    side, in_edge = run
+    rising = in_edge == "rise"
+    where = f"at {corner.name}, slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF, side {side or 'none'}"
 
-        # measure each output that the edge moves
-        for output, tree in trees.items():
-            after = logic.evaluate(tree, levels)
-            before = logic.evaluate(tree, dict(point.side) | {pin: int(not rising)})
-            sink = half[f"v({benches.node(output)})"]
-            arc = f"{cell.name} {pin} {edge} to {output} {where}"
-            measure.settled(sink, vdd if after else 0.0, vdd, arc, settings.settle)
-            if after == before:
-                continue
-            out_edge = "rise" if after else "fall"
-            delay = measure.delay(half["time"], source, sink, vdd, rising, bool(after), arc, settings.thresholds)
-            slew = measure.slew(half["time"], sink, vdd, bool(after), arc, settings.thresholds)
-            energy = supplied - (point.load * vdd * vdd if after else 0.0)
-            found[output, out_edge, edge] = (delay, slew, energy)
-    return found, charges
+    # measure the input and the supplies' energy
+    source = table[f"v({benches.node(pin)})"]
+    measure.settled(source, vdd if rising else 0.0, vdd, f"{cell.name} {pin} {in_edge} {where} (input)",
+                    settings.settle)
+    supplied = sum(measure.charge(table["time"], table[f"i(v_{benches.node(supply)})"]) for supply in POWERED) * vdd
 
-
-def read_timing(plan_, pin, arcs):
-    """The tables of every arc from this pin, each at its slowest side state, and the pin's capacitance."""
-    cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
-    loads = settings.cell_loads(cell.name)
-    shape = (len(settings.slews), len(loads))
-    measured = {point.name: read_point(plan_, pin, point) for point in plan_.points[pin]}
-    results = []
-    for (name, output), arc in arcs.items():
-        if name != pin:
+    # measure each output that the edge moves
+    found = {}
+    for output, text in cell.functions.items():
+        tree = logic.parse(text)
+        after = logic.evaluate(tree, dict(side) | {pin: int(rising)})
+        before = logic.evaluate(tree, dict(side) | {pin: int(not rising)})
+        sink = table[f"v({benches.node(output)})"]
+        arc = f"{cell.name} {pin} {in_edge} to {output} {where}"
+        measure.settled(sink, vdd if after else 0.0, vdd, arc, settings.settle)
+        if after == before:
             continue
-        tables = ArcTables(pin, output, arc.sense)
-        for out_edge in EDGES:
-            grids = {kind: np.full(shape, np.nan) for kind in ("delay", "transition", "energy")}
-            for i, j in itertools.product(range(shape[0]), range(shape[1])):
-                chosen = pick(measured, "t", arc, output, out_edge, i, j)
-                if chosen is None:
-                    break
-                grids["delay"][i, j], grids["transition"][i, j], grids["energy"][i, j] = chosen
-            if np.isnan(grids["delay"]).all():
-                continue
-            if np.isnan(grids["delay"]).any():
-                raise CharError(f"{cell.name} {pin} to {output} {out_edge} at {corner.name}: the table has holes")
-            tables.delay[out_edge] = grids["delay"]
-            tables.transition[out_edge] = grids["transition"]
-            tables.energy[out_edge] = grids["energy"]
-            tables.between[out_edge] = check_between(plan_, measured, arc, output, out_edge, grids)
-        results.append(tables)
+        delay = measure.delay(table["time"], source, sink, vdd, rising, bool(after), arc, settings.thresholds)
+        slew_out = measure.slew(table["time"], sink, vdd, bool(after), arc, settings.thresholds)
+        found[output, "rise" if after else "fall"] = (delay, slew_out, supplied - (load * vdd * vdd if after else 0.0))
+    return found
 
-    # average the pin capacitance over side states
-    rises, falls = [], []
-    for point in plan_.points[pin]:
-        if point.name.startswith("c"):
-            charges = measured[point.name][1]
-            rises.append(charges["rise"] / corner.vdd)
-            falls.append(-charges["fall"] / corner.vdd)
-    capacitance = (float(np.mean(rises)), float(np.mean(falls)))
-    if not all(value > 0 for value in capacitance):
-        raise CharError(f"{cell.name} {pin} at {corner.name}: pin capacitance {capacitance} is not positive")
+
+class PinBench:
+    """One ngspice session on a cell at one corner, in which each run moves one input pin."""
+
+    def __init__(self, plan_, pin, options, models, log):
+        cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
+        self.cell, self.corner, self.settings, self.pin, self.log = cell, corner, settings, pin, log
+        self.name = f"{cell.name} {pin} at {corner.name}"
+        self.folder = plan_.folder / pin
+        self.columns = benches.columns(cell, pin)
+        self.found = {}
+        lines = benches.fixture(cell, corner, f"{PREFIX}{cell.name} {pin} at {corner.name}", plan_.netlist,
+                                f"{options} {settings.options}", models)
+        self.session = spice.Session(self.name, self.folder, "\n".join(lines + [".end"]) + "\n", log,
+                                     ["set wr_singlescale", "set wr_vecnames", f"stop after {settings.max_points}"])
+
+    def transient(self, label, waves, load, end):
+        """Run one transient with the given input waves up to end; returns its waveforms."""
+        self.session.send(benches.transient(self.cell, label, waves, load, end, self.columns, self.settings))
+        return spice.read_table(self.folder / f"{label}.txt", self.columns, self.name)
+
+    def edge(self, run, name, slew, load):
+        """{(output, output edge): (delay, slew, energy)} of one input edge from a side state."""
+        key = (run, name)
+        if key not in self.found:
+            side, in_edge = run
+            vdd = self.corner.vdd
+            ramp, end = benches.edge(slew, in_edge == "rise", vdd, self.settings)
+            waves = {other: ramp if other == self.pin else benches.held(dict(side)[other], vdd)
+                     for other in self.cell.inputs}
+            table = self.transient(f"{run_name(run)}_{name}", waves, load, end)
+            self.found[key] = read_edge(self.cell, self.corner, self.settings, self.pin, run, table, slew, load)
+        return self.found[key]
+
+    def capacitance(self):
+        """(rise, fall) of the pin in F, the mean over every state of the other inputs."""
+        cell, settings, pin, vdd = self.cell, self.settings, self.pin, self.corner.vdd
+        load = settings.cell_loads(cell.name)[0]
+        runs = []
+        for side in side_states(cell, pin):
+            point = Point(f"c{side_name(side)}", side, settings.capacitance_slew, load)
+            waves = {other: benches.pulse(point, vdd, settings) if other == pin else benches.held(dict(side)[other], vdd)
+                     for other in cell.inputs}
+            runs.append((point, self.transient(point.name, waves, load, benches.edges(point, settings)[2])))
+        return capacitance(cell, self.corner, settings, pin, runs)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        return self.session.__exit__(kind, error, trace)
+
+
+def pin_job(plan_, pin, options, models, log):
+    """The tables of every arc from one pin, and the pin's capacitance."""
+    cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
+    slews, loads = settings.cell_slews(cell.name), settings.cell_loads(cell.name)
+    results = []
+    with PinBench(plan_, pin, options, models, log) as bench:
+        for (name, output), arc in logic.arcs(cell.inputs, cell.functions).items():
+            if name != pin:
+                continue
+            tables = ArcTables(pin, output, arc.sense)
+            for out_edge in EDGES:
+                runs = runs_of(cell, pin, output, out_edge, arc.sides)
+                if not runs:
+                    continue
+                what = f"{cell.name} {pin} to {output} {out_edge} at {corner.name}"
+
+                def measure_at(run, name, slew, load, output=output, out_edge=out_edge, what=what):
+                    found = bench.edge(run, name, slew, load)
+                    if (output, out_edge) not in found:
+                        raise CharError(f"{what}: run {run_name(run)} at {name} does not move {output}")
+                    return found[output, out_edge]
+
+                edge = edge_tables(runs, measure_at, slews, loads, settings, what)
+                tables.delay[out_edge], tables.transition[out_edge] = edge.delay, edge.transition
+                tables.energy[out_edge], tables.between[out_edge] = edge.energy, edge.between
+                log(f"{what}: {run_name(edge.chosen)} covers the full grid, slowest at {edge.wins} subgrid points, "
+                    f"and the other runs raise {edge.raised} entries")
+            results.append(tables)
+        capacitance = bench.capacitance()
     return results, capacitance
 
 
 def read(plan_, outputs):
-    """The CellResult of one cell at one corner from the outputs of its decks."""
+    """The CellResult of one cell at one corner from the outputs of its tasks."""
     cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
-    result = CellResult(cell, corner, settings.slews, settings.cell_loads(cell.name))
-    arcs = logic.arcs(cell.inputs, cell.functions)
+    result = CellResult(cell, corner, settings.cell_slews(cell.name), settings.cell_loads(cell.name))
     for pin in cell.inputs:
-        tables, capacitance = read_timing(plan_, pin, arcs)
+        tables, capacitance = outputs[f"{cell.name}/{corner.name}/{pin}"]
         result.arcs += tables
         result.capacitance[pin] = capacitance
     result.leakage = read_leakage(cell, corner, plan_.states, outputs[f"{cell.name}/{corner.name}/leakage"])

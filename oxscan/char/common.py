@@ -1,9 +1,13 @@
 """Characterisation results and shared measures"""
 
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
+from scipy import interpolate
 
 from oxscan import logic, spice, tech
 from oxscan.char import benches, measure
@@ -116,49 +120,177 @@ def halves(table, point, settings):
             "fall": {key: values[second] for key, values in table.items()}}
 
 
-def pick(measured, prefix, arc, output, out_edge, i, j):
-    """(delay, slew, energy) at one grid point, or None where no side state makes the edge.
+def capacitance(cell, corner, settings, pin, runs):
+    """(rise, fall) of one input in F from [(point, waveforms)] of input pulses, the mean over the runs."""
+    vdd = corner.vdd
+    rises, falls = [], []
+    for point, table in runs:
+        for edge, half in halves(table, point, settings).items():
+            rising = edge == "rise"
+            measure.settled(half[f"v({benches.node(pin)})"], vdd if rising else 0.0, vdd,
+                            f"{cell.name} {pin} {edge} at {corner.name}, side {point.side or 'none'} (input)",
+                            settings.settle)
+            charge = measure.charge(half["time"], half[f"i(v_{benches.node(pin)})"])
+            (rises if rising else falls).append(charge / vdd if rising else -charge / vdd)
+    if not rises or not falls:
+        raise CharError(f"{cell.name} {pin} at {corner.name}: no pulse was run for the pin capacitance")
+    found = (float(np.mean(rises)), float(np.mean(falls)))
+    if not all(value > 0 for value in found):
+        raise CharError(f"{cell.name} {pin} at {corner.name}: pin capacitance {found} is not positive")
+    return found
 
-    Delay and energy are the slowest side state's. The slew is the greatest over the side states, because the
-    slowest state can change between grid points, and its own slew would then step where the delay only bends.
+
+# side states thinned on a subgrid
+
+def bound(value, settings):
+    """The bound between grid points: a share of the value, or the floor."""
+    return max(settings.between_fraction * abs(value), settings.between_floor)
+
+
+def subgrid(count, stride):
+    """Every stride-th index of an axis of count points, with the last one."""
+    indices = list(range(0, count, stride))
+    if indices[-1] != count - 1:
+        indices.append(count - 1)
+    return indices
+
+
+def most_often_slowest(values, what):
+    """The run of {run: [value at each point]} that is greatest at the most points, and at how many."""
+    runs = list(values)
+    wins = dict.fromkeys(runs, 0)
+    for column in zip(*values.values()):
+        wins[measure.slowest(dict(zip(runs, column)), what)] += 1
+    chosen = max(runs, key=lambda run: wins[run])
+    return chosen, wins[chosen]
+
+
+def left_out(chosen, other, settings):
+    """Whether a run lies below the chosen one by more than the bound at every point given."""
+    return all(high - low > bound(high, settings) for high, low in zip(chosen, other))
+
+
+class Thinned:
+    """The runs of one table over its side states, with all but one run on a subgrid.
+
+    Every run covers the subgrid, and the run that is greatest at the most subgrid points covers the full grid. An
+    entry is the greatest of that run's own value and every other run's value, measured on the subgrid and
+    interpolated from it elsewhere. A run is left out of the table only where it lies below the chosen one by more
+    than the bound at every subgrid point. The first value of a run decides, and the others follow it.
+
+    Leaving a run out of single cells of the subgrid made the tables step, because a point on the edge of two cells
+    took the slew of a run that the cell on one side had left out.
     """
-    candidates = {}
-    for side in arc.sides:
-        found = measured[f"{prefix}{side_name(side)}_{i}_{j}"][0]
-        for (name, edge, _), values in found.items():
-            if name == output and edge == out_edge:
-                candidates[side] = values
-    if not candidates:
-        return None
-    label = f"{arc.pin} to {output} {out_edge} at point {i} {j}"
-    worst = measure.slowest({side: values[0] for side, values in candidates.items()}, label)
-    widest = measure.slowest({side: values[1] for side, values in candidates.items()}, f"{label} slew")
-    delay, _, energy = candidates[worst]
-    return delay, candidates[widest][1], energy
+
+    def __init__(self, runs, measure_at, axes, settings, what):
+        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
+        self.what, self.settings = what, settings
+        if not runs:
+            raise CharError(f"{what}: no side state makes this edge")
+        shape = [len(axis) for axis in self.axes]
+        thin = len(runs) > 1
+        self.sub = [subgrid(count, settings.side_stride) if thin else list(range(count)) for count in shape]
+        coarse_points = list(itertools.product(*self.sub))
+        self.coarse = {run: {point: self._checked(measure_at(run, point), run, point) for point in coarse_points}
+                       for run in runs}
+        self.chosen, self.wins = most_often_slowest(
+            {run: [values[point][0] for point in coarse_points] for run, values in self.coarse.items()}, what)
+        self.others = [run for run in runs if run != self.chosen]
+        self.fine = {point: self.coarse[self.chosen].get(point) or self._checked(measure_at(self.chosen, point),
+                                                                                self.chosen, point)
+                     for point in itertools.product(*(range(count) for count in shape))}
+
+        # leave out the runs that lie far below everywhere
+        chosen = [self.coarse[self.chosen][point][0] for point in coarse_points]
+        self.others = [run for run in self.others
+                       if not left_out(chosen, [self.coarse[run][point][0] for point in coarse_points], settings)]
+
+    def _checked(self, values, run, point):
+        values = tuple(float(value) for value in values)
+        if not all(math.isfinite(value) for value in values):
+            raise CharError(f"{self.what}: run {run} gives {values} at point {point}, which is no finite value")
+        return values
+
+    def interpolated(self, run, at):
+        """A run's values interpolated from its subgrid at a point given by its axis values."""
+        axes = [axis[sub] for axis, sub in zip(self.axes, self.sub)]
+        shape = [len(sub) for sub in self.sub]
+        found = []
+        for field_index in range(len(self.fine[next(iter(self.fine))])):
+            grid = np.array([self.coarse[run][point][field_index] for point in itertools.product(*self.sub)])
+            found.append(float(interpolate.interpn(axes, grid.reshape(shape), [at])[0]))
+        return tuple(found)
+
+    def entries(self, point, at, own):
+        """The chosen run's own values at a point, and every other run's, measured or interpolated."""
+        return [own] + [self.coarse[run][point] if point in self.coarse[run] else self.interpolated(run, at)
+                        for run in self.others]
+
+    def table(self):
+        """{point: composed values} over the full grid, and how many entries another run raised."""
+        composed, raised = {}, 0
+        for point, own in self.fine.items():
+            at = [axis[index] for axis, index in zip(self.axes, point)]
+            found = self.entries(point, at, own)
+            composed[point] = compose(found)
+            raised += composed[point][0] > own[0]
+        return composed, raised
 
 
-def check_between(plan_, measured, arc, output, out_edge, grids):
-    """Worst error of the tables between grid points, as a share of the bound; the build stops past the bound."""
-    cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
-    loads = settings.cell_loads(cell.name)
-    slews, middle_slews, middle_loads = settings.slews, midpoints(settings.slews), midpoints(loads)
+def compose(found):
+    """The greatest first value, the greatest second value and the third value of the run with the greatest first."""
+    greatest = max(found, key=lambda values: values[0])
+    if len(greatest) == 1:
+        return greatest
+    return (greatest[0], max(values[1] for values in found), *greatest[2:])
+
+
+@dataclass
+class EdgeTables:
+    """Delay, slew and energy of one output edge over the grid, from its thinned runs."""
+
+    delay: np.ndarray
+    transition: np.ndarray
+    energy: np.ndarray
+    between: float          # worst error between grid points, as a share of the bound
+    chosen: object
+    wins: int
+    raised: int
+
+
+def edge_tables(runs, measure_at, slews, loads, settings, what):
+    """Delay, slew and energy tables of one output edge, checked between grid points.
+
+    measure_at(run, name, slew, load) gives (delay, slew, energy) of one run at one point, with name t_i_j at a grid
+    point and b_i_j at the middle of a grid cell. The check between points simulates the chosen run at every middle
+    and takes the other runs there as the table does. The build stops where the table is off by more than the bound.
+    """
+    thinned = Thinned(runs, lambda run, point: measure_at(run, f"t_{point[0]}_{point[1]}", slews[point[0]],
+                                                          loads[point[1]]), (slews, loads), settings, what)
+    composed, raised = thinned.table()
+    shape = (len(slews), len(loads))
+    tables = [np.full(shape, np.nan) for _ in range(3)]
+    for point, values in composed.items():
+        for table, value in zip(tables, values):
+            table[point] = value
+
+    # check the table at the middle of every grid cell
     worst = 0.0
+    middle_slews, middle_loads = midpoints(slews), midpoints(loads)
     for i, j in itertools.product(range(len(middle_slews)), range(len(middle_loads))):
-        chosen = pick(measured, "b", arc, output, out_edge, i, j)
-        if chosen is None:
-            raise CharError(f"{cell.name} {arc.pin} to {output} {out_edge} at {corner.name}: "
-                            f"no side state makes the edge between points {i} and {i + 1}")
-        for kind, simulated in (("delay", chosen[0]), ("transition", chosen[1])):
-            table = measure.interpolate(slews, loads, grids[kind], middle_slews[i], middle_loads[j])
-            bound = max(settings.between_fraction * abs(simulated), settings.between_floor)
-            share = abs(table - simulated) / bound
+        own = thinned._checked(measure_at(thinned.chosen, f"b_{i}_{j}", middle_slews[i], middle_loads[j]),
+                               thinned.chosen, (i, j))
+        truth = compose(thinned.entries(None, [middle_slews[i], middle_loads[j]], own))
+        for kind, table, simulated in (("delay", tables[0], truth[0]), ("transition", tables[1], truth[1])):
+            value = measure.interpolate(slews, loads, table, middle_slews[i], middle_loads[j])
+            share = abs(value - simulated) / bound(simulated, settings)
             if share > 1:
                 raise CharError(
-                    f"{cell.name} {arc.pin} to {output} {out_edge} {kind} at {corner.name}: between points, at slew "
-                    f"{middle_slews[i] * 1e9:.4g} ns and load {middle_loads[j] * 1e15:.4g} fF, the table gives "
-                    f"{table * 1e12:.4g} ps and ngspice {simulated * 1e12:.4g} ps; the grid needs more points")
+                    f"{what} {kind}: between points, at slew {middle_slews[i] * 1e9:.4g} ns and load "
+                    f"{middle_loads[j] * 1e15:.4g} fF, the table gives {value * 1e12:.4g} ps and ngspice "
+                    f"{simulated * 1e12:.4g} ps; the grid needs more points")
             worst = max(worst, share)
-    return worst
+    return EdgeTables(*tables, worst, thinned.chosen, thinned.wins, raised)
 
 
 def read_leakage(cell, corner, states, text):

@@ -13,8 +13,8 @@ from oxscan import logic, spice
 from oxscan.char import benches, measure
 from oxscan.char.benches import POWERED, node
 from oxscan.char.common import (CHAR_DIR, EDGES, LEVEL_BAND, ArcTables, CellResult, CharError, ConstraintTables,
-                                check_between, flop_states, halves, kept_seeds, midpoints, near_rail, netlist_path,
-                                pick, read_leakage, side_name, side_states, stored_pin)
+                                capacitance, edge_tables, flop_states, kept_seeds, near_rail, netlist_path,
+                                read_leakage, side_name, side_states, stored_pin)
 from oxscan.netlist import PREFIX
 
 KINDS = ("setup", "hold")
@@ -49,7 +49,6 @@ class FlopPlan:
     settings: object
     netlist: Path
     tasks: dict = field(default_factory=dict)       # name: callable
-    clock_states: list = field(default_factory=list)
     points: dict = field(default_factory=dict)      # pin: [Point], for the capacitance decks
 
 
@@ -245,32 +244,37 @@ def search(probe, guess, span, sense, settings, arc, stride=None):
     return captured, failed, count
 
 
-def start_value(tables, table, i, j):
-    """A first guess at grid point i, j from the values already found, or None.
+def start_value(table, point, guides=()):
+    """A first guess at a point of table from the values already found, or None.
 
-    Another table's value at the same point comes first, since side states differ little. Then the plane through
-    the table's own neighbours, then its nearest neighbour.
+    The plane through three known neighbours comes first. Then a known neighbour moved by the step that a guide,
+    the table of the other edge, takes between the same two points, the mean of the known neighbours along each
+    axis, the nearest known value, and last a guide's own value at the point.
     """
-    for other in tables:
-        if other is not table and np.isfinite(other[i, j]):
-            return float(other[i, j])
-    if i > 0 and j > 0:
-        return float(table[i - 1, j] + table[i, j - 1] - table[i - 1, j - 1])
-    if i > 0:
-        return float(table[i - 1, j])
-    if j > 0:
-        return float(table[i, j - 1])
+    known = np.isfinite(table)
+    if table.ndim == 2 and point[0] > 0 and point[1] > 0:
+        i, j = point
+        if known[i - 1, j] and known[i, j - 1] and known[i - 1, j - 1]:
+            return float(table[i - 1, j] + table[i, j - 1] - table[i - 1, j - 1])
+    neighbours = []
+    for axis, step in itertools.product(range(table.ndim), (-1, 1)):
+        near = list(point)
+        near[axis] += step
+        if 0 <= near[axis] < table.shape[axis] and known[tuple(near)]:
+            neighbours.append(tuple(near))
+    for guide in guides:
+        for near in neighbours:
+            if np.isfinite(guide[point]) and np.isfinite(guide[near]):
+                return float(table[near] + guide[point] - guide[near])
+    if neighbours:
+        return float(np.mean([table[near] for near in neighbours]))
+    if known.any():
+        nearest = min(np.argwhere(known), key=lambda index: np.abs(index - np.array(point)).sum())
+        return float(table[tuple(nearest)])
+    for guide in guides:
+        if np.isfinite(guide[point]):
+            return float(guide[point])
     return None
-
-
-def worst(values, what):
-    """The greatest value at each grid point of {side: array}, which holds for every side."""
-    if not values:
-        raise CharError(f"{what}: no side state was searched")
-    for side, array in values.items():
-        if not np.isfinite(array).all():
-            raise CharError(f"{what}: side {describe(side)} has a value that is no finite number")
-    return np.max(np.stack(list(values.values())), axis=0)
 
 
 # one ngspice session
@@ -287,7 +291,7 @@ class Bench:
         cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
         self.cell, self.corner, self.settings, self.log = cell, corner, settings, log
         self.window = settings.flop_window if window is None else window
-        self.slew = settings.slews[0] if slew is None else slew
+        self.slew = settings.cell_slews(cell.name)[0] if slew is None else slew
         self.name = f"{cell.name} {job} at {corner.name}"
         self.folder = plan_.folder / job.replace(" ", "_")
         self.clock = cell.flop.clocked_on
@@ -407,10 +411,9 @@ def flop_leakage(cell, corner, netlist, settings, options, models="subset", fold
     folder = Path(folder) if folder else CHAR_DIR / cell.name / corner.name / "leakage"
     plan_ = FlopPlan(cell, corner, folder, settings, Path(netlist))
     outputs = []
-    # Store each state with the combinational cells' half period, which a gate of 4.89 um at 25 C needs, and with
-    # the middle slew of the constraint grid, because an edge of 20 ps after so long a wait stopped a transient of
-    # sdff_1 with "Timestep too small" at W = 0.63 um and 100 C.
-    with Bench("leakage", plan_, options, models, log, generator, settings.half_period,
+    # Store each state with the middle slew of the constraint grid, because an edge of 20 ps after so long a wait
+    # stopped a transient of sdff_1 with "Timestep too small" at W = 0.63 um and 100 C.
+    with Bench("leakage", plan_, options, models, log, generator, settings.store_wait,
                settings.constraint_slews[1]) as bench:
         for index, state in enumerate(states):
             levels = dict(state)
@@ -435,12 +438,7 @@ def deck_text(lines):
 # clock to Q
 
 def clock_to_q(bench, edge):
-    """{point name: ({(output, edge, 'rise'): (delay, slew, energy)}, {})} of the states that make one edge of Q.
-
-    Every state runs at every grid point. The midpoint of each cell of the grid runs only the state that is slowest at
-    the most grid points, since the states differ far less than the bound between points, and the midpoints are a
-    check of the grid and not of the states.
-    """
+    """EdgeTables of the clock to Q delay, slew and energy of one edge of Q, over the states that make it."""
     cell, corner, settings, clock, output = bench.cell, bench.corner, bench.settings, bench.clock, bench.output
     vdd, loads = corner.vdd, settings.cell_loads(cell.name)
     states = [state for state in clock_states(cell) if ("rise" if state.master else "fall") == edge]
@@ -448,8 +446,8 @@ def clock_to_q(bench, edge):
     rising = edge == "rise"
     probes = [f"v({node(clock)})", f"v({node(output)})"] + [f"i(v_{node(supply)})" for supply in POWERED]
 
-    def measured(state, name, slew, load):
-        table = bench.run(state, name, [(clock, 0.0, slew)], load, probes)
+    def measure_at(state, name, slew, load):
+        table = bench.run(state, f"{side_name(state.levels)}_{name}", [(clock, 0.0, slew)], load, probes)
         arc = (f"{cell.name} {clock} rise to {output} {edge} at {corner.name}, slew {slew / NS:.4g} ns, "
                f"load {load / FF:.4g} fF, side {describe(state.levels)}")
         time_values, source, sink = table["time"], table[probes[0]], table[probes[1]]
@@ -458,41 +456,13 @@ def clock_to_q(bench, edge):
         delay = measure.delay(time_values, source, sink, vdd, True, rising, arc, settings.thresholds)
         slew_out = measure.slew(time_values, sink, vdd, rising, arc, settings.thresholds)
         supplied = sum(measure.charge(time_values, table[probe]) for probe in probes[2:]) * vdd
-        return {(output, edge, "rise"): (delay, slew_out, supplied - (load * vdd * vdd if rising else 0.0))}, {}
+        return delay, slew_out, supplied - (load * vdd * vdd if rising else 0.0)
 
-    # run every state at every grid point
-    found = {}
-    for state in states:
-        side = side_name(state.levels)
-        for (i, slew), (j, load) in itertools.product(enumerate(settings.slews), enumerate(loads)):
-            found[f"t{side}_{i}_{j}"] = measured(state, f"t{side}_{i}_{j}", slew, load)
-        bench.log(f"{bench.name}: {len(settings.slews) * len(loads)} grid points from {describe(state.levels)}")
-
-    # run the midpoints in the state that is slowest at the most grid points
-    grid = list(itertools.product(range(len(settings.slews)), range(len(loads))))
-    delays = {state: [found[f"t{side_name(state.levels)}_{i}_{j}"][0][output, edge, "rise"][0]
-                      for i, j in grid] for state in states}
-    slowest, wins = most_often_slowest(delays, f"{bench.name}: {clock} to {output} {edge}")
-    for state in states:
-        side = side_name(state.levels)
-        for (i, slew), (j, load) in itertools.product(enumerate(midpoints(settings.slews)),
-                                                      enumerate(midpoints(loads))):
-            name = f"b{side}_{i}_{j}"
-            found[name] = measured(state, name, slew, load) if state == slowest else ({}, {})
-    bench.log(f"{bench.name}: midpoints from {describe(slowest.levels)}, the slowest state at {wins} of "
-              f"{len(grid)} grid points")
+    what = f"{cell.name} {clock} to {output} {edge} at {corner.name}"
+    found = edge_tables(states, measure_at, settings.cell_slews(cell.name), loads, settings, what)
+    bench.log(f"{what}: {describe(found.chosen.levels)} covers the full grid, slowest at {found.wins} subgrid points, "
+              f"and the other states raise {found.raised} entries")
     return found
-
-
-def most_often_slowest(delays, what):
-    """The state of {state: [delay at each grid point]} that is slowest at the most points, and at how many."""
-    states = list(delays)
-    wins = dict.fromkeys(states, 0)
-    for values in zip(*delays.values()):
-        chosen = measure.slowest(dict(zip(states, values)), what)
-        wins[chosen] += 1
-    slowest = max(states, key=lambda state: wins[state])
-    return slowest, wins[slowest]
 
 
 # setup, hold and pulse width
@@ -528,6 +498,13 @@ class Searches:
             return captures(delay, self.references[key], settings.push_out)
         return outcome
 
+    def captures(self, state, events, slew, rising, value):
+        """Whether the cell captures at one value of the search variable."""
+        probe = self.probe(state, events, slew, rising)
+        if not probe(self.safe):
+            return False
+        return probe(value)
+
     def run(self, state, events, slew, rising, arc, guess):
         """The limit at one grid point, searched from guess, or else from a share of the reference delay."""
         probe = self.probe(state, events, slew, rising)
@@ -541,59 +518,111 @@ class Searches:
         return captured, count
 
 
+def worst_table(runs, search_at, captures_at, shape, what, log, label, guides=()):
+    """The worst limit at each point of a table over its runs, as an array of the stated values.
+
+    At each point one run is searched, and every other run is probed once at its limit and searched only where it
+    fails there, because a run that captures at that value cannot raise the entry. The run found worst goes first at
+    the points that follow, since the worst run seldom changes between neighbours.
+    """
+    if not runs:
+        raise CharError(f"{what}: no side state was searched")
+    table = np.full(shape, np.nan)
+    own = {run: np.full(shape, np.nan) for run in runs}
+    order = list(runs)
+    searches = 0
+    for point in np.ndindex(*shape):
+        first = order[0]
+        guess = start_value(own[first], point, guides)
+        own[first][point] = value = search_at(first, point, start_value(table, point, guides) if guess is None
+                                              else guess)
+        searches += 1
+        for run in order[1:]:
+            if captures_at(run, point, value):
+                continue
+            own[run][point] = found = search_at(run, point, value)
+            searches += 1
+            value = max(value, found)
+            order.remove(run)
+            order.insert(0, run)
+        table[point] = value
+    if not np.isfinite(table).all():
+        raise CharError(f"{what}: a limit is no finite number")
+    log(f"{what}: {searches} searches at {table.size} points, {label(order[0])} worst at the last")
+    return table
+
+
 def constraints(bench, pin, kind):
-    """{(edge, side): 3 x 3 array in s} of one data pin's setup or hold, indexed by clock slew and data slew."""
+    """{edge: 3 x 3 array in s} of one data pin's setup or hold, indexed by clock slew and data slew.
+
+    Each entry is the worst of the pin's side states, and a setup is stated as the time before the clock edge.
+    """
     cell, corner, settings, clock = bench.cell, bench.corner, bench.settings, bench.clock
     slews = settings.constraint_slews
-    states = {(edge, side): race_state(cell, pin, kind, edge, side) for edge in EDGES for side in sides(cell, pin)}
-    bench.discover(list(states.values()))
+    sign = -1 if kind == "setup" else 1
     searches = Searches(bench, settings.constraint_range, SETUP_LIKE if kind == "setup" else HOLD_LIKE, 0.0)
-    offsets = {}
-    for (edge, side), state in states.items():
-        table = np.full((len(slews), len(slews)), np.nan)
-        same = [found for (other, _), found in offsets.items() if other == edge] + [table]
-        rest = [found for (other, _), found in offsets.items() if other != edge] + [table]
-        wanted = next_value(cell, dict(state.levels) | {pin: int(edge == "rise")}) if kind == "setup" else state.master
-        for (i, clock_slew), (j, data_slew) in itertools.product(enumerate(slews), enumerate(slews)):
+    tables = {}
+    for edge in EDGES:
+        states = {side: race_state(cell, pin, kind, edge, side) for side in sides(cell, pin)}
+        bench.discover(list(states.values()))
+
+        def probe(side, point, edge=edge, states=states):
+            state = states[side]
+            clock_slew, data_slew = slews[point[0]], slews[point[1]]
             arc = (f"{cell.name} {pin} {kind} {edge} at {corner.name}, {clock} slew {clock_slew / NS:.4g} ns, "
                    f"{pin} slew {data_slew / NS:.4g} ns, side {describe(side)}")
-            guess = start_value(same, table, i, j)
-            if guess is None:
-                guess = start_value(rest, table, i, j)
+            wanted = (next_value(cell, dict(state.levels) | {pin: int(edge == "rise")}) if kind == "setup"
+                      else state.master)
 
-            def events(offset, clock_slew=clock_slew, data_slew=data_slew):
+            def events(offset):
                 return [(clock, 0.0, clock_slew), (pin, offset, data_slew)]
 
-            table[i, j], count = searches.run(state, events, clock_slew, wanted == 1, arc, guess)
-            stated = -table[i, j] if kind == "setup" else table[i, j]
-            bench.log(f"{arc}: {stated / PS:.4g} ps after {count} probes")
-        offsets[edge, side] = table
-    return {key: -table if kind == "setup" else table for key, table in offsets.items()}
+            return state, events, clock_slew, wanted == 1, arc
+
+        def search_at(side, point, guess, probe=probe):
+            state, events, slew, rising, arc = probe(side, point)
+            offset, count = searches.run(state, events, slew, rising, arc, None if guess is None else sign * guess)
+            bench.log(f"{arc}: {sign * offset / PS:.4g} ps after {count} probes")
+            return sign * offset
+
+        def captures_at(side, point, value, probe=probe):
+            return searches.captures(*probe(side, point)[:4], sign * value)
+
+        tables[edge] = worst_table(list(states), search_at, captures_at, (len(slews), len(slews)),
+                                   f"{cell.name} {pin} {kind} {edge} at {corner.name}", bench.log, describe,
+                                   list(tables.values()))
+    return tables
 
 
 def pulses(bench, kind):
-    """{state: array in s} of the least high or low clock pulse that stores, indexed by clock slew."""
+    """Array in s of the least high or low clock pulse that stores, the worst over its states, by clock slew."""
     cell, corner, settings, clock = bench.cell, bench.corner, bench.settings, bench.clock
+    slews = settings.pulse_slews
     states = pulse_states(cell, kind)
     bench.discover(states)
     searches = Searches(bench, settings.pulse_range, HOLD_LIKE, 0.5)
-    found = {}
-    for state in states:
+
+    def probe(state, point):
+        slew = slews[point[0]]
         stored = state.master if kind == "high" else 1 - state.master
-        widths = np.full(len(settings.pulse_slews), np.nan)
-        for i, slew in enumerate(settings.pulse_slews):
-            arc = (f"{cell.name} {clock} {kind} pulse at {corner.name}, slew {slew / NS:.4g} ns, storing {stored} "
-                   f"from {describe(state.levels)}")
-            earlier = [values[i] for values in found.values()]
-            guess = earlier[0] if earlier else None
+        arc = (f"{cell.name} {clock} {kind} pulse at {corner.name}, slew {slew / NS:.4g} ns, storing {stored} "
+               f"from {describe(state.levels)}")
 
-            def events(width, slew=slew):
-                return [(clock, 0.0, slew), (clock, width, slew)]
+        def events(width):
+            return [(clock, 0.0, slew), (clock, width, slew)]
 
-            widths[i], count = searches.run(state, events, slew, stored == 1, arc, guess)
-            bench.log(f"{arc}: {widths[i] / PS:.4g} ps after {count} probes")
-        found[state] = widths
-    return found
+        return state, events, slew, stored == 1, arc
+
+    def search_at(state, point, guess):
+        width, count = searches.run(*probe(state, point), guess)
+        bench.log(f"{probe(state, point)[4]}: {width / PS:.4g} ps after {count} probes")
+        return width
+
+    def captures_at(state, point, value):
+        return searches.captures(*probe(state, point)[:4], value)
+
+    return worst_table(states, search_at, captures_at, (len(slews),), f"{cell.name} {clock} {kind} pulse at "
+                       f"{corner.name}", bench.log, lambda state: f"{describe(state.levels)} from Q={state.stored}")
 
 
 # plan and results
@@ -612,7 +641,6 @@ def plan(cell, corner, settings, options, models, extracted, out, log=print):
     folder = Path(out) / cell.name / corner.name
     result = FlopPlan(cell, corner, folder, settings, netlist)
     clock, output, key = cell.flop.clocked_on, stored_pin(cell), f"{cell.name}/{corner.name}"
-    result.clock_states = clock_states(cell)
     for edge in EDGES:
         job = f"{clock} to {output} {edge}"
         result.tasks[f"{key}/{job}"] = session(result, job, options, models, log,
@@ -636,26 +664,14 @@ def plan(cell, corner, settings, options, models, extracted, out, log=print):
     return result
 
 
-def capacitance(plan_, pin):
+def pin_capacitance(plan_, pin):
     """(rise, fall) of one input in F, the mean over the states of the other inputs."""
-    cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
-    vdd = corner.vdd
+    cell, corner = plan_.cell, plan_.corner
     columns = benches.columns(cell, pin)
-    rises, falls = [], []
-    for point in plan_.points[pin]:
-        table = spice.read_table(plan_.folder / f"{pin}_capacitance" / f"{point.name}.txt", columns,
-                                 f"{cell.name} {pin} capacitance at {corner.name}")
-        for edge, half in halves(table, point, settings).items():
-            rising = edge == "rise"
-            measure.settled(half[f"v({node(pin)})"], vdd if rising else 0.0, vdd,
-                            f"{cell.name} {pin} {edge} at {corner.name}, side {describe(point.side)} (input)",
-                            settings.settle)
-            charge = measure.charge(half["time"], half[f"i(v_{node(pin)})"])
-            (rises if rising else falls).append(charge / vdd if rising else -charge / vdd)
-    found = (float(np.mean(rises)), float(np.mean(falls)))
-    if not all(value > 0 for value in found):
-        raise CharError(f"{cell.name} {pin} at {corner.name}: pin capacitance {found} is not positive")
-    return found
+    runs = [(point, spice.read_table(plan_.folder / f"{pin}_capacitance" / f"{point.name}.txt", columns,
+                                     f"{cell.name} {pin} capacitance at {corner.name}"))
+            for point in plan_.points[pin]]
+    return capacitance(cell, corner, plan_.settings, pin, runs)
 
 
 def read(plan_, outputs):
@@ -663,39 +679,22 @@ def read(plan_, outputs):
     cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
     clock, output, key = cell.flop.clocked_on, stored_pin(cell), f"{cell.name}/{corner.name}"
     loads = settings.cell_loads(cell.name)
-    result = CellResult(cell, corner, settings.slews, loads, constraint_slews=settings.constraint_slews,
-                                     pulse_slews=settings.pulse_slews)
+    result = CellResult(cell, corner, settings.cell_slews(cell.name), loads, constraint_slews=settings.constraint_slews,
+                        pulse_slews=settings.pulse_slews)
 
-    # take each clock to Q entry from its slowest state
-    measured = {}
+    # take the clock to Q tables of each edge
+    tables = ArcTables(clock, output, "non_unate", kind="rising_edge")
     for edge in EDGES:
-        measured |= outputs[f"{key}/{clock} to {output} {edge}"]
-    arc = logic.Arc(clock, output, "non_unate", tuple(state.levels for state in plan_.clock_states))
-    tables = ArcTables(clock, output, arc.sense, kind="rising_edge")
-    for edge in EDGES:
-        grids = {kind: np.full((len(settings.slews), len(loads)), np.nan) for kind in ("delay", "transition", "energy")}
-        for i, j in itertools.product(range(len(settings.slews)), range(len(loads))):
-            chosen = pick(measured, "t", arc, output, edge, i, j)
-            if chosen is None:
-                raise CharError(f"{cell.name} {clock} to {output} {edge} at {corner.name}: no state "
-                                             f"makes the edge at point {i} {j}")
-            grids["delay"][i, j], grids["transition"][i, j], grids["energy"][i, j] = chosen
-        tables.delay[edge], tables.transition[edge], tables.energy[edge] = (
-            grids["delay"], grids["transition"], grids["energy"])
-        tables.between[edge] = check_between(plan_, measured, arc, output, edge, grids)
+        found = outputs[f"{key}/{clock} to {output} {edge}"]
+        tables.delay[edge], tables.transition[edge] = found.delay, found.transition
+        tables.energy[edge], tables.between[edge] = found.energy, found.between
     result.arcs.append(tables)
 
-    # take each constraint as the worst of its side states
+    # take the constraint and pulse tables, each the worst of its side states
     for pin, kind in itertools.product(cell.data_inputs, KINDS):
-        found = outputs[f"{key}/{pin} {kind}"]
-        values = {edge: worst({side: table for (other, side), table in found.items() if other == edge},
-                              f"{cell.name} {pin} {kind} {edge} at {corner.name}") for edge in EDGES}
-        result.constraints.append(ConstraintTables(pin, kind, clock, values))
+        result.constraints.append(ConstraintTables(pin, kind, clock, outputs[f"{key}/{pin} {kind}"]))
     for edge, kind in PULSES:
-        found = outputs[f"{key}/{clock} {kind} pulse"]
-        result.pulses[edge] = worst({state.levels + (("stored", state.stored),): widths
-                                     for state, widths in found.items()},
-                                    f"{cell.name} {clock} {kind} pulse at {corner.name}")
+        result.pulses[edge] = outputs[f"{key}/{clock} {kind} pulse"]
     for pin in cell.inputs:
-        result.capacitance[pin] = capacitance(plan_, pin)
+        result.capacitance[pin] = pin_capacitance(plan_, pin)
     return result

@@ -18,13 +18,13 @@ class SettingsError(ValueError):
 @dataclass(frozen=True)
 class Settings:
     thresholds: dict
-    slews: tuple        # s
+    slews: dict         # cell: tuple of s
     loads: dict         # cell: tuple of F
     capacitance_slew: float
     specify_slew: float
     specify_load: float
     lead: float
-    half_period: float
+    wait: float
     max_step: float
     max_points: int
     settle: float
@@ -41,6 +41,17 @@ class Settings:
     push_out: float
     max_probes: int
     flop_window: float
+    store_wait: float
+    side_stride: int
+
+    def cell_slews(self, cell):
+        if cell not in self.slews:
+            raise SettingsError(f"characterisation settings give no slews for {cell}")
+        return self.slews[cell]
+
+    @property
+    def max_slew(self):
+        return next(iter(self.slews.values()))[-1]
 
     def cell_loads(self, cell):
         if cell not in self.loads:
@@ -85,12 +96,12 @@ def _index(values, what, where):
 
 
 def _sparse_index(table, section, slews, where):
-    """Three slews that cover the grid's, from its least to its greatest."""
+    """Three slews from the least to the greatest of the cells' slews."""
     values = _index(_section(table, section, where).get("slews"), f"{section}.slews", where)
     if len(values) != 3:
         raise SettingsError(f"{where}: {section}.slews must hold exactly three values")
     if values[0] != slews[0] or values[-1] != slews[-1]:
-        raise SettingsError(f"{where}: {section}.slews must run from the first to the last of grid.slews")
+        raise SettingsError(f"{where}: {section}.slews must run from the first to the last of the cells' slews")
     return tuple(value * NS for value in values)
 
 
@@ -102,6 +113,14 @@ def _range(table, section, where, least=-math.inf):
     return low * NS, high * NS
 
 
+def _cells(table, section, where):
+    """{cell: values} of a table that gives each cell a rising list of positive numbers."""
+    found = table.get(section)
+    if not isinstance(found, dict) or not found:
+        raise SettingsError(f"{where}: [{section}] gives no cell")
+    return {cell: _index(values, f"{section}.{cell}", where) for cell, values in found.items()}
+
+
 def load(path=None):
     path = Path(path) if path else SETTINGS_PATH
     where = path.name
@@ -110,24 +129,27 @@ def load(path=None):
                   for key in ("input", "output", "slew_lower", "slew_upper")}
     if thresholds["slew_lower"] >= thresholds["slew_upper"]:
         raise SettingsError(f"{where}: thresholds.slew_lower must lie below slew_upper")
-    slews = _index(_section(table, "grid", where).get("slews"), "grid.slews", where)
-    loads = table.get("loads")
-    if not isinstance(loads, dict) or not loads:
-        raise SettingsError(f"{where}: [loads] gives no cell")
-    loads = {cell: tuple(value * FF for value in _index(values, f"loads.{cell}", where)) for cell, values in loads.items()}
+    slews = _cells(table, "slews", where)
+    loads = _cells(table, "loads", where)
+    if set(slews) != set(loads):
+        raise SettingsError(f"{where}: [slews] and [loads] must name the same cells")
+    ends = {(values[0], values[-1]) for values in slews.values()}
+    if len(ends) != 1:
+        raise SettingsError(f"{where}: every cell's slews must run from the same least to the same greatest slew")
+    (first, last), = ends
     options = {section: _section(table, section, where).get("options") for section in ("transient", "operating_point")}
     for section, text in options.items():
         if not isinstance(text, str) or not text.strip():
             raise SettingsError(f"{where}: {section}.options must be a non-empty string")
     settings = Settings(
         thresholds=thresholds,
-        slews=tuple(value * NS for value in slews),
-        loads=loads,
+        slews={cell: tuple(value * NS for value in values) for cell, values in slews.items()},
+        loads={cell: tuple(value * FF for value in values) for cell, values in loads.items()},
         capacitance_slew=_number(table, "capacitance", "slew", where) * NS,
         specify_slew=_number(table, "specify", "slew", where) * NS,
         specify_load=_number(table, "specify", "load", where) * FF,
         lead=_number(table, "transient", "lead", where) * NS,
-        half_period=_number(table, "transient", "half_period", where) * NS,
+        wait=_number(table, "transient", "wait", where) * NS,
         max_step=_number(table, "transient", "max_step", where) * NS,
         max_points=_count(table, "transient", "max_points", where),
         settle=_number(table, "transient", "settle", where, 0.0, 0.5),
@@ -135,21 +157,26 @@ def load(path=None):
         dc_options=" ".join(options["operating_point"].split()),
         between_fraction=_number(table, "between", "percent", where, 0.0, 100.0) / 100,
         between_floor=_number(table, "between", "ps", where) * 1e-12,
-        constraint_slews=_sparse_index(table, "constraint", slews, where),
+        constraint_slews=_sparse_index(table, "constraint", (first, last), where),
         constraint_range=_range(table, "constraint", where),
-        pulse_slews=_sparse_index(table, "pulse", slews, where),
+        pulse_slews=_sparse_index(table, "pulse", (first, last), where),
         pulse_range=_range(table, "pulse", where, 0.0),
         step_fraction=_number(table, "constraint", "step_percent", where, 0.0, 100.0) / 100,
         step_floor=_number(table, "constraint", "step_floor", where) * NS,
         push_out=_number(table, "constraint", "push_out_percent", where, 0.0, 100.0) / 100,
         max_probes=_count(table, "constraint", "probes", where),
         flop_window=_number(table, "flop", "window", where) * NS,
+        store_wait=_number(table, "flop", "store", where) * NS,
+        side_stride=_count(table, "sides", "stride", where),
     )
-    if settings.specify_slew not in settings.slews:
-        raise SettingsError(f"{where}: specify.slew must be one of grid.slews")
-    for cell, values in loads.items():
+    for cell, values in settings.slews.items():
+        if settings.specify_slew not in values:
+            raise SettingsError(f"{where}: specify.slew must be one of slews.{cell}")
+    for cell, values in settings.loads.items():
         if settings.specify_load not in values:
             raise SettingsError(f"{where}: specify.load must be one of loads.{cell}")
-    if settings.max_step >= settings.half_period:
-        raise SettingsError(f"{where}: transient.max_step must be shorter than transient.half_period")
+    if settings.max_step >= settings.wait:
+        raise SettingsError(f"{where}: transient.max_step must be shorter than transient.wait")
+    if settings.side_stride < 2:
+        raise SettingsError(f"{where}: sides.stride = {settings.side_stride} thins nothing; it must be 2 or more")
     return settings

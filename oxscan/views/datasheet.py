@@ -117,8 +117,9 @@ def page(cell, libraries, settings, rules):
     lines += ["Delay", "-----", ""]
     loads = settings.cell_loads(cell.name)
     picked_loads = sorted({loads[0], settings.specify_load, loads[-1]})
-    picked_slews = sorted({settings.specify_slew, settings.slews[-1]})
-    lines += [f"The delay tables are {len(settings.slews)} input slews by {len(loads)} loads. The excerpt below gives "
+    slews = settings.cell_slews(cell.name)
+    picked_slews = sorted({settings.specify_slew, slews[-1]})
+    lines += [f"The delay tables are {len(slews)} input slews by {len(loads)} loads. The excerpt below gives "
               "the delay from the input's 50% crossing to the output's 50% crossing, in ns, with a straight input "
               f"ramp whose slew is measured from 20% to 80%. The Verilog model takes its delays at "
               f"{figure(settings.specify_slew * 1e9, 3)} ns and {figure(settings.specify_load * 1e15, 3)} fF at "
