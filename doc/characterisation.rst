@@ -1,7 +1,9 @@
 Characterisation
 ================
 
-The timing, power and leakage views of every cell are measured by the project's own ngspice runs on the netlist that ``signoff extract`` writes, so the Liberty describes the drawn cell with its wiring capacitance. ``make char`` runs the characteriser (``python3 -m oxscan.char``) and writes ``build/lib/oxscan__tt_025C_3v30.lib`` and ``build/lib/oxscan__ss_100C_3v00.lib``. After a change, ``make views`` copies them to ``lib/`` and writes the Verilog models and the datasheets from the copies.
+The timing, power and leakage views of every cell are measured by the project's own ngspice runs on the netlist that ``signoff extract`` writes, so the Liberty describes the drawn cell with its wiring capacitance. ``make char`` runs the characteriser and writes ``build/lib/oxscan__tt_025C_3v30.lib`` and ``build/lib/oxscan__ss_100C_3v00.lib``. After a change, ``make views`` copies them to ``lib/`` and writes the Verilog models and the datasheets from the copies.
+
+The characteriser's command line is ``python3 -m oxscan.char [CELL ...] [--corner NAME] [--out DIR]``. With no cell named, every cell with outputs is characterised, and with no corner named, every corner of the sign-off limits. ``--corner`` may be given more than once, and ``--out`` defaults to ``build/lib``. Each Liberty file that it writes holds the characterised cells and the cells without outputs (tap, fill_1, fill_4). An unknown cell or corner, or a cell without outputs, is refused by name before any deck runs. ``make char CELLS="mux2_1" CORNERS="tt_025C_3v30"`` does the same through make. When a run fails, the runs that have not started never start and the ngspice processes that are running are stopped, so the command ends within seconds with the failing deck named.
 
 Corners and simulator settings
 ------------------------------
@@ -15,32 +17,41 @@ tt_025C_3v30    tt       3.3 V  25 C         typical
 ss_100C_3v00    ss       3.0 V  100 C        slow
 ==============  =======  =====  ===========  =======
 
-Every deck takes gmin and abstol from the ``[spice]`` table of ``signoff/oxscan.toml``, which the sign-off's own runs also read, so both simulate the same circuit. The remaining settings are in ``cells/characterisation.toml``: the thresholds, the index grid, the input ramp and the solver options. The transients run with ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5``. With trtol=0.15, one run of a mux2_1 drawn at L = 3.45 um crawled at ss_100C_3v00 for minutes without reaching its end while its neighbours took under a second, and at L = 1.05 um the change to 0.5 moved no delay or slew entry of inv_1 or mux2_1 by more than 1%. Every timing deck also sets ngspice's ``stop after`` to the ``max_points`` of the settings (50,000 time points, where a run takes a few hundred to a few thousand), so a transient that still crawls is cut short, and the build stops with the deck and the point named.
+Every deck takes gmin and abstol from the ``[spice]`` table of ``signoff/oxscan.toml``, which the sign-off's own runs also read, so both simulate the same circuit. The remaining settings are in ``cells/characterisation.toml``: the thresholds, the index grids, the input ramp and the solver options. The transients run with ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5``. With trtol=0.15, one run of a mux2_1 drawn at L = 3.45 um crawled at ss_100C_3v00 for minutes without reaching its end while its neighbours took under a second, and at L = 1.05 um the change to 0.5 moved no delay or slew entry of inv_1 or mux2_1 by more than 1%. Every timing session and deck also sets ngspice's ``stop after`` to the ``max_points`` of the settings (50,000 time points, where a run takes a few hundred to a few thousand), so a transient that still crawls is cut short, and the build stops with the deck and the point named. Every run sets ``option noinit``, so ngspice prints no node table at the start of each transient.
 
 The device models are a subset of the kit's ``libs.tech/combined/sky130.lib.spice``, cut at build time into ``build/models/``. It holds the corner's parameter files, the global model cards and the two subcircuits sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. You can run the characteriser on the full library with ``make char MODELS=full``. The test ``test_subset_matches_full_library`` holds one delay bench and one leakage bench on the subset equal to the same benches on the full library.
 
-Decks
------
+Sessions
+--------
 
-The characteriser writes one deck for each cell, corner and input pin, and one leakage deck for each cell and corner. Each deck runs as one single-threaded ngspice process in its own folder under ``build/char/CELL/CORNER/``, and the decks of every cell and corner run side by side, one a core. A timing deck sweeps all of its points inside one ngspice run by altering its sources and load between transients, so that the model load is paid once a deck.
+The characteriser runs one ngspice session for each cell, corner and input pin, and one leakage deck for each cell and corner. A session is one single-threaded ngspice process in pipe mode, which the characteriser drives one transient at a time, so that the runs that it asks for can depend on the runs before. Each session and deck runs in its own folder under ``build/char/CELL/CORNER/``, and those of every cell and corner run side by side, one a core. The model load is paid once a session.
 
-In each transient the pin under test rises and then falls with a straight ramp, and the other inputs are held in one side state. Each edge is followed by 100 ns in which every output must settle within 1% of its rail, or the build stops with the cell, arc, corner, slew and load named. The delay runs from the input's 50% crossing to the output's 50% crossing, and the slew from 20% to 80%, each taken at the last crossing in the half period.
+In each transient the pin under test makes one straight ramp, rising or falling, and the other inputs are held in one side state. The edge is followed by 30 ns in which every output must settle within 1% of its rail, or the build stops with the cell, arc, corner, slew and load named. The delay runs from the input's 50% crossing to the output's 50% crossing, and the slew from 20% to 80%, each taken at the last crossing in the run.
 
 Tables
 ------
 
-The delay, slew and internal energy tables are indexed by input slew and output load.
+The delay, slew and internal energy tables are indexed by input slew and output load, on a grid of each cell's own.
 
-=======================  ==============================================================================
-Index                    Points
-=======================  ==============================================================================
-Input slew (ns)          0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6, 2.1, 2.6, 3.2
-inv_1, mux2_1 load (fF)  0.5, 0.8, 1.2, 2, 3.5, 5, 7.5, 10, 14, 20, 27, 35
-=======================  ==============================================================================
+=============  ===============================================================  ===================================
+Cell           Input slew (ns)                                                  Load (fF)
+=============  ===============================================================  ===================================
+inv_1          0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6,     0.5, 0.8, 1.2, 2, 3.5, 5, 7.5, 10,
+               2.1, 2.6, 3.2                                                    14, 20, 27, 35
+mux2_1         0.02, 0.1, 0.2, 0.45, 0.9, 1.6, 2.6, 3.2                         0.5, 1.2, 3.5, 5, 10, 20, 35
+sdff_1 (CLK)   0.02, 0.1, 0.45, 1.2, 2.1, 3.2                                   0.5, 2, 5, 10, 20, 35
+=============  ===============================================================  ===================================
 
-Each arc is measured in every side state that lets its input move its output. A delay entry is that of the slowest side state at that point, and so is the energy. A slew entry is the greatest slew of the side states, because the slowest state can change between two grid points. In the S arc of mux2_1, X falls either through the S inverter or directly, and which is slower changes at input slews between 1.2 and 1.6 ns. The slowest state's own slew then steps there, and a table that followed it was 8.7% off between grid points. The last load is the output's max_capacitance and the last slew every input's max_transition.
+The last load is the output's max_capacitance and the last slew every input's max_transition. Every grid holds the point at 0.1 ns and 10 fF, from which the Verilog models take their delays.
 
-The grid is dense where the tables bend, at short slews and light loads. The characteriser checks this itself: it also simulates the midpoint of every cell of the grid and stops the build where a table, interpolated there, is further from ngspice than the sign-off's bound on an arc (5% or 2 ps, whichever is larger). It prints the worst midpoint of each table as a share of that bound.
+The characteriser checks every grid itself. It simulates the midpoint of every cell of the grid and stops the build where a table, interpolated there, is further from ngspice than the sign-off's bound on an arc (5% or 2 ps, whichever is larger), and it prints the worst midpoint of each table as a share of that bound. The grids of mux2_1 and sdff_1 were thinned from inv_1's grid where their tables are flat. In the run that chose them (outside CI, on the full grid at both corners), their tables interpolated from the thinned grid came within 45% (mux2_1) and 19% (sdff_1) of that bound at every dropped point.
+
+Side states
+~~~~~~~~~~~
+
+Each arc is measured in every side state that lets its input move its output, and an entry must be no less than the slowest side state's delay. Each output edge of an arc has its runs, one for each side state and input edge that make it. Every run covers a subgrid of every second slew and load (the last of each included), and the run that is slowest at the most subgrid points covers the full grid and the midpoints. A delay entry is the greatest of that run's own delay and every other run's delay, measured on the subgrid or interpolated from it, and the energy is that of the run with the greatest delay. A slew entry is the greatest slew of the same runs, because the slowest run can change between two grid points. In the S arc of mux2_1, X falls either through the S inverter or directly, and which is slower changes at input slews between 1.2 and 1.6 ns. The slowest state's own slew then steps there, and a table that followed it was 8.7% off between grid points. The midpoint check takes the other runs in the same way.
+
+A run is left out of a table only where it lies below the chosen run by more than the bound between points at every subgrid point. Leaving a run out of single cells of the subgrid instead made the slew tables step, because a point on the edge of two cells took the slew of a run that the cell on one side had left out. In the first characterisation with this rule, the S arc of mux2_1 at tt_025C_3v30 failed the midpoint check so (at 0.125 ns and 0.65 fF the table gave 209 ps against 187 ps), and the rule was changed to the whole table. The characteriser logs each edge's chosen run and the number of entries that another run raised.
 
 Pin capacitance and energy
 --------------------------
@@ -54,21 +65,21 @@ Leakage
 
 Leakage is the power drawn from every source at VPWR and VPB and from every input held high, in every input state, as one DC operating point with one copy of the cell for each state. Each output is confirmed at the level that the function gives before the figure is used. The states are written as ``leakage_power`` groups with their ``when``, and ``cell_leakage_power`` is their mean.
 
-A flip-flop has 32 states: each stored value, with CLK stopped low and stopped high, and every level of D, SI and SE. Its operating point alone can settle on either stored value, so each state is measured on a bench of the flip-flop sessions. A transient first stores the state, with the 100 ns half period of the combinational decks after each edge and edges of 0.3 ns (the middle slew of the constraint grid), and the nets that it leaves within 10% of a rail seed the state's operating point by ``.nodeset``. Edges of 20 ps after a wait that long stopped a transient with "Timestep too small" in the sdff_1 gate-length study (W = 0.63 um, 100 C), and a gate of 4.89 um at 25 C needs the long wait. Nets inside a stack of off devices are left to the solver, because they are still far from their operating point when the transient ends, and seeding them made Newton's method give up in the sdff_1 gate-length study at long gates. Q is confirmed at the stored value after the transient and in the operating point. The operating point may take up to 500 Newton iterations (``itl1=500`` in ``[operating_point]``), and one that falls back on gmin or source stepping stops the build, because the stepping starts from scratch and can lose the stored value. The ``when`` of each group names D, SI, SE, CLK and Q.
+A flip-flop has 32 states: each stored value, with CLK stopped low and stopped high, and every level of D, SI and SE. Its operating point alone can settle on either stored value, so each state is measured on a bench of the flip-flop sessions. A transient first stores the state, with 100 ns after each edge (the ``store`` wait in ``[flop]``) and edges of 0.3 ns (the middle slew of the constraint grid), and the nets that it leaves within 10% of a rail seed the state's operating point by ``.nodeset``. Edges of 20 ps after a wait that long stopped a transient with "Timestep too small" in the sdff_1 gate-length study (W = 0.63 um, 100 C), and a gate of 4.89 um at 25 C needs the long wait. Nets inside a stack of off devices are left to the solver, because they are still far from their operating point when the transient ends, and seeding them made Newton's method give up in the sdff_1 gate-length study at long gates. Q is confirmed at the stored value after the transient and in the operating point. The operating point may take up to 500 Newton iterations (``itl1=500`` in ``[operating_point]``), and one that falls back on gmin or source stepping stops the build, because the stepping starts from scratch and can lose the stored value. The ``when`` of each group names D, SI, SE, CLK and Q.
 
 The operating point is solved with KLU. The default sparse solver leaves a round-off of about 3e-17 A in each source current, which is a sixth of the off pfet's leakage of inv_1 at 25 C. In a one-off run of inv_1's leakage deck at tt_025C_3v30 on the sparse solver, the A = 1 state moved by 17% when gmin was lowered tenfold. With KLU the solver still rounds. In the leakage deck of an inv_1 drawn at L = 3.45 um, run at tt_025C_3v30 and four values of gmin, every state came out as a whole multiple of 8.67e-19 A (2^-60 A) times 3.3 V, so a state under about 0.03 fW (ten such steps) is known only to 10% or worse. There the A = 1 state drew about 5e-18 A, six such steps, and moved by one step (17%) when gmin was lowered tenfold. At L = 1.05 um that state draws 0.63 fW, and the test ``test_leakage_moves_under_one_percent_with_gmin_tenfold_lower`` holds every state of inv_1 within 1% at both corners.
 
 Flip-flops
 ----------
 
-A flip-flop is characterised in ngspice sessions instead of batch decks. A session is one ngspice process in pipe mode, which the characteriser drives one transient at a time, so that a search can choose each probe from the outcome of the last. Each session runs in its own folder under ``build/char/CELL/CORNER/``, in the same pool as the decks of the other cells. The settings below are in the ``[constraint]``, ``[pulse]`` and ``[flop]`` tables of ``cells/characterisation.toml``.
+A flip-flop is characterised in sessions too, one for each table, in which a search chooses each probe from the outcome of the last. Each session runs in its own folder under ``build/char/CELL/CORNER/``, in the same pool as the sessions of the other cells. The settings below are in the ``[constraint]``, ``[pulse]`` and ``[flop]`` tables of ``cells/characterisation.toml``.
 
-Every run starts from a stored state instead of a clock cycle that stores it. A session first stores each state that it needs once, in a transient that clocks in a value and then sets the data inputs, and it keeps the voltages that this leaves on the cell's nets. A deck of that state seeds its operating point with them by ``.nodeset``, and the build stops if Q does not start a run at the stored value. A run then holds only the edges under test and a wait of 20 ns, in which Q must settle within 1% of its rail. The 100 ns wait of the combinational decks would add about 80 time points to a run of about 190.
+Every run starts from a stored state instead of a clock cycle that stores it. A session first stores each state that it needs once, in a transient that clocks in a value and then sets the data inputs, and it keeps the voltages that this leaves on the cell's nets. A deck of that state seeds its operating point with them by ``.nodeset``, and the build stops if Q does not start a run at the stored value. A run then holds only the edges under test and a wait of 20 ns, in which Q must settle within 1% of its rail.
 
 Clock to Q
 ~~~~~~~~~~
 
-The delay, slew and energy tables of Q are indexed by CLK slew and Q load, on the grid of the combinational cells with the loads of inv_1, and are measured as for them. Q rises from each of the four levels of D, SI and SE that store 1 while Q holds 0, and falls from each of the four that store 0. Every state runs at every grid point, and each entry is the slowest state's, with the greatest slew. The midpoint check runs only the state that is slowest at the most grid points, because the states differ by far less than the bound. In the runs so far, one state was the slowest at 166 to 168 of the 168 grid points. The energy of a Q edge is what VPWR and VPB deliver over the run beyond their standing current, less the load's C V\ :sup:`2` when Q rises.
+The delay, slew and energy tables of Q are indexed by CLK slew and Q load, on sdff_1's grid above, and are measured as for the combinational cells. Q rises from each of the four levels of D, SI and SE that store 1 while Q holds 0, and falls from each of the four that store 0. These are the side states of the rule above: every state covers the subgrid, and the state that is slowest at the most subgrid points covers the full grid and the midpoints. The energy of a Q edge is what VPWR and VPB deliver over the run beyond their standing current, less the load's C V\ :sup:`2` when Q rises.
 
 Setup, hold and pulse width
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -87,13 +98,13 @@ Low pulse   CLK falls, then rises, with the data inputs  the same               
             at the value to store
 ==========  ===========================================  =====================  ===============
 
-A probe captures when Q crosses 50% toward the value that the race must store, ends within 10% of that rail, and crosses no more than 10% later than in a run with the data edge at the safe end of the search range. A probe whose Q never crosses has not captured. The search starts from the value of another side state at the same grid point, or else from the plane through the grid points already found. It walks in strides that double until the outcome turns, and then halves the bracket until it is narrower than a tenth of the value or 2 ps, whichever is larger. The stated value is the capturing end of the bracket. The cell therefore captures at the stated value, and 30% of the value short of it, toward failure, Q is pushed out by more than 10% or does not capture. Negative values are legal, and every hold of sdff_1 is negative.
+A probe captures when Q crosses 50% toward the value that the race must store, ends within 10% of that rail, and crosses no more than 10% later than in a run with the data edge at the safe end of the search range. A probe whose Q never crosses has not captured. The search starts from the plane through three grid points already found, or else from a neighbour moved by the step that the table of the pin's other edge takes between the same points, the mean of the known neighbours, or the nearest value found. It walks in strides that double until the outcome turns, and then halves the bracket until it is narrower than a tenth of the value or 2 ps, whichever is larger. The stated value is the capturing end of the bracket. The cell therefore captures at the stated value, and 30% of the value short of it, toward failure, Q is pushed out by more than 10% or does not capture. Negative values are legal, and every hold of sdff_1 is negative.
 
 The search range runs from 10 ns before the CLK edge to 10 ns after it, and a pulse from 0.01 ns to 10 ns. The safe end of the range (10 ns before the edge for setup, 10 ns after it for hold, and a 10 ns pulse) runs first. It gives the reference delay and it must capture, or the build stops with the cell, arc and corner named. The build also stops when the other end of the range still captures, because the limit then lies past the range, and when a search needs more than 40 probes. Any other probe that does not capture is an ordinary outcome of the search.
 
 The criterion of 10% push-out is chosen for the way the sign-off judges a limit at one grid point. The cell must store the right value with no glitch past half a swing at the stated value plus the larger of 5%, 2 ps or 3% of the CLK-to-Q delay, and it must be disturbed 30% short of the stated value (it fails, glitches more, or pushes Q out by more than 1%). A limit at the point of failure would meet the first test only by luck, since the cell is still on the edge of failure just past it. At 10% push-out the cell stores its value with a margin, and every point 30% short lies further past the knee of the push-out curve, where Q is late by more than 10% and so by more than 1%.
 
-Each race runs in every level of the other data inputs with which its pin decides the stored value, and the table holds the greatest limit of them.
+Each race runs in every level of the other data inputs with which its pin decides the stored value, and the table holds the greatest limit of them. At each grid point one side state is searched, and every other side state is probed once at its limit. A side state that captures there cannot raise the entry, and one that fails is searched in turn and goes first at the points that follow, since the worst side state seldom changes between neighbours. The cell therefore captures at every entry in every side state. The characteriser logs the number of searches of each table.
 
 ===  ============================================================
 Pin  Side states
@@ -103,7 +114,7 @@ SI   D low or high, with SE high
 SE   D and SI at opposite levels, one storing 1 and one storing 0
 ===  ============================================================
 
-SE's limits therefore hold for storing either level. Each pulse runs from every level of D, SI and SE that stores 1 and every one that stores 0, and takes the greatest width.
+SE's limits therefore hold for storing either level. Each pulse runs from every level of D, SI and SE that stores 1 and every one that stores 0, and takes the greatest width in the same way.
 
 The setup and hold tables are 3 x 3, indexed by CLK slew (``index_1``) and by the data pin's slew (``index_2``), at 0.02, 0.3 and 3.2 ns. The pulse tables are indexed by CLK slew at the same three slews. Of a setup or hold group, ``rise_constraint`` is for the data pin rising and ``fall_constraint`` for it falling. Of the ``min_pulse_width`` group on CLK, ``rise_constraint`` is the least high pulse and ``fall_constraint`` the least low pulse.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C5), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,16 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
      - medium
      - The true order is stated, and the chain table is in "Register bank bank_4x8", section Scan chain. The margin (clock-to-Q against a skew of a few picoseconds) is shown by a run.
      - Pending: bench:shift:ff_n40C_3v60.
+   * - 15
+     - Thinning side states made delay tables optimistic. Where only the state that is slowest nearly everywhere runs on the full grid, every point at which another state is slower gets too small a delay. In the S arc of mux2_1 the path through the S inverter is slower at short slews and the direct path can be slower at the longest.
+     - high
+     - Every side state covers a subgrid of every second slew and load, and the state that is slowest at the most subgrid points covers the full grid and the midpoints. Each entry is the greatest of that state's value and every other state's value on the subgrid or interpolated from it. A state is left out of a table only where it lies below the chosen state by more than the bound between points at every subgrid point. Setup, hold and pulse tables probe every other side state once at the worst limit found and search it where it fails there.
+     - ``tests/test_side_states.py`` holds the rule on runs that cross in either order (``test_other_run_raises_the_entries_where_it_is_slower``, ``test_between_points_takes_the_other_run_where_it_is_slower``), a run left out just past the bound and kept just inside it (``test_run_left_out_just_past_the_bound``, ``test_run_left_out_at_the_floor``, ``test_run_near_at_one_subgrid_point_stays_in``), and the greatest slew in both orders. ``tests/test_constraint.py`` holds the worst limit over side states in both orders and the searches it saves. The sign-off's arcs check compares each delay table with the slowest side state at one grid point and at any sharp bend, mux2_1's S arc included, at both corners.
+   * - 16
+     - The cost cuts do not reach the old 12-minute stage. By the reading's own estimate they cut sdff_1 by 1.8x to 2.1x, while 2.2x was needed, and the ff corner had no budget.
+     - medium
+     - The characterisation stage is budgeted at 18 minutes on 2 cores including the ff corner, and the total at 51 of the 60 minutes. The characterisation prints each cell's CPU seconds at each corner.
+     - CI's stage times and core count, the per-cell costs that the characterisation stage prints, and the README's build table. Pending: check:ci_budget, which holds the projection for the twelve phase-1 cells at three corners, and char:sdff_1_cost.
    * - B1
      - Two data bits crossed in one word pass the parallel-load testbench. With P8 = 01001101 and D[2] and D[3] crossed in word 1, both bits are 1 in P8 and 0 in ~P8, so all 32 Q match at every step. LVS passes too, because one generator writes both the layout and the CDL. Writing 00000100 to word 1 then reads back 00001000. Any 8-bit pattern has at least four equal bits, so no choice of P8 helps.
      - high
@@ -112,6 +122,11 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11),
      - high
      - Each state is stored by its own transient on a bench of the flip-flop sessions, with 100 ns after each edge and edges of 0.3 ns, and only nets within 10% of a rail seed its operating point. The operating point may take 500 iterations (``itl1=500``), Q is confirmed after the transient and in the operating point, and an operating point that falls back on gmin or source stepping stops the build.
      - The sdff_1 gate-length study, which CI reruns, measures all 32 states at every length and width of its sweep at 25 C and 100 C, and the characteriser at both sign-off corners. ``tests/test_flop_leakage.py`` tests the states, the seeds, the refusal of stepping and of a lost value, and one run of the stand-in netlist.
+   * - C6
+     - Leaving a side state out of single cells of the subgrid makes the tables step. A grid point on the edge of two cells takes the slew of a state that the cell on one side has left out, while the midpoint inside that cell does not. In the first characterisation with that rule, the S arc of mux2_1 at tt_025C_3v30 stopped in the midpoint check (at 0.125 ns and 0.65 fF the slew table gave 209 ps against 187 ps).
+     - medium
+     - A state is left out of the whole table or of none of it.
+     - The characteriser's midpoint check on every table, and ``tests/test_side_states.py::test_run_near_at_one_subgrid_point_stays_in``.
    * - R1
      - The gate length was picked at 25 C alone, where the rule takes L = 3.45 um for both cells. The same rule on the same decks, run by the review, picks 3.45 um at 0 C and at 40 C (by a margin of 4.9%), 2.97 um at 55 C and 70 C, and 1.05 um at tt and ss at 100 C, where the step from 1.05 to 2.01 um cuts inv_1's mean leakage by 3.00 and mux2_1's by 2.86 against the 4 that it must buy. Leakage at 100 C is about 540 times that at 25 C at L = 3.45 um, so the charge that a sleeping part draws is set by its hot hours, and the sleep-leakage study of the plan judges tt_100C_3v30.
      - high

@@ -10,9 +10,9 @@ module oxscan__mux2_1 (A0, A1, S, X);
 
   // delays at input slew 0.1 ns and load 10 fF
   specify
-    (A0 +=> X) = (1.2257, 1.7338);
-    (A1 +=> X) = (1.2230, 1.5094);
-    (S => X) = (1.6084, 1.5605);
+    (A0 +=> X) = (1.2257, 1.7337);
+    (A1 +=> X) = (1.2230, 1.5214);
+    (S => X) = (1.6083, 1.5578);
   endspecify
 endmodule
 `endcelldefine

@@ -16,14 +16,14 @@ module oxscan__sdff_1 (D, SI, SE, CLK, Q);
   // pulse width at clock slew 0.3 ns
   specify
     (posedge CLK => (Q : ((D & ~SE) | (SI & SE)))) = (2.4064, 2.7320);
-    $setuphold(posedge CLK, posedge D, 1.0916, -0.5261);
-    $setuphold(posedge CLK, negedge D, 1.8526, -0.8484);
-    $setuphold(posedge CLK, posedge SI, 1.1490, -0.5685);
-    $setuphold(posedge CLK, negedge SI, 1.5500, -0.7732);
-    $setuphold(posedge CLK, posedge SE, 1.6103, -0.5612);
-    $setuphold(posedge CLK, negedge SE, 1.5501, -0.7754);
-    $width(posedge CLK, 1.0238);
-    $width(negedge CLK, 2.1020);
+    $setuphold(posedge CLK, posedge D, 1.1802, -0.5261);
+    $setuphold(posedge CLK, negedge D, 1.8023, -0.8236);
+    $setuphold(posedge CLK, posedge SI, 1.1490, -0.5429);
+    $setuphold(posedge CLK, negedge SI, 1.5627, -0.7711);
+    $setuphold(posedge CLK, posedge SE, 1.5501, -0.5612);
+    $setuphold(posedge CLK, negedge SE, 1.5166, -0.8111);
+    $width(posedge CLK, 1.0004);
+    $width(negedge CLK, 2.1275);
   endspecify
 endmodule
 `endcelldefine
