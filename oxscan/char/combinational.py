@@ -1,28 +1,15 @@
 """Combinational characterisation"""
 
 import functools
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from oxscan import logic, spice
 from oxscan.char import benches, measure
 from oxscan.char.benches import POWERED, Point
-from oxscan.char.common import (CHAR_DIR, EDGES, EXTRACTED_DIR, ArcTables, CellResult, CharError, capacitance,
-                                edge_tables, every_state, netlist_path, read_leakage, side_name, side_states)
+from oxscan.char.common import (CHAR_DIR, EDGES, EXTRACTED_DIR, ArcTables, CellResult, CharError, Plan,
+                                capacitance, edge_tables, every_state, netlist_path, read_leakage, side_name,
+                                side_states)
 from oxscan.netlist import PREFIX
-
-
-@dataclass
-class Plan:
-    """The tasks of one cell at one corner: a session for each input pin and a deck for leakage."""
-
-    cell: object
-    corner: object
-    folder: Path
-    settings: object
-    netlist: Path
-    tasks: dict = field(default_factory=dict)        # name: callable
-    states: list = field(default_factory=list)
 
 
 def plan(cell, corner, settings, options, models="subset", extracted=EXTRACTED_DIR, out=CHAR_DIR, log=print):

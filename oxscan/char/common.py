@@ -58,6 +58,20 @@ class CellResult:
     pulse_slews: tuple = ()
 
 
+@dataclass
+class Plan:
+    """The tasks of one cell at one corner, each a task of the shared pool, and what reading them back needs."""
+
+    cell: object
+    corner: object
+    folder: Path
+    settings: object
+    netlist: Path
+    tasks: dict = field(default_factory=dict)        # name: callable
+    states: list = field(default_factory=list)       # input states of the leakage deck
+    points: dict = field(default_factory=dict)       # pin: [Point] of the capacitance decks
+
+
 def netlist_path(cell, folder=EXTRACTED_DIR):
     path = Path(folder) / f"{PREFIX}{cell.name}.spice"
     if not path.is_file():

@@ -4,7 +4,7 @@ import functools
 import itertools
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +13,7 @@ from oxscan import logic, spice
 from oxscan.char import benches, measure
 from oxscan.char.benches import POWERED, node
 from oxscan.char.common import (CHAR_DIR, EDGES, LEVEL_BAND, ArcTables, CellResult, CharError, ConstraintTables,
-                                capacitance, edge_tables, flop_states, kept_seeds, near_rail, netlist_path,
+                                Plan, capacitance, edge_tables, flop_states, kept_seeds, near_rail, netlist_path,
                                 read_leakage, side_name, side_states, stored_pin)
 from oxscan.netlist import PREFIX
 
@@ -37,19 +37,6 @@ class State:
     @property
     def name(self):
         return f"{side_name(self.levels)}_c{self.clock}m{self.master}q{self.stored}"
-
-
-@dataclass
-class FlopPlan:
-    """The runs of one flip-flop at one corner, each a task of the shared pool, and how to read them back."""
-
-    cell: object
-    corner: object
-    folder: Path
-    settings: object
-    netlist: Path
-    tasks: dict = field(default_factory=dict)       # name: callable
-    points: dict = field(default_factory=dict)      # pin: [Point], for the capacitance decks
 
 
 # logic of the stored state
@@ -409,7 +396,7 @@ def flop_leakage(cell, corner, netlist, settings, options, models="subset", fold
     """
     vdd, states = corner.vdd, flop_states(cell)
     folder = Path(folder) if folder else CHAR_DIR / cell.name / corner.name / "leakage"
-    plan_ = FlopPlan(cell, corner, folder, settings, Path(netlist))
+    plan_ = Plan(cell, corner, folder, settings, Path(netlist))
     outputs = []
     # Store each state with the middle slew of the constraint grid, because an edge of 20 ps after so long a wait
     # stopped a transient of sdff_1 with "Timestep too small" at W = 0.63 um and 100 C.
@@ -639,7 +626,7 @@ def plan(cell, corner, settings, options, models, extracted, out, log=print):
     """The tasks of one flip-flop at one corner: clock to Q from every state, constraints, pulses and capacitance."""
     netlist = netlist_path(cell, extracted)
     folder = Path(out) / cell.name / corner.name
-    result = FlopPlan(cell, corner, folder, settings, netlist)
+    result = Plan(cell, corner, folder, settings, netlist)
     clock, output, key = cell.flop.clocked_on, stored_pin(cell), f"{cell.name}/{corner.name}"
     for edge in EDGES:
         job = f"{clock} to {output} {edge}"
