@@ -58,7 +58,7 @@ Pin capacitance and energy
 
 The capacitance of an input is the charge that its source delivers over a full swing, beyond its standing current, divided by the swing. It is taken at a 0.05 ns ramp into the least load of the cell, in every state of the other inputs, as ``rise_capacitance`` and ``fall_capacitance``, with their mean as ``capacitance``.
 
-The internal energy of an output edge is the energy that VPWR and VPB deliver over the half period, beyond their standing current. For a rising output, the C V\ :sup:`2` of the external load is taken off, so that a tool that adds the load's switching energy counts it once. The figure of a falling output is negative for inv_1 (from -11.5 to 7.1 fJ at tt_025C_3v30 and from -9.4 to -1.2 fJ at ss_100C_3v00, in the committed Liberty), because the rising input drives charge through the pfet's gate and the wiring capacitance of A back into VPWR and VPB. The rise and fall figures are only meaningful as a pair, and the sign-off compares their sum.
+The internal energy of an output edge is the energy that VPWR and VPB deliver over the run of its input edge, beyond their standing current. For a rising output, the C V\ :sup:`2` of the external load is taken off, so that a tool that adds the load's switching energy counts it once. The figure of a falling output is negative for inv_1 (from -11.5 to 7.1 fJ at tt_025C_3v30 and from -9.4 to -1.2 fJ at ss_100C_3v00, in the committed Liberty), because the rising input drives charge through the pfet's gate and the wiring capacitance of A back into VPWR and VPB. The rise and fall figures are only meaningful as a pair, and the sign-off compares their sum.
 
 Leakage
 -------
@@ -123,19 +123,20 @@ Pin capacitance is measured as for the combinational cells, on CLK as well. The 
 Run time
 ~~~~~~~~
 
-In CI on a clean clone at e672339, pinned to 2 cores, the characterisation of inv_1, mux2_1 and sdff_1 at both corners took 543.6 s, and the whole stage with its model benchmark 565 s, against the stage budget of 12 minutes. An earlier run of ``taskset -c 0,1 python3 -m oxscan.char build/lib`` on the first extraction of sdff_1, before the leakage moved onto the flip-flop sessions, took 586 s and gave the parts below. The Liberty of inv_1 and mux2_1 came out equal to the committed files in both runs.
+The characterisation's cost is counted in CPU seconds for each cell and corner, the sum of the run times of its sessions and decks, because the wall time depends on the core count. The characteriser prints it at the end of each run. In CI on a clean clone at a50d0f4 on 8 cores, the parts of sdff_1 cost as below, against 387 s a corner for the whole of sdff_1 at 1aaefa4.
 
-=================================================  ================
-Part, both corners                                 Time on one core
-=================================================  ================
-sdff_1 clock to Q (8 states, 1,630 runs a corner)  419 s
-sdff_1 setup and hold (216 searches a corner)      293 s
-sdff_1 pulse width (48 searches a corner)          68 s
-sdff_1 leakage, stored states and capacitance      39 s
-inv_1 and mux2_1                                   327 s
-=================================================  ================
+==================================================  ============  ============
+Part of sdff_1                                      tt_025C_3v30  ss_100C_3v00
+==================================================  ============  ============
+Setup and hold, 12 tables of 3 x 3                  160 s         157 s
+Pulse widths, 2 tables of 3                         39 s          38 s
+Clock to Q, 2 tables of 6 x 6 from 4 states each    36 s          36 s
+Leakage, 32 stored states                           15 s          17 s
+Pin capacitance                                     7 s           5 s
+Whole cell                                          258 s         254 s
+==================================================  ============  ============
 
-A search ran 4.1 transients on average. The reference at the safe end runs once for each state and CLK slew, and the other searches of that state and slew reuse it.
+The 28 setup, hold and pulse tables of both corners took 245 searches, 17 more than one a point, so a side state other than the first seldom failed at the worst limit found. Each probe is a transient of about 300 time points, and the reference at the safe end runs once for each state and CLK slew, so the constraint searches are now the larger part of the cost.
 
 Views written from the Liberty
 ------------------------------

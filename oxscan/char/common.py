@@ -7,7 +7,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy import interpolate
 
 from oxscan import logic, spice, tech
 from oxscan.char import benches, measure
@@ -184,79 +183,76 @@ def left_out(chosen, other, settings):
     return all(high - low > bound(high, settings) for high, low in zip(chosen, other))
 
 
-class Thinned:
-    """The runs of one table over its side states, with all but one run on a subgrid.
+def checked(values, what, run, point):
+    """A run's values at one point as floats, refusing one that is no finite number."""
+    values = tuple(float(value) for value in values)
+    if not all(math.isfinite(value) for value in values):
+        raise CharError(f"{what}: run {run} gives {values} at point {point}, which is no finite value")
+    return values
 
-    Every run covers the subgrid, and the run that is greatest at the most subgrid points covers the full grid. An
+
+class Thinned:
+    """The runs of one table over slew and load, with all but one run on a subgrid.
+
+    Every run covers the subgrid, and the run that is slowest at the most subgrid points covers the full grid. An
     entry is the greatest of that run's own value and every other run's value, measured on the subgrid and
     interpolated from it elsewhere. A run is left out of the table only where it lies below the chosen one by more
-    than the bound at every subgrid point. The first value of a run decides, and the others follow it.
+    than the bound at every subgrid point. The delay of a run decides, and its slew and energy follow it.
 
     Leaving a run out of single cells of the subgrid made the tables step, because a point on the edge of two cells
     took the slew of a run that the cell on one side had left out.
     """
 
     def __init__(self, runs, measure_at, axes, settings, what):
-        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
-        self.what, self.settings = what, settings
         if not runs:
             raise CharError(f"{what}: no side state makes this edge")
-        shape = [len(axis) for axis in self.axes]
-        thin = len(runs) > 1
-        self.sub = [subgrid(count, settings.side_stride) if thin else list(range(count)) for count in shape]
-        coarse_points = list(itertools.product(*self.sub))
-        self.coarse = {run: {point: self._checked(measure_at(run, point), run, point) for point in coarse_points}
+        self.what = what
+        self.slews, self.loads = (np.asarray(axis, dtype=float) for axis in axes)
+        stride = settings.side_stride if len(runs) > 1 else 1
+        self.rows, self.columns = subgrid(len(self.slews), stride), subgrid(len(self.loads), stride)
+
+        # run every run on the subgrid, and the slowest there on the full grid
+        coarse_points = list(itertools.product(self.rows, self.columns))
+        self.coarse = {run: {point: checked(measure_at(run, point), what, run, point) for point in coarse_points}
                        for run in runs}
         self.chosen, self.wins = most_often_slowest(
             {run: [values[point][0] for point in coarse_points] for run, values in self.coarse.items()}, what)
-        self.others = [run for run in runs if run != self.chosen]
-        self.fine = {point: self.coarse[self.chosen].get(point) or self._checked(measure_at(self.chosen, point),
-                                                                                self.chosen, point)
-                     for point in itertools.product(*(range(count) for count in shape))}
+        own = self.coarse[self.chosen]
+        self.fine = {point: own[point] if point in own else checked(measure_at(self.chosen, point), what,
+                                                                    self.chosen, point)
+                     for point in itertools.product(range(len(self.slews)), range(len(self.loads)))}
 
         # leave out the runs that lie far below everywhere
-        chosen = [self.coarse[self.chosen][point][0] for point in coarse_points]
-        self.others = [run for run in self.others
-                       if not left_out(chosen, [self.coarse[run][point][0] for point in coarse_points], settings)]
+        chosen = [own[point][0] for point in coarse_points]
+        self.others = [run for run in runs if run != self.chosen and
+                       not left_out(chosen, [self.coarse[run][point][0] for point in coarse_points], settings)]
 
-    def _checked(self, values, run, point):
-        values = tuple(float(value) for value in values)
-        if not all(math.isfinite(value) for value in values):
-            raise CharError(f"{self.what}: run {run} gives {values} at point {point}, which is no finite value")
-        return values
+    def interpolated(self, run, slew, load):
+        """A run's delay, slew and energy interpolated from its subgrid."""
+        values = self.coarse[run]
+        return tuple(measure.interpolate(self.slews[self.rows], self.loads[self.columns],
+                                         np.array([[values[row, column][field] for column in self.columns]
+                                                   for row in self.rows]), slew, load)
+                     for field in range(3))
 
-    def interpolated(self, run, at):
-        """A run's values interpolated from its subgrid at a point given by its axis values."""
-        axes = [axis[sub] for axis, sub in zip(self.axes, self.sub)]
-        shape = [len(sub) for sub in self.sub]
-        found = []
-        for field_index in range(len(self.fine[next(iter(self.fine))])):
-            grid = np.array([self.coarse[run][point][field_index] for point in itertools.product(*self.sub)])
-            found.append(float(interpolate.interpn(axes, grid.reshape(shape), [at])[0]))
-        return tuple(found)
-
-    def entries(self, point, at, own):
+    def entries(self, point, slew, load, own):
         """The chosen run's own values at a point, and every other run's, measured or interpolated."""
-        return [own] + [self.coarse[run][point] if point in self.coarse[run] else self.interpolated(run, at)
+        return [own] + [self.coarse[run][point] if point in self.coarse[run] else self.interpolated(run, slew, load)
                         for run in self.others]
 
     def table(self):
         """{point: composed values} over the full grid, and how many entries another run raised."""
         composed, raised = {}, 0
-        for point, own in self.fine.items():
-            at = [axis[index] for axis, index in zip(self.axes, point)]
-            found = self.entries(point, at, own)
-            composed[point] = compose(found)
-            raised += composed[point][0] > own[0]
+        for (i, j), own in self.fine.items():
+            composed[i, j] = compose(self.entries((i, j), self.slews[i], self.loads[j], own))
+            raised += composed[i, j][0] > own[0]
         return composed, raised
 
 
 def compose(found):
-    """The greatest first value, the greatest second value and the third value of the run with the greatest first."""
+    """The greatest delay, the greatest slew, and the energy of the run with the greatest delay."""
     greatest = max(found, key=lambda values: values[0])
-    if len(greatest) == 1:
-        return greatest
-    return (greatest[0], max(values[1] for values in found), *greatest[2:])
+    return greatest[0], max(values[1] for values in found), greatest[2]
 
 
 @dataclass
@@ -292,9 +288,9 @@ def edge_tables(runs, measure_at, slews, loads, settings, what):
     worst = 0.0
     middle_slews, middle_loads = midpoints(slews), midpoints(loads)
     for i, j in itertools.product(range(len(middle_slews)), range(len(middle_loads))):
-        own = thinned._checked(measure_at(thinned.chosen, f"b_{i}_{j}", middle_slews[i], middle_loads[j]),
-                               thinned.chosen, (i, j))
-        truth = compose(thinned.entries(None, [middle_slews[i], middle_loads[j]], own))
+        own = checked(measure_at(thinned.chosen, f"b_{i}_{j}", middle_slews[i], middle_loads[j]), what,
+                      thinned.chosen, (i, j))
+        truth = compose(thinned.entries(None, middle_slews[i], middle_loads[j], own))
         for kind, table, simulated in (("delay", tables[0], truth[0]), ("transition", tables[1], truth[1])):
             value = measure.interpolate(slews, loads, table, middle_slews[i], middle_loads[j])
             share = abs(value - simulated) / bound(simulated, settings)

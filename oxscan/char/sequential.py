@@ -601,8 +601,9 @@ def pulses(bench, kind):
         return state, events, slew, stored == 1, arc
 
     def search_at(state, point, guess):
-        width, count = searches.run(*probe(state, point), guess)
-        bench.log(f"{probe(state, point)[4]}: {width / PS:.4g} ps after {count} probes")
+        found = probe(state, point)
+        width, count = searches.run(*found, guess)
+        bench.log(f"{found[4]}: {width / PS:.4g} ps after {count} probes")
         return width
 
     def captures_at(state, point, value):

@@ -29,7 +29,7 @@ You need these tools on the PATH, with the SKY130 PDK (sky130A) under $PDK_ROOT:
 | ngspice 45 | characterisation and the studies |
 | Icarus Verilog, Yosys, OpenSTA | run by signoff to read the Verilog models and Liberty |
 | KLayout (the klayout Python module, and the klayout program for `make pictures`) | layout generation and the layout pictures |
-| GNU make, Python 3.11 with NumPy, SciPy and Jinja2 | the build |
+| GNU make, Python 3.11 with NumPy, SciPy, Jinja2 and liberty-parser | the build; liberty-parser reads the Liberty for the Verilog models and datasheets |
 
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list signoff/pending, and no release is cut while that list holds a row.
 
@@ -45,6 +45,8 @@ Pass the tests:
 
 `make` writes the views into build/: the site LEF and track file (build/tech), the CDL (build/cdl), the GDS (build/gds), the LEF (build/lef), the extracted netlists (build/extracted), the Liberty (build/lib), and the Verilog models and datasheets written from the committed Liberty (build/verilog, build/doc/cells). The tests read the extracted netlists, so `make` must run before `make test`. After a change, `make views` copies the rebuilt views over the committed ones and writes the Verilog models and datasheets again from the new Liberty. `make signoff` judges the build with `signoff run signoff/oxscan.toml`.
 
+While you work on one cell, `make char CELLS=mux2_1 CORNERS=tt_025C_3v30` (or `python3 -m oxscan.char mux2_1 --corner tt_025C_3v30`) characterises only that cell at that corner. The Liberty that it writes into build/lib then holds only that cell and the cells without outputs, so run `make char` with no names before `make views`.
+
 `make pictures` draws a PNG picture of each cell's layout, and of a test row in which the cells are placed abutted and one of them is flipped, into build/pictures. It reads the GDS in build/gds, so you must run `make gds` first, and it fails with the cell's name when a generated cell or a cell of the row has no GDS there. The pictures are drawn by the klayout program without a display (`klayout -zz`), so it must be on the PATH as well as the Python module. The same GDS always gives the same picture. `make doc-pictures` copies the pictures into doc/cells/pictures for the datasheets, and refuses any picture over 200 kB (200,000 bytes).
 
 ## Build and CI
@@ -56,21 +58,31 @@ Pass the tests:
 | .ci/run on a clean clone of main at 94ff570, 8 cores, empty HOME, 2026-12-20 | 161 s (install 15 s, rebuild 2 s, extraction 2 s, characterisation 93 s, models 2 s, studies 3 s, pictures 5 s, tests 26 s, sign-off 13 s) | 93 s, of which the benchmark below takes 19 s | 13 s, ending SIGNOFF OPEN |
 | .ci/run on a clean clone of main at ea27c9e, pinned to 2 cores with taskset | 334 s (install 18 s, rebuild 2 s, extraction 4 s, characterisation 241 s, models 2 s, studies 8 s, pictures 5 s, tests 32 s, sign-off 22 s) | 241 s, of which the benchmark takes 24 s | 22 s, ending SIGNOFF OPEN |
 | .ci/run on a clean clone of main at e672339 (sdff_1 added), pinned to 2 cores with taskset, empty HOME | 938 s (install 19 s, rebuild 2 s, extraction 4 s, characterisation 565 s, models 2 s, studies 209 s, pictures 6 s, tests 54 s, sign-off 77 s) | 565 s, of which the benchmark takes 20 s | 77 s, ending SIGNOFF OPEN |
+| .ci/run on a clean clone of main at a50d0f4 (side states thinned), 8 cores, empty HOME | 324 s (install 18 s, rebuild 2 s, extraction 3 s, characterisation 116 s, models 4 s, studies 69 s, pictures 6 s, tests 66 s, sign-off 40 s) | 116 s, of which the benchmark takes 28 s | 40 s, ending SIGNOFF OPEN |
+| .ci/run on a clean clone of main at b4d17cc, pinned to 2 cores with taskset, empty HOME | 760 s (install 19 s, rebuild 2 s, extraction 5 s, characterisation 345 s, models 5 s, studies 222 s, pictures 6 s, tests 69 s, sign-off 87 s) | 345 s, of which the benchmark takes 30 s | 87 s, ending SIGNOFF OPEN |
 
-The characterisation stage also times one cell at one corner with the model subset and with the kit's full model library. The whole stage with the full library was run once outside CI, after the 2-core CI run, as `taskset -c 0,1 python3 -m oxscan.char /tmp/fulllib3 --models full` in the same clone, and gave Liberty byte for byte equal to the subset's. The subset saves less of the whole stage than it did for inv_1 alone, because each mux2_1 deck runs hundreds of transients and its model load is a small part of them.
+The characterisation stage prints the cost of each cell at each corner in CPU seconds, the sum of the run times of its ngspice sessions and decks, so that a run on 8 cores and one on 2 cores can be compared. The rows below are the costs in the two CI runs of main at a50d0f4 and b4d17cc, which characterise the same way, beside the run at 1aaefa4 before the side states were thinned and the grids of mux2_1 and sdff_1 cut.
 
-| Characterisation, 2 cores (run above) | Model subset | Full library |
-|---|---|---|
-| inv_1 at tt_025C_3v30 | 7.0 s | 16.6 s |
-| whole stage, inv_1 and mux2_1 at both corners | 216 s | 240 s |
+| Cell, CPU s a corner (tt_025C_3v30, ss_100C_3v00) | 1aaefa4, 8 cores | a50d0f4, 8 cores | b4d17cc, 2 cores |
+|---|---|---|---|
+| inv_1 | 6 | 10, 11 | 10, 10 |
+| mux2_1 | 158 | 44, 39 | 40, 38 |
+| sdff_1 | 387 | 259, 254 | 259, 249 |
+| whole characterisation stage, wall time | | 116 s | 345 s |
 
-The whole CI must end within 60 minutes on 2 cores. With sdff_1 added, the characterisation stage (565 s) keeps within its budget of 12 minutes, and the sign-off run (77 s) within its 10 minutes. The studies and tests together took 263 s against their budget of 4 minutes, because the sdff_1 gate-length study alone took 199 s, and signoff/pending lists that overrun.
+mux2_1 meets the aim of 80 CPU s a corner and sdff_1 misses its aim of 200 (signoff/pending lists it as char:sdff_1_cost). inv_1 costs more than before, because each of its transients now moves its input once instead of twice, and it has a single side state, so no run is saved for it. The stage also times inv_1 at tt_025C_3v30 with the model subset and with the kit's full model library (8.8 s against 19.0 s in the 8-core run).
+
+From these costs, the twelve phase-1 cells would cost about 970 CPU s a corner, about 2,900 CPU s at three corners, or about 24 minutes of ngspice runs on 2 cores against the characterisation stage's budget of 18 minutes. The estimate takes inv_4 and buf_2 at about inv_1's cost, nand2_1 at twice it, edff_1 at 200 and sedff_1 at 410 CPU s by their pins and states against sdff_1, and ff_n40C_3v60 at the cost of tt_025C_3v30. signoff/pending lists the overrun under check:ci_budget.
+
+The whole CI must end within 60 minutes on 2 cores, and the 2-core run at b4d17cc took 760 s. Its characterisation stage (345 s) keeps within its budget of 18 minutes, and the sign-off run (87 s) within its 10 minutes. The studies and tests together took 291 s against their budget of 4 minutes, because the sdff_1 gate-length study alone takes about 200 s, and signoff/pending lists that overrun under check:ci_budget.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| oxscan/ | the Python package: rule table, PCells, cell generators, CDL and LEF writers, ngspice decks and runs, characteriser, Verilog and datasheet writers, studies |
+| oxscan/ | the Python package, from the ground up: rule table, cell functions and ngspice runs (tech, logic, spice); PCells (pcells/); sizing table and CDL writer (sizing, netlist); cell generators (cells/) and the characteriser (char/); the layout step (layout); no module imports one above it |
+| oxscan/studies/ | the studies (gate length so far), which write reports/ |
+| oxscan/views/ | the LEF, Verilog, datasheet and picture writers |
 | tech/ | rules.toml, with the site LEF and track file generated from it |
 | cells/ | sizing.toml, characterisation.toml and the generated CDL |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty and Verilog models |
