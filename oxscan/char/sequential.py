@@ -398,8 +398,8 @@ def flop_leakage(cell, corner, netlist, settings, options, models="subset", fold
     folder = Path(folder) if folder else CHAR_DIR / cell.name / corner.name / "leakage"
     plan_ = Plan(cell, corner, folder, settings, Path(netlist))
     outputs = []
-    # Store each state with the middle slew of the constraint grid, because an edge of 20 ps after so long a wait
-    # stopped a transient of sdff_1 with "Timestep too small" at W = 0.63 um and 100 C.
+    # Store each state with the store wait and the middle slew of the constraint grid, because an edge of 20 ps after
+    # a wait of 100 ns stopped a transient of sdff_1 with "Timestep too small" at W = 0.63 um and 100 C.
     with Bench("leakage", plan_, options, models, log, generator, settings.store_wait,
                settings.constraint_slews[1]) as bench:
         for index, state in enumerate(states):

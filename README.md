@@ -70,6 +70,8 @@ The characterisation stage prints the cost of each cell at each corner in CPU se
 | sdff_1 | 387 | 259, 254 | 259, 249 |
 | whole characterisation stage, wall time | | 116 s | 345 s |
 
+These figures vary with the load on the host. In the last CI run on 8 cores, at f9e74b3 (the same characterisation), the costs came out as inv_1 18 and 18, mux2_1 67 and 56, and sdff_1 437 and 396 CPU s, and the stage took 165 s, while one sdff_1 probe session run alone on one core took 1.5 to 1.8 times as long as in the runs above. Compare costs only between runs made close together.
+
 mux2_1 meets the aim of 80 CPU s a corner and sdff_1 misses its aim of 200 (signoff/pending lists it as char:sdff_1_cost). inv_1 costs more than before, because each of its transients now moves its input once instead of twice, and it has a single side state, so no run is saved for it. The stage also times inv_1 at tt_025C_3v30 with the model subset and with the kit's full model library (8.8 s against 19.0 s in the 8-core run).
 
 From these costs, the twelve phase-1 cells would cost about 970 CPU s a corner, about 2,900 CPU s at three corners, or about 24 minutes of ngspice runs on 2 cores against the characterisation stage's budget of 18 minutes. The estimate takes inv_4 and buf_2 at about inv_1's cost, nand2_1 at twice it, edff_1 at 200 and sedff_1 at 410 CPU s by their pins and states against sdff_1, and ff_n40C_3v60 at the cost of tt_025C_3v30. signoff/pending lists the overrun under check:ci_budget.
