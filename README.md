@@ -70,7 +70,7 @@ The characterisation stage prints the cost of each cell at each corner in CPU se
 | sdff_1 | 387 | 259, 254 | 259, 249 |
 | whole characterisation stage, wall time | | 116 s | 345 s |
 
-These figures vary with the load on the host. In the last CI run on 8 cores, at f9e74b3 (the same characterisation), the costs came out as inv_1 18 and 18, mux2_1 67 and 56, and sdff_1 437 and 396 CPU s, and the stage took 165 s, while one sdff_1 probe session run alone on one core took 1.5 to 1.8 times as long as in the runs above. Compare costs only between runs made close together.
+These figures vary with the load on the host. In the last CI run on 8 cores, at f9e74b3 (the same characterisation), the costs came out as inv_1 18 and 18, mux2_1 67 and 56, and sdff_1 437 and 396 CPU s, and the stage took 165 s. A fixed session of ten sdff_1 probes, run on one core during that CI run, took 3.7 s of ngspice analysis, against 2.0 to 2.4 s earlier the same day. Compare costs only between runs made close together.
 
 mux2_1 meets the aim of 80 CPU s a corner and sdff_1 misses its aim of 200 (signoff/pending lists it as char:sdff_1_cost). inv_1 costs more than before, because each of its transients now moves its input once instead of twice, and it has a single side state, so no run is saved for it. The stage also times inv_1 at tt_025C_3v30 with the model subset and with the kit's full model library (8.8 s against 19.0 s in the 8-core run).
 
