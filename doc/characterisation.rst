@@ -17,7 +17,7 @@ tt_025C_3v30    tt       3.3 V  25 C         typical
 ss_100C_3v00    ss       3.0 V  100 C        slow
 ==============  =======  =====  ===========  =======
 
-Every deck takes gmin and abstol from the ``[spice]`` table of ``signoff/oxscan.toml``, which the sign-off's own runs also read, so both simulate the same circuit. The remaining settings are in ``cells/characterisation.toml``: the thresholds, the index grids, the input ramp and the solver options. The transients run with ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5``. With trtol=0.15, one run of a mux2_1 drawn at L = 3.45 um crawled at ss_100C_3v00 for minutes without reaching its end while its neighbours took under a second, and at L = 1.05 um the change to 0.5 moved no delay or slew entry of inv_1 or mux2_1 by more than 1%. Every timing session and deck also sets ngspice's ``stop after`` to the ``max_points`` of the settings (50,000 time points, where a run takes a few hundred to a few thousand), so a transient that still crawls is cut short, and the build stops with the deck and the point named. Every run sets ``option noinit``, so ngspice prints no node table at the start of each transient.
+Every deck takes gmin and abstol from the ``[spice]`` table of ``signoff/oxscan.toml``, which the sign-off's own runs also read, so both simulate the same circuit. The remaining settings are in ``cells/characterisation.toml``: the thresholds, the index grids, the input ramp and the solver options. The transients run with ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5``. With trtol=0.15, one run of a mux2_1 drawn at L = 3.45 um crawled at ss_100C_3v00 for minutes without reaching its end while its neighbours took under a second, and at L = 1.05 um the change to 0.5 moved no delay or slew entry of inv_1 or mux2_1 by more than 1%. Every timing session also sets ngspice's ``stop after`` to the ``max_points`` of the settings (50,000 time points, where a run takes a few hundred to a few thousand), so a transient that still crawls is cut short, and the build stops with the deck and the point named. Every run sets ``option noinit``, so ngspice prints no node table at the start of each transient.
 
 The device models are a subset of the kit's ``libs.tech/combined/sky130.lib.spice``, cut at build time into ``build/models/``. It holds the corner's parameter files, the global model cards and the two subcircuits sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. You can run the characteriser on the full library with ``make char MODELS=full``. The test ``test_subset_matches_full_library`` holds one delay bench and one leakage bench on the subset equal to the same benches on the full library.
 
@@ -118,7 +118,7 @@ SE's limits therefore hold for storing either level. Each pulse runs from every 
 
 The setup and hold tables are 3 x 3, indexed by CLK slew (``index_1``) and by the data pin's slew (``index_2``), at 0.02, 0.3 and 3.2 ns. The pulse tables are indexed by CLK slew at the same three slews. Of a setup or hold group, ``rise_constraint`` is for the data pin rising and ``fall_constraint`` for it falling. Of the ``min_pulse_width`` group on CLK, ``rise_constraint`` is the least high pulse and ``fall_constraint`` the least low pulse.
 
-Pin capacitance is measured as for the combinational cells, on CLK as well. The states of the other inputs that it is averaged over include the level of CLK.
+Pin capacitance is measured as for the combinational cells, in a session of each pin, on CLK as well. The states of the other inputs that it is averaged over include the level of CLK.
 
 Run time
 ~~~~~~~~

@@ -115,8 +115,8 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
    * - C4
      - With the transient options trtol=0.15 and chgtol=1e-16, one run of mux2_1 at L = 3.45 um (A0 rising with A1 high and S low, 0.05 ns into 0.8 fF, ss_100C_3v00) ran for minutes without reaching its end, while every neighbouring point took under a second. Runs cut short at 2.5 ns and at 5 ns crawled too, while runs to 3 ns and 4 ns ended at once, so the crawl depends on the step sequence and can strike any point.
      - medium
-     - The characteriser uses trtol=0.5. At L = 1.05 um every delay and slew table of inv_1 and mux2_1 moved by under 1% (at most 0.2 of the arc bound) from trtol=0.15 to 0.5. Every timing session and deck also stops a transient at 50,000 time points with ngspice's ``stop after``, and the build stops with the deck and point named.
-     - ``tests/test_char.py::test_timing_deck_stops_a_run_past_its_point_limit`` and ``test_pin_session_stops_a_run_past_its_point_limit`` run an inv_1 point in a deck and in a pin session against a limit of 20 points, and ``tests/test_spice.py`` checks the stopped point's name on canned and real output. The crawling point, run once more outside the characteriser with trtol=0.15 under ``stop after 20000``, was stopped there with its time stuck at 0.1834 ns, the end of its input ramp.
+     - The characteriser uses trtol=0.5. At L = 1.05 um every delay and slew table of inv_1 and mux2_1 moved by under 1% (at most 0.2 of the arc bound) from trtol=0.15 to 0.5. Every timing session also stops a transient at 50,000 time points with ngspice's ``stop after``, and the build stops with the deck and point named.
+     - ``tests/test_char.py::test_pin_session_stops_a_run_past_its_point_limit`` runs an inv_1 point in a pin session against a limit of 20 points, and ``tests/test_spice.py`` checks the stopped point's name on canned and real output. The crawling point, run once more outside the characteriser with trtol=0.15 under ``stop after 20000``, was stopped there with its time stuck at 0.1834 ns, the end of its input ramp.
    * - C5
      - A leakage operating point of sdff_1 seeded by .nodeset can settle on the other stored value, and its storing transient can stop. In the sdff_1 gate-length study, seeds taken before the other inputs reached their state lost the value at L = 0.50 um (state D&SI&!SE&CLK&!Q read Q = 3.3 V). Seeds of nets inside off stacks, which a transient leaves far from their operating point, and one deck of all 32 states made Newton's method give up at L = 2.97 and 3.93 um, and the gmin stepping that followed lost the value. Eight states in one deck needed more than 100 iterations at W = 0.84 um. Storing transients stopped with "Timestep too small" where a 20 ps edge followed a 100 ns wait (W = 0.63 um, 100 C), and a 20 ns wait was too short to store a value at L = 4.89 um.
      - high

@@ -9,7 +9,6 @@ import pytest
 
 from oxscan import sizing, spice, tech
 from oxscan.char import benches, liberty, measure
-from oxscan.char.benches import Point
 from oxscan.char.combinational import PinBench, plan, read_edge
 from oxscan.char.common import EXTRACTED_DIR, CharError, read_leakage
 
@@ -43,17 +42,6 @@ def run(folder, text):
     return spice.run(folder.name, folder, text, log=lambda line: print(f"test: {line}"))
 
 
-def delays_of(folder, cell, point, settings, corner):
-    """Fall and rise delay of inv_1 at one point, read back from its waveform file."""
-    table = spice.read_table(folder / f"{point.name}.txt", benches.columns(cell, "A"), "test")
-    found = {}
-    split = benches.edges(point, settings)[1] - settings.thresholds["input"] * benches.ramp(point.slew, settings)
-    for edge, mask in (("fall", table["time"] <= split), ("rise", table["time"] >= split)):
-        found[edge] = measure.delay(table["time"][mask], table["v(a)"][mask], table["v(y)"][mask], corner.vdd,
-                                    edge == "fall", edge == "rise", f"test {edge}", settings.thresholds)
-    return found
-
-
 def leakage_of(text, count):
     return [value for value in spice.printed(text, [f"leak{index}" for index in range(count)], "test").values()]
 
@@ -62,15 +50,17 @@ def leakage_of(text, count):
 
 def test_subset_matches_full_library(tmp_path, cell, settings, options, corners, netlist):
     corner = corners["tt_025C_3v30"]
-    point = Point("p", (), settings.specify_slew, settings.specify_load)
     states = [(("A", 0),), (("A", 1),)]
     found = {}
     for models in spice.MODEL_KINDS:
         folder = tmp_path / models
-        run(folder / "timing", benches.timing_deck(cell, corner, "A", [point], netlist, options, settings, models))
+        one = plan(cell, corner, settings, options, models, netlist.parent, folder)
+        with PinBench(one, "A", options, models, lambda line: None) as bench:
+            delays = {edge: bench.edge(((), "fall" if edge == "rise" else "rise"), "t", settings.specify_slew,
+                                       settings.specify_load)["Y", edge][0] for edge in ("rise", "fall")}
         text = run(folder / "leakage", benches.leakage_deck(cell, corner, states, netlist,
                                                            f"{options} {settings.dc_options}", models))
-        found[models] = (delays_of(folder / "timing", cell, point, settings, corner), leakage_of(text, 2))
+        found[models] = (delays, leakage_of(text, 2))
         print(f"test: {models} models give delays {found[models][0]} and leakage {found[models][1]}")
     (subset_delays, subset_leakage), (full_delays, full_leakage) = found["subset"], found["full"]
     for edge in ("rise", "fall"):
@@ -304,17 +294,6 @@ def test_leakage_output_level_at_the_band(canned_plan, volts, passes):
     else:
         with pytest.raises(CharError, match=f"state A Y is at {volts} V"):
             read_leakage(*leakage_inputs(canned_plan), text)
-
-
-def test_timing_deck_stops_a_run_past_its_point_limit(tmp_path, cell, settings, options, corners, netlist):
-    corner = corners["tt_025C_3v30"]
-    limited = replace(settings, max_points=20)
-    points = [Point("tx_0_0", (), settings.cell_slews("inv_1")[0], settings.cell_loads("inv_1")[0])]
-    text = benches.timing_deck(cell, corner, "A", points, netlist, options, limited)
-    assert "stop after 20" in text
-    print("test: one inv_1 point against a limit of 20 time points")
-    with pytest.raises(spice.SpiceError, match="stopped the transient of tx_0_0 at its limit of time points"):
-        run(tmp_path / "limited", text)
 
 
 def test_pin_session_stops_a_run_past_its_point_limit(tmp_path, cell, settings, options, corners, netlist):

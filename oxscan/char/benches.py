@@ -94,20 +94,6 @@ def transient(cell, name, waves, load, end, probes, settings):
                     f"wrdata {name}.txt {' '.join(probes)}", "destroy all"]
 
 
-def timing_deck(cell, corner, pin, points, netlist, options, settings, models="subset"):
-    """One deck that runs every point of one input pin, each writing its own waveform file."""
-    vdd = corner.vdd
-    lines = fixture(cell, corner, f"{PREFIX}{cell.name} {pin} at {corner.name}", netlist,
-                    f"{options} {settings.options}", models)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"stop after {settings.max_points}"]
-    for point in points:
-        levels = dict(point.side)
-        waves = {name: pulse(point, vdd, settings) if name == pin else held(levels[name], vdd) for name in cell.inputs}
-        lines += transient(cell, point.name, waves, point.load, edges(point, settings)[2], columns(cell, pin), settings)
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def state_sources(cell, levels, vdd):
     """{port: volts} of the supplies and of every input held at its level in one state."""
     return {port: supply_level(port, vdd) for port in SUPPLIES} | {name: vdd * levels[name] for name in cell.inputs}

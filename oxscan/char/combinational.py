@@ -3,12 +3,13 @@
 import functools
 from pathlib import Path
 
+import numpy as np
+
 from oxscan import logic, spice
 from oxscan.char import benches, measure
 from oxscan.char.benches import POWERED, Point
-from oxscan.char.common import (CHAR_DIR, EDGES, EXTRACTED_DIR, ArcTables, CellResult, CharError, Plan,
-                                capacitance, edge_tables, every_state, netlist_path, read_leakage, side_name,
-                                side_states)
+from oxscan.char.common import (CHAR_DIR, EDGES, EXTRACTED_DIR, ArcTables, CellResult, CharError, Plan, edge_tables,
+                                every_state, netlist_path, read_leakage, side_name, side_states)
 from oxscan.netlist import PREFIX
 
 
@@ -73,6 +74,38 @@ def read_edge(cell, corner, settings, pin, run, table, slew, load):
         delay = measure.delay(table["time"], source, sink, vdd, rising, bool(after), arc, settings.thresholds)
         slew_out = measure.slew(table["time"], sink, vdd, bool(after), arc, settings.thresholds)
         found[output, "rise" if after else "fall"] = (delay, slew_out, supplied - (load * vdd * vdd if after else 0.0))
+    return found
+
+
+def halves(table, point, settings):
+    """The rising and the falling half of one run, split where the falling ramp starts."""
+    length = benches.ramp(point.slew, settings)
+    _, fall, _ = benches.edges(point, settings)
+    split = fall - settings.thresholds["input"] * length
+    time_values = table["time"]
+    first = time_values <= split
+    second = time_values >= split
+    return {"rise": {key: values[first] for key, values in table.items()},
+            "fall": {key: values[second] for key, values in table.items()}}
+
+
+def capacitance(cell, corner, settings, pin, runs):
+    """(rise, fall) of one input in F from [(point, waveforms)] of input pulses, the mean over the runs."""
+    vdd = corner.vdd
+    rises, falls = [], []
+    for point, table in runs:
+        for edge, half in halves(table, point, settings).items():
+            rising = edge == "rise"
+            measure.settled(half[f"v({benches.node(pin)})"], vdd if rising else 0.0, vdd,
+                            f"{cell.name} {pin} {edge} at {corner.name}, side {point.side or 'none'} (input)",
+                            settings.settle)
+            charge = measure.charge(half["time"], half[f"i(v_{benches.node(pin)})"])
+            (rises if rising else falls).append(charge / vdd if rising else -charge / vdd)
+    if not rises or not falls:
+        raise CharError(f"{cell.name} {pin} at {corner.name}: no pulse was run for the pin capacitance")
+    found = (float(np.mean(rises)), float(np.mean(falls)))
+    if not all(value > 0 for value in found):
+        raise CharError(f"{cell.name} {pin} at {corner.name}: pin capacitance {found} is not positive")
     return found
 
 
@@ -158,6 +191,12 @@ def pin_job(plan_, pin, options, models, log):
             results.append(tables)
         capacitance = bench.capacitance()
     return results, capacitance
+
+
+def capacitance_job(plan_, pin, options, models, log):
+    """The capacitance of one pin in a session of its own, for a cell whose arcs are measured elsewhere."""
+    with PinBench(plan_, pin, options, models, log) as bench:
+        return bench.capacitance()
 
 
 def read(plan_, outputs):

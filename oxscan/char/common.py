@@ -68,7 +68,6 @@ class Plan:
     netlist: Path
     tasks: dict = field(default_factory=dict)        # name: callable
     states: list = field(default_factory=list)       # input states of the leakage deck
-    points: dict = field(default_factory=dict)       # pin: [Point] of the capacitance decks
 
 
 def netlist_path(cell, folder=EXTRACTED_DIR):
@@ -119,38 +118,6 @@ def side_name(side):
 
 def midpoints(index):
     return [(low + high) / 2 for low, high in zip(index, index[1:])]
-
-
-def halves(table, point, settings):
-    """The rising and the falling half of one run, split where the falling ramp starts."""
-    length = benches.ramp(point.slew, settings)
-    _, fall, _ = benches.edges(point, settings)
-    split = fall - settings.thresholds["input"] * length
-    time_values = table["time"]
-    first = time_values <= split
-    second = time_values >= split
-    return {"rise": {key: values[first] for key, values in table.items()},
-            "fall": {key: values[second] for key, values in table.items()}}
-
-
-def capacitance(cell, corner, settings, pin, runs):
-    """(rise, fall) of one input in F from [(point, waveforms)] of input pulses, the mean over the runs."""
-    vdd = corner.vdd
-    rises, falls = [], []
-    for point, table in runs:
-        for edge, half in halves(table, point, settings).items():
-            rising = edge == "rise"
-            measure.settled(half[f"v({benches.node(pin)})"], vdd if rising else 0.0, vdd,
-                            f"{cell.name} {pin} {edge} at {corner.name}, side {point.side or 'none'} (input)",
-                            settings.settle)
-            charge = measure.charge(half["time"], half[f"i(v_{benches.node(pin)})"])
-            (rises if rising else falls).append(charge / vdd if rising else -charge / vdd)
-    if not rises or not falls:
-        raise CharError(f"{cell.name} {pin} at {corner.name}: no pulse was run for the pin capacitance")
-    found = (float(np.mean(rises)), float(np.mean(falls)))
-    if not all(value > 0 for value in found):
-        raise CharError(f"{cell.name} {pin} at {corner.name}: pin capacitance {found} is not positive")
-    return found
 
 
 # side states thinned on a subgrid

@@ -10,11 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from oxscan import logic, spice
-from oxscan.char import benches, measure
+from oxscan.char import benches, combinational, measure
 from oxscan.char.benches import POWERED, node
 from oxscan.char.common import (CHAR_DIR, EDGES, LEVEL_BAND, ArcTables, CellResult, CharError, ConstraintTables,
-                                Plan, capacitance, edge_tables, flop_states, kept_seeds, near_rail, netlist_path,
-                                read_leakage, side_name, side_states, stored_pin)
+                                Plan, edge_tables, flop_states, kept_seeds, near_rail, netlist_path, read_leakage,
+                                side_name, stored_pin)
 from oxscan.netlist import PREFIX
 
 KINDS = ("setup", "hold")
@@ -640,26 +640,11 @@ def plan(cell, corner, settings, options, models, extracted, out, log=print):
         result.tasks[f"{key}/{clock} {kind} pulse"] = session(result, f"{clock} {kind} pulse", options, models, log,
                                                                functools.partial(pulses, kind=kind))
 
-    # measure pin capacitance in plain decks, as for the combinational cells
-    load = settings.cell_loads(cell.name)[0]
+    # measure pin capacitance in pin sessions, as for the combinational cells
     for pin in cell.inputs:
-        points = [benches.Point(f"c{side_name(side)}", side, settings.capacitance_slew, load)
-                  for side in side_states(cell, pin)]
-        result.points[pin] = points
-        deck = benches.timing_deck(cell, corner, pin, points, netlist, options, settings, models)
-        result.tasks[f"{key}/{pin} capacitance"] = functools.partial(
-            spice.run, f"{cell.name} {pin} capacitance at {corner.name}", folder / f"{pin}_capacitance", deck, log)
+        result.tasks[f"{key}/{pin} capacitance"] = functools.partial(combinational.capacitance_job, result, pin, options,
+                                                                     models, log)
     return result
-
-
-def pin_capacitance(plan_, pin):
-    """(rise, fall) of one input in F, the mean over the states of the other inputs."""
-    cell, corner = plan_.cell, plan_.corner
-    columns = benches.columns(cell, pin)
-    runs = [(point, spice.read_table(plan_.folder / f"{pin}_capacitance" / f"{point.name}.txt", columns,
-                                     f"{cell.name} {pin} capacitance at {corner.name}"))
-            for point in plan_.points[pin]]
-    return capacitance(cell, corner, plan_.settings, pin, runs)
 
 
 def read(plan_, outputs):
@@ -684,5 +669,5 @@ def read(plan_, outputs):
     for edge, kind in PULSES:
         result.pulses[edge] = outputs[f"{key}/{clock} {kind} pulse"]
     for pin in cell.inputs:
-        result.capacitance[pin] = pin_capacitance(plan_, pin)
+        result.capacitance[pin] = outputs[f"{key}/{pin} capacitance"]
     return result
