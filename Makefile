@@ -8,12 +8,12 @@ CELLS ?=
 CORNERS ?=
 BUILD := build
 
-.PHONY: all layout tech cdl gds lef extract char models verilog datasheet study views report pictures doc-pictures test signoff clean
+.PHONY: all layout tech cdl gds lef extract char models verilog datasheet block block-report study views report pictures doc-pictures test signoff clean
 
 # Each step reads what the one before it wrote, so the steps run in this order and never side by side.
 .NOTPARALLEL:
 
-all: layout extract char models
+all: layout extract char models block
 
 layout: tech cdl gds lef
 
@@ -50,6 +50,22 @@ verilog:
 datasheet:
 	$(PYTHON) -m oxscan.views.datasheet $(BUILD)/doc/cells
 
+# the test block: the netlist by Yosys against the project's Liberty, then OpenROAD-flow-scripts from
+# $(FLOW_HOME) with the platform in flow/platform, then its report; reads the LEF and GDS that make layout wrote
+FLOW_HOME ?= $(error FLOW_HOME is not set: it names the flow folder of OpenROAD-flow-scripts)
+BLOCK := $(BUILD)/block
+BLOCK_RESULTS := $(BLOCK)/orfs/results/oxscan/test_block/base
+block:
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	BLOCK_LIB=lib/oxscan__tt_025C_3v30.lib BLOCK_RTL=flow/test_block.v BLOCK_TOP=oxscan_test_block \
+		BLOCK_NETLIST=$(BLOCK)/synth.v yosys -q -l $(BLOCK)/synth.log -c flow/synth.tcl
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk OXSCAN_ROOT=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/$(BLOCK)/orfs > $(BLOCK)/orfs.log 2>&1 || { tail -40 $(BLOCK)/orfs.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def \
+		$(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_RESULTS)/6_final.spef $(BLOCK)/
+	$(PYTHON) -m oxscan.studies.test_block $(BLOCK) $(BUILD)/reports/test_block.md
+
 # gate-length leakage studies
 study:
 	$(PYTHON) -m oxscan.studies.gate_length $(BUILD)/reports/gate_length.md
@@ -65,6 +81,10 @@ views: all pictures
 	$(PYTHON) -m oxscan.views.pictures publish $(BUILD)/pictures doc/cells/pictures
 	$(PYTHON) -m oxscan.views.verilog verilog
 	$(PYTHON) -m oxscan.views.datasheet doc/cells
+
+# copy the test block's report over the committed one
+block-report: block
+	cp $(BUILD)/reports/test_block.md reports/
 
 # copy the rerun studies over the committed reports
 report: study

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), and the cases that the first routed test block showed (rows T1 and T2), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,12 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
      - A pin that only touches a grid point cannot be reached. A 0.17 um li1 pin from x = 0.07 to 0.24 touches x = 0.24, but the kit's li1-to-met1 via reaches x = 0.325. With a rail wider than 0.60 um, the via's met1 pad on the track at y = 0.555 breaks the 0.14 um met1 spacing to the rail.
      - medium
      - Each pin contains the via's li1 footprint centred on a grid point, and the via's met1 pad clears the rails and every other met1 shape of the cell. The rail is 0.48 um wide.
-     - ``tests/test_lef.py::test_pin_access_every_cell`` and ``tests/test_lef.py::test_pin_access_limits``, with the rail width held by ``tests/test_rules.py``. Pending: oxscan:routed.
+     - ``tests/test_lef.py::test_pin_access_every_cell`` and ``tests/test_lef.py::test_pin_access_limits``, with the rail width held by ``tests/test_rules.py``. The routed test block, which ``make block`` builds in every CI run: its report stops on a pin with no access point (0 of 228 in ``reports/test_block.md``), and the sign-off's routed check passes its DRC and LVS.
    * - 9
      - CI does not fit its hour. On 2 cores the estimate came to about 131 minutes: 104 decks paying 9 s of model loading each, 6,480 bisection runs, the bank testbenches at three corners with a 10 ps step, and the LVS fault copy rebuilding the whole flow.
      - high
      - The model subset is mandatory and has an equality test. Bisection runs inside one ngspice run, constraint tables are 3 x 3, the bank testbenches use a 50 ps maximum step, and every CI stage has a budget on 2 cores. ``.ci/run`` prints each stage's elapsed time and the core count.
-     - ``tests/test_char.py::test_subset_matches_full_library`` holds a delay bench and a leakage bench on the subset equal to the full library. ``.ci/run`` prints each stage's time, the core count and the characterisation benchmark. Pending: check:ci_budget, until the test block and bank stages exist.
+     - ``tests/test_char.py::test_subset_matches_full_library`` holds a delay bench and a leakage bench on the subset equal to the full library. ``.ci/run`` prints each stage's time, the core count and the characterisation benchmark. Pending: check:ci_budget, until the bank stage exists.
    * - 10
      - The SI and D swap fault rebuilt the whole flow in its copy. The swapped layout can stop the build (in extraction or in a characterisation search) before LVS runs, and a crash is no catch. When it completes, it costs most of the CI budget again.
      - high
@@ -67,6 +67,16 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
      - medium
      - The true order is stated, and the chain table is in "Register bank bank_4x8", section Scan chain. The margin (clock-to-Q against a skew of a few picoseconds) is shown by a run.
      - Pending: bench:shift:ff_n40C_3v60.
+   * - 12
+     - abc stops on the early libraries. With inv_1 and mux2_1 as the only gates it answers "Library with only 2 cell classes cannot be used", and with inverter, nand2 and mux2 but no buffer it cannot find a buffer and fails, so a block that left its logic to synthesis would fail before routing.
+     - high
+     - The test block's logic is written as instances, and ``flow/synth.tcl`` reads it against the project's Liberty without calling abc. abc is called only once the library holds an inverter, a buffer and nand2_1.
+     - The routed test block in every CI run (``make block``), whose Yosys step stops on any cell that the Liberty lacks (``check -assert -mapped``), and the sign-off's routed check.
+   * - 13
+     - inv_4 never reaches the block. OpenROAD's clock tree synthesis inserts only the buffers that it is given, and abc uses inv_4 only if it happens to pick it, so the routed check's rule that the block uses every row cell fails once inv_4 is drawn.
+     - high
+     - CTS is given buf_2 alone, and inv_4 is instantiated on the scan enable's high-fanout net. The block report counts every row cell's instances and stops on a zero.
+     - The count in ``oxscan/studies/test_block.py`` (``tests/test_test_block.py``) and the sign-off's routed check. Pending: cell:inv_4, cell:buf_2, block:clock_tree.
    * - 15
      - Thinning side states made delay tables optimistic. Where only the state that is slowest nearly everywhere runs on the full grid, every point at which another state is slower gets too small a delay. In the S arc of mux2_1 the path through the S inverter is slower at short slews and the direct path can be slower at the longest.
      - high
@@ -157,3 +167,13 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
      - low
      - No fix yet. The spine generator must compare the predicted delay of the even counts on both sides of N*, not only break ties.
      - Pending: study:spine_recomputation.
+   * - T1
+     - OpenROAD stops a flow on a library with no buffer. In the first run of the test block, the floorplan step's repair_timing and the resize step's repair_design both stopped with "[ERROR RSZ-0022] no buffers found", and clock_tree_synthesis needs a buffer too.
+     - high
+     - The floorplan step removes buffers instead of repairing timing (``REMOVE_ABC_BUFFERS = 1``), and ``flow/no_buffer.tcl``, sourced before the resize and clock tree steps, replaces repair_design and clock_tree_synthesis with commands that only say they were not run. The netlist is placed as written, and the clock is an ordinary net. The hook goes when buf_2 enters the block.
+     - The routed test block in every CI run, whose report says that the clock is an ordinary net. Pending: block:clock_tree.
+   * - T2
+     - The thick-oxide write path does not fit a 20 ns clock. At that period, with inputs arriving 4 ns after the edge from an inv_1, the path from ADDR[1] through the decoder and the hold mux to D missed setup at ss_100C_3v00 by 5.96 ns (each stage takes 3 to 4.5 ns there, and sdff_1 needs up to 3 ns of setup).
+     - medium
+     - The block runs at 40 ns with inputs and outputs 8 ns from the edge, and its worst setup slack at ss_100C_3v00 is given in ``reports/test_block.md``.
+     - The block report's timing table at tt_025C_3v30 and ss_100C_3v00, whose worst slack is held to OpenSTA's own report_checks in every run.

@@ -14,9 +14,12 @@ Layer              Direction                      Pitch and offset (um)
 li1                vertical                       0.48, 0.24
 met1               horizontal                     0.37, 0.185
 met2               vertical                       0.48, 0.24
+met3               both                           0.68, 0.34
+met4               both                           0.92, 0.46
+met5               both                           3.40, 1.70
 =================  =============================  ====================
 
-``tech/oxscan_site.lef`` and ``tech/tracks.tcl`` are written from the rule table by ``make tech``.
+The met3 to met5 pitches are those of the kit's technology LEF. ``make tech`` writes ``tech/oxscan_site.lef`` and ``tech/tracks.tcl`` from the rule table, with ``tech/template.tcl`` (the numbers that the test block's platform scripts read) and ``tech/oxscan.lyt`` (the KLayout technology that streams a routed block's GDS).
 
 Rails and pins
 --------------

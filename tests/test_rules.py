@@ -1,7 +1,9 @@
 """Rule table tests"""
 
+import copy
 import re
 import tomllib
+from xml.etree import ElementTree
 
 import klayout.db as db
 import pytest
@@ -238,3 +240,38 @@ def test_layer_not_a_layer_datatype_pair_is_refused(tmp_path, pair):
     path = derived(tmp_path, r"^nwell = \[64, 20\]$", "nwell = " + pair)
     with pytest.raises(RuleError, match=r"layers\.nwell must be \[layer, datatype\]"):
         tech.load(path)
+
+
+# Flow views
+
+def test_met4_tracks_carry_the_table_pitch_and_offset(rules):
+    lines = [line for line in tech.tracks_tcl(rules).splitlines() if line.startswith("make_tracks met4 ")]
+    assert len(lines) == 1
+    words = lines[0].split()
+    options = dict(zip(words[2::2], map(float, words[3::2])))
+    print(f"rules: {lines[0]}")
+    pitch, offset = rules.template("met4_pitch"), rules.template("met4_offset")
+    assert options == pytest.approx({"-x_offset": offset, "-x_pitch": pitch, "-y_offset": offset, "-y_pitch": pitch})
+
+
+def test_template_tcl_carries_the_tap_distance(rules):
+    found = re.findall(r"^set oxscan_tap_distance (\S+)$", tech.template_tcl(rules), re.M)
+    assert [float(value) for value in found] == [pytest.approx(rules.template("tap_distance"))]
+
+
+def test_klayout_tech_maps_met1_to_its_gds_layer(rules):
+    root = ElementTree.fromstring(tech.klayout_tech(rules))
+    layer_map = root.find("reader-options/lefdef/layer-map").text
+    entries = {name: (int(layer), int(datatype))
+               for name, layer, datatype in re.findall(r"'(\S+) : (\d+)/(\d+)'", layer_map)}
+    print(f"rules: {len(entries)} layer map entries")
+    assert entries["met1.drawing"] == rules.layer("met1")
+    assert entries["met1.pin"] == rules.layer("met1_pin")
+    assert "mcon.pin" not in entries
+
+
+def test_klayout_tech_refuses_a_table_without_a_stream_layer(rules):
+    table = copy.deepcopy(rules.table)
+    del table["layers"]["via3"]
+    with pytest.raises(RuleError, match=r"layers\.via3 is missing"):
+        tech.klayout_tech(tech.Rules(table))

@@ -1,0 +1,344 @@
+"""Test block report"""
+
+import json
+import math
+import re
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+from oxscan import tech
+from oxscan.char import liberty
+
+COMMAND = "python3 -m oxscan.studies.test_block"
+DESIGN = "oxscan_test_block"
+NICKNAME = "test_block"
+# where ORFS leaves its logs and metrics under the block's WORK_HOME
+LOGS = Path("orfs") / "logs" / "oxscan" / NICKNAME / "base"
+LIB_DIR = tech.ROOT / "lib"
+LEF_DIR = tech.ROOT / "build" / "lef"
+# report_checks prints 4 digits here, so a pick and OpenSTA's own path agree to half the last one
+DIGITS = 4
+AGREE_NS = 0.5 * 10 ** -DIGITS
+STA_TIMEOUT_S = 300
+CHECKS = (("max", "setup"), ("min", "hold"))
+
+
+class BlockReportError(RuntimeError):
+    """A flow result that is missing, unread or out of its bound, named in the message."""
+
+
+def _text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as reason:
+        raise BlockReportError(f"{what} {path} cannot be read: {reason}") from None
+
+
+# Read the placed instances
+def read_components(path):
+    """{master: instances} of the COMPONENTS section of a DEF file, held to the count that the section declares."""
+    text = _text(path, "the routed DEF")
+    match = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS", text, re.S | re.M)
+    if not match:
+        raise BlockReportError(f"{path}: no COMPONENTS section")
+    declared, body = int(match.group(1)), match.group(2)
+    counts = Counter()
+    for statement in body.split(";"):
+        statement = " ".join(statement.split())
+        if not statement:
+            continue
+        words = statement.split()
+        if len(words) < 3 or words[0] != "-" or words[2].startswith("+"):
+            raise BlockReportError(f"{path}: unread component statement {statement[:80]!r}")
+        counts[words[2]] += 1
+    if sum(counts.values()) != declared:
+        raise BlockReportError(f"{path}: COMPONENTS declares {declared} instances and lists {sum(counts.values())}")
+    return dict(counts)
+
+
+def row_cells(lef_dir=LEF_DIR):
+    """Names of the macros of CLASS CORE in the LEF files of a folder: the library's row cells."""
+    names = []
+    paths = sorted(Path(lef_dir).glob("*.lef"))
+    if not paths:
+        raise BlockReportError(f"{lef_dir} holds no LEF file")
+    for path in paths:
+        text = _text(path, "the LEF file")
+        macros = re.findall(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\s*$", text, re.S | re.M)
+        if not macros:
+            raise BlockReportError(f"{path}: no MACRO")
+        for name, body in macros:
+            kind = re.search(r"^\s*CLASS\s+(\w+)", body, re.M)
+            if not kind:
+                raise BlockReportError(f"{path}: MACRO {name} has no CLASS")
+            if kind.group(1) == "CORE":
+                names.append(name)
+    return names
+
+
+def unused(counts, cells):
+    """The row cells that the block does not use."""
+    return [cell for cell in cells if counts.get(cell, 0) == 0]
+
+
+# Read the flow's metrics and logs
+def read_metrics(path, keys):
+    """{key: value} from an ORFS metrics file, refusing a missing key or one that is not a number."""
+    text = _text(path, "the flow's metrics file")
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as reason:
+        raise BlockReportError(f"{path} is not JSON: {reason}") from None
+    if not isinstance(metrics, dict):
+        raise BlockReportError(f"{path} holds no table of metrics")
+    found = {}
+    for key in keys:
+        value = metrics.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BlockReportError(f"{path} has no finite number {key}")
+        found[key] = value
+    return found
+
+
+def read_pin_access(path):
+    """(pins with no access point, pins) that the detailed router's pin access step reports in its log."""
+    text = _text(path, "the detailed-route log")
+    found = {}
+    for key in ("stdCellPinNoAp", "stdCellPinCnt"):
+        values = re.findall(rf"^#{key}\s*=\s*(\d+)\s*$", text, re.M)
+        if len(values) != 1:
+            raise BlockReportError(f"{path} reports #{key} {len(values)} times, not once")
+        found[key] = int(values[0])
+    return found["stdCellPinNoAp"], found["stdCellPinCnt"]
+
+
+def read_threads(path):
+    """The thread count that OpenROAD reports in a log."""
+    values = re.findall(r"\[INFO ORD-0030\] Using (\d+) thread", _text(path, "the flow log"))
+    if not values:
+        raise BlockReportError(f"{path} does not say how many threads OpenROAD used")
+    return int(values[0])
+
+
+# Time the block
+ENDPOINT = re.compile(r"^(\S+)(?: \(([^)]*)\))?\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
+PATH_SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
+MARK = "oxscan:"
+
+
+def sta_script(corner, lib, block):
+    """OpenSTA commands that time the routed block at one corner and print each table after a mark."""
+    lines = [
+        f"read_liberty {lib}",
+        f"read_verilog {block / '6_final.v'}",
+        f"link_design {DESIGN}",
+        f"read_sdc {block / '6_final.sdc'}",
+        f"read_spef {block / '6_final.spef'}",
+        "set_propagated_clock [all_clocks]",
+    ]
+    for delay, check in CHECKS:
+        lines += [
+            f'puts "{MARK} {check} endpoints"',
+            f"report_checks -path_delay {delay} -format end -group_path_count 100000 -endpoint_path_count 1 "
+            f"-digits {DIGITS}",
+            f'puts "{MARK} {check} path"',
+            f"report_checks -path_delay {delay} -digits {DIGITS}",
+        ]
+    lines.append(f'puts "{MARK} end"')
+    return "\n".join(lines) + "\n"
+
+
+def sections(text, source):
+    """{name: text} of the parts of an OpenSTA log between the marks that sta_script prints."""
+    parts = re.split(rf"^{MARK} (.+)$", text, flags=re.M)
+    found = {parts[i].strip(): parts[i + 1] for i in range(1, len(parts) - 1, 2)}
+    if "end" not in found:
+        raise BlockReportError(f"{source}: OpenSTA stopped before its last table")
+    for _, check in CHECKS:
+        for part in ("endpoints", "path"):
+            if f"{check} {part}" not in found:
+                raise BlockReportError(f"{source}: no {check} {part} table")
+    return found
+
+
+def endpoint_slacks(text, source):
+    """[(endpoint, slack in ns)] of a report_checks -format end table; every other line must be its frame."""
+    rows = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or set(line) == {"-"} or line.startswith(("max_delay/", "min_delay/", "Required", "Endpoint")):
+            continue
+        match = ENDPOINT.match(line)
+        if not match:
+            raise BlockReportError(f"{source}: unread endpoint line {line!r}")
+        rows.append((match.group(1), float(match.group(5))))
+    if not rows:
+        raise BlockReportError(f"{source}: the endpoint table is empty")
+    return rows
+
+
+def worst(rows, source):
+    """The (endpoint, slack) of least slack."""
+    if not rows:
+        raise BlockReportError(f"{source}: no endpoint to pick the worst slack from")
+    return min(rows, key=lambda row: row[1])
+
+
+def path_slack(text, source):
+    """The slack of OpenSTA's own worst path report."""
+    values = PATH_SLACK.findall(text)
+    if len(values) != 1:
+        raise BlockReportError(f"{source}: the path report holds {len(values)} slack lines, not one")
+    return float(values[0][0])
+
+
+def corner_timing(text, source):
+    """{check: (endpoint, worst slack, OpenSTA's own path slack)} from one corner's OpenSTA log."""
+    found = sections(text, source)
+    timing = {}
+    for _, check in CHECKS:
+        endpoint, slack = worst(endpoint_slacks(found[f"{check} endpoints"], f"{source} {check}"), source)
+        own = path_slack(found[f"{check} path"], f"{source} {check}")
+        if abs(own - slack) > AGREE_NS:
+            raise BlockReportError(f"{source}: the worst {check} slack picked, {slack} ns at {endpoint}, is not "
+                                   f"that of OpenSTA's report_checks, {own} ns")
+        timing[check] = (endpoint, slack, own)
+    return timing
+
+
+def run_sta(corner, lib, block):
+    """Time the block at one corner with OpenSTA; the log is kept in the block's folder."""
+    script = block / f"sta_{corner}.tcl"
+    log = block / f"sta_{corner}.log"
+    script.write_text(sta_script(corner, lib, block))
+    try:
+        done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                              timeout=STA_TIMEOUT_S)
+    except FileNotFoundError:
+        raise BlockReportError("OpenSTA (sta) is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BlockReportError(f"OpenSTA did not finish {script} in {STA_TIMEOUT_S} s") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise BlockReportError(f"OpenSTA stopped on {script} with exit code {done.returncode}; see {log}")
+    return corner_timing(done.stdout, log.name)
+
+
+def corners(lib_dir=LIB_DIR):
+    """{corner: Liberty path} of the project's committed Liberty files."""
+    found = {path.stem.removeprefix("oxscan__"): path for path in sorted(Path(lib_dir).glob("oxscan__*.lib"))}
+    if not found:
+        raise BlockReportError(f"{lib_dir} holds no Liberty file")
+    return found
+
+
+# Write the report
+def read_block(block, lef_dir=LEF_DIR, lib_dir=LIB_DIR):
+    """Every figure of the report, from a block folder that `make block` wrote."""
+    block = Path(block)
+    logs = block / LOGS
+    counts = read_components(block / "6_final.def")
+    cells = row_cells(lef_dir)
+    missing = unused(counts, cells)
+    if missing:
+        raise BlockReportError(f"the block uses no {', '.join(missing)}: every row cell must be placed in it")
+    route = read_metrics(logs / "5_2_route.json", ("detailedroute__route__drc_errors",
+                                                  "detailedroute__route__wirelength"))
+    final = read_metrics(logs / "6_report.json", ("finish__design__core__area",))
+    violations = int(route["detailedroute__route__drc_errors"])
+    if violations:
+        raise BlockReportError(f"detailed routing left {violations} violations")
+    no_access, pins = read_pin_access(logs / "5_2_route.log")
+    if no_access:
+        raise BlockReportError(f"the detailed router found no access point for {no_access} of {pins} pins")
+    libs = corners(lib_dir)
+    library = liberty.read(next(iter(libs.values())))
+    areas = {cell: library.one("cell", cell).number("area") for cell in counts}
+    return {
+        "counts": counts,
+        "row_cells": cells,
+        "areas": areas,
+        "core_area": final["finish__design__core__area"],
+        "wire_length": route["detailedroute__route__wirelength"],
+        "violations": violations,
+        "pins": pins,
+        "threads": read_threads(logs / "5_2_route.log"),
+        "timing": {corner: run_sta(corner, lib, block) for corner, lib in libs.items()},
+    }
+
+
+def utilisation(counts, areas, core_area, fills):
+    """The share of the core that cells other than fill cover."""
+    placed = sum(counts[cell] * areas[cell] for cell in counts if cell not in fills)
+    return placed / core_area
+
+
+def render(figures, fills=("oxscan__fill_1", "oxscan__fill_4")):
+    counts, areas = figures["counts"], figures["areas"]
+    lines = [
+        f"<!-- Generated by {COMMAND} from the results of make block; do not edit -->",
+        "# Test block",
+        "",
+        f"The block {DESIGN} (flow/test_block.v), built by `make block` with OpenROAD-flow-scripts on "
+        f"{figures['threads']} threads and timed by OpenSTA with the project's Liberty and the SPEF that OpenRCX "
+        "extracted from the routed block.",
+        "",
+        "The clock is an ordinary net: the library has no buffer until buf_2 is drawn, so no clock tree is built, "
+        "and OpenROAD's resizer and clock tree synthesis are not run (flow/no_buffer.tcl).",
+        "",
+        "## Instances",
+        "",
+        "| Master | Instances | Area (um2) |",
+        "|---|---|---|",
+    ]
+    for cell in sorted(counts):
+        lines.append(f"| {cell} | {counts[cell]} | {counts[cell] * areas[cell]:.1f} |")
+    lines.append(f"| all | {sum(counts.values())} | {sum(counts[c] * areas[c] for c in counts):.1f} |")
+    share = utilisation(counts, areas, figures["core_area"], fills)
+    lines += [
+        "",
+        "## Layout",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Core area | {figures['core_area']:.1f} um2 |",
+        f"| Utilisation, fill cells left out | {100 * share:.1f} % |",
+        f"| Wire length after detailed routing | {figures['wire_length']:.0f} um |",
+        f"| Detailed-route violations | {figures['violations']} |",
+        f"| Pins with no access point | 0 of {figures['pins']} |",
+        "",
+        "## Timing",
+        "",
+        "The worst slack is picked from OpenSTA's endpoint table, and OpenSTA's own report_checks gives the "
+        "same path's slack beside it.",
+        "",
+        "| Corner | Check | Worst slack (ns) | Endpoint | report_checks (ns) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner, timing in figures["timing"].items():
+        for _, check in CHECKS:
+            endpoint, slack, own = timing[check]
+            lines.append(f"| {corner} | {check} | {slack:.3f} | {endpoint} | {own:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(f"usage: {COMMAND} BLOCK_DIR REPORT", file=sys.stderr)
+        return 2
+    block, out = Path(argv[0]), Path(argv[1])
+    try:
+        text = render(read_block(block))
+    except (BlockReportError, liberty.LibertyError) as reason:
+        print(f"test block report: {reason}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"test block report: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -27,7 +27,8 @@ You need these tools on the PATH, with the SKY130 PDK (sky130A) under $PDK_ROOT:
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and model checks |
 | Magic, Netgen | run by signoff for DRC, extraction and LVS |
 | ngspice 45 | characterisation and the studies |
-| Icarus Verilog, Yosys, OpenSTA | run by signoff to read the Verilog models and Liberty |
+| Icarus Verilog, Yosys, OpenSTA | run by signoff to read the Verilog models and Liberty; Yosys and OpenSTA also synthesise and time the test block, and Icarus Verilog simulates it |
+| OpenROAD, and OpenROAD-flow-scripts in $FLOW_HOME | placing and routing the test block (`make block`) |
 | KLayout (the klayout Python module, and the klayout program for `make pictures`) | layout generation and the layout pictures |
 | GNU make, Python 3.11 with NumPy, SciPy, Jinja2 and liberty-parser | the build; liberty-parser reads the Liberty for the Verilog models and datasheets |
 
@@ -43,7 +44,7 @@ Pass the tests:
 
     make test
 
-`make` writes the views into build/: the site LEF and track file (build/tech), the CDL (build/cdl), the GDS (build/gds), the LEF (build/lef), the extracted netlists (build/extracted), the Liberty (build/lib), and the Verilog models and datasheets written from the committed Liberty (build/verilog, build/doc/cells). The tests read the extracted netlists, so `make` must run before `make test`. After a change, `make views` copies the rebuilt views over the committed ones and writes the Verilog models and datasheets again from the new Liberty. `make signoff` judges the build with `signoff run signoff/oxscan.toml`.
+`make` writes the views into build/: the site LEF and track file (build/tech), the CDL (build/cdl), the GDS (build/gds), the LEF (build/lef), the extracted netlists (build/extracted), the Liberty (build/lib), the Verilog models and datasheets written from the committed Liberty (build/verilog, build/doc/cells), and the routed test block (build/block, with its report in build/reports/test_block.md). doc/test_block.rst describes the block and how a new cell joins it. The tests read the extracted netlists, so `make` must run before `make test`. After a change, `make views` copies the rebuilt views over the committed ones and writes the Verilog models and datasheets again from the new Liberty. `make signoff` judges the build with `signoff run signoff/oxscan.toml`.
 
 While you work on one cell, `make char CELLS=mux2_1 CORNERS=tt_025C_3v30` (or `python3 -m oxscan.char mux2_1 --corner tt_025C_3v30`) characterises only that cell at that corner. The Liberty that it writes into build/lib then holds only that cell and the cells without outputs, so run `make char` with no names before `make views`.
 
@@ -51,7 +52,7 @@ While you work on one cell, `make char CELLS=mux2_1 CORNERS=tt_025C_3v30` (or `p
 
 ## Build and CI
 
-.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every layout view, extracts the cells, characterises them on that extraction, writes the Verilog models and datasheets, reruns the gate-length studies (`make study`), draws the layout pictures (`make pictures`), runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
+.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every layout view, extracts the cells, characterises them on that extraction, writes the Verilog models and datasheets, places and routes the test block (`make block`), reruns the gate-length studies (`make study`), draws the layout pictures (`make pictures`), runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
 
 | Run | Whole CI | Characterisation stage | Sign-off run |
 |---|---|---|---|
@@ -83,9 +84,10 @@ The whole CI must end within 60 minutes on 2 cores, and the 2-core run at b4d17c
 | Path | Contents |
 |---|---|
 | oxscan/ | the Python package, from the ground up: rule table, cell functions and ngspice runs (tech, logic, spice); PCells (pcells/); sizing table and CDL writer (sizing, netlist); cell generators (cells/) and the characteriser (char/); the layout step (layout); no module imports one above it |
-| oxscan/studies/ | the studies (gate length so far), which write reports/ |
+| oxscan/studies/ | the studies (gate length so far) and the test block's report, which write reports/ |
 | oxscan/views/ | the LEF, Verilog, datasheet and picture writers |
-| tech/ | rules.toml, with the site LEF and track file generated from it |
+| tech/ | rules.toml, with the site LEF, track file, template numbers and KLayout technology generated from it |
+| flow/ | the test block's Verilog, SDC and Yosys script, its OpenROAD-flow-scripts configuration, and the platform in flow/platform |
 | cells/ | sizing.toml, characterisation.toml and the generated CDL |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty and Verilog models |
 | signoff/ | sign-off configuration, locked limits and the pending list |
