@@ -14,7 +14,10 @@ from oxscan.studies.test_block import AGREE_NS, BlockReportError
 CASES = Path(__file__).resolve().parent / "cases" / "test_block"
 LEF_CASES = CASES / "lef"
 TT_LIB = tech.ROOT / "lib" / "oxscan__tt_025C_3v30.lib"
-STA_LOG = (CASES / "sta_tt_025C_3v30.log").read_text()
+# the cases carry .txt, because the project's .gitignore hides .def, .spef and .log files
+ROUTED_DEF = CASES / "routed.def.txt"
+ROUTE_LOG = CASES / "route.log.txt"
+STA_LOG = (CASES / "sta.log.txt").read_text()
 
 
 def write(path, text):
@@ -51,7 +54,7 @@ def endpoint_table(rows):
 # Placed instances
 
 def test_components_are_counted_by_master():
-    counts = test_block.read_components(CASES / "6_final.def")
+    counts = test_block.read_components(ROUTED_DEF)
     print(f"test_block: {counts}")
     assert counts == {"oxscan__tap": 2, "oxscan__inv_1": 2, "oxscan__fill_1": 1}
 
@@ -157,28 +160,28 @@ def test_non_finite_metric_is_refused(tmp_path, value):
 # Route log
 
 def test_pin_access_is_read():
-    assert test_block.read_pin_access(CASES / "5_2_route.log") == (0, 228)
+    assert test_block.read_pin_access(ROUTE_LOG) == (0, 228)
 
 
 @pytest.mark.parametrize("key", ["stdCellPinNoAp", "stdCellPinCnt"])
 def test_pin_access_line_missing_is_refused(tmp_path, key):
-    text = re.sub(rf"^#{key} .*\n", "", (CASES / "5_2_route.log").read_text(), flags=re.M)
+    text = re.sub(rf"^#{key} .*\n", "", ROUTE_LOG.read_text(), flags=re.M)
     with pytest.raises(BlockReportError, match=f"#{key} 0 times"):
         test_block.read_pin_access(route_log(tmp_path, text))
 
 
 def test_pin_access_line_twice_is_refused(tmp_path):
-    text = (CASES / "5_2_route.log").read_text() + "#stdCellPinNoAp        = 0\n"
+    text = ROUTE_LOG.read_text() + "#stdCellPinNoAp        = 0\n"
     with pytest.raises(BlockReportError, match="#stdCellPinNoAp 2 times"):
         test_block.read_pin_access(route_log(tmp_path, text))
 
 
 def test_threads_are_read():
-    assert test_block.read_threads(CASES / "5_2_route.log") == 8
+    assert test_block.read_threads(ROUTE_LOG) == 8
 
 
 def test_log_without_thread_count_is_refused(tmp_path):
-    text = (CASES / "5_2_route.log").read_text().replace("[INFO ORD-0030] Using 8 thread(s).\n", "")
+    text = ROUTE_LOG.read_text().replace("[INFO ORD-0030] Using 8 thread(s).\n", "")
     with pytest.raises(BlockReportError, match="how many threads"):
         test_block.read_threads(route_log(tmp_path, text))
 
@@ -277,6 +280,7 @@ def test_empty_lib_folder_is_refused(tmp_path):
 
 def test_inverter_chain_is_timed_by_opensta(tmp_path):
     block = shutil.copytree(CASES / "inv_chain", tmp_path / "block")
+    (block / "final.spef.txt").rename(block / "6_final.spef")
     timing = test_block.run_sta("tt_025C_3v30", TT_LIB, block)
     print(f"test_block: inverter chain {timing}")
     for check in ("setup", "hold"):
@@ -306,8 +310,9 @@ def block(tmp_path, monkeypatch):
     folder = tmp_path / "block"
     logs = folder / test_block.LOGS
     logs.mkdir(parents=True)
-    shutil.copy(CASES / "6_final.def", folder)
-    for name in ("5_2_route.json", "6_report.json", "5_2_route.log"):
+    shutil.copy(ROUTED_DEF, folder / "6_final.def")
+    shutil.copy(ROUTE_LOG, logs / "5_2_route.log")
+    for name in ("5_2_route.json", "6_report.json"):
         shutil.copy(CASES / name, logs)
     (tmp_path / "lib").mkdir()
     shutil.copy(TT_LIB, tmp_path / "lib")
