@@ -38,7 +38,7 @@ The library has no buffer until buf_2 is drawn, and OpenROAD's resizer and clock
 
 Antennas are not repaired, because the library has no diode cell. The detailed router's own antenna check found no violation in the run below, and the sign-off's routed check does not judge antennas.
 
-The block's timing is reported here and not judged by the sign-off, whose routed check covers DRC and LVS alone.
+The flow inserts no metal fill, and the sign-off's routed check does not judge metal density. The block's timing is reported here and not judged by the sign-off either, whose routed check covers DRC and LVS alone.
 
 Figures
 -------
