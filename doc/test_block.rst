@@ -21,7 +21,7 @@ The logic is written as instances in ``flow/test_block.v``, because abc refuses 
 Building the block
 ------------------
 
-``make block`` builds the block from source into ``build/block/``. It reads the LEF and GDS that ``make layout`` wrote and the committed Liberty, so run ``make layout`` first. The build takes about a minute on 8 cores.
+``make block`` builds the block from source into ``build/block/``. It reads the LEF and GDS that ``make layout`` wrote and the committed Liberty, so run ``make layout`` first. The build took 58 s in CI on 8 cores and 53 s pinned to 2 cores (9671c60).
 
 #. Yosys reads the block against the Liberty at tt_025C_3v30 and writes a flat netlist (``flow/synth.tcl``). No cell that the Liberty lacks gets through, and abc is not called.
 #. OpenROAD-flow-scripts, from ``$FLOW_HOME``, places and routes that netlist with the platform in ``flow/platform``. The platform reads the kit's technology LEF where it lies, and the site LEF, track file and template numbers that ``make tech`` writes from ``tech/rules.toml``. It places oxscan__tap at both ends of every row and no more than the rule table's tap distance (28 um) apart along it, joins the cells' met1 rails with met4 and met5 stripes into the VPWR and VGND grid, fills every row with fill_4 and fill_1, and streams the GDS with KLayout from the cells' own GDS.
@@ -43,7 +43,7 @@ The flow inserts no metal fill, and the sign-off's routed check does not judge m
 Figures
 -------
 
-The table gives the figures of ``reports/test_block.md``, written by ``make block-report`` on 8 cores at the commit that added this page.
+The table gives the figures of ``reports/test_block.md``, written by ``make block-report`` on 8 cores. The CI runs at 9671c60, on 8 cores and pinned to 2 cores, wrote the same figures, so the flow's result does not depend on the thread count.
 
 =====================================  ============================
 Figure                                 Value

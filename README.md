@@ -56,11 +56,11 @@ While you work on one cell, `make char CELLS=mux2_1 CORNERS=tt_025C_3v30` (or `p
 
 | Run | Whole CI | Characterisation stage | Sign-off run |
 |---|---|---|---|
-| .ci/run on a clean clone of main at 94ff570, 8 cores, empty HOME, 2026-12-20 | 161 s (install 15 s, rebuild 2 s, extraction 2 s, characterisation 93 s, models 2 s, studies 3 s, pictures 5 s, tests 26 s, sign-off 13 s) | 93 s, of which the benchmark below takes 19 s | 13 s, ending SIGNOFF OPEN |
-| .ci/run on a clean clone of main at ea27c9e, pinned to 2 cores with taskset | 334 s (install 18 s, rebuild 2 s, extraction 4 s, characterisation 241 s, models 2 s, studies 8 s, pictures 5 s, tests 32 s, sign-off 22 s) | 241 s, of which the benchmark takes 24 s | 22 s, ending SIGNOFF OPEN |
 | .ci/run on a clean clone of main at e672339 (sdff_1 added), pinned to 2 cores with taskset, empty HOME | 938 s (install 19 s, rebuild 2 s, extraction 4 s, characterisation 565 s, models 2 s, studies 209 s, pictures 6 s, tests 54 s, sign-off 77 s) | 565 s, of which the benchmark takes 20 s | 77 s, ending SIGNOFF OPEN |
 | .ci/run on a clean clone of main at a50d0f4 (side states thinned), 8 cores, empty HOME | 324 s (install 18 s, rebuild 2 s, extraction 3 s, characterisation 116 s, models 4 s, studies 69 s, pictures 6 s, tests 66 s, sign-off 40 s) | 116 s, of which the benchmark takes 28 s | 40 s, ending SIGNOFF OPEN |
 | .ci/run on a clean clone of main at b4d17cc, pinned to 2 cores with taskset, empty HOME | 760 s (install 19 s, rebuild 2 s, extraction 5 s, characterisation 345 s, models 5 s, studies 222 s, pictures 6 s, tests 69 s, sign-off 87 s) | 345 s, of which the benchmark takes 30 s | 87 s, ending SIGNOFF OPEN |
+| .ci/run on a clean clone of main at 9671c60 (test block added), 8 cores, empty HOME | 308 s (install 14 s, rebuild 2 s, extraction 2 s, characterisation 93 s, models 3 s, test block 58 s, studies 50 s, pictures 4 s, tests 50 s, sign-off 32 s) | 93 s | 32 s, ending SIGNOFF PASS |
+| .ci/run on a clean clone of main at 9671c60 (test block added), pinned to 2 cores with taskset, empty HOME | 622 s (install 10 s, rebuild 1 s, extraction 3 s, characterisation 229 s, models 4 s, test block 53 s, studies 173 s, pictures 6 s, tests 62 s, sign-off 81 s) | 229 s | 81 s, ending SIGNOFF PASS |
 
 The characterisation stage prints the cost of each cell at each corner in CPU seconds, the sum of the run times of its ngspice sessions and decks, so that a run on 8 cores and one on 2 cores can be compared. The rows below are the costs in the two CI runs of main at a50d0f4 and b4d17cc, which characterise the same way, beside the run at 1aaefa4 before the side states were thinned and the grids of mux2_1 and sdff_1 cut.
 
@@ -77,7 +77,7 @@ mux2_1 meets the aim of 80 CPU s a corner and sdff_1 misses its aim of 200 (sign
 
 From these costs, the twelve phase-1 cells would cost about 970 CPU s a corner, about 2,900 CPU s at three corners, or about 24 minutes of ngspice runs on 2 cores against the characterisation stage's budget of 18 minutes. The estimate takes inv_4 and buf_2 at about inv_1's cost, nand2_1 at twice it, edff_1 at 200 and sedff_1 at 410 CPU s by their pins and states against sdff_1, and ff_n40C_3v60 at the cost of tt_025C_3v30. signoff/pending lists the overrun under check:ci_budget.
 
-The whole CI must end within 60 minutes on 2 cores, and the 2-core run at b4d17cc took 760 s. Its characterisation stage (345 s) keeps within its budget of 18 minutes, and the sign-off run (87 s) within its 10 minutes. The studies and tests together took 291 s against their budget of 4 minutes, because the sdff_1 gate-length study alone takes about 200 s, and signoff/pending lists that overrun under check:ci_budget.
+The whole CI must end within 60 minutes on 2 cores, and the 2-core run at 9671c60 took 622 s. Its characterisation stage (229 s) keeps within its budget of 18 minutes, the test block (53 s) within its 4 minutes, and the sign-off run (81 s) within its 10 minutes. The studies and tests together took 235 s against their budget of 4 minutes (291 s at b4d17cc), because the sdff_1 gate-length study alone takes most of the studies stage, and signoff/pending lists that stage's narrow margin under check:ci_budget. The sign-off run now ends with SIGNOFF PASS, because every check that it makes passes on the cells that exist. The cells, views, studies and benches that are not built yet stay on signoff/pending, so no release is cut.
 
 ## Repository
 
