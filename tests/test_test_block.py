@@ -330,7 +330,7 @@ def test_block_figures_are_read(block):
     assert figures["counts"]["oxscan__inv_1"] == 2
     assert figures["areas"]["oxscan__inv_1"] == pytest.approx(7.8144)
     assert figures["core_area"] == pytest.approx(6235.89)
-    assert (figures["violations"], figures["pins"], figures["threads"]) == (0, 228, 8)
+    assert (figures["violations"], figures["no_access"], figures["pins"], figures["threads"]) == (0, 0, 228, 8)
     assert figures["timing"]["tt_025C_3v30"]["setup"] == ("Q[1]", 14.2565, 14.2565)
 
 
@@ -383,6 +383,7 @@ def figures():
         "core_area": 31.2576,
         "wire_length": 2621,
         "violations": 0,
+        "no_access": 0,
         "pins": 228,
         "threads": 8,
         "timing": {"tt_025C_3v30": test_block.corner_timing(STA_LOG, "case")},

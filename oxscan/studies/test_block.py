@@ -85,7 +85,7 @@ def unused(counts, cells):
 
 # Read the flow's metrics and logs
 def read_metrics(path, keys):
-    """{key: value} from an ORFS metrics file, refusing a missing key or one that is not a number."""
+    """{key: value} from an ORFS metrics file, refusing a missing key or one that is not a finite number."""
     text = _text(path, "the flow's metrics file")
     try:
         metrics = json.loads(text)
@@ -258,11 +258,11 @@ def read_block(block, lef_dir=LEF_DIR, lib_dir=LIB_DIR):
     areas = {cell: library.one("cell", cell).number("area") for cell in counts}
     return {
         "counts": counts,
-        "row_cells": cells,
         "areas": areas,
         "core_area": final["finish__design__core__area"],
         "wire_length": route["detailedroute__route__wirelength"],
         "violations": violations,
+        "no_access": no_access,
         "pins": pins,
         "threads": read_threads(logs / "5_2_route.log"),
         "timing": {corner: run_sta(corner, lib, block) for corner, lib in libs.items()},
@@ -307,7 +307,7 @@ def render(figures, fills=("oxscan__fill_1", "oxscan__fill_4")):
         f"| Utilisation, fill cells left out | {100 * share:.1f} % |",
         f"| Wire length after detailed routing | {figures['wire_length']:.0f} um |",
         f"| Detailed-route violations | {figures['violations']} |",
-        f"| Pins with no access point | 0 of {figures['pins']} |",
+        f"| Pins with no access point | {figures['no_access']} of {figures['pins']} |",
         "",
         "## Timing",
         "",
