@@ -106,6 +106,8 @@ The criterion of 10% push-out is chosen for the way the sign-off judges a limit 
 
 Each race runs in every level of the other data inputs with which its pin decides the stored value, and the table holds the greatest limit of them. At each grid point one side state is searched, and every other side state is probed once at its limit. A side state that captures there cannot raise the entry, and one that fails is searched in turn and goes first at the points that follow, since the worst side state seldom changes between neighbours. The cell therefore captures at every entry in every side state. The characteriser logs the number of searches of each table.
 
+The next state of sedff_1 names its own stored value (Q holds while SE and DE are low), so a side state of sedff_1 also gives the value that Q holds before the clock, and a race of D or DE starts from a stored value that the levels before the data edge (for a setup) or after it (for a hold) keep. For DE there is a case with no race that moves Q. When DE falls just before the clock (the setup of a late enable turning off) or rises just after it (the hold of DE rising), capturing the new level of DE only keeps Q, and a late or early edge of DE writes D. These two races start with D unlike Q, and a probe captures when Q stays within 10% of its rail through the whole run. The setup and hold of DE falling and rising are therefore both stated, so that the timing of an enable that turns off is checked as well as one that turns on.
+
 ===  ============================================================
 Pin  Side states
 ===  ============================================================

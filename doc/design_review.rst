@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), and the cases that the first routed test block showed (rows T1 and T2), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), the cases that the first routed test block showed (rows T1 and T2), and the cases that the sizing and drawing of sedff_1 showed (rows S1 to S3), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,18 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
      - medium
      - The block runs at 40 ns with inputs and outputs 8 ns from the edge, and its worst setup slack at ss_100C_3v00 is given in ``reports/test_block.md``.
      - The block report's timing table at tt_025C_3v30 and ss_100C_3v00, whose worst slack is held to OpenSTA's own report_checks in every run.
+   * - S1
+     - sedff_1 does not fit between two taps with sdff_1's core. With sdff_1's two clock inverters and every device at L = 1.05 um, the fewest diffusion strips that share gate columns are five, and they need about 59.3 sites of diffusion against the 57 sites that fit between two taps 28 um apart. A cell that is wider cannot be placed in a row between the taps that the block's flow inserts.
+     - high
+     - sedff_1 has one clock inverter, and the latches take CLK where sdff_1 takes clkp. That leaves out a device that leaks alone in every stored state, and with four strips and the four feedback clock devices at L = 0.5 um (picked by the column rule of the sizing page) the cell is drawn in 56 sites.
+     - ``oxscan/sizing.py`` refuses a cell wider than the gap between two taps, ``tests/test_sedff_layout.py`` holds the strips to 56 sites, and the sign-off's drc and abutment checks and the routed test block pass on the drawn cell.
+   * - S2
+     - Single-device off currents taken without drain and source junctions mislead the choice of length. Without junctions an off nfet of 0.42 um falls from 8.3 pA at L = 1.05 um to 0.52 pA at 2.97 um at tt and 100 C, 16 times, which would just pay the price of 2^(1.92 / 0.48) = 16 and take 2.97 um. With the drawn end-column junctions the drain junction adds about 0.36 pA at 100 C and the fall is 9.93 times. Without junctions the kit's model also adds about 0.010 pA of its own, which looks like a floor of the off pfet at 25 C.
+     - medium
+     - The gate-length study runs each of the four devices with and without junctions at tt_025C_3v30 and tt_100C_3v30, and every pick uses the drawn junctions.
+     - The inv_1 gate-length study's check table in ``reports/gate_length.md``, which fails unless the runs without junctions reproduce the quoted figures within 5%, and ``tests/test_gate_length.py``.
+   * - S3
+     - A sleep-leakage figure built only from the devices that leak alone undercounts the bit. In sedff_1's schematic the devices that leak alone carry 0.66 to 1.02 of a state's current over the 64 states, because a stack of two off thick-oxide nfets at L = 1.05 um still carries 4.6 pA at tt and 100 C against 8.7 pA for one device.
+     - medium
+     - The leakage of a state is always the whole cell's current at a DC operating point. The sum of the devices that leak alone serves only as the second simulation of the worst state at tt_100C_3v30, within a bound of a factor of 1.3 either way.
+     - ``python3 -m oxscan.studies.sleep_leakage``, which fails outside that bound, and ``tests/test_sleep_leakage.py``.

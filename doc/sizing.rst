@@ -1,7 +1,7 @@
 Device sizing
 =============
 
-The cells are sized for sleep leakage first, then area, then delay. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 of W = 0.42 um (the kit's least width) with one finger, and every device of a cell has the same gate length. The gate length is picked by the leakage studies below, one each for inv_1, mux2_1 and sdff_1, and the sdff_1 study also compares widths. The sizing table holds the picked length and width.
+The cells are sized for sleep leakage first, then area, then delay. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with one finger. In inv_1, mux2_1 and sdff_1 every device is of W = 0.42 um (the kit's least width), and every device of a cell has the same gate length. The gate length is picked by the leakage studies below, one each for inv_1, mux2_1 and sdff_1, and the sdff_1 study also compares widths. sedff_1 is sized one gate column at a time by the same rule, and two of its pfets are wider. The sizing table holds the picked lengths and widths.
 
 Gate length of inv_1
 --------------------
@@ -165,14 +165,119 @@ Corner  Mean (pA)  Worst (pA)  Worst state  Least (pA)  Least state
 
 These are the figures at L = 1.05 um and W = 0.42 um from the committed report, which CI reruns. Times 3.3 V, the mean at 25 C is 2.77 pW a bit. The worst states store 1 with D low and SI high, and the least stores 1 with every input high. The clock inverters cost about one off nfet (about 0.17 pA at 25 C) at either clock level, because one of clkn and clkp is always high. Driving the latches from CLK and clkn alone would save that in the states with CLK high only, and would load CLK with six gates and let a slow CLK edge overlap the two latches, so the second inverter is kept.
 
+Gate lengths and widths of sedff_1
+----------------------------------
+
+The scan flip-flop with data enable sedff_1 (Q takes SE ? SI : (DE ? D : Q) on the rise of CLK) holds 38 devices with one finger each. Its scan multiplexer drives db = !(SE ? SI : (DE ? D : Q)), and its hold path takes Q back to the gates of MNFB and MPFB. The latches are those of sdff_1, with one clock inverter. CLK itself serves as the true clock and clkn as its complement.
+
+======  ====  =====  ===========================================  ======  ======  ==========  ===========
+Device  Kind  Gate   Place                                        W (um)  L (um)  Alone 25 C  Alone 100 C
+======  ====  =====  ===========================================  ======  ======  ==========  ===========
+MNSE    n     SE     SE inverter, drives seb                      0.42    1.05    32          32
+MPSE    p     SE     SE inverter, drives seb                      0.42    1.05    32          32
+MNDE    n     DE     DE inverter, drives deb                      0.42    1.05    32          32
+MPDE    p     DE     DE inverter, drives deb                      0.42    1.05    32          32
+MND     n     D      pull-down of n0, D branch                    0.42    1.05    8           8
+MNDE1   n     DE     pull-down of n0, D branch                    0.42    1.05    4           4
+MNDEB   n     deb    pull-down of n0, hold branch                 0.42    1.05    4           4
+MNFB    n     Q      pull-down of n0, hold branch                 0.42    1.05    8           8
+MNSE1   n     SE     pull-down of db, SI stack                    0.42    1.05    8           8
+MNSI    n     SI     pull-down of db, SI stack                    0.42    1.05    16          16
+MNSEB   n     seb    pull-down of db, from n0                     0.42    1.05    8           8
+MPSE1   p     SE     pull-up of p0                                0.42    1.05    8           8
+MPD     p     D      pull-up of db, D branch                      0.42    1.05    8           8
+MPDEB   p     deb    pull-up of db, D branch                      0.42    1.05    4           4
+MPFB    p     Q      pull-up of db, hold branch                   0.42    1.05    8           8
+MPDE1   p     DE     pull-up of db, hold branch                   0.42    1.05    4           4
+MPSI    p     SI     pull-up of db, SI stack                      0.42    1.05    16          16
+MPSEB   p     seb    pull-up of db, SI stack                      0.42    1.05    8           8
+MNCK    n     CLK    clock inverter, drives clkn                  0.42    1.05    32          32
+MPCK    p     CLK    clock inverter, drives clkn                  0.84    1.05    32          32
+MNTM    n     clkn   master transmission gate, db to m1           0.42    1.05    12          12
+MPTM    p     CLK    master transmission gate, db to m1           0.42    1.05    12          12
+MNM     n     m1     master inverter, drives m2                   0.42    1.05    32          32
+MPM     p     m1     master inverter, drives m2                   0.42    1.05    32          32
+MNFM    n     CLK    master feedback, enabled while CLK is high   0.42    0.50    0           0
+MNFMD   n     m2     master feedback                              0.42    1.05    16          16
+MPFM    p     clkn   master feedback, enabled while CLK is high   0.42    0.50    0           0
+MPFMD   p     m2     master feedback                              0.42    1.05    16          16
+MNTS    n     CLK    slave transmission gate, m2 to s1            0.42    1.05    12          12
+MPTS    p     clkn   slave transmission gate, m2 to s1            0.42    1.05    12          12
+MNS     n     s1     slave inverter, drives s2                    0.42    1.05    32          32
+MPS     p     s1     slave inverter, drives s2                    0.42    1.05    32          32
+MNFS    n     clkn   slave feedback, enabled while CLK is low     0.42    0.50    0           0
+MNFSD   n     s2     slave feedback                               0.42    1.05    16          16
+MPFS    p     CLK    slave feedback, enabled while CLK is low     0.42    0.50    0           0
+MPFSD   p     s2     slave feedback                               0.42    1.05    16          16
+MNQ     n     s2     output inverter, drives Q                    0.42    1.05    32          32
+MPQ     p     s2     output inverter, drives Q                    0.84    1.05    32          32
+======  ====  =====  ===========================================  ======  ======  ==========  ===========
+
+The last two columns give the number of the 64 sleep states in which the device leaks alone, as defined below. The sizes are checked by ``python3 -m oxscan.studies.cell_sizing sedff_1``, which writes the report "sedff_1 sizing". The study writes sedff_1 from the sizing table with the end-column junctions of inv_1, each device at its own W and L. Each of the 64 states (stored value, CLK low and high, and every level of D, DE, SI and SE) is stored and solved at tt_025C_3v30 and tt_100C_3v30 by the characteriser's own flip-flop leakage measure, which also returns the voltage of every net in the operating point.
+
+Column rule
+~~~~~~~~~~~
+
+An n and a p device drawn in one gate column share the column's length, and the column costs the same cell width whichever of its devices needs the length. Each column is therefore sized by the two-temperature rule of inv_1, applied to the off currents that its devices carry in the cell. A device is on in a state when its gate lies within 10% of the supply of the rail that turns it on. An off device leaks alone when its drain and source are joined to opposite rails through on devices. It is idle when less than 10% of the supply lies across it, and stacked otherwise.
+
+A device that leaks alone in at least one state at either temperature carries the single device's current there. A column that holds such a device is inv_1's case and takes inv_1's pick, L = 1.05 um. A device that never leaks alone is on, idle or in an off stack with another off device in every state, and is judged by the current of its stack. In sedff_1 only the four clocked feedback devices MNFM, MPFM, MNFS and MPFS never leak alone. They share columns with each other (MNFM with MPFM, MNFS with MPFS, as the study reads from the strips of the drawn cell), so the rule is applied to their stacks and keeps the shortest length, L = 0.50 um. The study fails unless the sizing table holds these lengths.
+
+Note that a net that an nfet pulls up, or a pfet pulls down, stops a threshold short of its rail. Such a device still counts as alone, because its drain and source are held at opposite rails. The least voltage across a device that leaks alone is 2.46 V (MND, with n0 pulled up through MNSEB).
+
+The stacks are measured by the inv_1 study, which writes them in the report "inv_1 gate length". Each stack is two off devices in series with 3.3 V across them, as a feedback inverter holds them while its latch is open. The device at the output end takes each length of the sweep, and the device at the rail end stays at 1.05 um. The column is judged by the mean of the n and p stacks, because the feedback inverter leaves its n stack off with one stored value and its p stack off with the other.
+
+======  =================  =================  ==================  ==================
+L (um)  n stack 25 C (pA)  p stack 25 C (pA)  n stack 100 C (pA)  p stack 100 C (pA)
+======  =================  =================  ==================  ==================
+0.50    0.1202             0.0001338          7.312               0.1210
+0.57    0.1138             0.0001213          6.998               0.1060
+1.05    0.07546            8.765e-05          4.631               0.07264
+1.53    0.05523            2.994e-05          3.502               0.03663
+2.01    0.02450            1.592e-05          2.248               0.02628
+======  =================  =================  ==================  ==================
+
+From 0.50 to 1.05 um the mean of the stacks falls 1.59 times at 25 C and 1.58 times at 100 C, against the 2.21 that the step must buy, so the step is not taken. No longer length of the sweep pays at both temperatures (2.01 um falls 4.91 and 3.27 against 8.85). The rule keeps 0.50 um.
+
+Clock inverter and widths
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+sedff_1 has one clock inverter where sdff_1 has two. A second inverter would always hold one device that leaks alone, because one of its outputs is high at either clock level, and sedff_1 must fit between two taps (57 sites). It is drawn in 56 sites without it.
+
+MPQ and MPCK are drawn at W = 0.84 um, and this widening was chosen for delay. They drive the largest loads of the cell (Q's load, and the latch gates on clkn). A pfet costs little leakage. At both temperatures the largest off current of a pfet that leaks alone is that of MPCK or MPQ at 0.84 um, 0.0006857 pA at 25 C and 0.1551 pA at 100 C, which is 0.08% and 0.32% of the cell's mean. The cell without the widening was not simulated. Counted from the single devices in the states where the two leak alone, the widening adds 0.0004864 pA to the mean at 25 C and 0.03062 pA at 100 C, 0.06% at each. Every other pfet stays at 0.42 um, because it drives one or two gates and shares its diffusion strip with other devices. The three pfets in series that pull db up when D falls (MPSE1, MPD and MPDEB) set sedff_1's longest setup, 4.646 ns at tt_025C_3v30 with CLK and D slews of 0.3 ns, and up to 9.154 ns at ss_100C_3v00 with slews of 3.2 ns (the committed Liberty). They were not widened, because the select strip's p devices share one diffusion of one width, and the strip's wiring was drawn for 0.42 um. A wider stack was not simulated.
+
+======  =========  ==========  ===========  ==========  ===========  ==============
+Corner  Mean (pA)  Worst (pA)  Worst state  Least (pA)  Least state  Alone / cell
+======  =========  ==========  ===========  ==========  ===========  ==============
+25 C    0.8757     1.423       0 1 1 0 0 1  0.4556      1 1 1 1 1 1  0.697 to 1.020
+100 C   48.66      79.62       0 1 1 0 0 1  26.40       1 1 1 1 1 1  0.657 to 0.995
+======  =========  ==========  ===========  ==========  ===========  ==============
+
+States are given as D DE SI SE CLK Q. The last column is the sum of the single-device currents of the devices that leak alone in a state, over the cell's current in that state, across the 64 states. In the worst state the devices that leak alone add up to 1.325 pA of 1.423 pA at 25 C and 69.88 pA of 79.62 pA at 100 C. The rest is drawn by the stacks and by the idle devices.
+
+Single devices without junctions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The work on sedff_1 started from off currents of four single devices of W = 0.42 um, quoted to two digits (the Quoted columns below), with the claim that the studies ran at 25 C only. The studies have judged tt_100C_3v30 beside tt_025C_3v30 since inv_1's length was picked. The quoted figures are those of devices without drain and source junctions, and the inv_1 study now runs each of the four both ways at both corners and fails unless the run without junctions lies within 5% of the quoted figure.
+
+====  ======  ===========  ===================  ================  ============  ===================  ================
+Kind  L (um)  Quoted 25 C  No junctions 25 C    Junctions 25 C    Quoted 100 C  No junctions 100 C   Junctions 100 C
+====  ======  ===========  ===================  ================  ============  ===================  ================
+n     1.05    0.18         0.1755               0.1655            8.3           8.323                8.672
+n     2.97    0.013        0.01267              0.002718          0.52          0.5240               0.8732
+p     0.50    0.020        0.02038              0.01039           2.9           2.911                2.918
+p     1.05    0.010        0.01020              0.0001993         0.12          0.1176               0.1245
+====  ======  ===========  ===================  ================  ============  ===================  ================
+
+All currents are drain currents in pA. The channel current, read at the source, is the same with and without junctions, so the difference lies in the drain junction. Without junctions the kit's model adds a body current of its own, 0.01000 pA for the pfet of 1.05 um at 25 C, which sets the floor of the quoted pfet figures. At 100 C the drawn drain junction of the nfet adds 0.3810 pA at 1.05 um and 0.3610 pA at 2.97 um. From 1.05 to 2.97 um the drawn nfet's current therefore falls 9.93 times at 100 C, against 15.9 times without junctions, and the picks above use the drawn figures.
+
 What was not run
 ----------------
 
-The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Widths other than 0.42, 0.63 and 0.84 um and lengths past 4.89 um were not run, and every variant gives all devices of a cell one length and one width, so a shorter pfet beside a longer nfet was not studied. The studies do not measure delay. inv_1 and mux2_1 were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 and sdff_1 cells simulated are the sizing table's schematics with the end-column junctions, not extractions of the drawn cells, whose shared columns are shorter and whose wiring is not included. The sdff_1 study covers the 32 states of a stopped clock, and the leakage of a bit while its clock runs was not studied.
+The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Widths other than 0.42, 0.63 and 0.84 um and lengths past 4.89 um were not run, and every variant gives all devices of a cell one length and one width, so a shorter pfet beside a longer nfet was not studied. The studies do not measure delay. inv_1 and mux2_1 were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 and sdff_1 cells simulated are the sizing table's schematics with the end-column junctions, not extractions of the drawn cells, whose shared columns are shorter and whose wiring is not included. The sdff_1 study covers the 32 states of a stopped clock and the sedff_1 study the 64 states of a stopped clock, and the leakage of a bit while its clock runs was not studied. sedff_1 was not simulated without the widening of MPQ and MPCK, and the delay that the widening buys was not measured. The stacks were run only with the device at the rail end at 1.05 um. The sdff_1 sizing was not rechecked by the column rule, which would give its four clocked feedback devices 0.50 um.
 
 Rerunning the studies
 ---------------------
 
-You can rerun the inv_1 study with ``python3 -m oxscan.studies.gate_length`` and the mux2_1 and sdff_1 studies with ``python3 -m oxscan.studies.cell_gate_length mux2_1`` and ``python3 -m oxscan.studies.cell_gate_length sdff_1``. Each needs ngspice on your PATH and PDK_ROOT set to the folder that holds sky130A, and reads its options from the sign-off configuration and the characterisation settings each time, so a change there shows up in the next run. The 25 C corner is read from the sign-off limits, and the 100 C corner is set in the inv_1 study and shared by both. The inv_1 study writes one deck and its ngspice log per device, length and corner under build/study/gate_length/, and the cell studies one subcircuit with its decks and logs per variant and corner under build/study/cell_gate_length/CELL/, each in a folder named after the corner. Each rewrites its report.
+You can rerun the inv_1 study with ``python3 -m oxscan.studies.gate_length``, the mux2_1 and sdff_1 studies with ``python3 -m oxscan.studies.cell_gate_length mux2_1`` and ``python3 -m oxscan.studies.cell_gate_length sdff_1``, and the sedff_1 study with ``python3 -m oxscan.studies.cell_sizing sedff_1``. Each needs ngspice on your PATH and PDK_ROOT set to the folder that holds sky130A, and reads its options from the sign-off configuration and the characterisation settings each time, so a change there shows up in the next run. The 25 C corner is read from the sign-off limits, and the 100 C corner is set in the inv_1 study and shared by both. The inv_1 study writes one deck and its ngspice log per device, length and corner under build/study/gate_length/, and the cell studies one subcircuit with its decks and logs per variant and corner under build/study/cell_gate_length/CELL/, each in a folder named after the corner. The sedff_1 study writes its subcircuit, its leakage sessions and its single-device and stack decks under build/study/cell_sizing/sedff_1/. Each rewrites its report.
 
-``make study`` runs the three studies and writes their reports into build/reports/, and ``make report`` then copies them over the committed reports. CI reruns them and holds the committed reports equal to the new ones. The inv_1 and mux2_1 studies take a few seconds, and the sdff_1 study took 136 s on 2 cores (a run pinned with taskset in this work).
+``make study`` runs the studies and writes their reports into build/reports/, and ``make report`` then copies them over the committed reports. CI reruns them and holds the committed reports equal to the new ones. The inv_1 and mux2_1 studies take a few seconds, the sdff_1 study took 136 s on 2 cores (a run pinned with taskset in this work), and the sedff_1 study about 50 CPU s.

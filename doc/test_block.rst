@@ -1,7 +1,7 @@
 Test block
 ==========
 
-The test block ``oxscan_test_block`` is a register bank of 4 words of 4 bits that is placed and routed with every row cell of the library, so that pin access, taps, rails and fill are proven in a real flow. Each bit is an sdff_1 whose D comes from a mux2_1 that holds the bit unless its word is written. The address is decoded by two inv_1 and by mux2_1 wired as AND gates, and a tree of mux2_1 reads the addressed word. The scan chain runs through all 16 bits, from word 0 bit 0 to word 3 bit 3.
+The test block ``oxscan_test_block`` is a register bank of 4 words of 4 bits that is placed and routed with every row cell of the library, so that pin access, taps, rails and fill are proven in a real flow. In words 0 and 1 each bit is an sdff_1 whose D comes from a mux2_1 that holds the bit unless its word is written. In words 2 and 3 each bit is an sedff_1 whose DE is the word's write enable, so the cell holds the bit itself. The address is decoded by two inv_1 and by mux2_1 wired as AND gates, and a tree of mux2_1 reads the addressed word. The scan chain runs through all 16 bits, from word 0 bit 0 to word 3 bit 3.
 
 =========  =========  =====================================================
 Port       Direction  Function
@@ -43,21 +43,21 @@ The flow inserts no metal fill, and the sign-off's routed check does not judge m
 Figures
 -------
 
-The table gives the figures of ``reports/test_block.md``, written by ``make block-report`` on 8 cores. The CI runs at 9671c60, on 8 cores and pinned to 2 cores, wrote the same figures, so the flow's result does not depend on the thread count.
+The table gives the figures of ``reports/test_block.md``, written by ``make block`` on 8 cores with sedff_1 in words 2 and 3. Earlier CI runs, on 8 cores and pinned to 2 cores, wrote the same figures as each other, so the flow's result does not depend on the thread count.
 
 =====================================  ============================
 Figure                                 Value
 =====================================  ============================
-Instances                              620 (54 logic cells, 90 taps, 476 fill cells)
-Core area                              6235.9 um2
-Utilisation, fill cells left out       50.7 %
-Wire length                            2621 um
+Instances                              562 (46 logic cells, 86 taps, 430 fill cells)
+Core area                              5696.7 um2
+Utilisation, fill cells left out       51.5 %
+Wire length                            2318 um
 Detailed-route violations              0
-Pins with no access point              0 of 228
-Worst setup slack, tt_025C_3v30        14.257 ns
-Worst hold slack, tt_025C_3v30         3.449 ns
-Worst setup slack, ss_100C_3v00        9.491 ns
-Worst hold slack, ss_100C_3v00         5.385 ns
+Pins with no access point              0 of 204
+Worst setup slack, tt_025C_3v30        13.745 ns
+Worst hold slack, tt_025C_3v30         2.761 ns
+Worst setup slack, ss_100C_3v00        8.729 ns
+Worst hold slack, ss_100C_3v00         4.287 ns
 =====================================  ============================
 
 At a 20 ns period the write path (ADDR through the decoder and the hold mux to D) missed setup at ss_100C_3v00 by 5.96 ns, because each thick-oxide stage there takes 3 to 4.5 ns and sdff_1 needs up to 3 ns of setup.

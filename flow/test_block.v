@@ -41,9 +41,15 @@ module oxscan_test_block (
         for (w = 0; w < WORDS; w = w + 1) begin : g_row
             for (b = 0; b < BITS; b = b + 1) begin : g_bit
                 localparam integer i = w * BITS + b;
-                wire next;
-                oxscan__mux2_1 u_hold (.A0(q[i]), .A1(D[b]), .S(we[w]), .X(next));
-                oxscan__sdff_1 u_bit (.D(next), .SI(chain[i]), .SE(SE), .CLK(CLK), .Q(q[i]));
+                if (w < WORDS / 2) begin : g_mux
+                    // words 0 and 1 hold through a mux in front of sdff_1
+                    wire next;
+                    oxscan__mux2_1 u_hold (.A0(q[i]), .A1(D[b]), .S(we[w]), .X(next));
+                    oxscan__sdff_1 u_bit (.D(next), .SI(chain[i]), .SE(SE), .CLK(CLK), .Q(q[i]));
+                end else begin : g_enable
+                    // words 2 and 3 hold through sedff_1's own enable
+                    oxscan__sedff_1 u_bit (.D(D[b]), .DE(we[w]), .SI(chain[i]), .SE(SE), .CLK(CLK), .Q(q[i]));
+                end
                 assign chain[i+1] = q[i];
             end
         end

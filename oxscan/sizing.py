@@ -126,9 +126,10 @@ def parse_flop(where, flop, cell):
         named = logic.names(logic.parse(flop["next_state"]))
     except logic.FunctionError as error:
         raise RuleError(f"{where}: flop next_state: {error}") from None
-    if named - set(cell.inputs) or flop["clocked_on"] in named:
-        raise RuleError(f"{where}: flop next_state must name only inputs other than the clock, not "
-                        f"{sorted(named - set(cell.inputs) | named & {flop['clocked_on']})}")
+    allowed = set(cell.inputs) | set(STATE)
+    if named - allowed or flop["clocked_on"] in named:
+        raise RuleError(f"{where}: flop next_state must name only inputs other than the clock, IQ and IQN, not "
+                        f"{sorted(named - allowed | named & {flop['clocked_on']})}")
     return Flop(flop["clocked_on"], flop["next_state"])
 
 

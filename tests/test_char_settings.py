@@ -14,7 +14,7 @@ TRANSIENT_OPTIONS = 'options = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0
 POINT_OPTIONS = '[operating_point]\noptions = "klu itl1=500"'
 INV_LOADS = "inv_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
 MUX_LOADS = "mux2_1 = [0.5, 1.2, 3.5, 5.0, 10.0, 20.0, 35.0]"
-FLOP_LOADS = "sdff_1 = [0.5, 2.0, 5.0, 10.0, 20.0, 35.0]"
+FLOP_LOADS = "sdff_1 = [0.5, 2.0, 5.0, 10.0, 20.0, 35.0]\nsedff_1 = [0.5, 2.0, 5.0, 10.0, 20.0, 35.0]"
 MUX_SLEWS = "mux2_1 = [0.02, 0.1, 0.2, 0.45, 0.9, 1.6, 2.6, 3.2]"
 CONSTRAINT_SLEWS = "[constraint]\nslews = [0.02, 0.3, 3.2]"
 PULSE_SLEWS = "[pulse]\nslews = [0.02, 0.3, 3.2]"

@@ -6,7 +6,7 @@ import pytest
 
 from oxscan import sizing, spice
 from oxscan.char.common import CharError, flop_states, kept_seeds, near_rail, read_leakage, stored_pin
-from oxscan.char.sequential import State, flop_leakage, leakage_state
+from oxscan.char.sequential import State, flop_leakage, leakage_state, net_nodes, node_voltages, same_point
 from oxscan.studies.cell_gate_length import subcircuit
 from oxscan.studies.gate_length import end_column
 
@@ -112,17 +112,110 @@ def test_read_leakage_refuses_a_lost_value(cell, corners):
 
 # a real run
 
-def test_flop_leakage_of_the_stand_in(cell, settings, corners, standin, tmp_path):
-    """Every state draws leakage, Q holds its value, and the clock level and stored value both matter."""
+@pytest.fixture(scope="module")
+def runs(cell, settings, corners, standin, tmp_path_factory):
+    """The stand-in's states at tt_025C_3v30 without and with the node voltages."""
     corner = corners["tt_025C_3v30"]
-    found = flop_leakage(cell, corner, standin, settings, spice.read_options(), folder=tmp_path,
-                         log=lambda line: print(f"test: {line}", flush=True))
-    watts = {tuple(levels.values()): value for levels, value in found}
+    found = {}
+    for voltages in (False, True):
+        folder = tmp_path_factory.mktemp(f"leakage_{'volts' if voltages else 'plain'}")
+        found[voltages] = flop_leakage(cell, corner, standin, settings, spice.read_options(), folder=folder,
+                                       log=lambda line: print(f"test: {line}", flush=True), voltages=voltages)
+    return found
+
+
+def test_flop_leakage_of_the_stand_in(runs):
+    """Every state draws leakage, Q holds its value, and the clock level and stored value both matter."""
+    watts = {tuple(levels.values()): value for levels, value in runs[False]}
     print(f"test: least {min(watts.values()) * 1e12:.4g} pW, worst {max(watts.values()) * 1e12:.4g} pW")
     assert len(watts) == 32
     assert all(0 < value < 100e-12 for value in watts.values())
     assert abs(watts[0, 0, 0, 0, 0] - watts[0, 0, 0, 0, 1]) > 0.01 * watts[0, 0, 0, 0, 0]
     assert abs(watts[0, 0, 0, 0, 0] - watts[0, 0, 0, 1, 0]) > 0.01 * watts[0, 0, 0, 0, 0]
+
+
+def test_voltages_come_with_the_same_leakage(runs, cell, standin):
+    """Each state gives every net of the subcircuit by its netlist name, at the same leakage as without them."""
+    ports, nets = spice.subcircuit_nodes(standin, "oxscan__sdff_1")
+    assert len(runs[True]) == len(runs[False]) == 32
+    for (levels, watts, volts), (plain_levels, plain_watts) in zip(runs[True], runs[False]):
+        assert levels == plain_levels and watts == plain_watts
+        assert list(volts) == ports + nets
+        assert all(-0.05 <= value <= 3.35 for value in volts.values())
+        assert volts["VPWR"] == volts["VPB"] == 3.3 and volts["VGND"] == volts["VNB"] == 0.0
+        for pin in [*cell.inputs, "Q"]:
+            assert abs(volts[pin] - 3.3 * levels[pin]) < 1e-6
+    levels, _, volts = runs[True][0]
+    print(f"test: state {levels}: {volts}")
+    assert volts["s2"] == pytest.approx(3.3, abs=0.01) and volts["s1"] == pytest.approx(0.0, abs=0.01)
+
+
+# node voltages
+
+NODES = {"d": "D", "q": "Q", "vpwr": "VPWR", "x_sdff_1.db": "db", "x_sdff_1.a_12_3#": "a_12_3#"}
+
+
+def nodes_file(tmp_path, lines):
+    path = tmp_path / "op_0.nodes"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+NODE_LINES = [".ic v(d) = 0", ".ic v(q) = 3.299999e+00", ".ic v(vpwr) = 3.3", ".ic v(x_sdff_1.db) = 1.2e-12",
+              ".ic v(x_sdff_1.a_12_3#) = 0.52", ".ic v(x_sdff_1.x0.inner) = 3.3", ".ic v(clk) = 0"]
+
+
+def test_node_voltages_are_read_by_netlist_name(tmp_path):
+    volts = node_voltages(nodes_file(tmp_path, NODE_LINES), NODES, "sdff_1 leakage")
+    assert volts == {"D": 0.0, "Q": 3.299999, "VPWR": 3.3, "db": 1.2e-12, "a_12_3#": 0.52}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:3] + lines[4:], "holds no voltage of db"),
+    (lambda lines: [line.replace("0.52", "0.5x2") for line in lines], "gives x_sdff_1.a_12_3# at 0.5x2, which is no"),
+    (lambda lines: [line.replace("1.2e-12", "nan") for line in lines], "gives x_sdff_1.db at nan"),
+    (lambda lines: [], "holds no voltage of D, Q, VPWR, a_12_3#, db"),
+])
+def test_garbled_node_voltages_fail(tmp_path, change, message):
+    with pytest.raises(CharError, match=f"^sdff_1 leakage: op_0.nodes {message}"):
+        node_voltages(nodes_file(tmp_path, change(NODE_LINES)), NODES, "sdff_1 leakage")
+
+
+def test_missing_node_voltages_fail(tmp_path):
+    with pytest.raises(CharError, match="^sdff_1 leakage: node voltages op_0.nodes cannot be read"):
+        node_voltages(tmp_path / "op_0.nodes", NODES, "sdff_1 leakage")
+
+
+def test_net_nodes_of_the_stand_in(cell, standin):
+    nodes = net_nodes(cell, standin)
+    assert nodes["vpwr"] == "VPWR" and nodes["q"] == "Q" and nodes["x_sdff_1.db"] == "db"
+    assert len(nodes) == len(cell.ports) + len(cell.nets)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(" s1 ", " S1 ", 1).replace("\n", "\nC9 s1 VGND 1f\n", 2),
+     "names two nets that differ only in case"),
+    (lambda text: text.replace(".subckt oxscan__sdff_1 D SI", ".subckt oxscan__sdff_1 SI D"), "has ports"),
+    (lambda text: text.replace(".subckt oxscan__sdff_1", ".subckt oxscan__sdff_2"), "has no subcircuit"),
+])
+def test_net_nodes_refuse_a_netlist_the_bench_cannot_name(cell, standin, tmp_path, edit, message):
+    path = tmp_path / "oxscan__sdff_1.spice"
+    text = standin.read_text()
+    path.write_text(edit(text))
+    assert path.read_text() != text
+    with pytest.raises((CharError, spice.SpiceError), match=message):
+        net_nodes(cell, path)
+
+
+@pytest.mark.parametrize("printed, fails", [(3.2999981, False), (3.2999979, True), (0.0, True)])
+def test_node_voltages_of_another_point_fail(cell, printed, fails):
+    volts = {"Q": 3.299999}
+    output = f"leak0 = 1e-12\nout0_q = {printed:.7e}\n"
+    if fails:
+        with pytest.raises(CharError, match="the node voltages give Q at 3.3 V, and the operating point"):
+            same_point(cell, 0, output, volts, "sdff_1 leakage")
+    else:
+        same_point(cell, 0, output, volts, "sdff_1 leakage")
 
 
 # seeds

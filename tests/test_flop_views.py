@@ -79,7 +79,8 @@ def test_flop_without_check_slews_fails(cell, library, settings):
 def test_inverted_output_declares_iqn(cell, library, settings):
     inverted = dataclasses.replace(cell, functions={"Q": "IQN"})
     text = write_model(inverted, library, settings)
-    assert "  wire IQN = ~IQ;\n  assign Q = IQN;\n" in text
+    assert ("  reg IQ;\n  wire IQN = ~IQ;\n  always @(posedge CLK) IQ <= ((D & ~SE) | (SI & SE));\n"
+            "  assign Q = IQN;\n") in text
 
 
 def test_clock_to_output_is_the_stated_table_entry(cell, library, settings):

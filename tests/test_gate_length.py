@@ -1,5 +1,6 @@
 """Gate-length study checks"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -439,3 +440,184 @@ def test_sizing_table_holds_the_picked_length(rules):
     held = {device.l for device in sizing.load(rules=rules)["inv_1"].devices}
     print(f"test: inv_1 picked L = {picked} um, sizing table holds {sorted(held)}")
     assert held == {picked}
+
+
+# devices without junctions
+
+ISSUE_POINTS = [(kind, length, name) for kind, length in gate_length.ISSUE for name in JUDGED]
+
+
+def point(off, channel):
+    return gate_length.Point(None, off, off, off, channel)
+
+
+def issue_points(factor=1.0, channel=1.0):
+    """Bare and drawn points at the issue's figures, the bare drain scaled by factor and its channel by channel."""
+    bare, drawn = {}, {}
+    for kind, length, name in ISSUE_POINTS:
+        figure = gate_length.ISSUE[kind, length][JUDGED.index(name)] * 1e-12
+        bare[kind, length, name] = point(figure * factor, figure / 2 * channel)
+        drawn[kind, length, name] = point(figure / 3, figure / 2)
+    return bare, drawn
+
+
+def test_issue_check_passes_the_issue_figures():
+    rows = gate_length.check_issue(*issue_points())
+    assert len(rows) == 8
+
+
+@pytest.mark.parametrize("factor", [0.951, 1.049])
+def test_issue_check_at_the_tolerance(factor):
+    gate_length.check_issue(*issue_points(factor))
+
+
+@pytest.mark.parametrize("factor", [0.949, 1.051])
+def test_issue_check_just_past_the_tolerance(factor):
+    with pytest.raises(StudyError, match="without junctions draws .* more than 5% apart"):
+        gate_length.check_issue(*issue_points(factor))
+
+
+@pytest.mark.parametrize("channel", [0.98, 1.02])
+def test_issue_check_refuses_channels_that_differ(channel):
+    with pytest.raises(StudyError, match="the channel carries"):
+        gate_length.check_issue(*issue_points(channel=channel))
+
+
+def test_issue_check_refuses_a_missing_or_garbled_point():
+    bare, drawn = issue_points()
+    del bare["p", 0.50, HOT_CORNER.name]
+    with pytest.raises(StudyError, match="pfet L = 0.50 um at tt_100C_3v30 is missing"):
+        gate_length.check_issue(bare, drawn)
+    bare, drawn = issue_points()
+    drawn["n", 1.05, CORNER] = point(float("nan"), 1e-13)
+    with pytest.raises(StudyError, match="are no leakage"):
+        gate_length.check_issue(bare, drawn)
+
+
+def committed_junction_rows():
+    """{(kind, L, corner): (issue, bare drain, drawn drain, bare channel, drawn channel)} in pA from the report."""
+    text = gate_length.REPORT_PATH.read_text().split("## Devices without junctions", 1)[1].split("##", 1)[0]
+    found = {}
+    for part, name in zip(text.split("At tt_")[1:], JUDGED):
+        for line in part.splitlines():
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) == 7 and cells[0] in ("n", "p"):
+                found[cells[0], float(cells[1]), name] = tuple(float(cell) for cell in cells[2:])
+    return found
+
+
+def test_committed_figures_without_junctions_match_the_issue():
+    rows = committed_junction_rows()
+    assert sorted(rows) == sorted(ISSUE_POINTS)
+    for key, (issue, bare, drawn, bare_channel, drawn_channel) in rows.items():
+        print(f"test: {key} issue {issue} pA, without junctions {bare} pA, with junctions {drawn} pA")
+        assert bare == pytest.approx(issue, rel=0.05)
+        assert bare_channel == pytest.approx(drawn_channel, rel=0.01)
+
+
+def test_committed_junctions_make_the_difference():
+    rows = committed_junction_rows()
+    missed = sorted(key for key, (issue, _, drawn, _, _) in rows.items() if abs(drawn / issue - 1) > 0.05)
+    print(f"test: with junctions these miss the issue by more than 5%: {missed}")
+    assert missed == [("n", 1.05, CORNER), ("n", 2.97, CORNER), ("n", 2.97, HOT_CORNER.name), ("p", 0.5, CORNER),
+                      ("p", 1.05, CORNER)]
+
+    # check that the nfet's fall at 100 C is the junction's doing
+    short, long = rows["n", 1.05, HOT_CORNER.name], rows["n", 2.97, HOT_CORNER.name]
+    assert short[2] / long[2] == pytest.approx(9.9, rel=0.01)
+    assert short[1] / long[1] == pytest.approx(15.9, rel=0.01)
+    assert short[2] - short[4] == pytest.approx(0.38, abs=0.01)
+    assert long[2] - long[4] == pytest.approx(0.36, abs=0.01)
+
+
+def test_devices_without_junctions_run_against_the_issue(tmp_path, rules, settings, corners):
+    options = f"{spice.read_options()} {settings.dc_options}"
+    decks = [gate_length.Deck(gate_length.deck_name(kind, length, suffix), kind, length, corner, options, bare=bare)
+             for corner in (corners[CORNER], HOT_CORNER) for kind, length in gate_length.ISSUE
+             for suffix, bare in (("", False), ("_bare", True))]
+    points = gate_length.simulate(decks, end_column(rules), tmp_path)
+    rows = gate_length.check_issue(
+        {(deck.kind, deck.length, deck.corner.name): points[deck.corner.name, deck.name]
+         for deck in decks if deck.bare},
+        {(deck.kind, deck.length, deck.corner.name): points[deck.corner.name, deck.name]
+         for deck in decks if not deck.bare})
+    for kind, length, name, expected, without, within in rows:
+        print(f"test: {kind} {length} {name}: issue {expected * 1e12:.3g}, without {without.off * 1e12:.4g}, "
+              f"with {within.off * 1e12:.4g} pA")
+        assert without.off == pytest.approx(expected, rel=0.05)
+
+
+def test_bare_and_stack_decks(fake_kit):
+    bare = gate_length.Deck("n_l1p05_bare", "n", 1.05, TT, "gmin=1e-18", bare=True)
+    lines = gate_length.deck_text(bare, 0.285, "full").splitlines()
+    assert "X1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.05" in lines
+    assert any(line.endswith("without junctions") for line in lines[:3])
+    stack = gate_length.Deck("p_l0p50_stack", "p", 0.5, TT, "gmin=1e-18", rail=1.05)
+    lines = gate_length.deck_text(stack, 0.285, "full").splitlines()
+    assert "X1 d g mid b sky130_fd_pr__pfet_g5v0d10v5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 w=0.42 l=0.5" in lines
+    assert "X2 mid g s b sky130_fd_pr__pfet_g5v0d10v5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 w=0.42 l=1.05" in lines
+    assert {"Vd d 0 0.0", "Vg g 0 3.3", "Vs s 0 3.3", "Vb b 0 3.3"} <= set(lines)
+
+
+def test_channel_current_signs():
+    assert gate_length.channel_current("n", {"s": 2e-13}) == pytest.approx(2e-13)
+    assert gate_length.channel_current("p", {"s": -3e-15}) == pytest.approx(3e-15)
+
+
+# off stacks
+
+# Stack currents in pA with the device at the drain end at 0.50, 0.57, 1.05, 1.53 and 2.01 um, run by hand
+HAND_STACKS = {CORNER: (0.120, 0.114, 0.0755, 0.0552, 0.0245), HOT_CORNER.name: (7.31, 7.00, 4.63, 3.50, 2.25)}
+
+
+def committed_stacks():
+    """{corner: {L: (n stack, p stack, mean)}} in pA from the report."""
+    text = gate_length.REPORT_PATH.read_text().split("## Off stacks", 1)[1].split("##", 1)[0]
+    found = {}
+    for part, name in zip(text.split("At tt_")[1:], JUDGED):
+        found[name] = {}
+        for line in part.splitlines():
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) == 4 and re.fullmatch(r"[0-9.]+", cells[0]):
+                found[name][float(cells[0])] = tuple(float(cell) for cell in cells[1:])
+    return found
+
+
+def test_committed_stacks_match_the_hand_run(rules):
+    found = committed_stacks()
+    for name, figures in HAND_STACKS.items():
+        lengths = sorted(found[name])[:5]
+        print(f"test: {name} n stacks {[found[name][length][0] for length in lengths]} pA")
+        assert lengths == [0.5, 0.57, 1.05, 1.53, 2.01]
+        assert [found[name][length][0] for length in lengths] == pytest.approx(figures, rel=0.01)
+        assert sorted(found[name]) == gate_length.lengths(rules)
+
+
+def test_committed_stack_column_keeps_the_shortest_length(rules):
+    found = committed_stacks()
+    rows = [(length, {name: found[name][length][2] * 1e-12 for name in JUDGED}) for length in sorted(found[CORNER])]
+    picked, steps = pick_in_sweep(rows, rules.template("site_width"), "stacked column")
+    assert picked == 0.5
+    step = next(step for step in steps if step.length == 1.05)
+    falls = [step.against[1][name] / step.means[name] for name in JUDGED]
+    print(f"test: 0.50 -> 1.05 um stack falls {falls} against {step.needed:.3g}")
+    assert all(1.5 < value < 1.7 for value in falls)
+    assert step.needed == pytest.approx(2.21, abs=0.01)
+    assert "Picked: L = 0.50 um." in gate_length.REPORT_PATH.read_text().split("## Picked length of a stacked")[1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stack_means_in_both_orders(order):
+    corners = [spice.Corner(CORNER, "tt", 3.3, 25.0), HOT_CORNER]
+    stacks = {(name, kind, length): value for name in JUDGED for kind, length, value in
+              [("n", 0.5, 4e-12), ("p", 0.5, 2e-12), ("n", 1.05, 1e-12), ("p", 1.05, 3e-12)]}
+    rows = gate_length.stack_means(stacks, corners, [0.5, 1.05][::order])
+    assert dict(rows)[0.5] == {name: pytest.approx(3e-12) for name in JUDGED}
+    assert dict(rows)[1.05] == {name: pytest.approx(2e-12) for name in JUDGED}
+
+
+def test_picks_runs_both_columns(tmp_path, rules, settings):
+    options = f"{spice.read_options()} {settings.dc_options}"
+    single, stacked = gate_length.picks(study_corners(), options, end_column(rules), 1.05, tmp_path)
+    print(f"test: a column that leaks alone takes {single} um, a column of stacks {stacked} um")
+    assert (single, stacked) == (1.05, 0.5)

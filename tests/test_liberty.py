@@ -424,7 +424,8 @@ def flop_result(cell, slews, loads):
             result.constraints.append(ConstraintTables(pin, kind, "CLK", values))
     result.pulses = {"rise": np.array([0.63e-9, 0.64e-9, 2.96e-9]), "fall": np.array([1.31e-9, 1.32e-9, 3.39e-9])}
     names = [*cell.inputs, "Q"]
-    result.leakage = [(dict(zip(names, map(int, f"{state:05b}"))), (1 + state) * 0.1e-12) for state in range(32)]
+    result.leakage = [(dict(zip(names, map(int, f"{state:0{len(names)}b}"))), (1 + state) * 0.1e-12)
+                      for state in range(2 ** len(names))]
     return result
 
 
@@ -528,6 +529,23 @@ def test_flop_leaves_the_combinational_cells_as_they_were(flop_written, rules, s
     inverter = alone[alone.index("  cell (oxscan__inv_1)"):].rstrip().removesuffix("}").rstrip()
     assert inverter in text
     assert "timing_type : combinational;" in inverter and "ff (" not in inverter and "clock : true" not in inverter
+
+
+def test_enable_flop_states_its_next_state_and_64_states(rules, settings):
+    table = sizing.load(rules=rules)
+    cell = table["sedff_1"]
+    result = flop_result(cell, (0.1e-9, 0.4e-9), (1e-15, 4e-15))
+    text = liberty.render(TT, [cell], {("sedff_1", TT.name): result}, settings, rules, GENERATOR)
+    group = liberty.parse(text, "sedff.lib").one("cell", "oxscan__sedff_1")
+    assert group.one("ff").get("next_state") == "(SI&SE) | (D&DE&!SE) | (IQ&!DE&!SE)"
+    states = [(entry.get("when"), entry.number("value")) for entry in group.all("leakage_power")]
+    print(f"liberty: sedff_1 has {len(states)} leakage states, the last {states[-1]}")
+    assert len(states) == 64 and len({when for when, _ in states}) == 64
+    assert states[-1] == ("D&DE&SI&SE&CLK&Q", pytest.approx(6.4))
+    assert group.number("cell_leakage_power") == pytest.approx(sum(range(1, 65)) * 0.1 / 64)
+    for pin in ("D", "DE", "SI", "SE"):
+        kinds = [timing.get("timing_type") for timing in group.one("pin", pin).all("timing")]
+        assert kinds == ["setup_rising", "hold_rising"]
 
 
 @pytest.mark.parametrize("spoil", ["setup", "pulse"])

@@ -128,6 +128,46 @@ def test_mos_licons_are_enclosed_by_the_diffusion(canvas, rules):
         assert licon.bottom - diff.bottom >= side and diff.top - licon.top >= side
 
 
+def test_mos_one_length_per_finger(canvas, rules):
+    device = mos(canvas, "n", 0.42, [1.05, 0.5, 1.05], 3, 0, 0)
+    assert [gate.width() for gate in device.gates] == [1050, 500, 1050]
+    inner = rules.kit_dbu("licon_size") + 2 * rules.kit_dbu("licon_to_gate")
+    assert device.length == diff_length(rules, [1050, 500, 1050], 3) == diff_length(rules, 500, 1) + 2 * (1050 + inner)
+    # every licon column keeps licon.11 to the gates on both sides, whatever their lengths
+    to_gate = rules.kit_dbu("licon_to_gate")
+    for column, (left, right) in zip(device.columns[1:-1], zip(device.gates, device.gates[1:])):
+        assert column.left - left.right == to_gate and right.left - column.right == to_gate
+
+
+def test_mos_list_of_equal_lengths_draws_as_one_length(rules):
+    drawn = []
+    for l in (1.05, [1.05, 1.05]):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        probe = Canvas(layout, layout.create_cell("probe"), rules)
+        mos(probe, "p", 0.84, l, 2, 0, 0)
+        drawn.append({layer: boxes(probe, layer) for layer in ("diff", "poly", "licon", "li1")})
+    assert drawn[0] == drawn[1]
+
+
+@pytest.mark.parametrize("l", [[0.5], [0.5, 0.5, 0.5]])
+def test_mos_refuses_lengths_that_do_not_match_the_fingers(canvas, l):
+    with pytest.raises(RuleError, match="gate lengths .* for 2 fingers"):
+        mos(canvas, "n", 0.42, l, 2, 0, 0)
+
+
+def test_mos_refuses_one_short_length_among_many(canvas):
+    with pytest.raises(RuleError, match=r"poly\.13"):
+        mos(canvas, "n", 0.42, [1.05, 0.495], 2, 0, 0)
+
+
+def test_mos_per_finger_lengths_limit_is_max_length(canvas, rules):
+    length = diff_length(rules, [500, 1050], 2)
+    with pytest.raises(RuleError, match=r"L = \[0.5, 1.05\] um .*difftap\.15a"):
+        mos(canvas, "n", 0.42, [0.5, 1.05], 2, 0, 0, max_length=length - 5)
+    assert mos(canvas, "n", 0.42, [0.5, 1.05], 2, 0, 0, max_length=length).length == length
+
+
 # Contact arrays
 
 CUT_RULES = [("licon", "licon_size", "licon_spacing"), ("mcon", "mcon_size", "mcon_spacing"),

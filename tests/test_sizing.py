@@ -79,6 +79,14 @@ def test_flip_flop_reads_its_clock_and_next_state(rules):
     assert sizing.load(rules=rules)["mux2_1"].flop is None
 
 
+@pytest.mark.parametrize("next_state", ["(SI&SE) | (D&DE&!SE) | (IQ&!DE&!SE)", "(SI&SE) | (D&DE&!SE) | (!IQN&!DE&!SE)"])
+def test_enable_flip_flop_names_its_state(tmp_path, rules, real, next_state):
+    cell = load_changed(tmp_path, rules, real, lambda table: table["sedff_1"]["flop"].update(next_state=next_state))
+    print(f"sizing: sedff_1 {cell['sedff_1'].flop}")
+    assert cell["sedff_1"].flop == sizing.Flop("CLK", next_state)
+    assert cell["sedff_1"].data_inputs == ["D", "DE", "SI", "SE"]
+
+
 def test_dumped_real_table_loads_the_same(tmp_path, rules, real):
     assert load_changed(tmp_path, rules, real, lambda table: None) == sizing.load(rules=rules)
 
@@ -115,9 +123,13 @@ REFUSED = [
     ("flop_clock_not_an_input", lambda table: table["sdff_1"]["flop"].update(clocked_on="CK"),
      r"clocked_on 'CK' is not an input"),
     ("flop_next_state_names_the_clock", lambda table: table["sdff_1"]["flop"].update(next_state="D&CLK"),
-     r"only inputs other than the clock, not \['CLK'\]"),
+     r"only inputs other than the clock, IQ and IQN, not \['CLK'\]"),
     ("flop_next_state_unknown_pin", lambda table: table["sdff_1"]["flop"].update(next_state="D|B"),
      r"not \['B'\]"),
+    ("flop_next_state_names_q", lambda table: table["sedff_1"]["flop"].update(next_state="(D&DE) | (Q&!DE)"),
+     r"sedff_1: flop next_state must name only inputs other than the clock, IQ and IQN, not \['Q'\]"),
+    ("flop_next_state_state_misspelt", lambda table: table["sedff_1"]["flop"].update(next_state="(D&DE) | (IQB&!DE)"),
+     r"not \['IQB'\]"),
     ("flop_next_state_garbled", lambda table: table["sdff_1"]["flop"].update(next_state="(D&SE"),
      r"flop next_state: .*unclosed parenthesis"),
     ("flop_missing_key", lambda table: table["sdff_1"]["flop"].pop("next_state"), r"exactly clocked_on and next_state"),

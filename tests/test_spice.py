@@ -10,10 +10,19 @@ import numpy as np
 import pytest
 
 from oxscan import spice
+from oxscan.char import benches
+from oxscan.char.common import read_leakage
+from oxscan.sizing import CellSizing
 from oxscan.spice import SpiceError
+from oxscan.studies.sleep_leakage import KIT_CORNERS, write_kit_netlist
 
 
 # options and corners
+
+@pytest.fixture(scope="module")
+def options():
+    return spice.read_options()
+
 
 def test_options_read(tmp_path):
     path = tmp_path / "oxscan.toml"
@@ -109,6 +118,48 @@ def test_subset_refuses_a_kit_without_the_fets(tmp_path):
     (folder / "continuous" / "models_fet.spice").write_text(".subckt other d g s b\n.ends other\n")
     with pytest.raises(SpiceError, match="no subcircuit sky130_fd_pr__nfet_g5v0d10v5"):
         spice.subset_text("tt", folder)
+
+
+def test_core_subset_holds_the_kit_cells_devices():
+    text = spice.core_subset_text("ff")
+    for model in (*spice.CORE_MODELS, *spice.SPECIAL_MODELS):
+        assert f".subckt  {model} " in text or f".subckt {model} " in text
+    assert "sky130_fd_pr__special_nfet_01v8__ff.pm3.spice" in text
+    assert "parameters_fet_ff.spice" in text and ".option scale=1.0u" in text
+    assert ".subckt  sky130_fd_pr__nfet_g5v0d10v5" not in text and ".subckt sky130_fd_pr__nfet_g5v0d10v5" not in text
+
+
+def test_core_subset_refuses_a_kit_without_the_special_fet(tmp_path):
+    folder = tmp_path / "combined"
+    (folder / "continuous").mkdir(parents=True)
+    (folder / "corners").mkdir()
+    (folder / "sky130.lib.spice").write_text(
+        ".lib tt\n.include continuous/parameters_fet_tt.spice\n.include continuous/models_global.spice\n.endl tt\n")
+    (folder / "continuous" / "parameters_fet_tt.spice").write_text(".param a = 1\n")
+    (folder / "continuous" / "models_global.spice").write_text(".param b = 1\n")
+    (folder / "continuous" / "models_fet.spice").write_text("".join(
+        f".subckt {model} d g s b\n.ends {model}\n" for model in spice.CORE_MODELS))
+    (folder / "corners" / "tt.spice").write_text(".include all.spice\n")
+    with pytest.raises(SpiceError, match="includes no model file of sky130_fd_pr__special_nfet_01v8"):
+        spice.core_subset_text("tt", folder)
+
+
+def test_core_subset_matches_full_library(tmp_path, options):
+    """A transparent kit latch holds all three of the kit cells' devices and has one operating point a state."""
+    cell = CellSizing("sky130_fd_sc_hd__dlxtp_1", 1, ["D", "GATE"], ["Q"], functions={"Q": "D"})
+    netlist = write_kit_netlist(cell, tmp_path)
+    text = netlist.read_text()
+    for model in (*spice.CORE_MODELS, *spice.SPECIAL_MODELS):
+        assert f" {model} " in text
+    states = [(("D", 0), ("GATE", 1)), (("D", 1), ("GATE", 1))]
+    corner = KIT_CORNERS[-1]
+    found = {}
+    for models in (spice.CORE_SUBSET, "full"):
+        deck = benches.leakage_deck(cell, corner, states, netlist, f"{options} klu", models, "test")
+        output = spice.run(f"{models} {corner.name}", tmp_path / models, deck, log=lambda line: print(f"test: {line}"))
+        found[models] = [watts for _, watts in read_leakage(cell, corner, states, output)]
+        print(f"test: {models} models at {corner.name} give {found[models]}")
+    assert found[spice.CORE_SUBSET] == pytest.approx(found["full"], rel=1e-6)
 
 
 def test_unknown_model_kind_raises():

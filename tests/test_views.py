@@ -158,6 +158,26 @@ def test_mux_extremes_in_either_order(libraries, reverse):
     assert worst != least
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mux_page_names_swapped_extremes_in_either_order(table, settings, libraries, reverse):
+    """With the values of the least and the worst state swapped, the page names each by the other's name."""
+    corner = "tt_025C_3v30"
+    states = mux_states(libraries, corner)
+    least, worst = min(states, key=states.get), max(states, key=states.get)
+    path, library = libraries[corner]
+    changed = copy.deepcopy(library)
+    group = changed.one("cell", "oxscan__mux2_1")
+    for entry in group.all("leakage_power"):
+        if entry.get("when") in (least, worst):
+            entry.group["value"] = states[worst if entry.get("when") == least else least]
+    if reverse:
+        group.group.groups = list(reversed(group.group.groups))
+    print(f"test: mux2_1 {least} and {worst} swapped, {'reversed' if reverse else 'as written'}")
+    text = datasheet.page(table["mux2_1"], {corner: (path, changed)}, settings, tech.load())
+    assert (f"At {corner} the worst state is {least} ({datasheet.figure(states[worst])} pW) and the least is "
+            f"{worst} ({datasheet.figure(states[least])} pW).") in text
+
+
 def test_page_fails_on_a_garbled_leakage_value(table, settings, libraries):
     changed = {}
     for corner, (path, _) in libraries.items():

@@ -162,11 +162,16 @@ def _draw_select(cell, strip, latches):
     cell.pin("SI", pin_scan)
 
 
-def _draw_latches(cell, strip, output):
-    """Both latches; returns the mcon positions of each clock spine."""
+def _draw_latches(cell, strip, output, nets=None, tracks=SPINES):
+    """Both latches; returns the mcon positions of each clock spine.
+
+    nets are the latch strip's gate nets (sdff_1's by default) and tracks the met1 track of each clock spine. With
+    no output strip, s2 is left at its feedback gate for the caller to carry on.
+    """
+    nets = nets or STRIPS["latches"]["gates"]
     columns = {kind: strip[kind].columns for kind in ("n", "p")}
     gates = strip["n"].gates
-    spines = {net: [] for net in SPINES}
+    spines = {net: [] for net in tracks}
 
     # inner nodes m1 and s1 to their inverter gates, n side low and p side high, joined by that gate's poly
     for column, gate in ((1, 3), (5, 7)):
@@ -183,25 +188,28 @@ def _draw_latches(cell, strip, output):
         _band(cell, columns["p"][column], high, RETURN_HIGH)
 
     # s2 on to the output inverter
-    output_contact = _centre_contact(cell, output["n"].gates[0], RETURN_LOW)
-    _band(cell, columns["n"][8], output_contact, RETURN_LOW)
+    if output is not None:
+        output_contact = _centre_contact(cell, output["n"].gates[0], RETURN_LOW)
+        _band(cell, columns["n"][8], output_contact, RETURN_LOW)
 
     for first, second in PAIRS:
-        _draw_pair(cell, strip, first, second, spines)
+        _draw_pair(cell, strip, first, second, spines, nets, tracks)
     return spines
 
 
-def _draw_pair(cell, strip, first, second, spines):
+def _draw_pair(cell, strip, first, second, spines, nets=None, tracks=SPINES):
     """Split poly of two transmission gates whose n and p gate nets are swapped between them.
 
     The net of the first gate's p half and the second gate's n half is one poly shape, bent across the contact
     column between them; the other net joins the first gate's n half and the second gate's p half in li1 over it.
+    nets are the strip's gate nets (sdff_1's latch strip by default), tracks the met1 track that each of the two nets
+    is reached on, and spines collects the x of each net's contact on its track.
     """
     rules = cell.rules
     half_li = rules.kit_dbu("li1_width") // 2
     pad = rules.kit_dbu("licon_size") // 2 + rules.kit_dbu("licon_poly_enclosure")
     poly_spacing = rules.kit_dbu("poly_spacing")
-    gates = STRIPS["latches"]["gates"]
+    gates = nets or STRIPS["latches"]["gates"]
     bent, crossing = gates["p"][first], gates["n"][first]
     n_first, n_second = strip["n"].gates[first], strip["n"].gates[second]
     p_first, p_second = strip["p"].gates[first], strip["p"].gates[second]
@@ -221,17 +229,17 @@ def _draw_pair(cell, strip, first, second, spines):
     # the crossing net: first gate's n half, up its own gate, over to the second gate's p half
     low = _centre_contact(cell, n_first, INNER_LOW)
     high = _centre_contact(cell, n_second, RETURN_HIGH)
-    top = max(RETURN_HIGH, SPINES[crossing])
+    top = max(RETURN_HIGH, tracks[crossing])
     x = low.center().x
     cell.box("li1", x - half_li, low.bottom, x + half_li, cell.track(top) + half_li)
     cell.box("li1", x - half_li, cell.track(RETURN_HIGH) - half_li, high.right, cell.track(RETURN_HIGH) + half_li)
     spines[crossing].append(x)
 
     # the bent net's contact sits on the half that reaches its spine
-    if SPINES[bent] >= RETURN_HIGH:
-        contact = _centre_contact(cell, n_first, SPINES[bent])
+    if tracks[bent] >= RETURN_HIGH:
+        contact = _centre_contact(cell, n_first, tracks[bent])
     else:
-        contact = _centre_contact(cell, n_second, SPINES[bent])
+        contact = _centre_contact(cell, n_second, tracks[bent])
     spines[bent].append(contact.center().x)
 
 

@@ -101,9 +101,14 @@ def flop_states(cell):
             for values in itertools.product((0, 1), repeat=len(cell.inputs) + 1)]
 
 
+def stepped(log):
+    """Whether an operating point left its .nodeset seeds for gmin or source stepping."""
+    return bool(re.search(r"gmin stepping|source stepping", log, re.I))
+
+
 def kept_seeds(log, deck):
     """Refuse an operating point that left its .nodeset seeds for gmin or source stepping."""
-    if re.search(r"gmin stepping|source stepping", log, re.I):
+    if stepped(log):
         raise CharError(f"{deck}: the operating point gave up its .nodeset seeds and stepped gmin or the sources "
                         "from scratch, which can lose the stored value")
 

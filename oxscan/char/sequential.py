@@ -9,12 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from oxscan import logic, spice
+from oxscan import logic, sizing, spice
 from oxscan.char import benches, combinational, measure
 from oxscan.char.benches import POWERED, node
 from oxscan.char.common import (CHAR_DIR, EDGES, LEVEL_BAND, ArcTables, CellResult, CharError, ConstraintTables,
                                 Plan, edge_tables, flop_states, kept_seeds, near_rail, netlist_path, read_leakage,
-                                side_name, stored_pin)
+                                side_name, stepped, stored_pin)
 from oxscan.netlist import PREFIX
 
 KINDS = ("setup", "hold")
@@ -41,8 +41,26 @@ class State:
 
 # logic of the stored state
 
-def next_value(cell, levels):
-    return logic.evaluate(logic.parse(cell.flop.next_state), dict(levels))
+def stateful(cell):
+    """Whether the next state names the stored value IQ or IQN, as an enable flip-flop's does."""
+    return bool(logic.names(logic.parse(cell.flop.next_state)) & set(sizing.STATE))
+
+
+def next_value(cell, levels, stored=None):
+    """The value that a clock rise stores from the data inputs' levels and the stored value.
+
+    The stored value is given as stored or as IQ among the levels, and only a next state that names it needs it.
+    """
+    known = dict(levels)
+    if stored is not None:
+        known["IQ"] = stored
+    if "IQ" in known:
+        known["IQN"] = 1 - known["IQ"]
+    try:
+        return logic.evaluate(logic.parse(cell.flop.next_state), known)
+    except KeyError as missing:
+        raise CharError(f"{cell.name}: next state {cell.flop.next_state} needs {missing.args[0]}, and the levels "
+                        f"{describe(tuple(known.items()))} do not give it") from None
 
 
 def ordered(cell, levels):
@@ -53,34 +71,63 @@ def data_levels(cell):
     return [dict(zip(cell.data_inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.data_inputs))]
 
 
-def writers(cell, value):
-    """Every level of the data inputs with which a clock rise stores value."""
-    return [levels for levels in data_levels(cell) if next_value(cell, levels) == value]
+def writers(cell, value, stored=None):
+    """Every level of the data inputs with which a clock rise stores value over stored, or over either value."""
+    held = (0, 1) if stored is None else (stored,)
+    return [levels for levels in data_levels(cell) if all(next_value(cell, levels, each) == value for each in held)]
 
 
 def sides(cell, pin):
-    """Levels of the other data inputs with which pin decides the stored value."""
+    """Levels of the other data inputs with which pin decides the stored value, and IQ where the next state has it."""
     others = [name for name in cell.data_inputs if name != pin]
+    stored = (0, 1) if stateful(cell) else (None,)
     found = []
     for values in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, values))
-        if next_value(cell, side | {pin: 0}) != next_value(cell, side | {pin: 1}):
-            found.append(tuple(side.items()))
+        for value in stored:
+            side = dict(zip(others, values)) | ({} if value is None else {"IQ": value})
+            if next_value(cell, side | {pin: 0}) != next_value(cell, side | {pin: 1}):
+                found.append(tuple(side.items()))
     return found
 
 
 def clock_states(cell):
     """The states from which a clock rise moves Q: a stored value and every writer of the other one."""
-    return [State(ordered(cell, levels), 0, value, 1 - value) for value in (1, 0) for levels in writers(cell, value)]
+    return [State(ordered(cell, levels), 0, value, 1 - value) for value in (1, 0)
+            for levels in writers(cell, value, 1 - value)]
 
 
 def race_state(cell, pin, kind, edge, side):
-    """The start of a setup or hold race, in which Q moves on the clock rise only if the race goes right."""
+    """The start of a setup or hold race of pin from side, with the clock low and the levels before the data edge.
+
+    Without IQ in the side, Q holds the value that the clock takes from the levels before the edge for a setup and
+    after it for a hold. With IQ, Q holds IQ, and wanted tells whether the race moves Q.
+    """
     before = dict(side) | {pin: 0 if edge == "rise" else 1}
     after = dict(side) | {pin: 1 if edge == "rise" else 0}
-    taken = next_value(cell, before)
-    stored = taken if kind == "setup" else next_value(cell, after)
-    return State(ordered(cell, before), 0, taken, stored)
+    stored = before.pop("IQ", None)
+    after.pop("IQ", None)
+    if stored is None:
+        stored = next_value(cell, before if kind == "setup" else after)
+    return State(ordered(cell, before), 0, next_value(cell, before, stored), stored)
+
+
+def wanted(cell, pin, kind, edge, state):
+    """The value on Q after the clock rise of a race from state, where the cell captures the data edge in time."""
+    if kind == "hold":
+        return state.master
+    return next_value(cell, dict(state.levels) | {pin: int(edge == "rise")}, state.stored)
+
+
+def races(cell, pin, kind, edge):
+    """{side: State} of the races of one pin, check and data edge.
+
+    A race moves Q where the cell captures, so that a late or early data edge leaves Q where it was. Where no side
+    gives such a race, as for an enable that turns off just before the clock or on just after it, Q must stay where
+    the cell captures, and a data edge on the wrong side of the clock moves it.
+    """
+    found = {side: race_state(cell, pin, kind, edge, side) for side in sides(cell, pin)}
+    moving = {side: state for side, state in found.items() if wanted(cell, pin, kind, edge, state) != state.stored}
+    return moving or found
 
 
 def pulse_states(cell, kind):
@@ -88,7 +135,7 @@ def pulse_states(cell, kind):
     if kind == "high":
         return clock_states(cell)
     return [State(ordered(cell, levels), 1, 1 - value, 1 - value)
-            for value in (1, 0) for levels in writers(cell, value)]
+            for value in (1, 0) for levels in writers(cell, value, 1 - value)]
 
 
 def describe(levels):
@@ -155,6 +202,12 @@ def capture_delay(time_values, clock, output, vdd, rising, thresholds, band):
     if not found or not rises or not math.isfinite(final) or abs(final - (vdd if rising else 0.0)) > band * vdd:
         return None
     return found[-1] - rises[-1]
+
+
+def stays(output, vdd, level, band):
+    """Whether the output stays within band of its level all through a run, so that the cell kept its value."""
+    volts = np.asarray(output, dtype=float)
+    return bool(np.isfinite(volts).all() and (np.abs(volts - level * vdd) <= band * vdd).all())
 
 
 def captures(delay, reference, push_out):
@@ -285,7 +338,7 @@ class Bench:
         self.output = stored_pin(cell)
         self.deck = functools.partial(benches.fixture, cell, corner, netlist=plan_.netlist,
                                       options=f"{options} {settings.options}", models=models, generator=generator)
-        self.seeds, self.loaded = {}, None
+        self.seeds, self.nodes, self.loaded = {}, {}, None
         title = f"{PREFIX}{cell.name} {job} at {corner.name}"
         self.session = spice.Session(self.name, self.folder, deck_text(self.deck(title)), log,
                                      ["set wr_singlescale", "set wr_vecnames", f"stop after {settings.max_points}"])
@@ -316,18 +369,19 @@ class Bench:
             if abs(final - vdd * state.stored) > LEVEL_BAND * vdd:
                 raise CharError(f"{self.name}: storing {describe(state.levels)} {clock}={state.clock} "
                                              f"left {self.output} at {final:.4g} V, not at {state.stored}")
-            self.seeds[state] = self.nodesets(self.folder / f"{name}.nodes")
+            self.nodes[state] = self.folder / f"{name}.nodes"
+            self.seeds[state] = self.nodesets(self.nodes[state])
 
     @property
     def cell_load(self):
         return self.settings.cell_loads(self.cell.name)[0]
 
-    def nodesets(self, path):
-        """.nodeset lines of the cell's own nets and outputs that lie near a rail, from a wrnodev file.
+    def nodesets(self, path, every=False):
+        """.nodeset lines of the cell's own nets and outputs near a rail, or of every one, from a wrnodev file.
 
         A net between two off devices charges through picoamperes or less and is still far from its operating point
         when the transient ends. Seeded there, it led Newton's method astray in sdff_1 at L = 3.93 um, and the gmin
-        stepping that followed lost the stored value, so such nets are left to the solver.
+        stepping that followed lost the stored value, so such nets are left to the solver unless every is set.
         """
         inner = f"x_{self.cell.name}.".lower()
         outputs = {node(output) for output in self.cell.outputs}
@@ -335,23 +389,24 @@ class Bench:
         for line in path.read_text().splitlines():
             match = NODESET.match(line.strip())
             if (match and (match[1].lower().startswith(inner) or match[1].lower() in outputs)
-                    and near_rail(float(match[2]), self.corner.vdd)):
+                    and (every or near_rail(float(match[2]), self.corner.vdd))):
                 lines.append(f".nodeset v({match[1]})={match[2]}")
         if not any(line.lower().startswith(f".nodeset v({inner}") for line in lines):
             raise CharError(f"{self.name}: {path.name} holds no net of the cell")
         return lines
 
-    def use(self, state):
-        """Make the deck of a discovered state the current circuit."""
-        if self.loaded == state:
+    def use(self, state, every=False):
+        """Make the deck of a discovered state the current circuit, seeded near the rails or on every net."""
+        if self.loaded == (state, every):
             return
         if self.loaded is not None:
             self.session.send(["remcirc"])
-        path = self.folder / f"state_{state.name}.spice"
+        path = self.folder / f"state_{state.name}{'_every' if every else ''}.spice"
         lines = self.deck(f"{PREFIX}{self.cell.name} from state {state.name} at {self.corner.name}")
-        path.write_text(deck_text(lines + self.seeds[state]))
+        seeds = self.nodesets(self.nodes[state], True) if every else self.seeds[state]
+        path.write_text(deck_text(lines + seeds))
         self.session.send([f"source {path.name}", f"stop after {self.settings.max_points}"])
-        self.loaded = state
+        self.loaded = (state, every)
 
     def run(self, state, name, events, load, probes):
         """One transient from state with the events, (pin, time, slew) each; returns its waveforms."""
@@ -382,22 +437,24 @@ def leakage_state(cell, levels):
     """The State of one leakage state: its data inputs, clock level and stored value, with the master's value."""
     data = {pin: levels[pin] for pin in cell.data_inputs}
     clock, stored = levels[cell.flop.clocked_on], levels[stored_pin(cell)]
-    return State(ordered(cell, data), clock, stored if clock else next_value(cell, data), stored)
+    return State(ordered(cell, data), clock, stored if clock else next_value(cell, data, stored), stored)
 
 
 def flop_leakage(cell, corner, netlist, settings, options, models="subset", folder=None,
-                 generator=benches.GENERATOR, log=print):
+                 generator=benches.GENERATOR, log=print, voltages=False):
     """(levels, W) of every state of a flip-flop, each a DC operating point from its stored state's seeds.
 
     An operating point alone can settle on either stored value. Each state is therefore stored by a transient on a
     bench, and its operating point starts from the nets that the transient leaves near a rail. Q is confirmed at the
     stored value after the transient and in the operating point, and an operating point that falls back on gmin or
-    source stepping stops the build.
+    source stepping stops the build. With voltages, each state comes as (levels, W, {net: V}), with every net of the
+    subcircuit, its ports and supplies among them, named as the netlist names it.
     """
     vdd, states = corner.vdd, flop_states(cell)
     folder = Path(folder) if folder else CHAR_DIR / cell.name / corner.name / "leakage"
     plan_ = Plan(cell, corner, folder, settings, Path(netlist))
-    outputs = []
+    nets = net_nodes(cell, netlist) if voltages else {}
+    outputs, volts = [], []
     # Store each state with the store wait and the middle slew of the constraint grid, because an edge of 20 ps after
     # a wait of 100 ns stopped a transient of sdff_1 with "Timestep too small" at W = 0.63 um and 100 C.
     with Bench("leakage", plan_, options, models, log, generator, settings.store_wait,
@@ -407,15 +464,79 @@ def flop_leakage(cell, corner, netlist, settings, options, models="subset", fold
             start = leakage_state(cell, levels)
             bench.discover([start])
             bench.use(start)
+            what = f"{cell.name} leakage in state {logic.condition(levels)} at {corner.name}"
 
             # hold the inputs and solve
             commands = [f"alter @v_{node(pin)}[pwl] = [ {benches.held(levels[pin], vdd)} ]" for pin in cell.inputs]
             commands += [f"option {settings.dc_options}", "op"]
+            if voltages:
+                commands.append(f"wrnodev op_{index}.nodes")
             commands += benches.leakage_lines(cell, index, benches.state_sources(cell, levels, vdd), False)
             output = bench.session.send(commands)
-            kept_seeds(output, f"{cell.name} leakage in state {logic.condition(levels)} at {corner.name}")
+
+            # solve once more from every net where the seeds near the rails led Newton's method astray
+            if stepped(output):
+                log(f"{what}: the operating point stepped gmin from the seeds near the rails, so it is solved again "
+                    "from every net of the transient")
+                bench.use(start, every=True)
+                output = bench.session.send(commands)
+            kept_seeds(output, what)
             outputs.append(output)
-    return read_leakage(cell, corner, states, "".join(outputs))
+            if voltages:
+                volts.append(node_voltages(bench.folder / f"op_{index}.nodes", nets, what))
+                same_point(cell, index, output, volts[-1], what)
+    found = read_leakage(cell, corner, states, "".join(outputs))
+    if not voltages:
+        return found
+    return [(levels, watts, state_volts) for (levels, watts), state_volts in zip(found, volts)]
+
+
+def net_nodes(cell, netlist):
+    """{ngspice node: net} of every port and inner net of the cell's subcircuit in the bench.
+
+    ngspice folds names to lower case, so two nets that differ only in case cannot be told apart and are refused.
+    """
+    ports, inner = spice.subcircuit_nodes(netlist, f"{PREFIX}{cell.name}")
+    if [port.lower() for port in ports] != [node(port) for port in cell.ports]:
+        raise CharError(f"{cell.name}: netlist {Path(netlist).name} has ports {ports}, and the bench wires "
+                        f"{cell.ports}")
+    nodes = {node(port): port for port in ports}
+    nodes |= {f"x_{cell.name}.{net}".lower(): net for net in inner}
+    if len(nodes) != len(ports) + len(inner):
+        raise CharError(f"{cell.name}: netlist {Path(netlist).name} names two nets that differ only in case")
+    return nodes
+
+
+def same_point(cell, index, output, volts, what):
+    """Refuse node voltages whose outputs differ from the ones that the operating point printed."""
+    printed = spice.printed(output, [f"out{index}_{node(pin)}" for pin in cell.outputs], what)
+    for pin in cell.outputs:
+        if abs(printed[f"out{index}_{node(pin)}"] - volts[pin]) > 1e-6:
+            raise CharError(f"{what}: the node voltages give {pin} at {volts[pin]:.6g} V, and the operating point "
+                            f"{printed[f'out{index}_{node(pin)}']:.6g} V")
+
+
+def node_voltages(path, nets, what):
+    """{net: V} of an operating point from the file that wrnodev wrote, for exactly the nets of {node: net}."""
+    try:
+        text = path.read_text()
+    except OSError as reason:
+        raise CharError(f"{what}: node voltages {path.name} cannot be read: {reason}") from None
+    found = {}
+    for line in text.splitlines():
+        match = NODESET.match(line.strip())
+        if match and match[1].lower() in nets:
+            try:
+                value = float(match[2])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise CharError(f"{what}: {path.name} gives {match[1]} at {match[2]}, which is no voltage")
+            found[nets[match[1].lower()]] = value
+    missing = sorted(set(nets.values()) - set(found))
+    if missing:
+        raise CharError(f"{what}: {path.name} holds no voltage of {', '.join(missing)}")
+    return {net: found[net] for net in nets.values()}
 
 
 def deck_text(lines):
@@ -463,8 +584,12 @@ class Searches:
         self.references = {}
         self.count = 0
 
-    def probe(self, state, events, slew, rising):
-        """A probe function of the search variable; the safe end of the span gives the reference delay."""
+    def probe(self, state, events, slew, wanted):
+        """A probe function of the search variable; the safe end of the span gives the reference delay.
+
+        Where wanted is the stored value, the cell captures when Q stays within the level band all through the run,
+        and the state has no reference delay.
+        """
         bench = self.bench
         settings, vdd = bench.settings, bench.corner.vdd
         key = (state, slew)
@@ -475,7 +600,12 @@ class Searches:
                 return True
             self.count += 1
             table = bench.run(state, f"probe{self.count}", events(value), bench.cell_load, columns)
-            delay = capture_delay(table["time"], table[columns[0]], table[columns[1]], vdd, rising,
+            if wanted == state.stored:
+                kept = stays(table[columns[1]], vdd, wanted, LEVEL_BAND)
+                if kept and value == self.safe:
+                    self.references[key] = None
+                return kept
+            delay = capture_delay(table["time"], table[columns[0]], table[columns[1]], vdd, wanted == 1,
                                   settings.thresholds, LEVEL_BAND)
             if value == self.safe:
                 if delay is None:
@@ -485,20 +615,20 @@ class Searches:
             return captures(delay, self.references[key], settings.push_out)
         return outcome
 
-    def captures(self, state, events, slew, rising, value):
+    def captures(self, state, events, slew, wanted, value):
         """Whether the cell captures at one value of the search variable."""
-        probe = self.probe(state, events, slew, rising)
+        probe = self.probe(state, events, slew, wanted)
         if not probe(self.safe):
             return False
         return probe(value)
 
-    def run(self, state, events, slew, rising, arc, guess):
+    def run(self, state, events, slew, wanted, arc, guess):
         """The limit at one grid point, searched from guess, or else from a share of the reference delay."""
-        probe = self.probe(state, events, slew, rising)
+        probe = self.probe(state, events, slew, wanted)
         stride = None
         if guess is None:
             guess = self.safe
-            if probe(self.safe):
+            if probe(self.safe) and self.references[state, slew] is not None:
                 reference = self.references[state, slew]
                 guess, stride = self.start * reference, reference / 4
         captured, _, count = search(probe, guess, self.span, self.sense, self.bench.settings, arc, stride)
@@ -550,25 +680,25 @@ def constraints(bench, pin, kind):
     searches = Searches(bench, settings.constraint_range, SETUP_LIKE if kind == "setup" else HOLD_LIKE, 0.0)
     tables = {}
     for edge in EDGES:
-        states = {side: race_state(cell, pin, kind, edge, side) for side in sides(cell, pin)}
+        states = races(cell, pin, kind, edge)
         bench.discover(list(states.values()))
 
         def probe(side, point, edge=edge, states=states):
             state = states[side]
             clock_slew, data_slew = slews[point[0]], slews[point[1]]
+            value = wanted(cell, pin, kind, edge, state)
             arc = (f"{cell.name} {pin} {kind} {edge} at {corner.name}, {clock} slew {clock_slew / NS:.4g} ns, "
-                   f"{pin} slew {data_slew / NS:.4g} ns, side {describe(side)}")
-            wanted = (next_value(cell, dict(state.levels) | {pin: int(edge == "rise")}) if kind == "setup"
-                      else state.master)
+                   f"{pin} slew {data_slew / NS:.4g} ns, side {describe(side)}"
+                   + (f", {bench.output} held at {value}" if value == state.stored else ""))
 
             def events(offset):
                 return [(clock, 0.0, clock_slew), (pin, offset, data_slew)]
 
-            return state, events, clock_slew, wanted == 1, arc
+            return state, events, clock_slew, value, arc
 
         def search_at(side, point, guess, probe=probe):
-            state, events, slew, rising, arc = probe(side, point)
-            offset, count = searches.run(state, events, slew, rising, arc, None if guess is None else sign * guess)
+            state, events, slew, value, arc = probe(side, point)
+            offset, count = searches.run(state, events, slew, value, arc, None if guess is None else sign * guess)
             bench.log(f"{arc}: {sign * offset / PS:.4g} ps after {count} probes")
             return sign * offset
 
@@ -598,7 +728,7 @@ def pulses(bench, kind):
         def events(width):
             return [(clock, 0.0, slew), (clock, width, slew)]
 
-        return state, events, slew, stored == 1, arc
+        return state, events, slew, stored, arc
 
     def search_at(state, point, guess):
         found = probe(state, point)

@@ -42,24 +42,42 @@ def check_size(rules, kind, w, l, fingers):
     return w_dbu, l_dbu
 
 
+def gate_lengths(l, fingers):
+    """One gate length a finger, from a single length or a list of one length per finger."""
+    if isinstance(l, (list, tuple)):
+        if len(l) != fingers:
+            raise RuleError(f"{len(l)} gate lengths {list(l)} for {fingers} fingers; give one a finger")
+        return list(l)
+    return [l] * fingers
+
+
 def diff_length(rules, l_dbu, fingers):
+    """Diffusion length of a strip of fingers, with l_dbu one gate length or a list of one a finger."""
     end = rules.kit_dbu("licon_diff_enclosure_end") + rules.kit_dbu("licon_size") + rules.kit_dbu("licon_to_gate")
     inner = rules.kit_dbu("licon_size") + 2 * rules.kit_dbu("licon_to_gate")
-    return 2 * end + fingers * l_dbu + (fingers - 1) * inner
+    return 2 * end + sum(gate_lengths(l_dbu, fingers)) + (fingers - 1) * inner
 
 
 def mos(canvas, kind, w, l, fingers, x, y, max_length=None):
     """Draw diffusion, gates and contacted source/drain columns from (x, y), the diffusion's lower left corner.
 
-    Columns alternate source, drain, source... from the left. Each column's li1 strip is returned for wiring;
-    implants, thick oxide and wells come from the cell template's bands.
+    l is one gate length for every finger, or a list of one length a finger from the left, so a strip of shared
+    diffusion can hold devices of different lengths. Columns alternate source, drain, source... from the left.
+    Each column's li1 strip is returned for wiring; implants, thick oxide and wells come from the cell template's
+    bands.
     """
     rules = canvas.rules
-    w_dbu, l_dbu = check_size(rules, kind, w, l, fingers)
-    length = diff_length(rules, l_dbu, fingers)
+    # a bad finger count is refused by check_size before any length is split from it
+    whole = isinstance(fingers, int) and not isinstance(fingers, bool) and fingers >= 1
+    lengths = gate_lengths(l, fingers) if whole else [l]
+    sizes = [check_size(rules, kind, w, length, fingers) for length in lengths]
+    w_dbu = sizes[0][0]
+    l_dbus = [size[1] for size in sizes]
+    length = diff_length(rules, l_dbus, fingers)
     if max_length is not None and length > max_length:
+        shown = l if not isinstance(l, (list, tuple)) else list(l)
         raise RuleError(
-            f"{fingers} fingers of L = {l} um need {length / 1000:.3f} um of diffusion, "
+            f"{fingers} fingers of L = {shown} um need {length / 1000:.3f} um of diffusion, "
             f"over the {max_length / 1000:.3f} um available (difftap.15a to the cell edge)")
     licon = rules.kit_dbu("licon_size")
     to_gate = rules.kit_dbu("licon_to_gate")
@@ -80,6 +98,7 @@ def mos(canvas, kind, w, l, fingers, x, y, max_length=None):
         device.columns.append(canvas.box("li1", column_x, bottom, column_x + licon, top))
         if finger < fingers:
             gate_x = column_x + licon + to_gate
+            l_dbu = l_dbus[finger]
             device.gates.append(canvas.box("poly", gate_x, y - endcap, gate_x + l_dbu, y + w_dbu + endcap))
             column_x = gate_x + l_dbu + to_gate
     return device

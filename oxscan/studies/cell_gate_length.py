@@ -107,6 +107,11 @@ def bits(levels):
 
 def summary(states):
     """Mean, worst and least state of one variant."""
+    if not states:
+        raise StudyError("no states to summarise")
+    for levels, current in states:
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current):
+            raise StudyError(f"state {levels} has a current of {current!r}, not a finite number")
     mean = sum(current for _, current in states) / len(states)
     worst = max(states, key=lambda state: state[1])
     least = min(states, key=lambda state: state[1])

@@ -14,6 +14,7 @@ from oxscan.pcells.mos import MODELS, diff_length
 from oxscan.spice import SpiceError
 
 COMMAND = "python3 -m oxscan.studies.gate_length"
+SOURCE_STEP = 2.8e-17
 STUDY_DIR = tech.ROOT / "build" / "study" / "gate_length"
 REPORT_PATH = tech.ROOT / "reports" / "gate_length.md"
 CORNER = "tt_025C_3v30"
@@ -24,6 +25,11 @@ CELL = "inv_1"
 CELL_SOURCES = ("pwr", "pb", "gnd", "nb", "a")
 CELL_TOLERANCE = 0.10
 TERMINALS = ("d", "g", "s", "b")
+
+# Drain currents of single devices without junctions, in pA at the two judged corners, as an issue gave them to two
+# digits. The study holds its own runs without junctions to them.
+ISSUE = {("n", 1.05): (0.18, 8.3), ("n", 2.97): (0.013, 0.52), ("p", 0.50): (0.020, 2.9), ("p", 1.05): (0.010, 0.12)}
+ISSUE_TOLERANCE = 0.05
 
 # The hot corner is no sign-off corner, so it is built here rather than read from the locked limits. Leakage at
 # 100 C is tens to hundreds of times that at 25 C, so the hot hours set the energy drawn asleep.
@@ -41,6 +47,10 @@ class StudyError(SpiceError):
     """A study input or result that cannot be used, named in the message."""
 
 
+def say(line):
+    print(f"gate_length: {line}", flush=True)
+
+
 @dataclass
 class Deck:
     name: str
@@ -49,6 +59,9 @@ class Deck:
     corner: spice.Corner
     options: str
     state: int = None
+    width: float = WIDTH
+    bare: bool = False      # no drain and source junctions
+    rail: float = None      # L of a second off device between this one and the rail, for a stack
 
     @property
     def path(self):
@@ -61,6 +74,7 @@ class Point:
     off: float
     supply: float
     ground: float
+    channel: float = None
 
 
 class Step(NamedTuple):
@@ -102,7 +116,9 @@ def junctions(width, column):
 
 
 def sizes(width, length, column):
-    """Instance parameters of one finger with an end column at drain and source."""
+    """Instance parameters of one finger with an end column at drain and source, or none where column is None."""
+    if column is None:
+        return f"w={number(width)} l={number(length)}"
     areas = " ".join(f"{key}={value:.6g}" for key, value in junctions(width, column).items())
     return f"{areas} w={number(width)} l={number(length)}"
 
@@ -132,11 +148,22 @@ def operating_point(lines, sources):
 
 
 def deck_text(deck, column, models="subset"):
+    """One off device, or an off stack of two with the deck's device at the drain end and the other at the rail."""
     bias = BIAS[deck.kind]
-    lines = spice.header(f"off {deck.kind}fet W {WIDTH} um L {deck.length} um", deck.corner, deck.options, models,
-                         COMMAND)
+    column = None if deck.bare else column
+    if deck.rail is None:
+        title = f"off {deck.kind}fet W {deck.width:g} um L {deck.length} um"
+    else:
+        title = f"off {deck.kind}fet stack W {deck.width:g} um L {deck.length} um over {deck.rail} um"
+    if deck.bare:
+        title += " without junctions"
+    lines = spice.header(title, deck.corner, deck.options, models, COMMAND)
     lines += [f"V{terminal} {terminal} 0 {bias[terminal]}" for terminal in TERMINALS]
-    lines.append(f"X1 d g s b {MODELS[deck.kind]} {sizes(WIDTH, deck.length, column)}")
+    if deck.rail is None:
+        lines.append(f"X1 d g s b {MODELS[deck.kind]} {sizes(deck.width, deck.length, column)}")
+    else:
+        lines.append(f"X1 d g mid b {MODELS[deck.kind]} {sizes(deck.width, deck.length, column)}")
+        lines.append(f"X2 mid g s b {MODELS[deck.kind]} {sizes(deck.width, deck.rail, column)}")
     return operating_point(lines, TERMINALS)
 
 
@@ -180,6 +207,42 @@ def check_cell(single, whole, tolerance=CELL_TOLERANCE):
     return rows
 
 
+def check_issue(bare, drawn, issue=ISSUE, tolerance=ISSUE_TOLERANCE):
+    """Hold the devices without junctions to the issue's figures, and their channel currents to the drawn devices'.
+
+    bare and drawn map (kind, L, corner name) to a Point. Returns (kind, L, corner name, issue A, bare, drawn) rows.
+    The channel current is read at the source, where a current under 1e-16 A is known only to a step or two of the
+    solver's round-off, so the channels may differ by 1% plus two such steps.
+    """
+    rows = []
+    for (kind, length), figures in issue.items():
+        for name, figure in zip(JUDGED, figures):
+            key = (kind, length, name)
+            if key not in bare or key not in drawn:
+                raise StudyError(f"{kind}fet L = {length:.2f} um at {name} is missing from the junction check")
+            without, within = bare[key], drawn[key]
+            values = (without.off, without.channel, within.off, within.channel)
+            if not all(value is not None and math.isfinite(value) and value > 0 for value in values):
+                raise StudyError(f"{kind}fet L = {length:.2f} um at {name}: currents {values} are no leakage")
+            expected = figure * 1e-12
+            if abs(without.off / expected - 1) > tolerance + 1e-12:
+                raise StudyError(f"{kind}fet L = {length:.2f} um at {name} without junctions draws "
+                                 f"{pico(without.off)} pA against the issue's {figure:g} pA, more than "
+                                 f"{tolerance:.0%} apart")
+            if abs(without.channel - within.channel) > 0.01 * within.channel + 2 * SOURCE_STEP:
+                raise StudyError(f"{kind}fet L = {length:.2f} um at {name}: the channel carries "
+                                 f"{pico(without.channel)} pA without junctions and {pico(within.channel)} pA with "
+                                 "them")
+            rows.append((kind, length, name, expected, without, within))
+    return rows
+
+
+def stack_means(stacks, corners, sweep):
+    """(L, {corner name: mean of the n and p stacks}) rows of the stack sweep."""
+    return [(length, {corner.name: (stacks[corner.name, "n", length] + stacks[corner.name, "p", length]) / 2
+                      for corner in corners}) for length in sweep]
+
+
 def parse_currents(text, deck, terminals=TERMINALS):
     """Read the source currents printed by one deck, in amperes, keyed by terminal."""
     names = [f"i(v{terminal})" for terminal in terminals]
@@ -196,6 +259,13 @@ def off_current(kind, currents):
     if BIAS[kind]["d"] == SUPPLY:
         return -currents["d"]
     return currents["d"]
+
+
+def channel_current(kind, currents):
+    """Source current of an off device, positive through the channel from the high side to the low side."""
+    if BIAS[kind]["s"] == SUPPLY:
+        return -currents["s"]
+    return currents["s"]
 
 
 def supply_current(kind, currents):
@@ -296,6 +366,30 @@ def pick_in_sweep(rows, pitch, name, judged=JUDGED):
     return picked, steps
 
 
+def picks(corners, options, column, rail, out=STUDY_DIR, log=say):
+    """The lengths that the rule picks for a column whose devices leak alone and for a column of off stacks.
+
+    The first is inv_1's case, judged by the mean of a single off nfet and pfet. The second is judged by the mean of
+    an n and a p stack whose device at the rail end is of length rail.
+    """
+    rules = tech.load()
+    sweep, pitch = lengths(rules), rules.template("site_width")
+    decks = [Deck(deck_name(kind, size, suffix), kind, size, corner, options, rail=stack)
+             for corner in corners for kind in BIAS for size in sweep
+             for suffix, stack in (("", None), ("_stack", rail))]
+    points = simulate(decks, column, out, log=log)
+    judged = [corner.name for corner in corners]
+
+    # judge each kind of column, the single devices on the ground side as in inv_1's states
+    found = {}
+    for suffix, name in (("", "column of single devices"), ("_stack", "column of stacks")):
+        currents = {(corner.name, kind, size): (point.off if point.deck.rail else point.ground)
+                    for corner in corners for kind in BIAS for size in sweep
+                    for point in [points[corner.name, deck_name(kind, size, suffix)]]}
+        found[suffix] = pick_in_sweep(stack_means(currents, corners, sweep), pitch, name, judged)[0]
+    return found[""], found["_stack"]
+
+
 def fall(against, leakage):
     return against / leakage if leakage > 0 else math.inf
 
@@ -318,7 +412,7 @@ def steps_table(steps, corners):
     return lines
 
 
-def simulate(decks, column, out=STUDY_DIR, cell=None, models="subset"):
+def simulate(decks, column, out=STUDY_DIR, cell=None, models="subset", log=say):
     """Run every deck at its own corner in one pool; returns {(corner name, deck name): Point}."""
     # write and run every deck, side by side
     jobs = {}
@@ -328,7 +422,7 @@ def simulate(decks, column, out=STUDY_DIR, cell=None, models="subset"):
         else:
             text = deck_text(deck, column, models)
         jobs[deck.path] = (Path(out) / deck.path, text)
-    outputs = spice.run_all(jobs, log=lambda line: print(f"gate_length: {line}", flush=True))
+    outputs = spice.run_all(jobs, log=log)
 
     # read the currents
     points = {}
@@ -340,7 +434,7 @@ def simulate(decks, column, out=STUDY_DIR, cell=None, models="subset"):
             continue
         currents = parse_currents(outputs[deck.path], deck.path)
         points[key] = Point(deck, off_current(deck.kind, currents), supply_current(deck.kind, currents),
-                            ground_current(deck.kind, currents))
+                            ground_current(deck.kind, currents), channel_current(deck.kind, currents))
     return points
 
 
@@ -377,7 +471,50 @@ def states_table(states):
     return lines
 
 
-def report(corners, options, column, study, floor, states, choice, sized_length, checked):
+def issue_table(rows, name):
+    lines = [
+        "| Kind | L (um) | Issue (pA) | Drain, no junctions (pA) | Drain, junctions (pA) | Channel, no junctions (pA) "
+        "| Channel, junctions (pA) |",
+        "|------|--------|------------|--------------------------|-----------------------|---------------------------"
+        "|------------------------|",
+    ]
+    for kind, length, corner, expected, without, within in rows:
+        if corner == name:
+            lines.append(f"| {kind} | {length:.2f} | {expected * 1e12:#.2g} | {pico(without.off)} | "
+                         f"{pico(within.off)} | {pico(without.channel)} | {pico(within.channel)} |")
+    return lines
+
+
+def issue_text(rows, corners):
+    """The report's reading of the junction check."""
+    found = {(kind, length, corner): (without, within) for kind, length, corner, _, without, within in rows}
+    cool, hot = (corner.name for corner in corners)
+    floor = found["p", 1.05, cool][0]
+    short, long = found["n", 1.05, hot], found["n", 2.97, hot]
+    return (
+        "Without junctions every drain current lies within "
+        f"{ISSUE_TOLERANCE:.0%} of the issue's figure, and the channel current, read at the source, is the same with "
+        "and without junctions. The difference therefore lies in the drain junction. For a device without drain and "
+        "source areas the kit's model adds a body current of its own, "
+        f"{pico(floor.off - floor.channel)} pA for the pfet of L = 1.05 um at {cool}, which is the floor of the pfet's "
+        f"figures there. At {hot} the drawn drain junction of the nfet adds "
+        f"{pico(short[1].off - short[1].channel)} pA at L = 1.05 um and {pico(long[1].off - long[1].channel)} pA at "
+        f"2.97 um, so from 1.05 to 2.97 um the drawn nfet's drain current falls {short[1].off / long[1].off:.3g} "
+        f"times, against {short[0].off / long[0].off:.3g} times without junctions."
+    )
+
+
+def stack_table(stacks, name, sweep):
+    lines = ["| L (um) | n stack (pA) | p stack (pA) | Mean (pA) |",
+             "|--------|--------------|--------------|-----------|"]
+    for length in sweep:
+        low, high = stacks[name, "n", length], stacks[name, "p", length]
+        lines.append(f"| {length:.2f} | {pico(low)} | {pico(high)} | {pico((low + high) / 2)} |")
+    return lines
+
+
+def report(corners, options, column, study, floor, states, choice, sized_length, checked, junction_rows=(),
+           stack=None):
     spice_options, dc_options = options
     picked, steps, pitch = choice
     cool, *others = corners
@@ -459,6 +596,48 @@ def report(corners, options, column, study, floor, states, choice, sized_length,
     ]
     for state, expected, measured in checked:
         lines.append(f"| {state} | {pico(expected)} | {pico(measured)} |")
+
+    # devices without junctions
+    lines += [
+        "",
+        "## Devices without junctions",
+        "",
+        "An issue gave the drain currents of four single devices of W = 0.42 um, biased off as above, to two digits. "
+        "They were taken without drain and source junctions. Each device is run here once without junctions and "
+        "once with the end-column junctions of the tables above, at both corners, and the study fails unless the "
+        f"run without junctions lies within {ISSUE_TOLERANCE:.0%} of the issue's figure. The channel current is the "
+        "current of the source terminal.",
+    ]
+    for corner in corners:
+        lines += ["", f"At {corner_text(corner)}:", "", *issue_table(junction_rows, corner.name)]
+    lines += ["", issue_text(junction_rows, corners)]
+
+    # off stacks
+    stacks, sweep, rail, (stack_pick, stack_steps) = stack
+    lines += [
+        "",
+        "## Off stacks",
+        "",
+        f"Each stack holds two off devices of W = {WIDTH} um in series, with 3.3 V across the pair and Vgs = 0 at "
+        "both, as a clocked feedback inverter of a latch holds them while its latch is open. The device at the "
+        f"drain end takes each length of the sweep, and the device at the rail end is held at L = {rail:.2f} um, "
+        f"the length of {CELL} in the sizing table. Both are given the end-column junctions, and the current is "
+        "read at the drain source.",
+    ]
+    for corner in corners:
+        lines += ["", f"At {corner_text(corner)}:", "", *stack_table(stacks, corner.name, sweep)]
+    lines += [
+        "",
+        "## Picked length of a stacked column",
+        "",
+        "A gate column whose devices are off only in stacks is judged by the mean of the n and p stacks, because a "
+        "feedback inverter leaves its n stack off in one stored value and its p stack off in the other. The rule is "
+        f"the one above, with the same price of 2^(dL / {pitch:g} um).",
+        "",
+        *steps_table(stack_steps, corners),
+        "",
+        f"Picked: L = {stack_pick:.2f} um.",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -483,10 +662,17 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR):
     floor = [Deck(deck_name(kind, sweep[0], "_default_gmin"), kind, sweep[0], cool, spice.default_solver(joined))
              for kind in BIAS]
     whole = [Deck(f"{CELL}_a{state}", "cell", length, cool, joined, state) for state in (0, 1)]
-    print(f"gate_length: {len(study) + len(floor) + len(whole)} decks at "
-          f"{', '.join(corner.name for corner in corners)}, options {joined!r}, end column {column:g} um", flush=True)
+    bare = [Deck(deck_name(kind, size, "_bare"), kind, size, corner, joined, bare=True)
+            for corner in corners for kind, size in ISSUE]
+    drawn = [Deck(deck_name(kind, size), kind, size, corner, joined)
+             for corner in corners for kind, size in ISSUE if size not in sweep]
+    stacked = [Deck(deck_name(kind, size, "_stack"), kind, size, corner, joined, rail=length)
+               for corner in corners for kind in BIAS for size in sweep]
+    decks = study + floor + whole + bare + drawn + stacked
+    print(f"gate_length: {len(decks)} decks at {', '.join(corner.name for corner in corners)}, options {joined!r}, "
+          f"end column {column:g} um", flush=True)
 
-    points = simulate(study + floor + whole, column, out, cell)
+    points = simulate(decks, column, out, cell)
 
     # combine into inv_1 states
     # Read each state on the ground side. The off pfet's body source carries its drain junction alone, under
@@ -512,6 +698,18 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR):
     single = {0: points[cool.name, deck_name("n", length)].ground, 1: points[cool.name, deck_name("p", length)].ground}
     checked = check_cell(single, {deck.state: points[cool.name, deck.name].ground for deck in whole})
 
+    # hold the devices without junctions to the issue
+    junction_rows = check_issue(
+        {(deck.kind, deck.length, deck.corner.name): points[deck.corner.name, deck.name] for deck in bare},
+        {(kind, size, corner.name): points[corner.name, deck_name(kind, size)]
+         for corner in corners for kind, size in ISSUE})
+
+    # pick the length of a stacked column
+    stacks = {(deck.corner.name, deck.kind, deck.length): points[deck.corner.name, deck.name].off for deck in stacked}
+    stack_choice = pick_in_sweep(stack_means(stacks, corners, sweep), pitch, "stacked column",
+                                 [corner.name for corner in corners])
+    print(f"gate_length: stacked column picked L = {stack_choice[0]:.2f} um", flush=True)
+
     # write the report
     report_path = Path(report_path)
     report_path.parent.mkdir(parents=True, exist_ok=True)
@@ -519,7 +717,7 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR):
                  for corner in corners}
     report_path.write_text(report(
         corners, options, column, by_corner, [points[cool.name, deck.name] for deck in floor], states,
-        (picked, steps, pitch), length, checked,
+        (picked, steps, pitch), length, checked, junction_rows, (stacks, sweep, length, stack_choice),
     ))
     print(f"gate_length: picked L = {picked:.2f} um", flush=True)
     print(f"gate_length: wrote {report_path} in {time.monotonic() - start:.1f} s", flush=True)

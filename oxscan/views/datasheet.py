@@ -1,9 +1,10 @@
 """Cell datasheets"""
 
+import itertools
 import sys
 from pathlib import Path
 
-from oxscan import sizing, spice, tech
+from oxscan import logic, sizing, spice, tech
 from oxscan.views import verilog
 from oxscan.char import liberty, measure, settings as char_settings
 from oxscan.netlist import PREFIX
@@ -109,6 +110,7 @@ def page(cell, libraries, settings, rules):
     lines += ["The capacitance of an input is the charge that it draws over a full swing, divided by the swing.", ""]
 
     if cell.flop:
+        lines += function_table(cell)
         lines += flop_timing(cell, libraries, settings)
         lines += flop_leakage(cell, groups)
         return "\n".join(lines).rstrip("\n") + "\n"
@@ -167,6 +169,92 @@ def page(cell, libraries, settings, rules):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
+def selections(tree, pins, fixed, order):
+    """[(fixed levels, result)] that split a next state on its pins until each part is a level, a pin or IQ.
+
+    The split takes the pin whose two halves depend on the fewest pins and IQ, so a multiplexer's select goes first.
+    order collects the split pins as they are taken.
+    """
+    free = [pin for pin in pins if pin not in fixed]
+    cases = [(dict(zip(free, values)), stored) for values in itertools.product((0, 1), repeat=len(free))
+             for stored in (0, 1)]
+
+    def value(levels, stored):
+        return logic.evaluate(tree, fixed | levels | {"IQ": stored, "IQN": 1 - stored})
+
+    # stop at a part that is a level, a pin or IQ
+    leaves = [("0", lambda levels, stored: 0), ("1", lambda levels, stored: 1), ("IQ", lambda levels, stored: stored),
+              ("!IQ", lambda levels, stored: 1 - stored)]
+    leaves += [(pin, lambda levels, stored, pin=pin: levels[pin]) for pin in free]
+    leaves += [(f"!{pin}", lambda levels, stored, pin=pin: 1 - levels[pin]) for pin in free]
+    for result, rule in leaves:
+        if all(value(levels, stored) == rule(levels, stored) for levels, stored in cases):
+            return [(fixed, result)]
+
+    # split on the pin whose halves depend on the least
+    def support(pin, level):
+        rest = [name for name in free if name != pin]
+        count = 0
+        for flipped in [*rest, "IQ"]:
+            for levels, stored in cases:
+                if levels[pin] != level:
+                    continue
+                other = (levels | {flipped: 1 - levels[flipped]}, stored) if flipped != "IQ" else (levels, 1 - stored)
+                if value(levels, stored) != value(*other):
+                    count += 1
+                    break
+        return count
+
+    pin = min(free, key=lambda name: support(name, 0) + support(name, 1))
+    if pin not in order:
+        order.append(pin)
+    return [part for level in (0, 1) for part in selections(tree, pins, fixed | {pin: level}, order)]
+
+
+def function_table(cell):
+    """The Function section of a flip-flop: the data inputs' levels and each output after the clock rises."""
+    clock = cell.flop.clocked_on
+    tree = logic.parse(cell.flop.next_state)
+    order = []
+    parts = selections(tree, cell.data_inputs, {}, order)
+    columns = order + [pin for pin in cell.data_inputs if pin not in order]
+
+    # expand a part that passes a pin into one row for each of its levels
+    rows = []
+    for fixed, result in parts:
+        passed = result.lstrip("!")
+        levels = [{}] if passed not in cell.data_inputs else [{passed: 0}, {passed: 1}]
+        for extra in levels:
+            known = fixed | extra
+            if passed in cell.data_inputs:
+                stored = str(known[passed] ^ result.startswith("!"))
+            else:
+                stored = result
+            row = [str(known[pin]) if pin in known else "x" for pin in columns]
+            for output in cell.outputs:
+                row.append(output_text(cell.functions[output], stored))
+            rows.append(row)
+    header = [*columns, *(f"{output} after {clock} rises" for output in cell.outputs)]
+    text = (f"Each rise of {clock} stores the value that the table gives, and the outputs show it until the next "
+            "rise. An x marks an input that does not matter in that row.")
+    if any("held" in row for row in rows):
+        text += f" Held means that the output keeps the value that it had before {clock} rose."
+    if any("toggles" in row for row in rows):
+        text += " Toggles means that the output takes the other value."
+    return ["Function", "--------", "", text, "", *list_table(header, rows)]
+
+
+def output_text(function, stored):
+    """An output's entry in the function table, for a stored level or for IQ or !IQ, the old state."""
+    tree = logic.parse(function)
+    if stored in ("0", "1"):
+        return str(logic.evaluate(tree, {"IQ": int(stored), "IQN": 1 - int(stored)}))
+    shown = [logic.evaluate(tree, {"IQ": level, "IQN": 1 - level}) for level in (0, 1)]
+    if shown not in ([0, 1], [1, 0]):
+        raise DatasheetError(f"output function {function} is neither IQ nor IQN")
+    return "held" if stored == "IQ" else "toggles"
+
+
 def flop_figures(cell, library, settings, corner):
     """(clock-to-output rise and fall, setup and hold of each data pin, least high and low clock pulse), in ns."""
     constraint_slew, pulse_slew = verilog.check_slews(settings)
@@ -223,16 +311,24 @@ def flop_timing(cell, libraries, settings):
 def flop_leakage(cell, groups):
     lines = ["Leakage", "-------", ""]
     rows = []
+    count = 2 ** (len(cell.inputs) + 1)
     for corner, group in groups.items():
-        states = {entry.get("when"): entry.number("value") for entry in group.all("leakage_power")}
+        entries = group.all("leakage_power")
+        states = {entry.get("when"): entry.number("value") for entry in entries}
         if not states:
             raise DatasheetError(f"{cell.name} has no leakage_power groups at {corner}")
+        if len(entries) != count or len(states) != count:
+            raise DatasheetError(f"{cell.name} has {len(entries)} leakage_power groups with {len(states)} different "
+                                 f"states at {corner}, not one for each of its {count} states")
         (least, low), (worst, high) = measure.extremes(states, f"{cell.name} leakage at {corner}")
         rows.append([corner, figure(low), least, figure(group.number("cell_leakage_power")), figure(high), worst])
-    lines += ["Leakage is the power drawn from every source in each state of the inputs and the stored output, as a "
-              "DC operating point with the inputs held. The table gives the least and the worst state and the mean of "
-              "all states. A state under about 0.03 fW is at the simulator's resolution and is known only to 10% or "
-              "worse.", ""]
+    data = cell.data_inputs
+    names = f"{', '.join(data[:-1])} and {data[-1]}" if len(data) > 1 else data[0]
+    lines += [f"Leakage is the power drawn from every source in each of the {count} states, which are the two stored "
+              f"values, the two levels of {cell.flop.clocked_on} and the {2 ** len(data)} levels of {names}. Each "
+              "state is a DC operating point with the inputs held. The table gives the least and the worst state and "
+              "the mean of all states, as the Liberty files state them. A state under about 0.03 fW is at the "
+              "simulator's resolution and is known only to 10% or worse.", ""]
     lines += list_table(["Corner", "Least (pW)", "Least state", "Mean (pW)", "Worst (pW)", "Worst state"], rows)
     return lines
 

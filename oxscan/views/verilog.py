@@ -136,10 +136,12 @@ def model(cell, library, slew, load, source, checks=None):
     lines += [f"  input {pin};" for pin in cell.inputs]
     lines += [f"  output {pin};" for pin in cell.outputs]
     if cell.flop:
+        # clock the next state into IQ, which names the register itself where an enable holds it
         next_state = logic.verilog(logic.parse(cell.flop.next_state))
-        lines += ["  reg IQ;", f"  always @(posedge {cell.flop.clocked_on}) IQ <= {next_state};"]
-        if any("IQN" in logic.names(logic.parse(text)) for text in cell.functions.values()):
+        lines += ["  reg IQ;"]
+        if any("IQN" in logic.names(logic.parse(text)) for text in [cell.flop.next_state, *cell.functions.values()]):
             lines.append("  wire IQN = ~IQ;")
+        lines.append(f"  always @(posedge {cell.flop.clocked_on}) IQ <= {next_state};")
     for output, text in cell.functions.items():
         lines.append(f"  assign {output} = {logic.verilog(logic.parse(text))};")
     if cell.outputs:

@@ -138,3 +138,83 @@ inv_1 is written from the sizing table (L = 1.05 um), with the same junctions, a
 |---|--------------------|-----------------|
 | 0 | 0.1655 | 0.1655 |
 | 1 | 0.0001993 | 0.0001993 |
+
+## Devices without junctions
+
+An issue gave the drain currents of four single devices of W = 0.42 um, biased off as above, to two digits. They were taken without drain and source junctions. Each device is run here once without junctions and once with the end-column junctions of the tables above, at both corners, and the study fails unless the run without junctions lies within 5% of the issue's figure. The channel current is the current of the source terminal.
+
+At tt_025C_3v30 (tt models, 25 C, 3.3 V):
+
+| Kind | L (um) | Issue (pA) | Drain, no junctions (pA) | Drain, junctions (pA) | Channel, no junctions (pA) | Channel, junctions (pA) |
+|------|--------|------------|--------------------------|-----------------------|---------------------------|------------------------|
+| n | 1.05 | 0.18 | 0.1755 | 0.1655 | 0.1650 | 0.1650 |
+| n | 2.97 | 0.013 | 0.01267 | 0.002718 | 0.002651 | 0.002651 |
+| p | 0.50 | 0.020 | 0.02038 | 0.01039 | 0.01038 | 0.01038 |
+| p | 1.05 | 0.010 | 0.01020 | 0.0001993 | 0.0001917 | 0.0001917 |
+
+At tt_100C_3v30 (tt models, 100 C, 3.3 V):
+
+| Kind | L (um) | Issue (pA) | Drain, no junctions (pA) | Drain, junctions (pA) | Channel, no junctions (pA) | Channel, junctions (pA) |
+|------|--------|------------|--------------------------|-----------------------|---------------------------|------------------------|
+| n | 1.05 | 8.3 | 8.323 | 8.672 | 8.291 | 8.291 |
+| n | 2.97 | 0.52 | 0.5240 | 0.8732 | 0.5122 | 0.5122 |
+| p | 0.50 | 2.9 | 2.911 | 2.918 | 2.901 | 2.901 |
+| p | 1.05 | 0.12 | 0.1176 | 0.1245 | 0.1076 | 0.1076 |
+
+Without junctions every drain current lies within 5% of the issue's figure, and the channel current, read at the source, is the same with and without junctions. The difference therefore lies in the drain junction. For a device without drain and source areas the kit's model adds a body current of its own, 0.01000 pA for the pfet of L = 1.05 um at tt_025C_3v30, which is the floor of the pfet's figures there. At tt_100C_3v30 the drawn drain junction of the nfet adds 0.3810 pA at L = 1.05 um and 0.3610 pA at 2.97 um, so from 1.05 to 2.97 um the drawn nfet's drain current falls 9.93 times, against 15.9 times without junctions.
+
+## Off stacks
+
+Each stack holds two off devices of W = 0.42 um in series, with 3.3 V across the pair and Vgs = 0 at both, as a clocked feedback inverter of a latch holds them while its latch is open. The device at the drain end takes each length of the sweep, and the device at the rail end is held at L = 1.05 um, the length of inv_1 in the sizing table. Both are given the end-column junctions, and the current is read at the drain source.
+
+At tt_025C_3v30 (tt models, 25 C, 3.3 V):
+
+| L (um) | n stack (pA) | p stack (pA) | Mean (pA) |
+|--------|--------------|--------------|-----------|
+| 0.50 | 0.1202 | 0.0001338 | 0.06016 |
+| 0.57 | 0.1138 | 0.0001213 | 0.05698 |
+| 1.05 | 0.07546 | 8.765e-05 | 0.03778 |
+| 1.53 | 0.05523 | 2.994e-05 | 0.02763 |
+| 2.01 | 0.02450 | 1.592e-05 | 0.01226 |
+| 2.49 | 0.007454 | 1.345e-05 | 0.003734 |
+| 2.97 | 0.002637 | 1.206e-05 | 0.001324 |
+| 3.45 | 0.001188 | 1.103e-05 | 0.0005997 |
+| 3.93 | 0.0006505 | 1.044e-05 | 0.0003305 |
+| 4.41 | 0.0004441 | 1.179e-05 | 0.0002279 |
+| 4.89 | 0.0003296 | 1.357e-05 | 0.0001716 |
+
+At tt_100C_3v30 (tt models, 100 C, 3.3 V):
+
+| L (um) | n stack (pA) | p stack (pA) | Mean (pA) |
+|--------|--------------|--------------|-----------|
+| 0.50 | 7.312 | 0.1210 | 3.717 |
+| 0.57 | 6.998 | 0.1060 | 3.552 |
+| 1.05 | 4.631 | 0.07264 | 2.352 |
+| 1.53 | 3.502 | 0.03663 | 1.769 |
+| 2.01 | 2.248 | 0.02628 | 1.137 |
+| 2.49 | 1.301 | 0.02372 | 0.6622 |
+| 2.97 | 0.8306 | 0.02223 | 0.4264 |
+| 3.45 | 0.6196 | 0.02126 | 0.3204 |
+| 3.93 | 0.5186 | 0.02058 | 0.2696 |
+| 4.41 | 0.4720 | 0.02114 | 0.2466 |
+| 4.89 | 0.4444 | 0.02176 | 0.2331 |
+
+## Picked length of a stacked column
+
+A gate column whose devices are off only in stacks is judged by the mean of the n and p stacks, because a feedback inverter leaves its n stack off in one stored value and its p stack off in the other. The rule is the one above, with the same price of 2^(dL / 0.48 um).
+
+| L (um) | Mean 25 C (pA) | Mean 100 C (pA) | Held against | Falls by 25 C | Falls by 100 C | Needs | Taken |
+|--------|----------------|-----------------|--------------|---------------|----------------|-------|-------|
+| 0.50 | 0.06016 | 3.717 | shortest | | | | yes |
+| 0.57 | 0.05698 | 3.552 | L = 0.50 um | 1.06 | 1.05 | 1.11 | no |
+| 1.05 | 0.03778 | 2.352 | L = 0.50 um | 1.59 | 1.58 | 2.21 | no |
+| 1.53 | 0.02763 | 1.769 | L = 0.50 um | 2.18 | 2.1 | 4.43 | no |
+| 2.01 | 0.01226 | 1.137 | L = 0.50 um | 4.91 | 3.27 | 8.85 | no |
+| 2.49 | 0.003734 | 0.6622 | L = 0.50 um | 16.1 | 5.61 | 17.7 | no |
+| 2.97 | 0.001324 | 0.4264 | L = 0.50 um | 45.4 | 8.72 | 35.4 | no |
+| 3.45 | 0.0005997 | 0.3204 | L = 0.50 um | 100 | 11.6 | 70.8 | no |
+| 3.93 | 0.0003305 | 0.2696 | L = 0.50 um | 182 | 13.8 | 142 | no |
+| 4.41 | 0.0002279 | 0.2466 | L = 0.50 um | 264 | 15.1 | 283 | no |
+| 4.89 | 0.0001716 | 0.2331 | L = 0.50 um | 351 | 15.9 | 566 | no |
+
+Picked: L = 0.50 um.

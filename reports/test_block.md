@@ -9,23 +9,24 @@ The clock is an ordinary net: the library has no buffer until buf_2 is drawn, so
 
 | Master | Instances | Area (um2) |
 |---|---|---|
-| oxscan__fill_1 | 110 | 214.9 |
-| oxscan__fill_4 | 366 | 2860.1 |
+| oxscan__fill_1 | 102 | 199.3 |
+| oxscan__fill_4 | 328 | 2563.1 |
 | oxscan__inv_1 | 2 | 15.6 |
-| oxscan__mux2_1 | 36 | 1406.6 |
-| oxscan__sdff_1 | 16 | 1562.9 |
-| oxscan__tap | 90 | 175.8 |
-| all | 620 | 6235.9 |
+| oxscan__mux2_1 | 28 | 1094.0 |
+| oxscan__sdff_1 | 8 | 781.4 |
+| oxscan__sedff_1 | 8 | 875.2 |
+| oxscan__tap | 86 | 168.0 |
+| all | 562 | 5696.7 |
 
 ## Layout
 
 | Figure | Value |
 |---|---|
-| Core area | 6235.9 um2 |
-| Utilisation, fill cells left out | 50.7 % |
-| Wire length after detailed routing | 2621 um |
+| Core area | 5696.7 um2 |
+| Utilisation, fill cells left out | 51.5 % |
+| Wire length after detailed routing | 2318 um |
 | Detailed-route violations | 0 |
-| Pins with no access point | 0 of 228 |
+| Pins with no access point | 0 of 204 |
 
 ## Timing
 
@@ -33,7 +34,7 @@ The worst slack is picked from OpenSTA's endpoint table, and OpenSTA's own repor
 
 | Corner | Check | Worst slack (ns) | Endpoint | report_checks (ns) |
 |---|---|---|---|---|
-| ss_100C_3v00 | setup | 9.491 | Q[1] | 9.491 |
-| ss_100C_3v00 | hold | 5.385 | g_row[0].g_bit[3].u_bit/SI | 5.385 |
-| tt_025C_3v30 | setup | 14.257 | Q[1] | 14.257 |
-| tt_025C_3v30 | hold | 3.449 | g_row[0].g_bit[3].u_bit/SI | 3.449 |
+| ss_100C_3v00 | setup | 8.729 | Q[1] | 8.729 |
+| ss_100C_3v00 | hold | 4.287 | g_row[2].g_bit[1].g_enable.u_bit/SI | 4.287 |
+| tt_025C_3v30 | setup | 13.745 | Q[1] | 13.745 |
+| tt_025C_3v30 | hold | 2.761 | g_row[2].g_bit[1].g_enable.u_bit/SI | 2.761 |
