@@ -29,14 +29,14 @@ You run the study with::
 
     python3 -m oxscan.studies.sleep_leakage build/reports/sleep_leakage.md
 
-It needs ngspice on your PATH, PDK_ROOT set to the folder that holds sky130A, the extracted sedff_1 in build/extracted/, and sedff_1 in the project's typical Liberty (build/lib/oxscan__tt_025C_3v30.lib, or else lib/). A missing netlist, Liberty cell, LEF macro or kit cell stops the study with the file named. It writes the report and, beside it, a CSV with every state of every cell at every corner (sleep_leakage.csv). Its decks and logs go to build/study/sleep_leakage/, one folder for each cell, netlist and corner.
+It needs ngspice on your PATH, PDK_ROOT set to the folder that holds sky130A, the extracted sedff_1 in build/extracted/, and sedff_1 in the project's typical Liberty (build/lib/oxscan__tt_025C_3v30.lib, or else lib/). A missing netlist, Liberty cell or kit cell stops the study with the file named. It writes the report and, beside it, a CSV with every state of every cell at every corner (sleep_leakage.csv). Its decks and logs go to build/study/sleep_leakage/, one folder for each cell, netlist and corner.
 
 Every run goes to the project's pool, one ngspice process a core. On 3 cores the study took 74 s, with 203 s of ngspice run time in all (198 CPU s). Each sedff_1 corner costs about 36 s, the schematic run of the second simulation 32 s, each sdfxtp_1 corner about 13 s and each edfxtp_1 corner about 7 s. The study prints its run times by group at the end, and it leaves them out of the report so that a rerun reproduces the report exactly.
 
 Results
 -------
 
-The table below is copied from the report "sedff_1 sleep leakage". Leakage is given as power per bit, in pW. The Liberty mean is the mean of the cell's leakage_power values in the kit's own Liberty at the corner named, and the kit's cell_leakage_power equals it in every file. Area and CLK to Q are given once for each cell. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a 0.1 ns input slew into 10 fF, read from the project's Liberty for sedff_1 and from sky130_fd_sc_hd__tt_025C_1v80 for the kit cells, and interpolated bilinearly in slew and load where the point falls between table entries.
+The table below is copied from the report "sedff_1 sleep leakage". Leakage is given as power per bit, in pW. The Liberty mean is the mean of the cell's leakage_power values in the kit's own Liberty at the corner named, and the kit's cell_leakage_power equals it in every file. Area and CLK to Q are given once for each cell, read from the project's typical Liberty for sedff_1 and from sky130_fd_sc_hd__tt_025C_1v80 for the kit cells. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a 0.1 ns input slew into 10 fF, interpolated bilinearly in slew and load where the point falls between table entries.
 
 =========  ==========  ============  =========  =========  ==========  ==============  ==========  ==========  =============
 Cell       Supply (V)  Corner        Least      Mean       Worst       Liberty corner  Liberty     Area (um2)  CLK to Q (ns)

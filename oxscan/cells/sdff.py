@@ -111,19 +111,24 @@ def draw(layout, rules, sizing):
                 cell.box("poly", lower.left, lower.top, lower.right, upper.bottom)
 
     # sources to the rails
-    for name, strip in strips.items():
-        for kind, rail in (("n", "VGND"), ("p", "VPWR")):
-            for net, column in zip(STRIPS[name]["columns"][kind], strip[kind].columns):
-                if net == rail and kind == "n":
-                    cell.box("li1", column.left, 0, column.right, column.top)
-                elif net == rail:
-                    cell.box("li1", column.left, column.bottom, column.right, cell.height)
+    rail_columns(cell, strips, STRIPS)
 
     _draw_select(cell, strips["select"], strips["latches"])
     spines = _draw_latches(cell, strips["latches"], strips["output"])
     _draw_output(cell, strips["output"])
     _draw_clock(cell, strips["clock"], spines)
     return cell
+
+
+def rail_columns(cell, strips, plan):
+    """li1 from every contact column on VGND or VPWR to its rail."""
+    for name, strip in strips.items():
+        for kind, rail in (("n", "VGND"), ("p", "VPWR")):
+            for net, column in zip(plan[name]["columns"][kind], strip[kind].columns):
+                if net == rail and kind == "n":
+                    cell.box("li1", column.left, 0, column.right, column.top)
+                elif net == rail:
+                    cell.box("li1", column.left, column.bottom, column.right, cell.height)
 
 
 def _draw_select(cell, strip, latches):

@@ -163,13 +163,7 @@ def draw(layout, rules, sizing):
                 cell.box("poly", lower.left, lower.top, lower.right, upper.bottom)
 
     # sources to the rails
-    for name, strip in strips.items():
-        for kind, rail in (("n", "VGND"), ("p", "VPWR")):
-            for net, column in zip(STRIPS[name]["columns"][kind], strip[kind].columns):
-                if net == rail and kind == "n":
-                    cell.box("li1", column.left, 0, column.right, column.top)
-                elif net == rail:
-                    cell.box("li1", column.left, column.bottom, column.right, cell.height)
+    sdff.rail_columns(cell, strips, STRIPS)
 
     ends = _draw_inverters(cell, strips["inverters"])
     latch_wall = _wall(cell, strips["latches"]["n"].columns[0], strips["latches"]["p"].columns[0])

@@ -5,7 +5,7 @@ Measured by `python3 -m oxscan.studies.sleep_leakage` at tt_025C_3v30 (tt models
 
 The kit's sky130_fd_sc_hd__sdfxtp_1 and sky130_fd_sc_hd__edfxtp_1 are run on the same bench, with the same measure and options, at 1.8 V and at tt_025C_1v80 (tt models, 25 C, 1.8 V), tt_100C_1v80 (tt models, 100 C, 1.8 V), ff_100C_1v80 (ff models, 100 C, 1.8 V), from the kit's own netlists and with a model subset of the kit's 1.8 V devices. They are a reference point, not a pass mark. Beside them stand the figures of the kit's Liberty files: the mean of the cell's leakage_power values and its cell_leakage_power. The kit has no Liberty file at ff, 100 C and 1.8 V, so the ff rows take ff_100C_1v95, which is at 1.95 V while the bench runs the kit cells at 1.8 V.
 
-Area is taken from the LEF oxscan__sedff_1.lef for sedff_1 and from the kit's Liberty for the kit cells. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a 0.1 ns input slew and 10 fF, from oxscan__tt_025C_3v30.lib for sedff_1 and from sky130_fd_sc_hd__tt_025C_1v80 for the kit cells. Each is interpolated bilinearly in slew and load between the four table points around it, which gives the table's own entry where the point lies on its grid.
+Area and CLK to Q are read from oxscan__tt_025C_3v30.lib for sedff_1 and from sky130_fd_sc_hd__tt_025C_1v80 for the kit cells. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a 0.1 ns input slew and 10 fF, interpolated bilinearly in slew and load between the four table points around it, which gives the table's own entry where the point lies on its grid.
 
 ## Summary
 
