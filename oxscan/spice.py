@@ -26,8 +26,8 @@ FET_MODELS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 # The kit's 1.8 V cells, which the studies simulate beside the project's own
 CORE_SUBSET = "core_subset"
 CORE_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
-# Magic names an nfet_01v8 narrower than 0.42 um special_nfet_01v8, and models_fet.spice bins nfet_01v8 only from
-# 0.42 um, so the kit's cells need the special model that the corner's own file pulls in from libs.ref.
+# The kit's cell netlists name their nfets narrower than 0.42 um special_nfet_01v8, and models_fet.spice bins
+# nfet_01v8 only from 0.42 um, so the kit's cells need the special model that the corner's own file includes.
 SPECIAL_MODELS = ("sky130_fd_pr__special_nfet_01v8",)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")

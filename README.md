@@ -62,6 +62,7 @@ While you work on one cell, `make char CELLS=mux2_1 CORNERS=tt_025C_3v30` (or `p
 | .ci/run on a clean clone of main at b4d17cc, pinned to 2 cores with taskset, empty HOME | 760 s (install 19 s, rebuild 2 s, extraction 5 s, characterisation 345 s, models 5 s, studies 222 s, pictures 6 s, tests 69 s, sign-off 87 s) | 345 s, of which the benchmark takes 30 s | 87 s, ending SIGNOFF OPEN |
 | .ci/run on a clean clone of main at 9671c60 (test block added), 8 cores, empty HOME | 308 s (install 14 s, rebuild 2 s, extraction 2 s, characterisation 93 s, models 3 s, test block 58 s, studies 50 s, pictures 4 s, tests 50 s, sign-off 32 s) | 93 s | 32 s, ending SIGNOFF PASS |
 | .ci/run on a clean clone of main at 9671c60 (test block added), pinned to 2 cores with taskset, empty HOME | 622 s (install 10 s, rebuild 1 s, extraction 3 s, characterisation 229 s, models 4 s, test block 53 s, studies 173 s, pictures 6 s, tests 62 s, sign-off 81 s) | 229 s | 81 s, ending SIGNOFF PASS |
+| .ci/run on a clean clone of main at ee6a2e6 (sedff_1 added), pinned to 2 cores with taskset, empty HOME, with other jobs on the host during its first 20 minutes | 1462 s (install 16 s, rebuild 2 s, extraction 5 s, characterisation 759 s, models 3 s, test block 67 s, studies 313 s, pictures 6 s, tests 104 s, sign-off 187 s) | 759 s | 187 s, ending SIGNOFF PASS |
 
 The characterisation stage prints the cost of each cell at each corner in CPU seconds, the sum of the run times of its ngspice sessions and decks, so that a run on 8 cores and one on 2 cores can be compared. The rows below are the costs in the two CI runs of main at a50d0f4 and b4d17cc, which characterise the same way, beside the run at 1aaefa4 before the side states were thinned and the grids of mux2_1 and sdff_1 cut.
 
@@ -76,9 +77,11 @@ These figures vary with the load on the host. In the last CI run on 8 cores, at 
 
 mux2_1 meets the aim of 80 CPU s a corner and sdff_1 misses its aim of 200 (signoff/pending lists it as char:sdff_1_cost). inv_1 costs more than before, because each of its transients now moves its input once instead of twice, and it has a single side state, so no run is saved for it. The stage also times inv_1 at tt_025C_3v30 with the model subset and with the kit's full model library (8.8 s against 19.0 s in the 8-core run).
 
-From these costs, the twelve phase-1 cells would cost about 970 CPU s a corner, about 2,900 CPU s at three corners, or about 24 minutes of ngspice runs on 2 cores against the characterisation stage's budget of 18 minutes. The estimate takes inv_4 and buf_2 at about inv_1's cost, nand2_1 at twice it, edff_1 at 200 and sedff_1 at 410 CPU s by their pins and states against sdff_1, and ff_n40C_3v60 at the cost of tt_025C_3v30. signoff/pending lists the overrun under check:ci_budget.
+In the 2-core run at ee6a2e6 the costs were inv_1 11 and 12, mux2_1 36 and 34, sdff_1 222 and 227, and sedff_1 474 and 442 CPU s (tt_025C_3v30, ss_100C_3v00). sedff_1 costs about twice sdff_1, because its next state names its own value, so each of its races runs from more side states (each stored value with every level of the other pins that lets the pin decide), and it has twelve clock pulse states against eight.
 
-The whole CI must end within 60 minutes on 2 cores, and the 2-core run at 9671c60 took 622 s. Its characterisation stage (229 s) keeps within its budget of 18 minutes, the test block (53 s) within its 4 minutes, and the sign-off run (81 s) within its 10 minutes. The studies and tests together took 235 s against their budget of 4 minutes (291 s at b4d17cc), because the sdff_1 gate-length study alone takes most of the studies stage, and signoff/pending lists that stage's narrow margin under check:ci_budget. The sign-off run now ends with SIGNOFF PASS, because every check that it makes passes on the cells that exist. The cells, views, studies and benches that are not built yet stay on signoff/pending, so no release is cut.
+From these costs, the twelve phase-1 cells would cost about 1,000 CPU s a corner, about 3,000 CPU s at three corners, or about 25 minutes of ngspice runs on 2 cores against the characterisation stage's budget of 18 minutes. The estimate takes inv_4 and buf_2 at about inv_1's cost, nand2_1 at twice it and edff_1 at 200 CPU s, uses the measured costs of the others, and takes ff_n40C_3v60 at the cost of tt_025C_3v30. signoff/pending lists the overrun under check:ci_budget.
+
+The whole CI must end within 60 minutes on 2 cores, and the 2-core run at ee6a2e6 took 1462 s. Its characterisation stage (759 s) keeps within its budget of 18 minutes, the test block (67 s) within its 4 minutes, and the sign-off run (187 s) within its 10 minutes. The studies and tests together took 417 s against their budget of 4 minutes. The sdff_1 gate-length study took 167 s of the studies, the sleep-leakage study 97 s and the sedff_1 sizing study 36 s, and signoff/pending lists the overrun under check:ci_budget. The sign-off run now ends with SIGNOFF PASS, because every check that it makes passes on the cells that exist. The cells, views, studies and benches that are not built yet stay on signoff/pending, so no release is cut.
 
 ## Repository
 
