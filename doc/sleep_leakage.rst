@@ -31,7 +31,7 @@ You run the study with::
 
 It needs ngspice on your PATH, PDK_ROOT set to the folder that holds sky130A, the extracted sedff_1 in build/extracted/, and sedff_1 in the project's typical Liberty (build/lib/oxscan__tt_025C_3v30.lib, or else lib/). A missing netlist, Liberty cell or kit cell stops the study with the file named. It writes the report and, beside it, a CSV with every state of every cell at every corner (sleep_leakage.csv). Its decks and logs go to build/study/sleep_leakage/, one folder for each cell, netlist and corner.
 
-Every run goes to the project's pool, one ngspice process a core. On 3 cores the study took 74 s, with 203 s of ngspice run time in all (198 CPU s). Each sedff_1 corner costs about 36 s, the schematic run of the second simulation 32 s, each sdfxtp_1 corner about 13 s and each edfxtp_1 corner about 7 s. The study prints its run times by group at the end, and it leaves them out of the report so that a rerun reproduces the report exactly.
+Every run goes to the project's pool, one ngspice process a core, and the schematic of the second simulation is solved afterwards in the worst state alone. Pinned to 2 cores with taskset, the study took 100 s, with 186 s of ngspice run time in all (179 CPU s). Each sedff_1 corner costs about 39 s, each sdfxtp_1 corner about 14 s, each edfxtp_1 corner about 8 s, and the schematic's one state under 1 s. The study prints its run times by group at the end, and it leaves them out of the report so that a rerun reproduces the report exactly.
 
 Results
 -------

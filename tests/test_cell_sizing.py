@@ -116,16 +116,6 @@ def test_classify_states_names_the_state_of_a_garbled_voltage(corners, rules):
         cell_sizing.classify_states(cell, corners[CORNER], [(levels, 1e-12, {"VPWR": 3.3})])
 
 
-def test_measure_refuses_a_characteriser_without_voltages(monkeypatch, corners, rules, settings, tmp_path):
-    def flop_leakage(cell, corner, netlist, settings, options, models="subset", folder=None, generator="", log=print):
-        return []
-
-    monkeypatch.setattr(cell_sizing, "flop_leakage", flop_leakage)
-    cell = sizing.load(rules=rules)["sedff_1"]
-    with pytest.raises(StudyError, match="gives no operating-point voltages"):
-        cell_sizing.measure(cell, corners[CORNER], tmp_path / "x.spice", "gmin=1e-18", settings, tmp_path)
-
-
 def test_study_takes_only_the_cells_it_knows():
     with pytest.raises(SystemExit):
         cell_sizing.arguments(["mux2_1"])

@@ -6,7 +6,7 @@ import pytest
 
 from oxscan import sizing, spice
 from oxscan.char.common import CharError, flop_states, kept_seeds, near_rail, read_leakage, stored_pin
-from oxscan.char.sequential import State, flop_leakage, leakage_state, net_nodes, node_voltages, same_point
+from oxscan.char.sequential import State, chosen_states, flop_leakage, leakage_state, net_nodes, node_voltages, same_point
 from oxscan.studies.cell_gate_length import subcircuit
 from oxscan.studies.gate_length import end_column
 
@@ -234,3 +234,18 @@ def test_a_direct_operating_point_keeps_its_seeds():
                                            (2.97, True), (3.3, True), (-0.2, True), (-0.331, False)])
 def test_only_nets_near_a_rail_are_seeded(volts, seeded):
     assert near_rail(volts, 3.3) is seeded
+
+
+def test_chosen_states_keep_the_order_of_every_state(cell):
+    states = flop_states(cell)
+    picked = [dict(states[5]), dict(states[2])]
+    kept = chosen_states(cell, picked)
+    print(f"test: {len(kept)} of {len(states)} states kept")
+    assert kept == [states[2], states[5]]
+    assert chosen_states(cell) == states
+
+
+@pytest.mark.parametrize("only", [[], [{"D": 1}], [{"D": 1, "SI": 0, "SE": 0, "CLK": 0, "Q": 2}]])
+def test_chosen_states_refuse_a_state_the_cell_lacks(cell, only):
+    with pytest.raises(CharError, match="not a choice"):
+        chosen_states(cell, only)

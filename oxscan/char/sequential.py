@@ -440,17 +440,33 @@ def leakage_state(cell, levels):
     return State(ordered(cell, data), clock, stored if clock else next_value(cell, data, stored), stored)
 
 
+def chosen_states(cell, only=None):
+    """Every leakage state of a flip-flop in their order, or those of only, a list of {pin: level} with Q."""
+    states = flop_states(cell)
+    if only is None:
+        return states
+    wanted = [dict(levels) for levels in only]
+    kept = [state for state in states if dict(state) in wanted]
+    if not wanted or len(kept) != len(wanted):
+        known = [dict(state) for state in states]
+        unknown = [levels for levels in wanted if levels not in known]
+        raise CharError(f"{cell.name}: the states {unknown or wanted} are not a choice of its "
+                        f"{len(states)} leakage states")
+    return kept
+
+
 def flop_leakage(cell, corner, netlist, settings, options, models="subset", folder=None,
-                 generator=benches.GENERATOR, log=print, voltages=False):
+                 generator=benches.GENERATOR, log=print, voltages=False, only=None):
     """(levels, W) of every state of a flip-flop, each a DC operating point from its stored state's seeds.
 
     An operating point alone can settle on either stored value. Each state is therefore stored by a transient on a
     bench, and its operating point starts from the nets that the transient leaves near a rail. Q is confirmed at the
     stored value after the transient and in the operating point, and an operating point that falls back on gmin or
     source stepping stops the build. With voltages, each state comes as (levels, W, {net: V}), with every net of the
-    subcircuit, its ports and supplies among them, named as the netlist names it.
+    subcircuit, its ports and supplies among them, named as the netlist names it. only limits the run to some
+    states, as chosen_states takes them.
     """
-    vdd, states = corner.vdd, flop_states(cell)
+    vdd, states = corner.vdd, chosen_states(cell, only)
     folder = Path(folder) if folder else CHAR_DIR / cell.name / corner.name / "leakage"
     plan_ = Plan(cell, corner, folder, settings, Path(netlist))
     nets = net_nodes(cell, netlist) if voltages else {}

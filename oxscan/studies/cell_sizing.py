@@ -1,7 +1,6 @@
 """Flip-flop sizing by off devices"""
 
 import argparse
-import inspect
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -44,8 +43,6 @@ def partners(name):
 
 def measure(cell, corner, netlist, options, settings, folder, log=print):
     """(levels, A, {net: V}) of every state of a flip-flop at one corner, from the characteriser's own measure."""
-    if "voltages" not in inspect.signature(flop_leakage).parameters:
-        raise StudyError("the characteriser's flop_leakage gives no operating-point voltages (voltages=True)")
     try:
         found = flop_leakage(cell, corner, netlist, settings, options, "subset", folder, COMMAND, log, voltages=True)
     except (CharError, spice.SpiceError) as error:

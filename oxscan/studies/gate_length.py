@@ -366,29 +366,33 @@ def pick_in_sweep(rows, pitch, name, judged=JUDGED):
     return picked, steps
 
 
-def picks(corners, options, column, rail, out=STUDY_DIR, log=say):
-    """The lengths that the rule picks for a column whose devices leak alone and for a column of off stacks.
+def column_picks(points, corners, sweep, pitch, name=CELL):
+    """(L, steps) that the rule picks for a column whose devices leak alone and for a column of off stacks.
 
-    The first is inv_1's case, judged by the mean of a single off nfet and pfet. The second is judged by the mean of
-    an n and a p stack whose device at the rail end is of length rail.
+    The first is inv_1's case, judged by the mean of a single off nfet and pfet read on the ground side as in
+    inv_1's states. The second is judged by the mean of an n and a p stack. points holds the decks of both.
     """
+    judged = [corner.name for corner in corners]
+    found = []
+    for suffix, label in (("", name), ("_stack", "stacked column")):
+        currents = {(corner.name, kind, size): (point.off if point.deck.rail else point.ground)
+                    for corner in corners for kind in BIAS for size in sweep
+                    for point in [points[corner.name, deck_name(kind, size, suffix)]]}
+        found.append(pick_in_sweep(stack_means(currents, corners, sweep), pitch, label, judged))
+    return found
+
+
+def picks(corners, options, column, rail, out=STUDY_DIR, log=say):
+    """The lengths that the rule picks for a column of single devices and for a column of off stacks whose device
+    at the rail end is of length rail."""
     rules = tech.load()
     sweep, pitch = lengths(rules), rules.template("site_width")
     decks = [Deck(deck_name(kind, size, suffix), kind, size, corner, options, rail=stack)
              for corner in corners for kind in BIAS for size in sweep
              for suffix, stack in (("", None), ("_stack", rail))]
     points = simulate(decks, column, out, log=log)
-    judged = [corner.name for corner in corners]
-
-    # judge each kind of column, the single devices on the ground side as in inv_1's states
-    found = {}
-    for suffix, name in (("", "column of single devices"), ("_stack", "column of stacks")):
-        currents = {(corner.name, kind, size): (point.off if point.deck.rail else point.ground)
-                    for corner in corners for kind in BIAS for size in sweep
-                    for point in [points[corner.name, deck_name(kind, size, suffix)]]}
-        found[suffix] = pick_in_sweep(stack_means(currents, corners, sweep), pitch, name, judged)[0]
-    return found[""], found["_stack"]
-
+    single, stacked = column_picks(points, corners, sweep, pitch, "column of single devices")
+    return single[0], stacked[0]
 
 def fall(against, leakage):
     return against / leakage if leakage > 0 else math.inf
@@ -688,11 +692,10 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR):
             print(f"gate_length: {corner.name} L = {size:.2f} um, {sites} sites, mean {pico((low + high) / 2)} pA",
                   flush=True)
 
-    # pick against every corner
+    # pick against every corner, for inv_1 and for a column of off stacks
     pitch = rules.template("site_width")
-    rows = [(size, {corner.name: states[corner.name][index][5] for corner in corners})
-            for index, size in enumerate(sweep)]
-    picked, steps = pick_in_sweep(rows, pitch, CELL, [corner.name for corner in corners])
+    (picked, steps), stack_choice = column_picks(points, corners, sweep, pitch)
+    print(f"gate_length: stacked column picked L = {stack_choice[0]:.2f} um", flush=True)
 
     # hold the whole cell to its single-device states
     single = {0: points[cool.name, deck_name("n", length)].ground, 1: points[cool.name, deck_name("p", length)].ground}
@@ -704,11 +707,8 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR):
         {(kind, size, corner.name): points[corner.name, deck_name(kind, size)]
          for corner in corners for kind, size in ISSUE})
 
-    # pick the length of a stacked column
+    # stack currents for the report
     stacks = {(deck.corner.name, deck.kind, deck.length): points[deck.corner.name, deck.name].off for deck in stacked}
-    stack_choice = pick_in_sweep(stack_means(stacks, corners, sweep), pitch, "stacked column",
-                                 [corner.name for corner in corners])
-    print(f"gate_length: stacked column picked L = {stack_choice[0]:.2f} um", flush=True)
 
     # write the report
     report_path = Path(report_path)

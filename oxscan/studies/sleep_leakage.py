@@ -400,12 +400,12 @@ def say(line):
     print(f"sleep_leakage: {line}", flush=True)
 
 
-def leakage_task(cell, corner, netlist, settings, options, models, folder, log, voltages=False):
-    """A pool task that measures every state of one flip-flop at one corner."""
+def leakage_task(cell, corner, netlist, settings, options, models, folder, log, voltages=False, only=None):
+    """A pool task that measures every state of one flip-flop at one corner, or the states of only."""
     def task():
         try:
             return flop_leakage(cell, corner, netlist, settings, options, models, folder, COMMAND, log,
-                                voltages=voltages)
+                                voltages=voltages, only=only)
         except CharError as error:
             raise StudyError(f"{cell.name} at {corner.name}: {error}") from None
     return task
@@ -631,15 +631,14 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
 
     # run every cell at every corner, the longest first
     planned = [Run(cell, "extracted", corner, None) for corner in corners]
-    planned.append(Run(cell, "schematic", hot, None))
     planned += [Run(kit, "kit", corner, None) for kit in kits for corner in KIT_CORNERS]
     tasks = {}
     for run in planned:
-        path = {"extracted": netlist, "schematic": schematic}.get(run.netlist) or kit_netlists.get(run.cell.name)
+        path = netlist if run.netlist == "extracted" else kit_netlists[run.cell.name]
         models = spice.CORE_SUBSET if run.netlist == "kit" else "subset"
         folder = out / run.cell.name / run.netlist / run.corner.name
         tasks[run.name] = leakage_task(run.cell, run.corner, path, settings, options, models, folder,
-                                       meter.job(run.name), voltages=run.netlist == "schematic")
+                                       meter.job(run.name))
     say(f"{len(tasks)} runs on {spice.workers()} cores, options {options!r}")
     found = spice.run_tasks(tasks)
     for run in planned:
@@ -647,20 +646,22 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
         mean = summarise(run.pairs, run.name).mean
         say(f"{run.name}: {len(run.states)} states, mean {pico(mean)} pW")
 
-    # hold the worst state to its lone off devices
+    # solve the schematic in the worst state alone, and hold that state to its lone off devices
     extracted = next(run for run in planned if run.netlist == "extracted" and run.corner == hot)
-    solved = next(run for run in planned if run.netlist == "schematic")
     worst = summarise(extracted.pairs, extracted.name).worst
+    solved = Run(cell, "schematic", hot, None)
+    solved.states = leakage_task(cell, hot, schematic, settings, options, "subset",
+                                 out / cell.name / "schematic" / hot.name, meter.job(solved.name), voltages=True,
+                                 only=[worst[0]])()
     check = second_simulation(cell, hot, worst, solved.states, f"{options} {settings.dc_options}",
                               out / "single", meter.job(f"single devices at {hot.name}"))
     say(f"second simulation: {check.summed / PA:.4g} pA from {len(check.devices)} devices against "
         f"{check.measured / PA:.4g} pA, ratio {check.ratio:.3f}")
 
     # write the report and the table of every state
-    runs = [run for run in planned if run.netlist != "schematic"]
     report_path = Path(report_path)
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(cell, corners, runs, figures, kit_liberty, check, (options, settings.dc_options)))
+    report_path.write_text(report(cell, corners, planned, figures, kit_liberty, check, (options, settings.dc_options)))
     report_path.with_suffix(".csv").write_text(csv_text(planned))
 
     # log the cost, which the report leaves out because it changes from run to run
