@@ -129,3 +129,44 @@ def arcs(inputs, functions):
                 sense = senses.pop() if len(senses) == 1 else "non_unate"
                 found[pin, output] = Arc(pin, output, sense, tuple(sides))
     return found
+
+
+def cover(states, pins):
+    """A Liberty when string that is true in exactly the given states of pins, as a short sum of products.
+
+    states is a list of {pin: level}. Minterms are merged into prime implicants, and primes are taken greedily, the
+    one that covers most of what is left first. An empty string stands for every state.
+    """
+    pins = list(pins)
+    terms = {tuple(int(state[pin]) for pin in pins) for state in states}
+    if not terms:
+        raise FunctionError("a when condition needs at least one state")
+    if len(terms) == 2 ** len(pins):
+        return ""
+
+    # merge terms that differ in one level into primes
+    primes, current = set(), terms
+    while current:
+        merged, used = set(), set()
+        for first, second in itertools.combinations(sorted(current, key=str), 2):
+            apart = [index for index in range(len(pins)) if first[index] != second[index]]
+            if len(apart) == 1 and None not in (first[apart[0]], second[apart[0]]):
+                merged.add(first[:apart[0]] + (None,) + first[apart[0] + 1:])
+                used |= {first, second}
+        primes |= current - used
+        current = merged
+
+    # take primes until every state is covered
+    def covered(prime):
+        return {term for term in terms if all(want is None or want == level for want, level in zip(prime, term))}
+
+    chosen, left = [], set(terms)
+    while left:
+        best = max(sorted(primes, key=str), key=lambda prime: (len(covered(prime) & left), prime.count(None)))
+        chosen.append(best)
+        left -= covered(best)
+    products = ["&".join(pin if level else f"!{pin}" for pin, level in zip(pins, prime) if level is not None)
+                for prime in sorted(chosen, key=str)]
+    if len(products) == 1:
+        return products[0]
+    return " | ".join(f"({product})" if "&" in product else product for product in products)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from oxscan import sizing
-from oxscan.char import measure, sequential
+from oxscan.char import benches, measure, sequential
 from oxscan.char.common import CharError
 from oxscan.char.sequential import HOLD_LIKE, SETUP_LIKE
 
@@ -246,7 +246,7 @@ def test_clock_and_pulse_states_store_the_other_value(cell):
 
 
 def test_wide_pulse_crosses_at_its_times(settings):
-    pairs = sequential.wave(0, [(1 * NS, 0.3 * NS), (3 * NS, 0.3 * NS)], VDD, settings)
+    pairs = benches.wave(0, [(1 * NS, 0.3 * NS), (3 * NS, 0.3 * NS)], VDD, settings)
     times, volts = np.array(pairs).T
     assert measure.crossings(times, volts, VDD / 2, True) == pytest.approx([1 * NS])
     assert measure.crossings(times, volts, VDD / 2, False) == pytest.approx([3 * NS])
@@ -255,14 +255,14 @@ def test_wide_pulse_crosses_at_its_times(settings):
 
 def test_pulse_narrower_than_its_edges_is_a_triangle(settings):
     length = 3.2 * NS / 0.6
-    pairs = sequential.wave(0, [(10 * NS, 3.2 * NS), (10 * NS + 0.3 * length, 3.2 * NS)], VDD, settings)
+    pairs = benches.wave(0, [(10 * NS, 3.2 * NS), (10 * NS + 0.3 * length, 3.2 * NS)], VDD, settings)
     times, volts = np.array(pairs).T
     assert volts.max() == pytest.approx(0.3 * VDD)
     assert volts[-1] == 0 and (np.diff(times) > 0).all()
 
 
 def test_place_starts_at_the_lead(settings):
-    placed, end = sequential.place([("CLK", 0.0, 0.02 * NS), ("D", -2 * NS, 0.3 * NS)], settings)
+    placed, end = benches.place([("CLK", 0.0, 0.02 * NS), ("D", -2 * NS, 0.3 * NS)], settings)
     data = dict((pin, at) for pin, at, _ in placed)
     assert data["D"] - 0.5 * 0.3 * NS / 0.6 == pytest.approx(settings.lead)
     assert data["CLK"] - data["D"] == pytest.approx(2 * NS)
@@ -270,7 +270,7 @@ def test_place_starts_at_the_lead(settings):
 
 
 def test_pwl_text_never_repeats_a_time():
-    text = sequential.pwl([(0.0, 0.0), (1e-9, 0.0), (1e-9 + 1e-22, 0.0), (2e-9, 3.3)])
+    text = benches.pwl([(0.0, 0.0), (1e-9, 0.0), (1e-9 + 1e-22, 0.0), (2e-9, 3.3)])
     assert text == "0 0 1e-09 0 2e-09 3.3"
 
 

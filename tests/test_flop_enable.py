@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from oxscan import sizing, spice
-from oxscan.char import common, sequential
+from oxscan.char import common, measure, sequential
 from oxscan.char.common import CharError, Plan, flop_states
 from oxscan.char.sequential import HOLD_LIKE, SETUP_LIKE, State
 from oxscan.studies.cell_gate_length import subcircuit
@@ -212,13 +212,13 @@ def test_q_that_strays_just_past_the_band_was_not_kept(level, step, kept):
     """A positive step goes toward the other rail, and a negative one past the rail."""
     volts = np.full(50, level * VDD)
     volts[20] += (step if level == 0 else -step) * VDD
-    assert sequential.stays(volts, VDD, level, 0.1) is kept
+    assert measure.stays(volts, VDD, level, 0.1) is kept
 
 
 def test_q_that_is_no_number_was_not_kept():
     volts = np.zeros(10)
     volts[4] = np.nan
-    assert not sequential.stays(volts, VDD, 0, 0.1)
+    assert not measure.stays(volts, VDD, 0, 0.1)
 
 
 @pytest.fixture(scope="module")

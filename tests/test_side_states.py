@@ -103,10 +103,10 @@ def test_run_left_out_at_the_floor(settings, low, out):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_compose_takes_the_greatest_delay_and_slew_in_either_order(order):
-    found = [(200 * PS, 90 * PS, 1e-15), (210 * PS, 80 * PS, 2e-15)]
+    found = [("r0", (200 * PS, 90 * PS, 1e-15)), ("r1", (210 * PS, 80 * PS, 2e-15))]
     if order:
         found.reverse()
-    assert compose(found) == (210 * PS, 90 * PS, 2e-15)
+    assert compose(found) == (210 * PS, 90 * PS, 2e-15, "r1")
 
 
 # the thinned table

@@ -62,6 +62,50 @@ def pwl_text(pairs):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs)
 
 
+def wave(start, events, vdd, settings):
+    """PWL points of an input that starts at level start and turns over at each (time, slew), timed at its threshold.
+
+    Ramps that overlap are added and clipped to the rails, so that a pulse shorter than its edges is a triangle.
+    """
+    share = settings.thresholds["input"]
+    ramps, level = [], start
+    for at, slew in sorted(events):
+        length = ramp(slew, settings)
+        ramps.append((at - share * length, length, 1 - 2 * level))
+        level = 1 - level
+    times = sorted({0.0, *(begin for begin, _, _ in ramps), *(begin + length for begin, length, _ in ramps)})
+    pairs = []
+    for time_value in times:
+        total = start + sum(sign * min(max((time_value - begin) / length, 0.0), 1.0) for begin, length, sign in ramps)
+        pairs.append((time_value, min(max(total, 0.0), 1.0) * vdd))
+    return pairs
+
+
+def pwl(pairs):
+    """PWL text with no two points at one printed time."""
+    kept, last = [], None
+    for time_value, volts in pairs:
+        text = f"{time_value:.6g}"
+        if text != last:
+            kept.append((time_value, volts))
+            last = text
+    return pwl_text(kept)
+
+
+def place(events, settings, window=None):
+    """Shift (pin, time, slew) events so that the first ramp starts at the lead; returns them and the run's end.
+
+    The run ends window after the last ramp, by default the flip-flop window of the settings.
+    """
+    share = settings.thresholds["input"]
+    lengths = [ramp(slew, settings) for _, _, slew in events]
+    shift = settings.lead - min(at - share * length for (_, at, _), length in zip(events, lengths))
+    placed = [(pin, at + shift, slew) for pin, at, slew in events]
+    end = max(at + (1 - share) * length for (_, at, _), length in zip(placed, lengths))
+    end += settings.flop_window if window is None else window
+    return placed, end
+
+
 def held(level, vdd):
     """PWL points of an input held at one level."""
     volts = vdd if level else 0.0

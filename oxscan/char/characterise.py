@@ -33,8 +33,10 @@ def characterise(cells, corners, settings, options, models="subset", extracted=E
     seconds = {}
     outputs = spice.run_tasks({name: functools.partial(timed, task, seconds, name) for name, task in tasks.items()})
     log(f"ngspice runs took {time.monotonic() - start:.1f} s on {spice.workers()} cores")
+    energy = cost({name: value for name, value in seconds.items() if name.endswith("energy")})
     for (cell, corner), total in cost(seconds).items():
-        log(f"cost of {cell} at {corner}: {total:.1f} CPU s")
+        log(f"cost of {cell} at {corner}: {total:.1f} CPU s, of which {energy.get((cell, corner), 0.0):.1f} CPU s "
+            "for the input pin energy")
 
     # read back each cell's tables and leakage
     results = {}

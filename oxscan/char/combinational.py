@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from oxscan import logic, spice
-from oxscan.char import benches, measure
-from oxscan.char.benches import POWERED, Point
-from oxscan.char.common import (CHAR_DIR, EDGES, EXTRACTED_DIR, ArcTables, CellResult, CharError, Plan, edge_tables,
-                                every_state, netlist_path, read_leakage, side_name, side_states)
+from oxscan.char import benches, measure, power
+from oxscan.char.benches import POWERED, Point, place, pwl, wave
+from oxscan.char.common import (CHAR_DIR, EDGES, EXTRACTED_DIR, LEVEL_BAND, ArcTables, CellResult, CharError, Plan,
+                                edge_tables, every_state, netlist_path, read_leakage, side_name, side_states)
 from oxscan.netlist import PREFIX
 
 
@@ -21,6 +21,10 @@ def plan(cell, corner, settings, options, models="subset", extracted=EXTRACTED_D
     for pin in cell.inputs:
         result.tasks[f"{cell.name}/{corner.name}/{pin}"] = functools.partial(pin_job, result, pin, options, models,
                                                                              log)
+    for pin in cell.inputs:
+        if quiet_sides(cell, pin):
+            result.tasks[f"{cell.name}/{corner.name}/{pin} energy"] = functools.partial(energy_job, result, pin,
+                                                                                      options, models, log)
     result.states = every_state(cell)
     text = benches.leakage_deck(cell, corner, result.states, netlist, f"{options} {settings.dc_options}", models)
     name = f"{cell.name}/{corner.name}/leakage"
@@ -40,6 +44,14 @@ def runs_of(cell, pin, output, out_edge, sides):
             if before != after and ("rise" if after else "fall") == out_edge:
                 found.append((side, in_edge))
     return found
+
+
+def quiet_sides(cell, pin):
+    """The side states in which the pin moves no output."""
+    trees = [logic.parse(text) for text in cell.functions.values()]
+    return [side for side in side_states(cell, pin)
+            if all(logic.evaluate(tree, dict(side) | {pin: 0}) == logic.evaluate(tree, dict(side) | {pin: 1})
+                   for tree in trees)]
 
 
 def run_name(run):
@@ -112,11 +124,11 @@ def capacitance(cell, corner, settings, pin, runs):
 class PinBench:
     """One ngspice session on a cell at one corner, in which each run moves one input pin."""
 
-    def __init__(self, plan_, pin, options, models, log):
+    def __init__(self, plan_, pin, options, models, log, job=""):
         cell, corner, settings = plan_.cell, plan_.corner, plan_.settings
         self.cell, self.corner, self.settings, self.pin, self.log = cell, corner, settings, pin, log
-        self.name = f"{cell.name} {pin} at {corner.name}"
-        self.folder = plan_.folder / pin
+        self.name = f"{cell.name} {pin} {job} at {corner.name}" if job else f"{cell.name} {pin} at {corner.name}"
+        self.folder = plan_.folder / (f"{pin}_{job}" if job else pin)
         self.columns = benches.columns(cell, pin)
         self.found = {}
         lines = benches.fixture(cell, corner, f"{PREFIX}{cell.name} {pin} at {corner.name}", plan_.netlist,
@@ -153,6 +165,27 @@ class PinBench:
                      for other in cell.inputs}
             runs.append((point, self.transient(point.name, waves, load, benches.edges(point, settings)[2])))
         return capacitance(cell, self.corner, settings, pin, runs)
+
+    def energy(self):
+        """[PinGroup] of the pin, from a pulse train at each power slew in every side state that moves no output."""
+        cell, corner, settings, pin, vdd = self.cell, self.corner, self.settings, self.pin, self.corner.vdd
+        what = f"{cell.name} {pin} energy at {corner.name}"
+        placed, end = place(power.train(pin, settings.power_slews, settings.wait), settings, settings.wait)
+        trees = {output: logic.parse(text) for output, text in cell.functions.items()}
+        measured = {}
+        for side in quiet_sides(cell, pin):
+            waves = {other: benches.held(dict(side)[other], vdd) for other in cell.inputs if other != pin}
+            waves[pin] = pwl(wave(0, [(at, slew) for _, at, slew in placed], vdd, settings))
+            table = self.transient(f"energy_{side_name(side)}", waves, settings.cell_loads(cell.name)[0], end)
+
+            # check that no output moves
+            for output, tree in trees.items():
+                level = logic.evaluate(tree, dict(side) | {pin: 0})
+                if not measure.stays(table[f"v({benches.node(output)})"], vdd, level, LEVEL_BAND):
+                    raise CharError(f"{what}: {output} leaves {level} in side {side_name(side)}")
+            measured[side] = power.edge_energies(table, placed, end, vdd, settings, f"{what}, side {side_name(side)}")
+        others = [name for name in cell.inputs if name != pin]
+        return power.grouped(measured, others, 2 ** len(others), settings.power_spread, what)
 
     def __enter__(self):
         return self
@@ -193,6 +226,12 @@ def pin_job(plan_, pin, options, models, log):
     return results, capacitance
 
 
+def energy_job(plan_, pin, options, models, log):
+    """The energy of one pin where it moves no output, in a session of its own."""
+    with PinBench(plan_, pin, options, models, log, job="energy") as bench:
+        return bench.energy()
+
+
 def capacitance_job(plan_, pin, options, models, log):
     """The capacitance of one pin in a session of its own, for a cell whose arcs are measured elsewhere."""
     with PinBench(plan_, pin, options, models, log) as bench:
@@ -207,5 +246,10 @@ def read(plan_, outputs):
         tables, capacitance = outputs[f"{cell.name}/{corner.name}/{pin}"]
         result.arcs += tables
         result.capacitance[pin] = capacitance
+    result.power_slews = settings.power_slews
+    for pin in cell.inputs:
+        found = outputs.get(f"{cell.name}/{corner.name}/{pin} energy")
+        if found:
+            result.pin_energy[pin] = found
     result.leakage = read_leakage(cell, corner, plan_.states, outputs[f"{cell.name}/{corner.name}/leakage"])
     return result

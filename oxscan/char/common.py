@@ -55,6 +55,8 @@ class CellResult:
     pulses: dict = field(default_factory=dict)       # clock edge that starts the pulse: array [clock slew] in s
     constraint_slews: tuple = ()
     pulse_slews: tuple = ()
+    pin_energy: dict = field(default_factory=dict)   # pin: [PinGroup], for the pins that move no output
+    power_slews: tuple = ()
 
 
 @dataclass
@@ -208,12 +210,14 @@ class Thinned:
                      for field in range(3))
 
     def entries(self, point, slew, load, own):
-        """The chosen run's own values at a point, and every other run's, measured or interpolated."""
-        return [own] + [self.coarse[run][point] if point in self.coarse[run] else self.interpolated(run, slew, load)
-                        for run in self.others]
+        """(run, values) of the chosen run's own values at a point, and of every other run's, measured or
+        interpolated."""
+        return [(self.chosen, own)] + [
+            (run, self.coarse[run][point] if point in self.coarse[run] else self.interpolated(run, slew, load))
+            for run in self.others]
 
     def table(self):
-        """{point: composed values} over the full grid, and how many entries another run raised."""
+        """{point: composed values and run} over the full grid, and how many entries another run raised."""
         composed, raised = {}, 0
         for (i, j), own in self.fine.items():
             composed[i, j] = compose(self.entries((i, j), self.slews[i], self.loads[j], own))
@@ -222,9 +226,12 @@ class Thinned:
 
 
 def compose(found):
-    """The greatest delay, the greatest slew, and the energy of the run with the greatest delay."""
-    greatest = max(found, key=lambda values: values[0])
-    return greatest[0], max(values[1] for values in found), greatest[2]
+    """The greatest delay, the greatest slew, and the energy of the run with the greatest delay, with that run.
+
+    found is a list of (run, (delay, slew, energy)).
+    """
+    run, greatest = max(found, key=lambda entry: entry[1][0])
+    return greatest[0], max(values[1] for _, values in found), greatest[2], run
 
 
 @dataclass
@@ -238,6 +245,7 @@ class EdgeTables:
     chosen: object
     wins: int
     raised: int
+    runs: np.ndarray = None  # the run whose energy each entry holds
 
 
 def edge_tables(runs, measure_at, slews, loads, settings, what):
@@ -252,9 +260,11 @@ def edge_tables(runs, measure_at, slews, loads, settings, what):
     composed, raised = thinned.table()
     shape = (len(slews), len(loads))
     tables = [np.full(shape, np.nan) for _ in range(3)]
+    runs = np.empty(shape, dtype=object)
     for point, values in composed.items():
         for table, value in zip(tables, values):
             table[point] = value
+        runs[point] = values[3]
 
     # check the table at the middle of every grid cell
     worst = 0.0
@@ -272,7 +282,7 @@ def edge_tables(runs, measure_at, slews, loads, settings, what):
                     f"{middle_loads[j] * 1e15:.4g} fF, the table gives {value * 1e12:.4g} ps and ngspice "
                     f"{simulated * 1e12:.4g} ps; the grid needs more points")
             worst = max(worst, share)
-    return EdgeTables(*tables, worst, thinned.chosen, thinned.wins, raised)
+    return EdgeTables(*tables, worst, thinned.chosen, thinned.wins, raised, runs)
 
 
 def read_leakage(cell, corner, states, text):

@@ -11,6 +11,7 @@ from liberty.parser import ExceptionWithLineNum, UnexpectedEndOfFile, Unexpected
 from liberty.types import EscapedString, Group
 
 from oxscan import logic
+from oxscan.char import power
 from oxscan.netlist import PREFIX
 
 TEMPLATE = "liberty.lib.j2"
@@ -58,12 +59,18 @@ def cell_context(rules, cell, result=None):
     watts = [value for _, value in result.leakage]
     context["mean_leakage"] = number(sum(watts) / len(watts) / PW)
     context["leakage"] = [(logic.condition(levels), number(value / PW)) for levels, value in result.leakage]
+    if result.pin_energy:
+        context["power_slews"] = row_text(result.power_slews, NS)
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]
         context["inputs"].append({"name": pin, "capacitance": number((rise + fall) / 2 / PF),
                                   "rise": number(rise / PF), "fall": number(fall / PF),
                                   "clock": bool(cell.flop) and pin == cell.flop.clocked_on,
-                                  "timing": constraint_groups(cell, result, pin)})
+                                  "timing": constraint_groups(cell, result, pin),
+                                  "power": [{"when": group.when,
+                                             "tables": [(kind, row_text(group.energy[edge], PJ))
+                                                        for kind, edge in ENERGY_KINDS]}
+                                            for group in result.pin_energy.get(pin, [])]})
     for output in cell.outputs:
         arcs = []
         for tables in result.arcs:
@@ -297,3 +304,40 @@ def grid_index(index, value):
     """The position of value among a table's index entries, or None where it is no entry."""
     found = np.flatnonzero(np.isclose(index, value, rtol=1e-6, atol=0))
     return int(found[0]) if len(found) == 1 else None
+
+
+def pin_energy(library, cell, pin):
+    """[(when, slews in s, {edge: J at each slew})] of the internal_power groups of an input pin.
+
+    A pin without a group, a group without both edges, a table that cannot be read, and a pair that draws less than
+    nothing are refused with the cell, pin and corner named.
+    """
+    corner = library.name.removeprefix(f"{PREFIX}")
+    what = f"{cell} pin {pin} at {corner}"
+    try:
+        node = library.one("cell", f"{PREFIX}{cell}").one("pin", pin)
+        if node.get("direction") != "input":
+            raise LibertyError(f"the pin is an {node.get('direction')}, not an input")
+        groups = node.all("internal_power")
+        if not groups:
+            raise LibertyError("no internal_power group")
+        found = []
+        for group in groups:
+            when = group.get("when", "")
+            tables = {}
+            for kind, edge in ENERGY_KINDS:
+                entries = group.all(kind)
+                if len(entries) != 1:
+                    raise LibertyError(f"when {when or 'always'} holds {len(entries)} {kind} tables, not one")
+                axes, values = lookup(library, entries[0])
+                if list(axes) != ["input_transition_time"]:
+                    raise LibertyError(f"{kind} when {when or 'always'} is indexed by {', '.join(axes)}, not by the "
+                                       "input slew alone")
+                tables[edge] = values[0]
+            reason = power.refused(tables["rise"], tables["fall"])
+            if reason:
+                raise LibertyError(f"when {when or 'always'}: {reason}")
+            found.append((when, axes["input_transition_time"], tables))
+    except LibertyError as error:
+        raise LibertyError(f"{what}: {error}") from None
+    return found

@@ -48,6 +48,12 @@ def settled(volts, level, vdd, arc, tolerance):
         raise MeasureError(f"{arc}: the output ends at {final:.4g} V, not within {tolerance:.0%} of {level:g} V")
 
 
+def stays(output, vdd, level, band):
+    """Whether the output stays within band of its level all through a run, so that the cell kept its value."""
+    volts = np.asarray(output, dtype=float)
+    return bool(np.isfinite(volts).all() and (np.abs(volts - level * vdd) <= band * vdd).all())
+
+
 def charge(time, amperes):
     """Charge that a source delivers over the window beyond its final, standing current."""
     amperes = np.asarray(amperes)

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from oxscan import logic, sizing, spice
-from oxscan.char import benches, combinational, measure
-from oxscan.char.benches import POWERED, node
+from oxscan.char import benches, combinational, measure, power
+from oxscan.char.benches import POWERED, node, place, pwl, wave
 from oxscan.char.common import (CHAR_DIR, EDGES, LEVEL_BAND, ArcTables, CellResult, CharError, ConstraintTables,
                                 Plan, edge_tables, flop_states, kept_seeds, near_rail, netlist_path, read_leakage,
                                 side_name, stepped, stored_pin)
@@ -142,52 +142,6 @@ def describe(levels):
     return " ".join(f"{pin}={level}" for pin, level in levels) or "none"
 
 
-# input waveforms
-
-def wave(start, events, vdd, settings):
-    """PWL points of an input that starts at level start and turns over at each (time, slew), timed at its threshold.
-
-    Ramps that overlap are added and clipped to the rails, so that a pulse shorter than its edges is a triangle.
-    """
-    share = settings.thresholds["input"]
-    ramps, level = [], start
-    for at, slew in sorted(events):
-        length = benches.ramp(slew, settings)
-        ramps.append((at - share * length, length, 1 - 2 * level))
-        level = 1 - level
-    times = sorted({0.0, *(begin for begin, _, _ in ramps), *(begin + length for begin, length, _ in ramps)})
-    pairs = []
-    for time_value in times:
-        total = start + sum(sign * min(max((time_value - begin) / length, 0.0), 1.0) for begin, length, sign in ramps)
-        pairs.append((time_value, min(max(total, 0.0), 1.0) * vdd))
-    return pairs
-
-
-def pwl(pairs):
-    """PWL text with no two points at one printed time."""
-    kept, last = [], None
-    for time_value, volts in pairs:
-        text = f"{time_value:.6g}"
-        if text != last:
-            kept.append((time_value, volts))
-            last = text
-    return benches.pwl_text(kept)
-
-
-def place(events, settings, window=None):
-    """Shift (pin, time, slew) events so that the first ramp starts at the lead; returns them and the run's end.
-
-    The run ends window after the last ramp, by default the flip-flop window of the settings.
-    """
-    share = settings.thresholds["input"]
-    lengths = [benches.ramp(slew, settings) for _, _, slew in events]
-    shift = settings.lead - min(at - share * length for (_, at, _), length in zip(events, lengths))
-    placed = [(pin, at + shift, slew) for pin, at, slew in events]
-    end = max(at + (1 - share) * length for (_, at, _), length in zip(placed, lengths))
-    end += settings.flop_window if window is None else window
-    return placed, end
-
-
 # capture
 
 def capture_delay(time_values, clock, output, vdd, rising, thresholds, band):
@@ -202,12 +156,6 @@ def capture_delay(time_values, clock, output, vdd, rising, thresholds, band):
     if not found or not rises or not math.isfinite(final) or abs(final - (vdd if rising else 0.0)) > band * vdd:
         return None
     return found[-1] - rises[-1]
-
-
-def stays(output, vdd, level, band):
-    """Whether the output stays within band of its level all through a run, so that the cell kept its value."""
-    volts = np.asarray(output, dtype=float)
-    return bool(np.isfinite(volts).all() and (np.abs(volts - level * vdd) <= band * vdd).all())
 
 
 def captures(delay, reference, push_out):
@@ -408,15 +356,25 @@ class Bench:
         self.session.send([f"source {path.name}", f"stop after {self.settings.max_points}"])
         self.loaded = (state, every)
 
-    def run(self, state, name, events, load, probes):
-        """One transient from state with the events, (pin, time, slew) each; returns its waveforms."""
+    def run(self, state, name, events, load, probes, fallback=False):
+        """One transient from state with the events, (pin, time, slew) each; returns its waveforms.
+
+        With fallback, a run whose operating point left the seeds near the rails for gmin stepping runs again from
+        a deck seeded on every net, as the leakage states are solved.
+        """
         settings, vdd = self.settings, self.corner.vdd
         self.use(state)
         placed, end = place(events, settings)
         starts = dict(state.levels) | {self.clock: state.clock}
         waves = {pin: pwl(wave(starts[pin], [(at, slew) for other, at, slew in placed if other == pin], vdd, settings))
                  for pin in self.cell.inputs}
-        self.session.send(benches.transient(self.cell, name, waves, load, end, probes, settings))
+        commands = benches.transient(self.cell, name, waves, load, end, probes, settings)
+        output = self.session.send(commands)
+        if fallback and stepped(output):
+            self.log(f"{self.name}: run {name} stepped gmin from the seeds near the rails, so it runs again from "
+                     "every net of the stored state")
+            self.use(state, every=True)
+            self.session.send(commands)
         table = spice.read_table(self.folder / f"{name}.txt", probes, self.name)
         first = float(table[f"v({node(self.output)})"][0])
         if abs(first - vdd * state.stored) > LEVEL_BAND * vdd:
@@ -617,7 +575,7 @@ class Searches:
             self.count += 1
             table = bench.run(state, f"probe{self.count}", events(value), bench.cell_load, columns)
             if wanted == state.stored:
-                kept = stays(table[columns[1]], vdd, wanted, LEVEL_BAND)
+                kept = measure.stays(table[columns[1]], vdd, wanted, LEVEL_BAND)
                 if kept and value == self.safe:
                     self.references[key] = None
                 return kept
@@ -759,6 +717,75 @@ def pulses(bench, kind):
                        f"{corner.name}", bench.log, lambda state: f"{describe(state.levels)} from Q={state.stored}")
 
 
+# pin energy
+
+def energy_states(cell, pin):
+    """{State: side} of the pulses of one pin that leave Q where it is, each with the levels of the other data inputs.
+
+    A data pin pulses with CLK low, so that the master follows each edge at once. With CLK high the master would
+    follow at the next CLK fall, which the clock's own energy leaves out, so an edge of a data pin costs the same
+    in either phase and its when does not name CLK. It pulses over either stored value where the next state names
+    it and from Q = 0 elsewhere, because the slave then takes no part. CLK pulses from each level of the data inputs
+    over the stored values that a rise keeps, so that the master never changes.
+    """
+    clock = cell.flop.clocked_on
+    values = (0, 1) if stateful(cell) else (0,)
+    found = {}
+    for levels in data_levels(cell):
+        if pin == clock:
+            for stored in (0, 1):
+                if next_value(cell, levels, stored) == stored:
+                    found[State(ordered(cell, levels), 0, stored, stored)] = ordered(cell, levels)
+        elif not levels[pin]:
+            side = tuple((name, levels[name]) for name in cell.data_inputs if name != pin)
+            for stored in values:
+                found[State(ordered(cell, levels), 0, next_value(cell, levels, stored), stored)] = side
+    return found
+
+
+def pin_energy(bench):
+    """{pin: [PinGroup]} of every input of a flip-flop, from a pulse train at each power slew that leaves Q alone.
+
+    The when of a group names only the other data inputs, so the energies of the two stored values under one set
+    of levels are averaged, because a power tool cannot tell them apart.
+    """
+    cell, corner, settings, vdd = bench.cell, bench.corner, bench.settings, bench.corner.vdd
+    plans = {pin: energy_states(cell, pin) for pin in cell.inputs}
+    bench.discover(list(dict.fromkeys(state for states in plans.values() for state in states)))
+    probes = [f"v({node(bench.output)})"] + [f"i(v_{node(supply)})" for supply in POWERED]
+    found = {}
+    for pin, states in plans.items():
+        what = f"{cell.name} {pin} energy at {corner.name}"
+        events = power.train(pin, settings.power_slews, bench.window)
+        placed, end = place(events, settings)
+        measured = {}
+        for state, side in states.items():
+            table = bench.run(state, f"energy_{node(pin)}_{state.name}", events, bench.cell_load, probes, True)
+            if not measure.stays(table[probes[0]], vdd, state.stored, LEVEL_BAND):
+                raise CharError(f"{what}: {bench.output} leaves {state.stored} from state {state.name}")
+            measured.setdefault(side, []).append(
+                power.edge_energies(table, placed, end, vdd, settings, f"{what}, from state {state.name}"))
+        sides = {side: {edge: np.mean([energy[edge] for energy in runs], axis=0) for edge in EDGES}
+                 for side, runs in measured.items()}
+        others = [name for name in cell.data_inputs if name != pin]
+        found[pin] = power.grouped(sides, others, 2 ** len(others), settings.power_spread, what)
+        bench.log(f"{what}: {len(states)} runs in {len(found[pin])} when groups")
+    return found
+
+
+def clock_free(tables, groups, slews, power_slews, what):
+    """The energy table of a Q edge less the energy of the CLK rise that moves no Q, entry by entry.
+
+    Each entry is taken from the run with the greatest delay, and the CLK rise of the when group that holds in that
+    run's data levels is interpolated at the entry's CLK slew, as a power tool reads it.
+    """
+    energy = np.array(tables.energy, dtype=float)
+    for point in np.ndindex(*energy.shape):
+        group = power.covering(groups, dict(tables.runs[point].levels), what)
+        energy[point] -= np.interp(slews[point[0]], power_slews, group.energy["rise"])
+    return energy
+
+
 # plan and results
 
 def session(plan_, job, options, models, log, work):
@@ -786,6 +813,8 @@ def plan(cell, corner, settings, options, models, extracted, out, log=print):
         result.tasks[f"{key}/{clock} {kind} pulse"] = session(result, f"{clock} {kind} pulse", options, models, log,
                                                                functools.partial(pulses, kind=kind))
 
+    result.tasks[f"{key}/energy"] = session(result, "energy", options, models, log, pin_energy)
+
     # measure pin capacitance in pin sessions, as for the combinational cells
     for pin in cell.inputs:
         result.tasks[f"{key}/{pin} capacitance"] = functools.partial(combinational.capacitance_job, result, pin, options,
@@ -801,12 +830,14 @@ def read(plan_, outputs):
     result = CellResult(cell, corner, settings.cell_slews(cell.name), loads, constraint_slews=settings.constraint_slews,
                         pulse_slews=settings.pulse_slews)
 
-    # take the clock to Q tables of each edge
+    # take the pin energies, and the clock to Q tables of each edge without the CLK rise that moves no Q
+    result.pin_energy, result.power_slews = outputs[f"{key}/energy"], settings.power_slews
     tables = ArcTables(clock, output, "non_unate", kind="rising_edge")
     for edge in EDGES:
         found = outputs[f"{key}/{clock} to {output} {edge}"]
-        tables.delay[edge], tables.transition[edge] = found.delay, found.transition
-        tables.energy[edge], tables.between[edge] = found.energy, found.between
+        tables.delay[edge], tables.transition[edge], tables.between[edge] = found.delay, found.transition, found.between
+        tables.energy[edge] = clock_free(found, result.pin_energy[clock], result.slews, settings.power_slews,
+                                         f"{cell.name} {clock} to {output} {edge} at {corner.name}")
     result.arcs.append(tables)
 
     # take the constraint and pulse tables, each the worst of its side states

@@ -43,6 +43,8 @@ class Settings:
     flop_window: float
     store_wait: float
     side_stride: int
+    power_slews: tuple          # s
+    power_spread: float         # share by which a side state may change a pin's energy within one when group
 
     def cell_slews(self, cell):
         if cell not in self.slews:
@@ -168,6 +170,8 @@ def load(path=None):
         flop_window=_number(table, "flop", "window", where) * NS,
         store_wait=_number(table, "flop", "store", where) * NS,
         side_stride=_count(table, "sides", "stride", where),
+        power_slews=_sparse_index(table, "power", (first, last), where),
+        power_spread=_number(table, "power", "spread_percent", where, 0.0, 100.0) / 100,
     )
     for cell, values in settings.slews.items():
         if settings.specify_slew not in values:
