@@ -25,16 +25,31 @@ Building the block
 
 #. Yosys reads the block against the Liberty at tt_025C_3v30 and writes a flat netlist (``flow/synth.tcl``). No cell that the Liberty lacks gets through, and abc is not called.
 #. OpenROAD-flow-scripts, from ``$FLOW_HOME``, places and routes that netlist with the platform in ``flow/platform``. The platform reads the kit's technology LEF where it lies, and the site LEF, track file and template numbers that ``make tech`` writes from ``tech/rules.toml``. It places oxscan__tap at both ends of every row and no more than the rule table's tap distance (28 um) apart along it, joins the cells' met1 rails with met4 and met5 stripes into the VPWR and VGND grid, fills every row with fill_4 and fill_1, and streams the GDS with KLayout from the cells' own GDS.
-#. ``python3 -m oxscan.studies.test_block`` reads the routed block and writes ``build/reports/test_block.md``. It times the block with OpenSTA at every corner of the committed Liberty, with the SPEF that OpenRCX extracted, and it stops on a row cell that the block does not use, on a detailed-route violation and on a pin with no access point.
+#. ``python3 -m oxscan.studies.test_block`` reads the routed block and writes ``build/reports/test_block.md``. It times the block with OpenSTA at every corner of the committed Liberty, with the SPEF that OpenRCX extracted, checks the design rules of the Liberty in the same OpenSTA session (see below), and it stops on a row cell that the block does not use, on a detailed-route violation and on a pin with no access point.
 
 ``make block-report`` builds the block and copies its report over ``reports/test_block.md``. The sign-off run judges the routed block in its ``routed`` check (``[routed]`` in ``signoff/oxscan.toml``): the block must use every row cell as now drawn, and its GDS must pass the kit's DRC in Magic and KLayout and match its netlist in LVS.
 
 The clock period is 40 ns. Inputs arrive and outputs are taken 8 ns from the clock edge, each data input is driven by an inv_1 and each output loads 10 fF (``flow/test_block.sdc``).
 
+Design rules
+------------
+
+The report's "Design rules" section gives, at each corner, the pins over their max_transition and the nets over their max_capacitance and max_fanout, as OpenSTA finds them with the Liberty of that corner and the block's SPEF. Each net is named by the pin that drives it, which for a data input is the port itself. For each rule the report names the worst pin (the one of least slack), with its value and its limit. Where no pin is over, it names the pin closest to its limit.
+
+For every rule the report generator prints three tables in the timing session of each corner: ``report_check_types -violators``, ``report_check_types`` alone (OpenSTA's own worst pin) and OpenSTA's count of violators. The report stops, rather than give a count, when one of these tables is missing or holds a line that it cannot read, when a row's limit, value and slack do not add up, when the list and the count disagree, or when the worst pin picked from the list is not OpenSTA's own worst. The last column of the table is OpenSTA's own worst value, so you can see the two agree.
+
+The committed Liberty sets no max_fanout and no default_max_fanout, so the report says that no net is held to a fanout and gives no count. If a fanout limit reaches OpenSTA from anywhere else, the report stops.
+
+OpenSTA counts a pin as over its limit when its slack is below zero by more than 1e-15 in SI units. A slew exactly at its limit is not counted, and one 10 fs over it is. For capacitance that tolerance is 1 fF, so a net up to 1 fF over its max_capacitance is left out of the violators while OpenSTA's own worst-pin report marks it VIOLATED. The report stops when that pin is the worst and the list is empty. A net inside that 1 fF beside a worse one is not counted, and signoff/pending lists this as block:capacitance_tolerance.
+
+The worst slew at ss_100C_3v00 was compared once with a hand calculation. SE is an input port that ``flow/test_block.sdc`` drives with inv_1 at an input transition of 0, so its slew is that of inv_1's rise_transition table at SE's capacitance. Extrapolated linearly from the table's last two loads (27 fF and 35 fF) to the 158.5 fF that OpenSTA reports on SE, and from its first two input slews back to 0, the table gives 17.365 ns, against the 17.267 ns that OpenSTA reports in the run that the Figures section names. OpenSTA is 0.6 % lower, because it drives the net's effective capacitance rather than its total. ``tests/test_test_block.py`` repeats this calculation on the committed report and holds the two within 5 %.
+
 Limits of the flow today
 ------------------------
 
 The library has no buffer until buf_2 is drawn, and OpenROAD's resizer and clock tree synthesis stop with "no buffers found" without one. ``flow/no_buffer.tcl`` therefore replaces both commands with ones that only say they were not run. The netlist is placed as written, and the clock is an ordinary net that enters with a 0.5 ns transition. The pending row block:clock_tree stays until buf_2 builds the clock tree.
+
+Without a buffer, the ports SE, ADDR[1:0] and WEN drive all their loads straight from the inv_1 that the constraints put behind each input, and each word's write enable drives its four bits from one mux2_1. The block therefore breaks its own max_transition and max_capacitance at both corners. signoff/pending lists each count as a block:max_transition or block:max_capacitance row, and the buffered block of the conb_1, inv_4 and buf_2 issue must clear them.
 
 Antennas are not repaired, because the library has no diode cell. The detailed router's own antenna check found no violation in the run below, and the sign-off's routed check does not judge antennas.
 

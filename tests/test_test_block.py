@@ -9,7 +9,8 @@ import pytest
 
 from oxscan import tech
 from oxscan.studies import test_block
-from oxscan.studies.test_block import AGREE_NS, BlockReportError
+from oxscan.char import liberty
+from oxscan.studies.test_block import AGREE_NS, RULES, BlockReportError, RuleRow
 
 CASES = Path(__file__).resolve().parent / "cases" / "test_block"
 LEF_CASES = CASES / "lef"
@@ -268,7 +269,9 @@ def test_log_without_end_mark_is_refused():
 def test_sta_script_prints_every_mark():
     script = test_block.sta_script("tt_025C_3v30", TT_LIB, Path("block"))
     marks = re.findall(r'^puts "oxscan: (.+)"$', script, re.M)
-    assert marks == ["setup endpoints", "setup path", "hold endpoints", "hold path", "end"]
+    rules = [f"{name} {part}" for name in ("max_transition", "max_capacitance", "max_fanout")
+             for part in ("violators", "worst", "count")]
+    assert marks == ["setup endpoints", "setup path", "hold endpoints", "hold path", *rules, "end"]
 
 
 def test_empty_lib_folder_is_refused(tmp_path):
@@ -276,19 +279,296 @@ def test_empty_lib_folder_is_refused(tmp_path):
         test_block.corners(tmp_path)
 
 
+# Design rules
+
+SLEW = RULES[0]
+HEADER = {"max_transition": ("max slew", "Slew"), "max_capacitance": ("max capacitance", "Cap"),
+          "max_fanout": ("max fanout", "Fanout")}
+
+
+def rule_table(name, rows):
+    title, column = HEADER[name]
+    frame = [title, "", f"Pin                                      Limit {column:>9}     Slack", "-" * 66]
+    return "\n".join(frame + rows) + "\n" if rows else ""
+
+
+def rule_section(name, violators, worst, count=None):
+    """The three tables of one rule, as sta_script prints them."""
+    count = len(violators) if count is None else count
+    return (f"oxscan: {name} violators\n{rule_table(name, violators)}oxscan: {name} worst\n"
+            f"{rule_table(name, worst)}oxscan: {name} count\n{count}\n")
+
+
+def with_rule(name, violators, worst, count=None):
+    """The case log with one rule's tables replaced."""
+    section = re.search(rf"^oxscan: {name} violators\n.*?^oxscan: {name} count\n\d+\n", STA_LOG, re.S | re.M)
+    return STA_LOG.replace(section.group(0), rule_section(name, violators, worst, count))
+
+
+def slew_line(pin, limit, value, verdict=None):
+    slack = limit - value
+    verdict = verdict or ("VIOLATED" if slack < 0 else "MET")
+    return f"{pin:<38} {limit:8.4f} {value:9.4f} {slack:9.4f} ({verdict})"
+
+
+def test_rule_rows_are_read():
+    rules = test_block.corner_rules(STA_LOG, "case", False)
+    print(f"test_block: {rules}")
+    slew = rules["max_transition"]
+    assert slew.count == 4
+    assert slew.worst == RuleRow("g_row[2].g_bit[0].g_enable.u_bit/SE", 3.2, 11.8859, -8.6859, True)
+    assert slew.own == slew.worst
+    assert rules["max_capacitance"].count == 2
+    assert rules["max_capacitance"].worst == RuleRow("SE", 0.035, 0.1594, -0.1244, True)
+    assert rules["max_fanout"] is None
+
+
+@pytest.mark.parametrize("value, count", [(3.2001, 1), (3.2, 0)])
+def test_a_slew_just_over_its_limit_counts_and_one_at_it_does_not(value, count):
+    line = slew_line("SE", 3.2, value)
+    violators = [line] if count else []
+    rules = test_block.corner_rules(with_rule("max_transition", violators, [line]), "case", False)
+    print(f"test_block: {line} -> {rules['max_transition']}")
+    assert rules["max_transition"].count == count
+    assert rules["max_transition"].worst.pin == "SE"
+    assert rules["max_transition"].worst.value == value
+
+
+@pytest.mark.parametrize("values", [(11.8859, 7.2304), (7.2304, 11.8859)])
+def test_worst_slew_is_picked_in_either_order(values):
+    violators = [slew_line(pin, 3.2, value) for pin, value in zip(("SE", "ADDR[0]"), values)]
+    own = [slew_line("SE" if values[0] > values[1] else "ADDR[0]", 3.2, 11.8859)]
+    rules = test_block.corner_rules(with_rule("max_transition", violators, own), "case", False)
+    assert rules["max_transition"].worst.value == 11.8859
+    assert rules["max_transition"].worst.pin == own[0].split()[0]
+
+
+@pytest.mark.parametrize("slacks", [(-8.6859, -4.0304), (-4.0304, -8.6859), (-0.0001, -8.6859, -4.0304)])
+def test_worst_row_is_the_least_slack_wherever_it_stands(slacks):
+    rows = [RuleRow(f"u{index}/A", 3.2, 3.2 - slack, slack, True) for index, slack in enumerate(slacks)]
+    assert test_block.worst_row(rows, "case").slack == -8.6859
+
+
+def test_worst_of_no_row_is_refused():
+    with pytest.raises(BlockReportError, match="no pin to pick"):
+        test_block.worst_row([], "case")
+
+
+@pytest.mark.parametrize("name", ["max_transition", "max_capacitance", "max_fanout"])
+@pytest.mark.parametrize("part", ["violators", "worst", "count"])
+def test_log_missing_a_rule_table_is_refused(name, part):
+    text = STA_LOG.replace(f"oxscan: {name} {part}\n", "")
+    with pytest.raises(BlockReportError, match=f"no {name} {part} table"):
+        test_block.corner_rules(text, "case", False)
+
+
+def test_log_without_end_mark_stops_the_rules():
+    with pytest.raises(BlockReportError, match="stopped before its last table"):
+        test_block.corner_rules(STA_LOG.replace("oxscan: end\n", ""), "case", False)
+
+
+@pytest.mark.parametrize("line", [
+    "SE                                      3.2000   11.8858   -8.6858",
+    "SE                                      3.2000   11.8858   -8.6858 (VIOLATED) r",
+    "Warning: SE has no driver",
+])
+def test_unread_rule_line_is_refused(line):
+    text = STA_LOG.replace("ADDR[0]                                 3.2000    7.2304   -4.0304 (VIOLATED)", line)
+    with pytest.raises(BlockReportError, match="unread max_transition line"):
+        test_block.corner_rules(text, "case", False)
+
+
+@pytest.mark.parametrize("count", ["", "four", "4 4", "-4"])
+def test_garbled_count_is_refused(count):
+    text = STA_LOG.replace("oxscan: max_transition count\n4\n", f"oxscan: max_transition count\n{count}\n")
+    with pytest.raises(BlockReportError, match="max_transition count is not one whole number"):
+        test_block.corner_rules(text, "case", False)
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_count_other_than_listed_is_refused(count):
+    text = STA_LOG.replace("oxscan: max_transition count\n4\n", f"oxscan: max_transition count\n{count}\n")
+    with pytest.raises(BlockReportError, match=f"lists 4 violators and counts {count}"):
+        test_block.corner_rules(text, "case", False)
+
+
+def test_row_that_does_not_add_up_is_refused():
+    # limit and value swapped, as a shifted column would leave them
+    text = STA_LOG.replace("ADDR[0]                                 3.2000    7.2304   -4.0304",
+                           "ADDR[0]                                 7.2304    3.2000   -4.0304")
+    with pytest.raises(BlockReportError, match="line of ADDR\\[0\\] does not add up"):
+        test_block.corner_rules(text, "case", False)
+
+
+def test_verdict_against_the_slack_is_refused():
+    line = slew_line("SE", 3.2, 3.1, "VIOLATED")
+    with pytest.raises(BlockReportError, match="SE is marked VIOLATED with a max_transition slack of 0.1000"):
+        test_block.corner_rules(with_rule("max_transition", [line], [line]), "case", False)
+
+
+def test_met_row_among_violators_is_refused():
+    line = slew_line("SE", 3.2, 3.2)
+    with pytest.raises(BlockReportError, match="lists SE, which meets its limit, among the violators"):
+        test_block.corner_rules(with_rule("max_transition", [line], [line], 0), "case", False)
+
+
+def test_rows_without_header_are_refused():
+    text = STA_LOG.replace("Pin                                      Limit       Cap     Slack\n", "")
+    with pytest.raises(BlockReportError, match="max_capacitance table has no header"):
+        test_block.corner_rules(text, "case", False)
+
+
+def test_worst_other_than_opensta_own_is_refused():
+    violators = [slew_line("SE", 3.2, 11.8859), slew_line("ADDR[0]", 3.2, 7.2304)]
+    text = with_rule("max_transition", violators, [slew_line("SE", 3.2, 5.9430)])
+    with pytest.raises(BlockReportError, match="worst picked, 11.8859 at SE, is not that of OpenSTA's "
+                                               "report_check_types, 5.943 at SE"):
+        test_block.corner_rules(text, "case", False)
+
+
+@pytest.mark.parametrize("worst", [[], [slew_line("SE", 3.2, 1.2), slew_line("SI", 3.2, 1.1)]])
+def test_rule_without_one_worst_pin_is_refused(worst):
+    with pytest.raises(BlockReportError, match=f"gives {len(worst)} worst pins"):
+        test_block.corner_rules(with_rule("max_transition", [], worst), "case", False)
+
+
+def test_worst_over_its_limit_with_no_violator_is_refused():
+    # OpenSTA's violator list leaves out a net less than 1 fF over its max_capacitance
+    line = "SE                                      0.0350    0.0355   -0.0005 (VIOLATED)"
+    with pytest.raises(BlockReportError, match="marks SE VIOLATED .* and lists no violator"):
+        test_block.corner_rules(with_rule("max_capacitance", [], [line], 0), "case", False)
+
+
+def test_fanout_is_counted_where_the_liberty_sets_it():
+    over = "SE                                          8     16        -8 (VIOLATED)"
+    text = with_rule("max_fanout", [over], [over])
+    assert test_block.corner_rules(text, "case", True)["max_fanout"] == (1, RuleRow("SE", 8, 16, -8, True),
+                                                                        RuleRow("SE", 8, 16, -8, True))
+
+
+def test_fanout_checked_that_the_liberty_does_not_set_is_refused():
+    line = "SE                                          8      4         4 (MET)"
+    with pytest.raises(BlockReportError, match="sets no max_fanout, yet OpenSTA holds SE to one"):
+        test_block.corner_rules(with_rule("max_fanout", [], [line]), "case", False)
+
+
+def test_fanout_set_by_the_liberty_and_not_checked_is_refused():
+    with pytest.raises(BlockReportError, match="max_fanout: OpenSTA's own report gives 0 worst pins"):
+        test_block.corner_rules(STA_LOG, "case", True)
+
+
+LIBRARY = """library (nokit) {{
+  {top}
+  cell (oxscan__inv_1) {{
+    area : 7.8144;
+    pin (Y) {{
+      direction : output;
+      {pin}
+    }}
+  }}
+}}
+"""
+
+
+@pytest.mark.parametrize("top, pin, sets", [
+    ("", "", False),
+    ("default_max_fanout : 8;", "", True),
+    ("", "max_fanout : 8;", True),
+])
+def test_max_fanout_is_found_in_the_liberty(top, pin, sets):
+    library = liberty.parse(LIBRARY.format(top=top, pin=pin), "case")
+    assert test_block.sets_max_fanout(library) == sets
+
+
+def test_committed_liberty_sets_no_max_fanout():
+    assert not test_block.sets_max_fanout(liberty.read(TT_LIB))
+
+
+# The worst slew of the committed report: SE is an input port that the constraints drive by inv_1 with an input
+# transition of 0, so its slew is that of inv_1's transition table at SE's capacitance.
+def report_rule(corner, name):
+    text = (tech.ROOT / "reports" / "test_block.md").read_text()
+    rows = re.findall(rf"^\| {corner} \| {name} \([a-zA-Z]+\) \| (\d+) \| (\S+) \| ([0-9.]+) \|", text, re.M)
+    assert len(rows) == 1, f"reports/test_block.md holds {len(rows)} {name} rows at {corner}"
+    return rows[0][1], float(rows[0][2])
+
+
+def test_worst_slew_of_the_report_agrees_with_the_liberty_table():
+    corner = "ss_100C_3v00"
+    pin, slew = report_rule(corner, "max_transition")
+    net, capacitance = report_rule(corner, "max_capacitance")
+    sdc = (tech.ROOT / "flow" / "test_block.sdc").read_text()
+    assert pin == net == "SE" and "set_driving_cell -lib_cell oxscan__inv_1 -pin Y" in sdc, (
+        f"the worst slew ({pin}) and capacitance ({net}) are no longer at the input port SE, so this "
+        "calculation does not hold")
+    library = liberty.read(tech.ROOT / "lib" / f"oxscan__{corner}.lib")
+    timing = library.one("cell", "oxscan__inv_1").one("pin", "Y").one("timing")
+    expected = 0.0
+    for kind in ("rise_transition", "fall_transition"):
+        slews, loads, values = liberty.table(library, timing.one(kind))
+        # extrapolate linearly in load from the last two columns, then in slew back to 0
+        load = capacitance * 1e-12
+        at_load = values[:2, -1] + (values[:2, -1] - values[:2, -2]) * (load - loads[-1]) / (loads[-1] - loads[-2])
+        at_zero = at_load[0] - (at_load[1] - at_load[0]) * slews[0] / (slews[1] - slews[0])
+        expected = max(expected, at_zero * 1e9)
+    print(f"test_block: {pin} slew {slew} ns in the report, {expected:.3f} ns from inv_1's table at "
+          f"{capacitance} pF")
+    assert slew == pytest.approx(expected, rel=0.05)
+
+
 # OpenSTA runs
 
 def test_inverter_chain_is_timed_by_opensta(tmp_path):
     block = shutil.copytree(CASES / "inv_chain", tmp_path / "block")
     (block / "final.spef.txt").rename(block / "6_final.spef")
-    timing = test_block.run_sta("tt_025C_3v30", TT_LIB, block)
-    print(f"test_block: inverter chain {timing}")
+    run = test_block.run_sta("tt_025C_3v30", TT_LIB, block)
+    timing = run["timing"]
+    print(f"test_block: inverter chain {run}")
+    assert run["rules"]["max_transition"].count == 0
+    assert run["rules"]["max_capacitance"].worst == RuleRow("u_third/Y", 0.035, 0.01, 0.025, False)
+    assert run["rules"]["max_fanout"] is None
     for check in ("setup", "hold"):
         endpoint, slack, own = timing[check]
         assert endpoint == "Y"
         assert abs(slack - own) <= AGREE_NS
         assert 0 < slack < 20.0
     assert (block / "sta_tt_025C_3v30.log").exists()
+
+
+def edge_block(tmp_path, constraints):
+    """The inverter chain with its input slew set to 0.5 ns and the constraints given added."""
+    block = shutil.copytree(CASES / "inv_chain", tmp_path / "block")
+    (block / "final.spef.txt").rename(block / "6_final.spef")
+    sdc = block / "6_final.sdc"
+    text = sdc.read_text().replace("set_driving_cell -lib_cell oxscan__inv_1 -pin Y [get_ports A]",
+                                   "set_input_transition 0.5 [get_ports A]")
+    sdc.write_text(text + constraints + "\n")
+    return block
+
+
+# Port A and u_first/A have a slew of exactly 0.5 ns, and u_third/Y and Y about 0.82 ns.
+@pytest.mark.parametrize("limit, count", [(0.5, 2), (0.49999, 4)])
+def test_opensta_counts_a_slew_just_over_its_limit(tmp_path, limit, count):
+    block = edge_block(tmp_path, f"set_max_transition {limit} [current_design]")
+    rules = test_block.run_sta("tt_025C_3v30", TT_LIB, block)["rules"]
+    print(f"test_block: max_transition {limit} ns -> {rules['max_transition']}")
+    assert rules["max_transition"].count == count
+
+
+# u_third/Y drives the 10 fF load of port Y and no wire.
+@pytest.mark.parametrize("limit, count", [(0.01, 0), (0.008, 1)])
+def test_opensta_counts_a_capacitance_over_its_limit(tmp_path, limit, count):
+    block = edge_block(tmp_path, f"set_max_capacitance {limit} [current_design]")
+    rules = test_block.run_sta("tt_025C_3v30", TT_LIB, block)["rules"]
+    print(f"test_block: max_capacitance {limit} pF -> {rules['max_capacitance']}")
+    assert rules["max_capacitance"].count == count
+    assert rules["max_capacitance"].worst.pin == "u_third/Y"
+
+
+def test_capacitance_inside_opensta_tolerance_stops_the_report(tmp_path):
+    block = edge_block(tmp_path, "set_max_capacitance 0.0095 [current_design]")
+    with pytest.raises(BlockReportError, match="marks u_third/Y VIOLATED .* and lists no violator"):
+        test_block.run_sta("tt_025C_3v30", TT_LIB, block)
 
 
 def test_opensta_error_is_refused(tmp_path):
@@ -316,8 +596,13 @@ def block(tmp_path, monkeypatch):
         shutil.copy(CASES / name, logs)
     (tmp_path / "lib").mkdir()
     shutil.copy(TT_LIB, tmp_path / "lib")
-    monkeypatch.setattr(test_block, "run_sta", lambda corner, lib, block: test_block.corner_timing(STA_LOG, corner))
+    monkeypatch.setattr(test_block, "run_sta", lambda corner, lib, block: sta_run(corner))
     return folder
+
+
+def sta_run(source):
+    return {"timing": test_block.corner_timing(STA_LOG, source),
+            "rules": test_block.corner_rules(STA_LOG, source, False)}
 
 
 def read(block):
@@ -332,6 +617,7 @@ def test_block_figures_are_read(block):
     assert figures["core_area"] == pytest.approx(6235.89)
     assert (figures["violations"], figures["no_access"], figures["pins"], figures["threads"]) == (0, 0, 228, 8)
     assert figures["timing"]["tt_025C_3v30"]["setup"] == ("Q[1]", 14.2565, 14.2565)
+    assert figures["rules"]["tt_025C_3v30"]["max_capacitance"].count == 2
 
 
 @pytest.mark.parametrize("kept, passes", [(0, False), (1, True)])
@@ -387,6 +673,7 @@ def figures():
         "pins": 228,
         "threads": 8,
         "timing": {"tt_025C_3v30": test_block.corner_timing(STA_LOG, "case")},
+        "rules": {"tt_025C_3v30": test_block.corner_rules(STA_LOG, "case", False)},
     }
 
 
@@ -405,6 +692,10 @@ def test_report_names_its_generator():
     assert first.startswith(f"<!-- Generated by {test_block.COMMAND}")
     assert "| Utilisation, fill cells left out | 50.0 % |" in text
     assert "| tt_025C_3v30 | setup | 14.257 | Q[1] | 14.257 |" in text
+    assert ("| tt_025C_3v30 | max_transition (ns) | 4 | g_row[2].g_bit[0].g_enable.u_bit/SE | 11.886 | 3.200 | "
+            "11.886 |") in text
+    assert "| tt_025C_3v30 | max_capacitance (pF) | 2 | SE | 0.1594 | 0.0350 | 0.1594 |" in text
+    assert "The Liberty sets no max_fanout at tt_025C_3v30" in text
 
 
 def test_main_refuses_a_missing_block_folder(tmp_path, capsys):

@@ -5,7 +5,7 @@ import math
 import re
 import subprocess
 import sys
-from collections import Counter
+from collections import Counter, namedtuple
 from pathlib import Path
 
 from oxscan import tech
@@ -18,11 +18,23 @@ NICKNAME = "test_block"
 LOGS = Path("orfs") / "logs" / "oxscan" / NICKNAME / "base"
 LIB_DIR = tech.ROOT / "lib"
 LEF_DIR = tech.ROOT / "build" / "lef"
-# report_checks prints 4 digits here, so a pick and OpenSTA's own path agree to half the last one
+# report_checks and report_check_types print 4 digits here, so a pick and OpenSTA's own line agree to half
+# the last one
 DIGITS = 4
-AGREE_NS = 0.5 * 10 ** -DIGITS
+HALF_DIGIT = 0.5 * 10 ** -DIGITS
+AGREE_NS = HALF_DIGIT
 STA_TIMEOUT_S = 300
 CHECKS = (("max", "setup"), ("min", "hold"))
+
+# design rules: the Liberty's name, OpenSTA's check, the title and value column of its table, and the unit
+DesignRule = namedtuple("DesignRule", "name check title column unit")
+RULES = (
+    DesignRule("max_transition", "max_slew", "max slew", "Slew", "ns"),
+    DesignRule("max_capacitance", "max_capacitance", "max capacitance", "Cap", "pF"),
+    DesignRule("max_fanout", "max_fanout", "max fanout", "Fanout", ""),
+)
+RuleRow = namedtuple("RuleRow", "pin limit value slack violated")
+RuleResult = namedtuple("RuleResult", "count worst own")
 
 
 class BlockReportError(RuntimeError):
@@ -146,20 +158,29 @@ def sta_script(corner, lib, block):
             f'puts "{MARK} {check} path"',
             f"report_checks -path_delay {delay} -digits {DIGITS}",
         ]
+    for rule in RULES:
+        lines += [
+            f'puts "{MARK} {rule.name} violators"',
+            f"report_check_types -{rule.check} -violators -digits {DIGITS}",
+            f'puts "{MARK} {rule.name} worst"',
+            f"report_check_types -{rule.check} -digits {DIGITS}",
+            f'puts "{MARK} {rule.name} count"',
+            f"puts [sta::{rule.check}_violation_count]",
+        ]
     lines.append(f'puts "{MARK} end"')
     return "\n".join(lines) + "\n"
 
 
-def sections(text, source):
-    """{name: text} of the parts of an OpenSTA log between the marks that sta_script prints."""
+def sections(text, source, names):
+    """{name: text} of the parts of an OpenSTA log between the marks that sta_script prints, of which the names
+    given must be there."""
     parts = re.split(rf"^{MARK} (.+)$", text, flags=re.M)
     found = {parts[i].strip(): parts[i + 1] for i in range(1, len(parts) - 1, 2)}
     if "end" not in found:
         raise BlockReportError(f"{source}: OpenSTA stopped before its last table")
-    for _, check in CHECKS:
-        for part in ("endpoints", "path"):
-            if f"{check} {part}" not in found:
-                raise BlockReportError(f"{source}: no {check} {part} table")
+    for name in names:
+        if name not in found:
+            raise BlockReportError(f"{source}: no {name} table")
     return found
 
 
@@ -196,7 +217,7 @@ def path_slack(text, source):
 
 def corner_timing(text, source):
     """{check: (endpoint, worst slack, OpenSTA's own path slack)} from one corner's OpenSTA log."""
-    found = sections(text, source)
+    found = sections(text, source, [f"{check} {part}" for _, check in CHECKS for part in ("endpoints", "path")])
     timing = {}
     for _, check in CHECKS:
         endpoint, slack = worst(endpoint_slacks(found[f"{check} endpoints"], f"{source} {check}"), source)
@@ -208,8 +229,114 @@ def corner_timing(text, source):
     return timing
 
 
+# Check the design rules
+NUMBER = r"(-?\d+(?:\.\d+)?)"
+RULE_ROW = re.compile(rf"^(\S+)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((MET|VIOLATED)\)$")
+
+
+def rule_rows(text, rule, source):
+    """[RuleRow] of a report_check_types table; every other line must be its frame, and each row must add up."""
+    rows, header = [], False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or set(line) == {"-"} or line == rule.title:
+            continue
+        if line.split() == ["Pin", "Limit", rule.column, "Slack"]:
+            header = True
+            continue
+        match = RULE_ROW.match(line)
+        if not match:
+            raise BlockReportError(f"{source}: unread {rule.name} line {line!r}")
+        pin, limit, value, slack, verdict = match.groups()
+        row = RuleRow(pin, float(limit), float(value), float(slack), verdict == "VIOLATED")
+
+        # hold each row to its own sum and verdict, because a shifted column would still parse
+        if abs(row.limit - row.value - row.slack) > 3 * HALF_DIGIT + 1e-9:
+            raise BlockReportError(f"{source}: the {rule.name} line of {pin} does not add up: limit {limit}, "
+                                   f"value {value}, slack {slack}")
+        if (row.slack > 0) if row.violated else (row.slack < 0):
+            raise BlockReportError(f"{source}: {pin} is marked {verdict} with a {rule.name} slack of {slack}")
+        rows.append(row)
+    if rows and not header:
+        raise BlockReportError(f"{source}: the {rule.name} table has no header")
+    return rows
+
+
+def violation_count(text, rule, source):
+    """The count that OpenSTA prints for a rule."""
+    words = text.split()
+    if len(words) != 1 or not words[0].isdigit():
+        raise BlockReportError(f"{source}: the {rule.name} count is not one whole number: {text.strip()[:80]!r}")
+    return int(words[0])
+
+
+def worst_row(rows, source):
+    """The row of least slack: the furthest over its limit."""
+    if not rows:
+        raise BlockReportError(f"{source}: no pin to pick the worst from")
+    return min(rows, key=lambda row: row.slack)
+
+
+def corner_rules(text, source, fanout_set):
+    """{rule name: RuleResult, or None for a max_fanout that the Liberty does not set} from one corner's log."""
+    names = [f"{rule.name} {part}" for rule in RULES for part in ("violators", "worst", "count")]
+    found = sections(text, source, names)
+    results = {}
+    for rule in RULES:
+        where = f"{source} {rule.name}"
+        violators = rule_rows(found[f"{rule.name} violators"], rule, where)
+        own = rule_rows(found[f"{rule.name} worst"], rule, where)
+        count = violation_count(found[f"{rule.name} count"], rule, where)
+        for row in violators:
+            if not row.violated:
+                raise BlockReportError(f"{where}: OpenSTA lists {row.pin}, which meets its limit, among the "
+                                       "violators")
+        if len(violators) != count:
+            raise BlockReportError(f"{where}: OpenSTA lists {len(violators)} violators and counts {count}")
+
+        # no max_fanout in the Liberty
+        if rule.name == "max_fanout" and not fanout_set:
+            if violators or own:
+                pin = (own or violators)[0].pin
+                raise BlockReportError(f"{where}: the Liberty sets no max_fanout, yet OpenSTA holds {pin} to one")
+            results[rule.name] = None
+            continue
+
+        if len(own) != 1:
+            raise BlockReportError(f"{where}: OpenSTA's own report gives {len(own)} worst pins, not one")
+        own = own[0]
+
+        # OpenSTA leaves out of its violators a net that is less than 1e-15 in SI units over its limit (1 fF
+        # for max_capacitance), while its own report of the worst pin marks it VIOLATED. Stop on that, rather
+        # than report none over.
+        if not violators:
+            if own.violated:
+                raise BlockReportError(f"{where}: OpenSTA marks {own.pin} VIOLATED ({own.value} against "
+                                       f"{own.limit}) and lists no violator")
+            worst = own
+        else:
+            worst = worst_row(violators, where)
+            if abs(worst.slack - own.slack) > HALF_DIGIT or abs(worst.value - own.value) > HALF_DIGIT:
+                raise BlockReportError(f"{where}: the worst picked, {worst.value} at {worst.pin}, is not that of "
+                                       f"OpenSTA's report_check_types, {own.value} at {own.pin}")
+        results[rule.name] = RuleResult(count, worst, own)
+    return results
+
+
+def sets_max_fanout(library):
+    """Whether a Liberty library group, or any group in it, sets max_fanout or default_max_fanout."""
+    groups = [library.group]
+    while groups:
+        group = groups.pop()
+        if any(attribute.name in ("max_fanout", "default_max_fanout") for attribute in group.attributes):
+            return True
+        groups += group.groups
+    return False
+
+
 def run_sta(corner, lib, block):
-    """Time the block at one corner with OpenSTA; the log is kept in the block's folder."""
+    """Time the block and check its design rules at one corner with OpenSTA; the log is kept in the block's
+    folder."""
     script = block / f"sta_{corner}.tcl"
     log = block / f"sta_{corner}.log"
     script.write_text(sta_script(corner, lib, block))
@@ -223,7 +350,9 @@ def run_sta(corner, lib, block):
     log.write_text(done.stdout + done.stderr)
     if done.returncode:
         raise BlockReportError(f"OpenSTA stopped on {script} with exit code {done.returncode}; see {log}")
-    return corner_timing(done.stdout, log.name)
+    fanout_set = sets_max_fanout(liberty.read(lib))
+    return {"timing": corner_timing(done.stdout, log.name),
+            "rules": corner_rules(done.stdout, log.name, fanout_set)}
 
 
 def corners(lib_dir=LIB_DIR):
@@ -256,6 +385,7 @@ def read_block(block, lef_dir=LEF_DIR, lib_dir=LIB_DIR):
     libs = corners(lib_dir)
     library = liberty.read(next(iter(libs.values())))
     areas = {cell: library.one("cell", cell).number("area") for cell in counts}
+    runs = {corner: run_sta(corner, lib, block) for corner, lib in libs.items()}
     return {
         "counts": counts,
         "areas": areas,
@@ -265,7 +395,8 @@ def read_block(block, lef_dir=LEF_DIR, lib_dir=LIB_DIR):
         "no_access": no_access,
         "pins": pins,
         "threads": read_threads(logs / "5_2_route.log"),
-        "timing": {corner: run_sta(corner, lib, block) for corner, lib in libs.items()},
+        "timing": {corner: run["timing"] for corner, run in runs.items()},
+        "rules": {corner: run["rules"] for corner, run in runs.items()},
     }
 
 
@@ -321,7 +452,41 @@ def render(figures, fills=("oxscan__fill_1", "oxscan__fill_4")):
         for _, check in CHECKS:
             endpoint, slack, own = timing[check]
             lines.append(f"| {corner} | {check} | {slack:.3f} | {endpoint} | {own:.3f} |")
+    lines += render_rules(figures["rules"])
     return "\n".join(lines) + "\n"
+
+
+def render_rules(rules):
+    formats = {"max_transition": "{:.3f}", "max_capacitance": "{:.4f}", "max_fanout": "{:g}"}
+    lines = [
+        "",
+        "## Design rules",
+        "",
+        "OpenSTA's report_check_types -violators lists the pins over their max_transition and the nets over "
+        "their max_capacitance and max_fanout, each net named by the pin that drives it. The worst is the one "
+        "of least slack in that list, and OpenSTA's own report_check_types gives its worst pin's value beside "
+        "it. Where nothing is over, the worst is the pin closest to its limit.",
+        "",
+        "| Corner | Rule | Over | Worst | Value | Limit | report_check_types |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    unset = []
+    for corner, results in rules.items():
+        for rule in RULES:
+            result = results[rule.name]
+            if result is None:
+                unset.append(corner)
+                continue
+            value = formats[rule.name]
+            unit = f" ({rule.unit})" if rule.unit else ""
+            worst = result.worst
+            lines.append(f"| {corner} | {rule.name}{unit} | {result.count} | {worst.pin} | "
+                         f"{value.format(worst.value)} | {value.format(worst.limit)} | "
+                         f"{value.format(result.own.value)} |")
+    if unset:
+        lines += ["", f"The Liberty sets no max_fanout at {' and '.join(unset)}, so no net is held to a fanout "
+                      "there and none is counted."]
+    return lines
 
 
 def main(argv):

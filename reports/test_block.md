@@ -38,3 +38,16 @@ The worst slack is picked from OpenSTA's endpoint table, and OpenSTA's own repor
 | ss_100C_3v00 | hold | 4.287 | g_row[2].g_bit[1].g_enable.u_bit/SI | 4.287 |
 | tt_025C_3v30 | setup | 13.745 | Q[1] | 13.745 |
 | tt_025C_3v30 | hold | 2.761 | g_row[2].g_bit[1].g_enable.u_bit/SI | 2.761 |
+
+## Design rules
+
+OpenSTA's report_check_types -violators lists the pins over their max_transition and the nets over their max_capacitance and max_fanout, each net named by the pin that drives it. The worst is the one of least slack in that list, and OpenSTA's own report_check_types gives its worst pin's value beside it. Where nothing is over, the worst is the pin closest to its limit.
+
+| Corner | Rule | Over | Worst | Value | Limit | report_check_types |
+|---|---|---|---|---|---|---|
+| ss_100C_3v00 | max_transition (ns) | 68 | SE | 17.267 | 3.200 | 17.267 |
+| ss_100C_3v00 | max_capacitance (pF) | 8 | SE | 0.1585 | 0.0350 | 0.1585 |
+| tt_025C_3v30 | max_transition (ns) | 48 | g_row[2].g_bit[0].g_enable.u_bit/SE | 11.886 | 3.200 | 11.886 |
+| tt_025C_3v30 | max_capacitance (pF) | 8 | SE | 0.1594 | 0.0350 | 0.1594 |
+
+The Liberty sets no max_fanout at ss_100C_3v00 and tt_025C_3v30, so no net is held to a fanout there and none is counted.
