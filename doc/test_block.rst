@@ -40,7 +40,7 @@ For every rule the report generator prints three tables in the timing session of
 
 The committed Liberty sets no max_fanout and no default_max_fanout, so the report says that no net is held to a fanout and gives no count. If a fanout limit reaches OpenSTA from anywhere else, the report stops.
 
-OpenSTA counts a pin as over its limit when its slack is below zero by more than 1e-15 in SI units. A slew exactly at its limit is not counted, and one 10 fs over it is. For capacitance that tolerance is 1 fF, so a net up to 1 fF over its max_capacitance is left out of the violators while OpenSTA's own worst-pin report marks it VIOLATED. The report stops when that pin is the worst and the list is empty. A net inside that 1 fF beside a worse one is not counted, and signoff/pending lists this as block:capacitance_tolerance.
+OpenSTA counts a pin as over its limit when its slack is below zero by at least 1e-15 in SI units, the tolerance of its fuzzy comparison. A slew exactly at its limit is not counted, and one 10 fs over it is. For capacitance that tolerance is 1 fF, so a net up to 1 fF over its max_capacitance is left out of the violators while OpenSTA's own worst-pin report marks it VIOLATED. The report stops when that pin is the worst and the list is empty. A net inside that 1 fF beside a worse one is not counted, and signoff/pending lists this as block:capacitance_tolerance.
 
 The worst slew at ss_100C_3v00 was compared once with a hand calculation. SE is an input port that ``flow/test_block.sdc`` drives with inv_1 at an input transition of 0, so its slew is that of inv_1's rise_transition table at SE's capacitance. Extrapolated linearly from the table's last two loads (27 fF and 35 fF) to the 158.5 fF that OpenSTA reports on SE, and from its first two input slews back to 0, the table gives 17.365 ns, against the 17.267 ns that OpenSTA reports in the run that the Figures section names. OpenSTA is 0.6 % lower, because it drives the net's effective capacitance rather than its total. ``tests/test_test_block.py`` repeats this calculation on the committed report and holds the two within 5 %.
 
@@ -58,7 +58,7 @@ The flow inserts no metal fill, and the sign-off's routed check does not judge m
 Figures
 -------
 
-The table gives the figures of ``reports/test_block.md``, written by ``make block`` on 8 cores with sedff_1 in words 2 and 3. Earlier CI runs, on 8 cores and pinned to 2 cores, wrote the same figures as each other, so the flow's result does not depend on the thread count.
+The table gives the figures of ``reports/test_block.md``, written by ``make block`` on 8 cores with sedff_1 in words 2 and 3, in the run that wrote the report committed at dc55529. That run gave the same layout and timing figures as the runs before it, and its design-rule counts are the first. The limits are the Liberty's max_transition of 3.2 ns and max_capacitance of 35 fF at both corners. Earlier CI runs, on 8 cores and pinned to 2 cores, wrote the same figures as each other, so the flow's result does not depend on the thread count.
 
 =====================================  ============================
 Figure                                 Value
@@ -73,6 +73,11 @@ Worst setup slack, tt_025C_3v30        13.745 ns
 Worst hold slack, tt_025C_3v30         2.761 ns
 Worst setup slack, ss_100C_3v00        8.729 ns
 Worst hold slack, ss_100C_3v00         4.287 ns
+Over max_transition, tt_025C_3v30      48 pins (worst g_row[2].g_bit[0].g_enable.u_bit/SE, 11.886 ns)
+Over max_capacitance, tt_025C_3v30     8 nets (worst SE, 159.4 fF)
+Over max_transition, ss_100C_3v00      68 pins (worst SE, 17.267 ns)
+Over max_capacitance, ss_100C_3v00     8 nets (worst SE, 158.5 fF)
+Over max_fanout                        not counted, the Liberty sets no max_fanout
 =====================================  ============================
 
 At a 20 ns period the write path (ADDR through the decoder and the hold mux to D) missed setup at ss_100C_3v00 by 5.96 ns, because each thick-oxide stage there takes 3 to 4.5 ns and sdff_1 needs up to 3 ns of setup.
