@@ -8,7 +8,7 @@ from oxscan import tech
 
 # Floors of the package from the ground up; a module may import its own floor and those below it
 FLOORS = {
-    "oxscan": 0, "oxscan.tech": 0, "oxscan.logic": 0, "oxscan.spice": 0,
+    "oxscan": 0, "oxscan.tech": 0, "oxscan.logic": 0, "oxscan.spice": 0, "oxscan.sta": 0,
     "oxscan.pcells": 1,
     "oxscan.sizing": 2, "oxscan.netlist": 2,
     "oxscan.cells": 3, "oxscan.char": 3,

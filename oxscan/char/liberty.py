@@ -341,3 +341,8 @@ def pin_energy(library, cell, pin):
     except LibertyError as error:
         raise LibertyError(f"{what}: {error}") from None
     return found
+
+
+def pulse_energy(slews, tables, slew):
+    """J of a rise and a fall of a pin energy table at slew, interpolated along the slews as a power tool does."""
+    return float(sum(np.interp(slew, slews, tables[edge]) for edge in EDGES))

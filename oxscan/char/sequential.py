@@ -356,11 +356,11 @@ class Bench:
         self.session.send([f"source {path.name}", f"stop after {self.settings.max_points}"])
         self.loaded = (state, every)
 
-    def run(self, state, name, events, load, probes, fallback=False):
+    def run(self, state, name, events, load, probes):
         """One transient from state with the events, (pin, time, slew) each; returns its waveforms.
 
-        With fallback, a run whose operating point left the seeds near the rails for gmin stepping runs again from
-        a deck seeded on every net, as the leakage states are solved.
+        A run whose operating point left the seeds near the rails for gmin stepping and lost the stored value runs
+        again from a deck seeded on every net, as the leakage states are solved.
         """
         settings, vdd = self.settings, self.corner.vdd
         self.use(state)
@@ -370,13 +370,15 @@ class Bench:
                  for pin in self.cell.inputs}
         commands = benches.transient(self.cell, name, waves, load, end, probes, settings)
         output = self.session.send(commands)
-        if fallback and stepped(output):
-            self.log(f"{self.name}: run {name} stepped gmin from the seeds near the rails, so it runs again from "
-                     "every net of the stored state")
-            self.use(state, every=True)
-            self.session.send(commands)
         table = spice.read_table(self.folder / f"{name}.txt", probes, self.name)
         first = float(table[f"v({node(self.output)})"][0])
+        if abs(first - vdd * state.stored) > LEVEL_BAND * vdd and stepped(output):
+            self.log(f"{self.name}: run {name} stepped gmin and lost the stored value, so it runs again from every "
+                     "net of the stored state")
+            self.use(state, every=True)
+            self.session.send(commands)
+            table = spice.read_table(self.folder / f"{name}.txt", probes, self.name)
+            first = float(table[f"v({node(self.output)})"][0])
         if abs(first - vdd * state.stored) > LEVEL_BAND * vdd:
             raise CharError(f"{self.name}: run {name} starts with {self.output} at {first:.4g} V, so the "
                                          f"operating point of state {state.name} lost its stored {state.stored}")
@@ -760,7 +762,7 @@ def pin_energy(bench):
         placed, end = place(events, settings)
         measured = {}
         for state, side in states.items():
-            table = bench.run(state, f"energy_{node(pin)}_{state.name}", events, bench.cell_load, probes, True)
+            table = bench.run(state, f"energy_{node(pin)}_{state.name}", events, bench.cell_load, probes)
             if not measure.stays(table[probes[0]], vdd, state.stored, LEVEL_BAND):
                 raise CharError(f"{what}: {bench.output} leaves {state.stored} from state {state.name}")
             measured.setdefault(side, []).append(

@@ -3,14 +3,13 @@
 import argparse
 import functools
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from oxscan import sizing, spice, tech
+from oxscan import sizing, spice, sta, tech
 from oxscan.char import benches, liberty
 from oxscan.char import settings as char_settings
 from oxscan.char.benches import POWERED, node, pwl, wave
@@ -151,18 +150,15 @@ def tool_energy(cell, lib, activity, folder=FOLDER):
     where.mkdir(parents=True, exist_ok=True)
     (where / "clock_energy.v").write_text(netlist_text(cell))
     script = where / "power.tcl"
-    script.write_text(sta_script(cell, Path(lib).resolve(), where / "clock_energy.v", activity))
     try:
-        done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                              timeout=STA_TIMEOUT_S)
-    except FileNotFoundError:
-        raise ClockEnergyError("OpenSTA (sta) is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ClockEnergyError(f"OpenSTA did not finish {script} in {STA_TIMEOUT_S} s") from None
-    (where / "sta.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"^(Error|Warning)", done.stdout + done.stderr, re.M):
-        raise ClockEnergyError(f"OpenSTA stopped or warned on {script}; see {where / 'sta.log'}")
-    return total_power(done.stdout, f"{cell.name} {activity} with {Path(lib).name}") * PERIOD
+        output = sta.run(script, sta_script(cell, Path(lib).resolve(), where / "clock_energy.v", activity),
+                         STA_TIMEOUT_S)
+    except sta.StaError as error:
+        raise ClockEnergyError(str(error)) from None
+    warned = re.search(r"^(Error|Warning).*$", script.with_suffix(".log").read_text(), re.M)
+    if warned:
+        raise ClockEnergyError(f"OpenSTA on {script} printed {warned.group(0)!r}")
+    return total_power(output, f"{cell.name} {activity} with {Path(lib).name}") * PERIOD
 
 
 def judged(comparisons, bound=BOUND):
@@ -185,7 +181,7 @@ def clock_cycle(library, cell, slew=SLEW):
     if len(groups) != 1 or groups[0][0]:
         raise ClockEnergyError(f"{cell.name}: CLK has {len(groups)} when groups, and a cycle needs one")
     _, slews, tables = groups[0]
-    return float(sum(np.interp(slew, slews, tables[edge]) for edge in ("rise", "fall")))
+    return liberty.pulse_energy(slews, tables, slew)
 
 
 # report

@@ -3,12 +3,11 @@
 import json
 import math
 import re
-import subprocess
 import sys
 from collections import Counter, namedtuple
 from pathlib import Path
 
-from oxscan import tech
+from oxscan import sta, tech
 from oxscan.char import liberty
 
 COMMAND = "python3 -m oxscan.studies.test_block"
@@ -338,21 +337,13 @@ def run_sta(corner, lib, block):
     """Time the block and check its design rules at one corner with OpenSTA; the log is kept in the block's
     folder."""
     script = block / f"sta_{corner}.tcl"
-    log = block / f"sta_{corner}.log"
-    script.write_text(sta_script(corner, lib, block))
     try:
-        done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                              timeout=STA_TIMEOUT_S)
-    except FileNotFoundError:
-        raise BlockReportError("OpenSTA (sta) is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BlockReportError(f"OpenSTA did not finish {script} in {STA_TIMEOUT_S} s") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise BlockReportError(f"OpenSTA stopped on {script} with exit code {done.returncode}; see {log}")
+        output = sta.run(script, sta_script(corner, lib, block), STA_TIMEOUT_S)
+    except sta.StaError as error:
+        raise BlockReportError(str(error)) from None
     fanout_set = sets_max_fanout(liberty.read(lib))
-    return {"timing": corner_timing(done.stdout, log.name),
-            "rules": corner_rules(done.stdout, log.name, fanout_set)}
+    log = script.with_suffix(".log").name
+    return {"timing": corner_timing(output, log), "rules": corner_rules(output, log, fanout_set)}
 
 
 def corners(lib_dir=LIB_DIR):

@@ -112,6 +112,7 @@ def page(cell, libraries, settings, rules):
     if cell.flop:
         lines += function_table(cell)
         lines += flop_timing(cell, libraries, settings)
+        lines += pin_power(cell, libraries, settings)
         lines += flop_leakage(cell, groups)
         return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -145,6 +146,8 @@ def page(cell, libraries, settings, rules):
     if any(value.startswith("-") for row in rows for value in row[3:]):
         lines += ["A negative delay means that the output crosses 50% before the input does, which a slow input ramp "
                   "into a light load can give.", ""]
+
+    lines += pin_power(cell, libraries, settings)
 
     # list the leakage of each state
     lines += ["Leakage", "-------", ""]
@@ -305,6 +308,40 @@ def flop_timing(cell, libraries, settings):
               f"The Verilog model checks the same figures at {corners[0]}.", ""]
     rows = [[corner, *(nanoseconds(value) for value in figures[corner][2])] for corner in corners]
     lines += list_table(["Corner", "High (ns)", "Low (ns)"], rows)
+    return lines
+
+
+def pin_power(cell, libraries, settings):
+    """The energy of each input that moves no output, by when group, and a flip-flop's clock energy a cycle."""
+    lines = ["Input energy", "------------", ""]
+    slew = settings.specify_slew
+    found = {}
+    for corner, (_, library) in libraries.items():
+        for pin in cell.inputs:
+            if not library.one("cell", f"{PREFIX}{cell.name}").one("pin", pin).all("internal_power"):
+                continue
+            for when, slews, tables in liberty.pin_energy(library, cell.name, pin):
+                found.setdefault((pin, when), {})[corner] = liberty.pulse_energy(slews, tables, slew)
+    if not found:
+        return lines + [f"No input of {cell.name} moves without switching an output, so the energy of every input "
+                        "edge is given with the output's arc.", ""]
+    lines += [f"An input that moves while no output switches draws this energy from VPWR and VPB over one rise and "
+              f"one fall at an input slew of {figure(slew * 1e9, 3)} ns, beyond leakage. Where an output switches, "
+              "the energy is given with the output's arc instead. Each condition lists the levels of the other "
+              "inputs for which the Liberty states that energy.", ""]
+    corners = list(libraries)
+    rows = [[pin, when or "always", *(figure(values[corner] * 1e15) for corner in corners)]
+            for (pin, when), values in found.items()]
+    lines += list_table(["Pin", "When", *(f"{corner} (fJ)" for corner in corners)], rows)
+    if cell.flop:
+        clock = cell.flop.clocked_on
+        cycles = [found.get((clock, ""), {}).get(corner) for corner in corners]
+        if None in cycles:
+            raise DatasheetError(f"{cell.name}: {clock} has no energy group without a condition")
+        text = " and ".join(f"{figure(joules * 1e15)} fJ at {corner}" for joules, corner in zip(cycles, corners))
+        lines += [f"A data pin's energy is measured with {clock} low, where the master follows the pin at once. With "
+                  f"{clock} high the master follows at the next fall of {clock}, so an edge costs the same in either "
+                  f"phase. The clock energy a cycle with Q holding, which is the {clock} row, is {text}.", ""]
     return lines
 
 
