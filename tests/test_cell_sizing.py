@@ -5,6 +5,7 @@ import re
 import pytest
 
 from oxscan import sizing
+from oxscan.cells import sedff
 from oxscan.sizing import Device
 from oxscan.studies import cell_sizing, gate_length
 from oxscan.studies.cell_sizing import alone_sums, check_lengths, least_across, partners, report_path, rule_lengths
@@ -162,11 +163,20 @@ def test_sedff_1_lengths_are_the_gate_length_picks(rules):
     assert all(row[2] == row[3] == held[name] for name, row in committed_devices().items())
 
 
-def test_sedff_1_widens_only_the_output_and_clock_pfets(rules):
+def test_sedff_1_widens_only_the_output_clock_and_select_pfets(rules):
     cell = sizing.load(rules=rules)["sedff_1"]
     wide = {device.name for device in cell.devices if device.w != 0.42}
-    assert wide == set(cell_sizing.WIDENED["sedff_1"]) == {"MPQ", "MPCK"}
+    select = set(sedff.STRIPS["select"]["devices"]["p"])
+    print(f"test: widened {sorted(wide)}")
+    assert wide == set(cell_sizing.WIDENED["sedff_1"]) == {"MPQ", "MPCK"} | select
+    assert {"MPSE1", "MPD", "MPDEB"} <= select
     assert all(device.w == 0.84 for device in cell.devices if device.name in wide)
+
+
+@pytest.mark.parametrize("items, joined", [(["MPQ"], "MPQ"), (["MPQ", "MPCK"], "MPQ and MPCK"),
+                                           (["MPQ", "MPCK", "MPD"], "MPQ, MPCK and MPD")])
+def test_names_are_joined_as_in_a_sentence(items, joined):
+    assert cell_sizing.names(items) == joined
 
 
 def test_committed_report_keeps_pfets_under_two_percent_of_the_mean():

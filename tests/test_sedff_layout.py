@@ -108,7 +108,10 @@ def test_gate_lengths_and_widths_per_column(rules, table):
     assert set(lengths) == {500, 1050}
     assert len(short) == 4
     wide = [polygon.bbox() for polygon in channels.each() if polygon.bbox().height() == 840]
-    assert len(wide) == 2 and all(box.bottom > rules.template_dbu("nwell_bottom") for box in wide)
+    print(f"test: {len(wide)} channels of W = 0.84 um")
+    assert len(wide) == 9 and all(box.bottom > rules.template_dbu("nwell_bottom") for box in wide)
+    select = select_gates(layout, cell)
+    assert sorted(box.left for box in wide)[:7] == [box.left for box in select]
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -198,13 +201,25 @@ def test_refuses_sizes_that_cannot_share_strips(rules, table, name, change, mess
         draw(rules, cell)
 
 
-def test_refuses_a_contact_too_near_a_wide_diffusion(rules, table):
-    # the clock gate's contact sits on track 6, which licon.9 keeps 0.235 um below a p strip up to 0.87 um wide
-    fits = changed(table, lambda cell: [replace(cell, name, w=0.87) for name in ("MPQ", "MPCK")])
+SELECT_PFETS = ("MPD", "MPDEB", "MPDE1", "MPFB", "MPSE1", "MPSI", "MPSEB")
+
+
+@pytest.mark.parametrize("names", [("MPQ", "MPCK"), SELECT_PFETS])
+def test_refuses_a_contact_too_near_a_wide_diffusion(rules, table, names):
+    # the gate contacts of both strips sit on track 6 or lower, which licon.9 keeps 0.235 um below a p strip up to
+    # 0.87 um wide
+    fits = changed(table, lambda cell: [replace(cell, name, w=0.87) for name in names])
     draw(rules, fits)
-    too_wide = changed(table, lambda cell: [replace(cell, name, w=0.875) for name in ("MPQ", "MPCK")])
+    too_wide = changed(table, lambda cell: [replace(cell, name, w=0.875) for name in names])
     with pytest.raises(RuleError, match=r"licon\.9"):
         draw(rules, too_wide)
+
+
+def test_refuses_a_contact_that_a_wide_strip_covers(rules, table):
+    # at 1.15 um the select strip's p diffusion reaches down over the contacts on track 6
+    covered = changed(table, lambda cell: [replace(cell, name, w=1.15) for name in SELECT_PFETS])
+    with pytest.raises(RuleError, match=r"poly contact at .*\(licon\.9\)"):
+        draw(rules, covered)
 
 
 def test_site_limit(rules, table):
@@ -220,3 +235,10 @@ def test_site_limit(rules, table):
     wider = changed(table, longer(0.025))
     wider.sites = 57
     assert draw(rules, wider)[1].sites == 57
+
+
+def test_refuses_a_crossing_that_climbs_neither_gate(rules, table, monkeypatch):
+    original = sedff.sdff._draw_pair
+    monkeypatch.setattr(sedff.sdff, "_draw_pair", lambda *args, **keys: original(*args, **{**keys, "climb": "both"}))
+    with pytest.raises(RuleError, match="the crossing net of deb climbs on the first or second gate, not 'both'"):
+        draw(rules, table["sedff_1"])

@@ -202,13 +202,14 @@ def _draw_latches(cell, strip, output, nets=None, tracks=SPINES):
     return spines
 
 
-def _draw_pair(cell, strip, first, second, spines, nets=None, tracks=SPINES):
+def _draw_pair(cell, strip, first, second, spines, nets=None, tracks=SPINES, climb="first"):
     """Split poly of two transmission gates whose n and p gate nets are swapped between them.
 
     The net of the first gate's p half and the second gate's n half is one poly shape, bent across the contact
     column between them; the other net joins the first gate's n half and the second gate's p half in li1 over it.
     nets are the strip's gate nets (sdff_1's latch strip by default), tracks the met1 track that each of the two nets
-    is reached on, and spines collects the x of each net's contact on its track.
+    is reached on, and spines collects the x of each net's contact on its track. climb names the gate whose column
+    the crossing net's li1 rises on; "second" leaves the first gate's column free above the bend.
     """
     rules = cell.rules
     half_li = rules.kit_dbu("li1_width") // 2
@@ -231,13 +232,21 @@ def _draw_pair(cell, strip, first, second, spines, nets=None, tracks=SPINES):
     cell.box("poly", n_second.left, n_second.top, n_second.right, bend_top)
     cell.box("poly", p_second.left, cell.track(RETURN_HIGH) - pad, p_second.right, p_second.bottom)
 
-    # the crossing net: first gate's n half, up its own gate, over to the second gate's p half
+    # the crossing net: first gate's n half, up one of the two gates, over to the second gate's p half
     low = _centre_contact(cell, n_first, INNER_LOW)
     high = _centre_contact(cell, n_second, RETURN_HIGH)
     top = max(RETURN_HIGH, tracks[crossing])
     x = low.center().x
-    cell.box("li1", x - half_li, low.bottom, x + half_li, cell.track(top) + half_li)
-    cell.box("li1", x - half_li, cell.track(RETURN_HIGH) - half_li, high.right, cell.track(RETURN_HIGH) + half_li)
+    if climb == "first":
+        cell.box("li1", x - half_li, low.bottom, x + half_li, cell.track(top) + half_li)
+        cell.box("li1", x - half_li, cell.track(RETURN_HIGH) - half_li, high.right,
+                 cell.track(RETURN_HIGH) + half_li)
+    elif climb == "second":
+        rise = high.center().x
+        cell.box("li1", low.left, cell.track(INNER_LOW) - half_li, rise + half_li, cell.track(INNER_LOW) + half_li)
+        cell.box("li1", rise - half_li, cell.track(INNER_LOW) - half_li, rise + half_li, high.top)
+    else:
+        raise RuleError(f"{cell.name}: the crossing net of {bent} climbs on the first or second gate, not {climb!r}")
     spines[crossing].append(x)
 
     # the bent net's contact sits on the half that reaches its spine

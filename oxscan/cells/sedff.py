@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from oxscan.cells import sdff
-from oxscan.cells.sdff import INNER_HIGH, INNER_LOW, _band, _centre_contact, _wall
+from oxscan.cells.sdff import INNER_LOW, RETURN_HIGH, _band, _centre_contact, _wall
 from oxscan.cells.template import RowCell
 from oxscan.pcells import contact_array, mos
 from oxscan.pcells.mos import diff_length
@@ -193,15 +193,18 @@ def _draw_select(cell, plan, strip, ends, latch_wall):
         for net, column in zip(STRIPS["select"]["columns"][kind], strip[kind].columns):
             columns[kind].setdefault(net, []).append(column)
 
-    # DE and deb cross on the split pair: DE on li1 over the bend, deb on the bent poly
+    # DE and deb cross on the split pair: DE on li1 along track 3 and up the second gate, deb on the bent poly.
+    # deb is contacted on track 6, which licon.9 keeps clear of a p strip up to 0.87 um wide; track 7 would lie in
+    # the diffusion of the wide strip.
     reached = {"DE": [], "deb": []}
     for first, second in PAIRS["select"]:
-        sdff._draw_pair(cell, strip, first, second, reached, nets, {"DE": INNER_LOW, "deb": INNER_HIGH})
+        sdff._draw_pair(cell, strip, first, second, reached, nets, {"DE": INNER_LOW, "deb": RETURN_HIGH},
+                        climb="second")
 
     # DE from its pin on met1; deb from its wall on li1 to the bent poly's contact
     _met1(cell, [ends["DE"].center().x, *reached["DE"]], TRACKS["DE"])
     for x in reached["deb"]:
-        _band(cell, ends["deb"], _pad(cell, x, INNER_HIGH), INNER_HIGH)
+        _band(cell, ends["deb"], _pad(cell, x, RETURN_HIGH), RETURN_HIGH)
 
     # D and Q on the columns that the table gives them: D as a pin, Q from its met1 track below
     feedback = None
@@ -316,9 +319,9 @@ def _met1(cell, xs, track):
 def _check_contacts(cell, strips):
     """Refuse a poly contact that a wide diffusion reaches (licon.14 to n diffusion, licon.9 to p diffusion)."""
     rules = cell.rules
-    licons = cell.region("licon")
-    diffusion = db.Region([strip[kind].diff for strip in strips.values() for kind in ("n", "p")])
-    on_poly = licons.interacting(cell.region("poly")) - licons.interacting(diffusion)
+    # licon.11 keeps every diffusion contact off poly, so each licon on poly is a poly contact, even one that a
+    # strip too wide for its track has grown over
+    on_poly = cell.region("licon").interacting(cell.region("poly"))
     for kind, key in (("n", "poly_licon_to_diff"), ("p", "poly_licon_to_pdiff")):
         diffs = db.Region([strip[kind].diff for strip in strips.values()])
         near = on_poly.interacting(diffs.sized(rules.kit_dbu(key) - 5))

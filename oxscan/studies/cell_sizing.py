@@ -24,8 +24,15 @@ REPORT_DIR = tech.ROOT / "reports"
 # drawn cells whose strips give the gate columns
 COLUMNS = {"sedff_1": sedff.STRIPS}
 
-# devices widened for delay
-WIDENED = {"sedff_1": ("MPQ", "MPCK")}
+# devices widened for delay: the output and clock pfets, and the p strip of the select gate, whose three series
+# pfets pull db up when D falls
+WIDENED = {"sedff_1": ("MPQ", "MPCK", "MPD", "MPDEB", "MPDE1", "MPFB", "MPSE1", "MPSI", "MPSEB")}
+
+
+def names(items):
+    """Names joined as in a sentence: a, b and c."""
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
 
 def report_path(name):
@@ -236,7 +243,7 @@ def report(cell, corners, options, column, picks, counts, currents, wanted, shor
             "",
             "## Widening",
             "",
-            f"{' and '.join(WIDENED[cell.name])} are drawn wider for delay. The table gives their off currents at "
+            f"{names(WIDENED[cell.name])} are drawn wider for delay. The table gives their off currents at "
             f"their drawn width and at {narrow['width']:.2f} um. The cell was not simulated without the widening, so "
             "its cost is given from the single devices, as the mean over the states of the extra current of the "
             "widened devices in the states in which they leak alone.",

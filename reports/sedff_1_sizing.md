@@ -26,13 +26,13 @@ Alone counts the states of the 64 in which the device leaks alone.
 | MNSE1 | n | SE | 0.42 | 1.05 | 1.05 | 8 | 8 | 0.1655 | 8.672 |
 | MNSI | n | SI | 0.42 | 1.05 | 1.05 | 16 | 16 | 0.1655 | 8.672 |
 | MNSEB | n | seb | 0.42 | 1.05 | 1.05 | 8 | 8 | 0.1655 | 8.672 |
-| MPSE1 | p | SE | 0.42 | 1.05 | 1.05 | 8 | 8 | 0.0001993 | 0.1245 |
-| MPD | p | D | 0.42 | 1.05 | 1.05 | 8 | 8 | 0.0001993 | 0.1245 |
-| MPDEB | p | deb | 0.42 | 1.05 | 1.05 | 4 | 4 | 0.0001993 | 0.1245 |
-| MPFB | p | Q | 0.42 | 1.05 | 1.05 | 8 | 8 | 0.0001993 | 0.1245 |
-| MPDE1 | p | DE | 0.42 | 1.05 | 1.05 | 4 | 4 | 0.0001993 | 0.1245 |
-| MPSI | p | SI | 0.42 | 1.05 | 1.05 | 16 | 16 | 0.0001993 | 0.1245 |
-| MPSEB | p | seb | 0.42 | 1.05 | 1.05 | 8 | 8 | 0.0001993 | 0.1245 |
+| MPSE1 | p | SE | 0.84 | 1.05 | 1.05 | 8 | 8 | 0.0006857 | 0.1551 |
+| MPD | p | D | 0.84 | 1.05 | 1.05 | 8 | 8 | 0.0006857 | 0.1551 |
+| MPDEB | p | deb | 0.84 | 1.05 | 1.05 | 4 | 4 | 0.0006857 | 0.1551 |
+| MPFB | p | Q | 0.84 | 1.05 | 1.05 | 8 | 8 | 0.0006857 | 0.1551 |
+| MPDE1 | p | DE | 0.84 | 1.05 | 1.05 | 4 | 4 | 0.0006857 | 0.1551 |
+| MPSI | p | SI | 0.84 | 1.05 | 1.05 | 16 | 16 | 0.0006857 | 0.1551 |
+| MPSEB | p | seb | 0.84 | 1.05 | 1.05 | 8 | 8 | 0.0006857 | 0.1551 |
 | MNCK | n | CLK | 0.42 | 1.05 | 1.05 | 32 | 32 | 0.1655 | 8.672 |
 | MPCK | p | CLK | 0.84 | 1.05 | 1.05 | 32 | 32 | 0.0006857 | 0.1551 |
 | MNTM | n | clkn | 0.42 | 1.05 | 1.05 | 12 | 12 | 0.1655 | 8.672 |
@@ -62,24 +62,31 @@ Currents are the supply current of the cell. Alone in worst is the sum of the of
 
 | Corner | Mean (pA) | Worst (pA) | Worst state | Alone in worst (pA) | Least (pA) | Least state | Alone / cell |
 |--------|-----------|------------|-------------|---------------------|------------|-------------|--------------|
-| 25 C | 0.8757 | 1.423 | 0 1 1 0 0 1 | 1.325 | 0.4556 | 1 1 1 1 1 1 | 0.697 to 1.020 |
-| 100 C | 48.66 | 79.62 | 0 1 1 0 0 1 | 69.88 | 26.40 | 1 1 1 1 1 1 | 0.657 to 0.995 |
+| 25 C | 0.8757 | 1.423 | 0 1 1 0 0 1 | 1.325 | 0.4555 | 1 1 1 1 1 1 | 0.697 to 1.020 |
+| 100 C | 48.71 | 79.62 | 0 1 1 0 0 1 | 69.88 | 26.51 | 1 1 1 1 1 1 | 0.657 to 0.995 |
 
 The least voltage across a device that leaks alone is 2.46 V (MND), where an nfet passes a high level or a pfet a low one and the net stops a threshold short of the rail.
 
-At 25 C the largest off current of a pfet that leaks alone is 0.0006857 pA (MPCK), 0.08% of the mean.
+At 25 C the largest off current of a pfet that leaks alone is 0.0006857 pA (MPSE1), 0.08% of the mean.
 
-At 100 C the largest off current of a pfet that leaks alone is 0.1551 pA (MPCK), 0.32% of the mean.
+At 100 C the largest off current of a pfet that leaks alone is 0.1551 pA (MPSE1), 0.32% of the mean.
 
 ## Widening
 
-MPQ and MPCK are drawn wider for delay. The table gives their off currents at their drawn width and at 0.42 um. The cell was not simulated without the widening, so its cost is given from the single devices, as the mean over the states of the extra current of the widened devices in the states in which they leak alone.
+MPQ, MPCK, MPD, MPDEB, MPDE1, MPFB, MPSE1, MPSI and MPSEB are drawn wider for delay. The table gives their off currents at their drawn width and at 0.42 um. The cell was not simulated without the widening, so its cost is given from the single devices, as the mean over the states of the extra current of the widened devices in the states in which they leak alone.
 
 | Device | W (um) | Alone 25 C | Off 25 C (pA) | Off 25 C at 0.42 um (pA) | Alone 100 C | Off 100 C (pA) | Off 100 C at 0.42 um (pA) |
 |--------|--------|------------|---------------|--------------------------|-------------|----------------|---------------------------|
+| MPSE1 | 0.84 | 8 | 0.0006857 | 0.0001993 | 8 | 0.1551 | 0.1245 |
+| MPD | 0.84 | 8 | 0.0006857 | 0.0001993 | 8 | 0.1551 | 0.1245 |
+| MPDEB | 0.84 | 4 | 0.0006857 | 0.0001993 | 4 | 0.1551 | 0.1245 |
+| MPFB | 0.84 | 8 | 0.0006857 | 0.0001993 | 8 | 0.1551 | 0.1245 |
+| MPDE1 | 0.84 | 4 | 0.0006857 | 0.0001993 | 4 | 0.1551 | 0.1245 |
+| MPSI | 0.84 | 16 | 0.0006857 | 0.0001993 | 16 | 0.1551 | 0.1245 |
+| MPSEB | 0.84 | 8 | 0.0006857 | 0.0001993 | 8 | 0.1551 | 0.1245 |
 | MPCK | 0.84 | 32 | 0.0006857 | 0.0001993 | 32 | 0.1551 | 0.1245 |
 | MPQ | 0.84 | 32 | 0.0006857 | 0.0001993 | 32 | 0.1551 | 0.1245 |
 
-At 25 C the widening adds 0.0004864 pA to the mean of 0.8757 pA (0.06%).
+At 25 C the widening adds 0.0009119 pA to the mean of 0.8757 pA (0.10%).
 
-At 100 C the widening adds 0.03062 pA to the mean of 48.66 pA (0.06%).
+At 100 C the widening adds 0.05742 pA to the mean of 48.71 pA (0.12%).
