@@ -2,6 +2,7 @@
 
 import csv
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -230,6 +231,89 @@ def test_missing_extracted_netlist_fails(tmp_path):
     assert not (tmp_path / "report.md").exists()
 
 
+# widening
+
+COOL = spice.Corner("tt_025C_3v30", "tt", 3.3, 25.0)
+BEFORE = {"commit": "56735b2", "area": 100.0,
+          "corners": {"tt_025C_3v30": (2e-12, 4e-12), "tt_100C_3v30": (100e-12, 200e-12)}}
+
+
+def own_runs(order=1):
+    cell = sizing.load()["sedff_1"]
+    cool = [({"D": 0, "CLK": 0, "Q": 0}, 3e-12), ({"D": 1, "CLK": 1, "Q": 1}, 5e-12), ({"D": 1, "CLK": 0, "Q": 1},
+                                                                                     1e-12)]
+    hot = [(levels, watts * 50) for levels, watts in cool]
+    return [Run(cell, "extracted", COOL, cool[::order]), Run(cell, "extracted", sleep_leakage.HOT_CORNER, hot[::order])]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widening_takes_the_mean_and_worst_of_this_run_in_either_order(order):
+    rows = sleep_leakage.widening_rows(own_runs(order), "sedff_1", 101.0, BEFORE)
+    say(f"widening rows {rows}")
+    assert rows[0] == ("Area", "um2", 100.0, 101.0)
+    assert rows[1][:3] == ("Mean at tt_025C_3v30", "pW", 2e-12) and rows[1][3] == pytest.approx(3e-12)
+    assert rows[2] == ("Worst at tt_025C_3v30", "pW", 4e-12, 5e-12)
+    assert rows[3][3] == pytest.approx(150e-12) and rows[4][3] == pytest.approx(250e-12)
+
+
+def test_widening_table_gives_the_change():
+    lines = sleep_leakage.widening_table(sleep_leakage.widening_rows(own_runs(), "sedff_1", 101.0, BEFORE))
+    assert lines[2] == "| Area (um2) | 100.00 | 101.00 | +1.0% |"
+    assert lines[4] == "| Worst at tt_025C_3v30 (pW) | 4.000 | 5.000 | +25.0% |"
+    assert len(lines) == 7
+
+
+def test_widening_change_is_taken_between_the_shown_figures():
+    rows = [("Worst at tt_025C_3v30", "pW", 4.694e-12, 4.69398e-12), ("Mean at tt_100C_3v30", "pW", 154.7e-12,
+                                                                     154.94e-12)]
+    lines = sleep_leakage.widening_table(rows)
+    assert lines[2] == "| Worst at tt_025C_3v30 (pW) | 4.694 | 4.694 | +0.0% |"
+    assert lines[3] == "| Mean at tt_100C_3v30 (pW) | 154.7 | 154.9 | +0.1% |"
+
+
+def test_widening_needs_a_run_at_each_quoted_corner():
+    runs = own_runs()[:1]
+    with pytest.raises(StudyError, match="0 extracted runs of sedff_1 at tt_100C_3v30, not one"):
+        sleep_leakage.widening_rows(runs, "sedff_1", 101.0, BEFORE)
+    with pytest.raises(StudyError, match="2 extracted runs"):
+        sleep_leakage.widening_rows(runs + runs, "sedff_1", 101.0, {**BEFORE, "corners": {COOL.name: (1.0, 2.0)}})
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"area": 0.0}, "the area before is 0.0"),
+    ({"area": "109.40"}, "the area before is '109.40'"),
+    ({"corners": {"tt_025C_3v30": (math.nan, 4e-12)}}, "the mean at tt_025C_3v30 before is nan"),
+    ({"corners": {"tt_025C_3v30": (2e-12, -4e-12)}}, "the worst at tt_025C_3v30 before is -4e-12"),
+    ({"corners": {"tt_025C_3v30": (2e-12,)}}, "is not a mean and a worst"),
+    ({"corners": {}}, "no corner is quoted"),
+    ({"commit": "main"}, "'main' names no commit"),
+    ({"commit": None}, "None names no commit"),
+])
+def test_widening_refuses_garbled_figures_before(change, message):
+    with pytest.raises(StudyError, match=message):
+        sleep_leakage.widening_rows(own_runs(), "sedff_1", 101.0, {**BEFORE, **change})
+
+
+def test_widening_refuses_missing_figures_before_and_after():
+    with pytest.raises(StudyError, match="lack 'area'"):
+        sleep_leakage.widening_rows(own_runs(), "sedff_1", 101.0, {"commit": "56735b2", "corners": BEFORE["corners"]})
+    with pytest.raises(StudyError, match="the area after is nan"):
+        sleep_leakage.widening_rows(own_runs(), "sedff_1", math.nan, BEFORE)
+
+
+def test_quoted_figures_match_the_report_at_their_commit():
+    quoted = sleep_leakage.BEFORE_WIDENING
+    shown = subprocess.run(["git", "show", f"{quoted['commit']}:reports/sleep_leakage.md"], cwd=tech.ROOT,
+                           capture_output=True, text=True)
+    assert shown.returncode == 0, shown.stderr
+    lines = [line for line in shown.stdout.splitlines() if line.startswith("| sedff_1 | 3.3 |")]
+    rows = {cells[2]: cells for cells in (line.split(" | ") for line in lines)}
+    say(f"rows at {quoted['commit']}: {sorted(rows)}")
+    assert float(rows["tt_025C_3v30"][9]) == quoted["area"]
+    for corner, (mean, worst) in quoted["corners"].items():
+        assert (float(rows[corner][4]), float(rows[corner][5])) == (pytest.approx(mean / PW), pytest.approx(worst / PW))
+
+
 # report
 
 def fake_runs():
@@ -249,7 +333,8 @@ def test_report_names_its_command_and_the_kit_caveats():
     kit_liberty = {(cell.name, corner.name): (sleep_leakage.KIT_LIBERTY[corner.name],
                                               read_liberty_cell(KIT_CASE, "nokit__edfxtp_1")) for corner in KIT_CORNERS}
     figures = {cell.name: ("30.03", "0.430"), "source": "oxscan__tt_025C_3v30.lib"}
-    text = report(cell, corners, runs, figures, kit_liberty, check, ("gmin=1e-18", "klu"))
+    widening = [("Area", "um2", 109.4, 109.4), ("Mean at tt_025C_3v30", "pW", 2e-12, 2.2e-12)]
+    text = report(cell, corners, runs, figures, kit_liberty, check, ("gmin=1e-18", "klu"), widening)
     lines = text.splitlines()
     assert lines[0] == "<!-- Generated by python3 -m oxscan.studies.sleep_leakage; do not edit -->"
     assert "not a pass mark" in text
@@ -260,6 +345,8 @@ def test_report_names_its_command_and_the_kit_caveats():
         "D=0 DE=0 CLK=1 Q=0 |" in lines
     assert "| MNX | n | a | 0.42 | 1.05 | 5.000 |" in lines
     assert "Area and CLK to Q are read from oxscan__tt_025C_3v30.lib" in text
+    assert "at commit 56735b2, whose extracted cell is no longer drawn, and was not rerun here" in text
+    assert "| Mean at tt_025C_3v30 (pW) | 2.000 | 2.200 | +10.0% |" in lines
 
 
 def test_csv_holds_every_state():

@@ -48,6 +48,14 @@ KIT_LIBERTY = {"tt_025C_1v80": "tt_025C_1v80", "tt_100C_1v80": "tt_100C_1v80", "
 DELAY_SLEW = 0.1 * NS
 DELAY_LOAD = 10 * FF
 
+# sedff_1 as drawn before the p strip of its select gate was widened from 0.42 to 0.84 um. That drawing is no longer
+# built, so its extracted figures are quoted from the report "sedff_1 sleep leakage" at this commit and not rerun.
+BEFORE_WIDENING = {
+    "commit": "56735b2",
+    "area": 109.40,
+    "corners": {"tt_025C_3v30": (2.889 * PW, 4.694 * PW), "tt_100C_3v30": (154.7 * PW, 250.9 * PW)},
+}
+
 # The worst state's lone off devices must explain the extracted cell's current within this share, either way. The
 # single devices carry end-column junctions where the drawn cell shares its columns, and stacked devices are left out
 # of the sum, so the two can lie a few tens of percent apart, and a factor of 2 means that the count is wrong.
@@ -154,6 +162,38 @@ def agreement(summed, measured, bound=AGREEMENT):
         raise StudyError(f"second simulation: the off devices sum to {summed / PA:.4g} pA and the extracted cell draws "
                          f"{measured / PA:.4g} pA, a ratio of {ratio:.3f}, outside 1/{1 + bound:g} to {1 + bound:g}")
     return ratio
+
+
+# widening
+
+def widening_rows(runs, name, area, before=BEFORE_WIDENING):
+    """(figure, unit, before, after) of the area and of the mean and worst leakage at each corner quoted before."""
+    def figure(value, what):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise StudyError(f"widening: {what} is {value!r}, which is no figure")
+        return value
+
+    try:
+        commit, quoted, corners = before["commit"], before["area"], before["corners"]
+    except (KeyError, TypeError) as error:
+        raise StudyError(f"widening: the figures before it lack {error}") from None
+    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise StudyError(f"widening: {commit!r} names no commit")
+    if not isinstance(corners, dict) or not corners:
+        raise StudyError("widening: no corner is quoted from before it")
+    rows = [("Area", "um2", figure(quoted, "the area before"), figure(area, "the area after"))]
+    for corner, pair in corners.items():
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+            raise StudyError(f"widening: {pair!r} at {corner} is not a mean and a worst")
+        found = [run for run in runs if run.cell.name == name and run.netlist == "extracted"
+                 and run.corner.name == corner]
+        if len(found) != 1:
+            raise StudyError(f"widening: {len(found)} extracted runs of {name} at {corner}, not one")
+        summary = summarise(found[0].pairs, found[0].name)
+        rows.append((f"Mean at {corner}", "pW", figure(pair[0], f"the mean at {corner} before"), summary.mean))
+        rows.append((f"Worst at {corner}", "pW", figure(pair[1], f"the worst at {corner} before"),
+                     summary.worst[1]))
+    return rows
 
 
 # kit netlists
@@ -503,13 +543,22 @@ def check_table(check):
     return lines
 
 
+def widening_table(rows):
+    lines = ["| Figure | Before | After | Change |", "|--------|--------|-------|--------|"]
+    for label, unit_name, before, after in rows:
+        shown = (f"{before:.2f}", f"{after:.2f}") if unit_name == "um2" else (pico(before), pico(after))
+        change = float(shown[1]) / float(shown[0]) - 1
+        lines.append(f"| {label} ({unit_name}) | {shown[0]} | {shown[1]} | {change:+.1%} |")
+    return lines
+
+
 def cost_table(seconds):
     lines = ["| Runs | Run time (s) |", "|------|--------------|"]
     lines += [f"| {name} | {value:.1f} |" for name, value in seconds.items()]
     return lines + [f"| Total | {sum(seconds.values()):.1f} |"]
 
 
-def report(cell, corners, runs, figures, kit_liberty, check, options):
+def report(cell, corners, runs, figures, kit_liberty, check, options, widening):
     spice_options, dc_options = options
     cool, hot, fast = corners
     kit_names = " and ".join(kit.name for kit in KIT_CELLS)
@@ -546,6 +595,16 @@ def report(cell, corners, runs, figures, kit_liberty, check, options):
         "## Summary",
         "",
         *summary_table(runs, figures, kit_liberty),
+        "",
+        "## Widening of the select gate",
+        "",
+        f"The p strip of {cell.name}'s select gate, which holds the three series pfets that pull db up when D falls, "
+        f"was widened from 0.42 to 0.84 um. The before column is quoted from the report \"{cell.name} sleep "
+        f"leakage\" at commit {BEFORE_WIDENING['commit']}, whose extracted cell is no longer drawn, and was not "
+        f"rerun here. The after column is this run's, with the area read from {source}. The change is taken "
+        "between the figures as shown, because the quoted ones carry four digits.",
+        "",
+        *widening_table(widening),
         "",
         "## By clock level",
         "",
@@ -618,6 +677,7 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
             kit_liberty[kit.name, corner.name] = (KIT_LIBERTY[corner.name], read_liberty_cell(
                 kit_liberty_path(KIT_LIBERTY[corner.name]), kit.name))
     figures["source"] = own.source
+    area = own.area
     kit_netlists = {kit.name: write_kit_netlist(kit, out / kit.name) for kit in kits}
     schematic = out / "schematic" / f"{PREFIX}{cell.name}.spice"
     schematic.parent.mkdir(parents=True, exist_ok=True)
@@ -658,10 +718,16 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
     say(f"second simulation: {check.summed / PA:.4g} pA from {len(check.devices)} devices against "
         f"{check.measured / PA:.4g} pA, ratio {check.ratio:.3f}")
 
+    # set this run beside the figures before the widening
+    widening = widening_rows(planned, cell.name, area)
+    for line in widening_table(widening)[2:]:
+        say(f"widening: {line}")
+
     # write the report and the table of every state
     report_path = Path(report_path)
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(cell, corners, planned, figures, kit_liberty, check, (options, settings.dc_options)))
+    report_path.write_text(report(cell, corners, planned, figures, kit_liberty, check, (options, settings.dc_options),
+                                  widening))
     report_path.with_suffix(".csv").write_text(csv_text(planned))
 
     # log the cost, which the report leaves out because it changes from run to run

@@ -11,9 +11,9 @@ Area and CLK to Q are read from oxscan__tt_025C_3v30.lib for sedff_1 and from sk
 
 | Cell | Supply (V) | Corner | Least (pW) | Mean (pW) | Worst (pW) | Liberty corner | Liberty mean (pW) | Liberty cell_leakage_power (pW) | Area (um2) | CLK to Q (ns) |
 |------|------------|--------|------------|-----------|------------|----------------|-------------------|---------------------------------|------------|---------------|
-| sedff_1 | 3.3 | tt_025C_3v30 | 1.501 | 2.889 | 4.694 |  |  |  | 109.40 | 2.071 |
-| sedff_1 | 3.3 | tt_100C_3v30 | 82.31 | 154.7 | 250.9 |  |  |  |  |  |
-| sedff_1 | 3.3 | ff_100C_3v30 | 170.3 | 320.3 | 518.1 |  |  |  |  |  |
+| sedff_1 | 3.3 | tt_025C_3v30 | 1.503 | 2.889 | 4.694 |  |  |  | 109.40 | 2.103 |
+| sedff_1 | 3.3 | tt_100C_3v30 | 82.50 | 154.9 | 250.9 |  |  |  |  |  |
+| sedff_1 | 3.3 | ff_100C_3v30 | 170.4 | 320.4 | 518.1 |  |  |  |  |  |
 | sky130_fd_sc_hd__sdfxtp_1 | 1.8 | tt_025C_1v80 | 10.45 | 16.50 | 21.99 | tt_025C_1v80 | 9.601 | 9.601 | 26.28 | 0.369 |
 | sky130_fd_sc_hd__sdfxtp_1 | 1.8 | tt_100C_1v80 | 79.91 | 97.00 | 112.9 | tt_100C_1v80 | 3050 | 3050 |  |  |
 | sky130_fd_sc_hd__sdfxtp_1 | 1.8 | ff_100C_1v80 | 914.6 | 1162 | 1562 | ff_100C_1v95 | 31324 | 31324 |  |  |
@@ -21,21 +21,33 @@ Area and CLK to Q are read from oxscan__tt_025C_3v30.lib for sedff_1 and from sk
 | sky130_fd_sc_hd__edfxtp_1 | 1.8 | tt_100C_1v80 | 73.46 | 90.38 | 112.6 | tt_100C_1v80 | 3135 | 3135 |  |  |
 | sky130_fd_sc_hd__edfxtp_1 | 1.8 | ff_100C_1v80 | 720.9 | 1053 | 1752 | ff_100C_1v95 | 34346 | 34346 |  |  |
 
+## Widening of the select gate
+
+The p strip of sedff_1's select gate, which holds the three series pfets that pull db up when D falls, was widened from 0.42 to 0.84 um. The before column is quoted from the report "sedff_1 sleep leakage" at commit 56735b2, whose extracted cell is no longer drawn, and was not rerun here. The after column is this run's, with the area read from oxscan__tt_025C_3v30.lib. The change is taken between the figures as shown, because the quoted ones carry four digits.
+
+| Figure | Before | After | Change |
+|--------|--------|-------|--------|
+| Area (um2) | 109.40 | 109.40 | +0.0% |
+| Mean at tt_025C_3v30 (pW) | 2.889 | 2.889 | +0.0% |
+| Worst at tt_025C_3v30 (pW) | 4.694 | 4.694 | +0.0% |
+| Mean at tt_100C_3v30 (pW) | 154.7 | 154.9 | +0.1% |
+| Worst at tt_100C_3v30 (pW) | 250.9 | 250.9 | +0.0% |
+
 ## By clock level
 
 States are named by the level of each input and of Q.
 
 | Cell | Corner | CLK | Least (pW) | Least state | Mean (pW) | Worst (pW) | Worst state |
 |------|--------|-----|------------|-------------|-----------|------------|-------------|
-| sedff_1 | tt_025C_3v30 | either | 1.501 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 2.889 | 4.694 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
-| sedff_1 | tt_025C_3v30 | stopped low | 2.181 | D=1 DE=1 SI=1 SE=1 CLK=0 Q=1 | 3.161 | 4.694 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
-| sedff_1 | tt_025C_3v30 | stopped high | 1.501 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 2.616 | 4.164 | D=0 DE=1 SI=1 SE=0 CLK=1 Q=1 |
-| sedff_1 | tt_100C_3v30 | either | 82.31 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 154.7 | 250.9 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
-| sedff_1 | tt_100C_3v30 | stopped low | 116.2 | D=1 DE=1 SI=1 SE=1 CLK=0 Q=0 | 168.8 | 250.9 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
-| sedff_1 | tt_100C_3v30 | stopped high | 82.31 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 140.7 | 222.6 | D=0 DE=1 SI=1 SE=0 CLK=1 Q=1 |
-| sedff_1 | ff_100C_3v30 | either | 170.3 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 320.3 | 518.1 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
-| sedff_1 | ff_100C_3v30 | stopped low | 241.5 | D=1 DE=1 SI=1 SE=1 CLK=0 Q=1 | 349.6 | 518.1 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
-| sedff_1 | ff_100C_3v30 | stopped high | 170.3 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 291.1 | 460.2 | D=0 DE=1 SI=1 SE=0 CLK=1 Q=1 |
+| sedff_1 | tt_025C_3v30 | either | 1.503 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 2.889 | 4.694 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
+| sedff_1 | tt_025C_3v30 | stopped low | 2.183 | D=1 DE=1 SI=1 SE=1 CLK=0 Q=1 | 3.162 | 4.694 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
+| sedff_1 | tt_025C_3v30 | stopped high | 1.503 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 2.616 | 4.163 | D=0 DE=1 SI=1 SE=0 CLK=1 Q=1 |
+| sedff_1 | tt_100C_3v30 | either | 82.50 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 154.9 | 250.9 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
+| sedff_1 | tt_100C_3v30 | stopped low | 116.4 | D=1 DE=1 SI=1 SE=1 CLK=0 Q=0 | 168.9 | 250.9 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
+| sedff_1 | tt_100C_3v30 | stopped high | 82.50 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 140.8 | 222.6 | D=0 DE=1 SI=1 SE=0 CLK=1 Q=1 |
+| sedff_1 | ff_100C_3v30 | either | 170.4 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 320.4 | 518.1 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
+| sedff_1 | ff_100C_3v30 | stopped low | 241.6 | D=1 DE=1 SI=1 SE=1 CLK=0 Q=1 | 349.6 | 518.1 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
+| sedff_1 | ff_100C_3v30 | stopped high | 170.4 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 291.1 | 460.2 | D=0 DE=1 SI=1 SE=0 CLK=1 Q=1 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_025C_1v80 | either | 10.45 | D=0 SCD=0 SCE=0 CLK=1 Q=1 | 16.50 | 21.99 | D=1 SCD=1 SCE=1 CLK=1 Q=0 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_025C_1v80 | stopped low | 12.77 | D=0 SCD=0 SCE=0 CLK=0 Q=1 | 16.50 | 19.67 | D=1 SCD=1 SCE=1 CLK=0 Q=0 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_025C_1v80 | stopped high | 10.45 | D=0 SCD=0 SCE=0 CLK=1 Q=1 | 16.50 | 21.99 | D=1 SCD=1 SCE=1 CLK=1 Q=0 |
