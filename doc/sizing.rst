@@ -1,7 +1,7 @@
 Device sizing
 =============
 
-The cells are sized for sleep leakage first, then area, then delay. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with one finger. In inv_1, mux2_1 and sdff_1 every device is of W = 0.42 um (the kit's least width), and every device of a cell has the same gate length. The gate length is picked by the leakage studies below, one each for inv_1, mux2_1 and sdff_1, and the sdff_1 study also compares widths. sedff_1 is sized one gate column at a time by the same rule, and two of its pfets are wider. The sizing table holds the picked lengths and widths.
+The cells are sized for sleep leakage first, then area, then delay. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with one finger. In inv_1, mux2_1 and sdff_1 every device is of W = 0.42 um (the kit's least width), and every device of a cell has the same gate length. The gate length is picked by the leakage studies below, one each for inv_1, mux2_1 and sdff_1, and the sdff_1 study also compares widths. sedff_1 is sized one gate column at a time by the same rule, and nine of its pfets are wider. The sizing table holds the picked lengths and widths.
 
 Gate length of inv_1
 --------------------
@@ -184,13 +184,13 @@ MNFB    n     Q      pull-down of n0, hold branch                 0.42    1.05  
 MNSE1   n     SE     pull-down of db, SI stack                    0.42    1.05    8           8
 MNSI    n     SI     pull-down of db, SI stack                    0.42    1.05    16          16
 MNSEB   n     seb    pull-down of db, from n0                     0.42    1.05    8           8
-MPSE1   p     SE     pull-up of p0                                0.42    1.05    8           8
-MPD     p     D      pull-up of db, D branch                      0.42    1.05    8           8
-MPDEB   p     deb    pull-up of db, D branch                      0.42    1.05    4           4
-MPFB    p     Q      pull-up of db, hold branch                   0.42    1.05    8           8
-MPDE1   p     DE     pull-up of db, hold branch                   0.42    1.05    4           4
-MPSI    p     SI     pull-up of db, SI stack                      0.42    1.05    16          16
-MPSEB   p     seb    pull-up of db, SI stack                      0.42    1.05    8           8
+MPSE1   p     SE     pull-up of p0                                0.84    1.05    8           8
+MPD     p     D      pull-up of db, D branch                      0.84    1.05    8           8
+MPDEB   p     deb    pull-up of db, D branch                      0.84    1.05    4           4
+MPFB    p     Q      pull-up of db, hold branch                   0.84    1.05    8           8
+MPDE1   p     DE     pull-up of db, hold branch                   0.84    1.05    4           4
+MPSI    p     SI     pull-up of db, SI stack                      0.84    1.05    16          16
+MPSEB   p     seb    pull-up of db, SI stack                      0.84    1.05    8           8
 MNCK    n     CLK    clock inverter, drives clkn                  0.42    1.05    32          32
 MPCK    p     CLK    clock inverter, drives clkn                  0.84    1.05    32          32
 MNTM    n     clkn   master transmission gate, db to m1           0.42    1.05    12          12
@@ -243,13 +243,32 @@ Clock inverter and widths
 
 sedff_1 has one clock inverter where sdff_1 has two. A second inverter would always hold one device that leaks alone, because one of its outputs is high at either clock level, and sedff_1 must fit between two taps (57 sites). It is drawn in 56 sites without it.
 
-MPQ and MPCK are drawn at W = 0.84 um, and this widening was chosen for delay. They drive the largest loads of the cell (Q's load, and the latch gates on clkn). A pfet costs little leakage. At both temperatures the largest off current of a pfet that leaks alone is that of MPCK or MPQ at 0.84 um, 0.0006857 pA at 25 C and 0.1551 pA at 100 C, which is 0.08% and 0.32% of the cell's mean. The cell without the widening was not simulated. Counted from the single devices in the states where the two leak alone, the widening adds 0.0004864 pA to the mean at 25 C and 0.03062 pA at 100 C, 0.06% at each. Every other pfet stays at 0.42 um, because it drives one or two gates and shares its diffusion strip with other devices. The three pfets in series that pull db up when D falls (MPSE1, MPD and MPDEB) set sedff_1's longest setup, 4.646 ns at tt_025C_3v30 with CLK and D slews of 0.3 ns, and up to 9.154 ns at ss_100C_3v00 with slews of 3.2 ns (the committed Liberty). They were not widened, because the select strip's p devices share one diffusion of one width, and the strip's wiring was drawn for 0.42 um. A wider stack was not simulated.
+MPQ and MPCK are drawn at W = 0.84 um, and this widening was chosen for delay. They drive the largest loads of the cell (Q's load, and the latch gates on clkn). A pfet costs little leakage. The cell without the widening of MPQ and MPCK was not simulated. Counted from the single devices in the states where the two leak alone, it adds 0.0004864 pA to the mean at 25 C and 0.03062 pA at 100 C, 0.06% at each.
+
+The p side of the select gate is drawn at W = 0.84 um as well, for setup. Its three pfets in series (MPSE1, MPD and MPDEB) pull db up when D falls, and at 0.42 um they set sedff_1's longest setup. All seven p devices of the strip are widened, not the three alone. They share one diffusion, and MPSE1 sits apart from MPD and MPDEB, so widening only the three would need a jog in the diffusion at three contact columns, to save up to 1 fF of input load on each of SI, DE and Q. A straight strip also keeps every p device of the select gate equal, and its SI pull-up (MPSI and MPSEB) gains as well. The wider strip reaches down over track 7, so deb is contacted on its bent poly at track 6, and DE climbs the second gate of the crossing pair instead of the first. licon.9 keeps a contact on track 6 clear of a p strip up to 0.87 um wide, so 0.84 um is the widest of the studied widths that fits without moving the pins, and the cell keeps its 56 sites. The generator refuses a wider strip. The nfets stay at 0.42 um, because D rising pulls db down through three nfets, which already set a shorter setup than the pfets.
+
+An off pfet of 0.42 um leaks 0.0001993 pA at 25 C and 0.1245 pA at 100 C, against 0.1655 and 8.672 pA for the nfet of the same size, so a pfet can be widened for delay at little cost in leakage. At both temperatures the largest off current of a pfet that leaks alone is that of a pfet at 0.84 um, 0.0006857 pA at 25 C and 0.1551 pA at 100 C, which is 0.08% and 0.32% of the cell's mean (the report "sedff_1 sizing"). The schematic's mean in that report is 0.8757 pA at 25 C both at commit 56735b2 and at commit 7ce0a4a, and 48.66 against 48.71 pA at 100 C. Counted from the single devices, all nine widened pfets add 0.0009119 pA to the mean at 25 C and 0.05742 pA at 100 C, 0.10% and 0.12%. The extracted cell in the report "sedff_1 sleep leakage" (section Widening of the select gate) keeps its mean of 2.889 pW and its worst of 4.694 pW at tt_025C_3v30, and moves from 154.7 to 154.9 pW in the mean at tt_100C_3v30 with its worst unchanged at 250.9 pW. The figures before the widening there are quoted from that report at commit 56735b2. The area stays 109.40 um2.
+
+The setup of D falling drops by about a third at both corners. The table gives the D setup (ns) with equal CLK and D slews, before the widening from the committed Liberty at commit 56735b2 and after it from ``python3 -m oxscan.char sedff_1`` on the cell of commit 7ce0a4a.
+
+============  ==========  ===========  ==========  ===========  ==========
+Corner        Slews (ns)  Fall before  Fall after  Rise before  Rise after
+============  ==========  ===========  ==========  ===========  ==========
+tt_025C_3v30  0.3         4.646        3.036       2.026        2.221
+tt_025C_3v30  3.2         6.604        4.696       1.875        2.050
+ss_100C_3v00  0.3         7.003        4.655       3.341        3.619
+ss_100C_3v00  3.2         9.154        6.219       3.092        3.294
+============  ==========  ===========  ==========  ===========  ==========
+
+The longest setup of the cell at ss_100C_3v00 is now 6.219 ns (D falling, slews of 3.2 ns), 3.78 ns inside the constraint search range of 10 ns, against 9.154 ns before. DE rising falls from 8.487 to 5.797 ns there, SE falling from 8.131 to 5.855 ns and SI falling from 6.246 to 4.894 ns (the worst of each 3 x 3 table). D and SI rising are slower, because db carries the drain junctions of the wider strip when the n stacks pull it down. The worst of D rising goes from 2.226 to 2.535 ns at tt_025C_3v30 and from 3.671 to 3.945 ns at ss_100C_3v00, and that of SI rising from 2.293 to 2.694 ns and from 3.325 to 4.065 ns. At tt_025C_3v30 the input capacitance of D rises from 3.424 to 4.261 fF, of SI from 3.453 to 4.501 fF, of SE from 9.272 to 10.23 fF and of DE from 8.240 to 8.735 fF, and CLK to Q (0.1 ns, 10 fF) from 2.071 to 2.103 ns, because Q drives the wider MPFB.
+
+The characteriser at commit 56735b2 stops on the widened cell in its SI setup probes. There a run's operating point steps gmin from the seeds near the rails and loses the stored 1 (state D=0 DE=1 SI=1 SE=1 CLK=0 Q=1 at tt_025C_3v30, and every input high with CLK=0 and Q=1 at ss_100C_3v00). The figures above come from a run in which such a probe was solved again from every net of its storing transient, as the leakage measure already does. 29 probes at tt_025C_3v30 and 12 at ss_100C_3v00 were solved again, and none outside the SI setup tables. That retry is not part of the committed characteriser, so the committed Liberty still describes the cell at 0.42 um.
 
 ======  =========  ==========  ===========  ==========  ===========  ==============
 Corner  Mean (pA)  Worst (pA)  Worst state  Least (pA)  Least state  Alone / cell
 ======  =========  ==========  ===========  ==========  ===========  ==============
-25 C    0.8757     1.423       0 1 1 0 0 1  0.4556      1 1 1 1 1 1  0.697 to 1.020
-100 C   48.66      79.62       0 1 1 0 0 1  26.40       1 1 1 1 1 1  0.657 to 0.995
+25 C    0.8757     1.423       0 1 1 0 0 1  0.4555      1 1 1 1 1 1  0.697 to 1.020
+100 C   48.71      79.62       0 1 1 0 0 1  26.51       1 1 1 1 1 1  0.657 to 0.995
 ======  =========  ==========  ===========  ==========  ===========  ==============
 
 States are given as D DE SI SE CLK Q. The last column is the sum of the single-device currents of the devices that leak alone in a state, over the cell's current in that state, across the 64 states. In the worst state the devices that leak alone add up to 1.325 pA of 1.423 pA at 25 C and 69.88 pA of 79.62 pA at 100 C. The rest is drawn by the stacks and by the idle devices.
@@ -273,7 +292,7 @@ All currents are drain currents in pA. The channel current, read at the source, 
 What was not run
 ----------------
 
-The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Widths other than 0.42, 0.63 and 0.84 um and lengths past 4.89 um were not run, and every variant gives all devices of a cell one length and one width, so a shorter pfet beside a longer nfet was not studied. The studies do not measure delay. inv_1 and mux2_1 were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 and sdff_1 cells simulated are the sizing table's schematics with the end-column junctions, not extractions of the drawn cells, whose shared columns are shorter and whose wiring is not included. The sdff_1 study covers the 32 states of a stopped clock and the sedff_1 study the 64 states of a stopped clock, and the leakage of a bit while its clock runs was not studied. sedff_1 was not simulated without the widening of MPQ and MPCK, and the delay that the widening buys was not measured. The stacks were run only with the device at the rail end at 1.05 um. The sdff_1 sizing was not rechecked by the column rule, which would give its four clocked feedback devices 0.50 um.
+The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Widths other than 0.42, 0.63 and 0.84 um and lengths past 4.89 um were not run, and every variant gives all devices of a cell one length and one width, so a shorter pfet beside a longer nfet was not studied. The studies do not measure delay. inv_1 and mux2_1 were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 and sdff_1 cells simulated are the sizing table's schematics with the end-column junctions, not extractions of the drawn cells, whose shared columns are shorter and whose wiring is not included. The sdff_1 study covers the 32 states of a stopped clock and the sedff_1 study the 64 states of a stopped clock, and the leakage of a bit while its clock runs was not studied. sedff_1 was not simulated without the widening of MPQ and MPCK, and the delay that this widening buys was not measured. The select strip was run at 0.42 and 0.84 um only, and was not drawn with a jog. Its leakage before the widening is quoted from the committed reports at commit 56735b2 and is not rerun. The stacks were run only with the device at the rail end at 1.05 um. The sdff_1 sizing was not rechecked by the column rule, which would give its four clocked feedback devices 0.50 um.
 
 Rerunning the studies
 ---------------------

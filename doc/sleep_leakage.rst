@@ -42,9 +42,9 @@ The table below is copied from the report "sedff_1 sleep leakage". Leakage is gi
 Cell       Supply (V)  Corner        Least      Mean       Worst       Liberty corner  Liberty     Area (um2)  CLK to Q (ns)
                                      (pW)       (pW)       (pW)                        mean (pW)
 =========  ==========  ============  =========  =========  ==========  ==============  ==========  ==========  =============
-sedff_1    3.3         tt_025C_3v30  1.501      2.889      4.694                                   109.40      2.071
-sedff_1    3.3         tt_100C_3v30  82.31      154.7      250.9
-sedff_1    3.3         ff_100C_3v30  170.3      320.3      518.1
+sedff_1    3.3         tt_025C_3v30  1.503      2.889      4.694                                   109.40      2.103
+sedff_1    3.3         tt_100C_3v30  82.50      154.9      250.9
+sedff_1    3.3         ff_100C_3v30  170.4      320.4      518.1
 sdfxtp_1   1.8         tt_025C_1v80  10.45      16.50      21.99       tt_025C_1v80    9.601       26.28       0.369
 sdfxtp_1   1.8         tt_100C_1v80  79.91      97.00      112.9       tt_100C_1v80    3050
 sdfxtp_1   1.8         ff_100C_1v80  914.6      1162       1562        ff_100C_1v95    31324
@@ -53,16 +53,20 @@ edfxtp_1   1.8         tt_100C_1v80  73.46      90.38      112.6       tt_100C_1
 edfxtp_1   1.8         ff_100C_1v80  720.9      1053       1752        ff_100C_1v95    34346
 =========  ==========  ============  =========  =========  ==========  ==============  ==========  ==========  =============
 
-The worst state of sedff_1 is D = 0, DE = 1, SI = 1, SE = 0, CLK = 0 with Q = 1 at every corner, and the least is every input high with Q = 1 and CLK = 1. A bit whose clock is stopped high leaks less on average than one stopped low: 2.616 against 3.161 pW at 25 C, and 140.7 against 168.8 pW at tt and 100 C. The report gives the least, mean and worst for each clock level with the states named, and the CSV gives every state.
+The CLK to Q of sedff_1 in this table was read from the characterisation of the cell at commit 7ce0a4a, in which the p side of its select gate is 0.84 um wide, and the committed Liberty still holds the cell at 0.42 um until the characteriser can store every state of the wider cell (the pending list, row char:sedff_1_probe_seeds).
+
+The report also sets sedff_1 beside the same figures from before that widening (section Widening of the select gate). Those are quoted from the report at commit 56735b2 and are not rerun, because the cell of that commit is no longer drawn. The widening leaves the area at 109.40 um2, the mean and worst at tt_025C_3v30 at 2.889 and 4.694 pW, and the worst at tt_100C_3v30 at 250.9 pW, and moves the mean at tt_100C_3v30 from 154.7 to 154.9 pW. The sizing page gives the reason for the widening and the setup that it buys (section Clock inverter and widths).
+
+The worst state of sedff_1 is D = 0, DE = 1, SI = 1, SE = 0, CLK = 0 with Q = 1 at every corner, and the least is every input high with Q = 1 and CLK = 1. A bit whose clock is stopped high leaks less on average than one stopped low: 2.616 against 3.162 pW at 25 C, and 140.8 against 168.9 pW at tt and 100 C. The report gives the least, mean and worst for each clock level with the states named, and the CSV gives every state.
 
 Comparison with the kit cells
 -----------------------------
 
-At tt and 25 C, sedff_1 draws 2.889 pW a bit, against 16.50 pW for sdfxtp_1 and 15.68 pW for edfxtp_1 on the same testbench, and against 9.601 and 9.787 pW in the kit's Liberty. At tt and 100 C the order turns: sedff_1 draws 154.7 pW, and the kit cells 97.00 and 90.38 pW on the testbench. sedff_1 leaks about 54 times more at 100 C than at 25 C, and the kit cells only about 6 times more on the testbench. The kit's Liberty gives the kit cells about 320 times more at 100 C (3050 and 3135 pW), so the testbench and the kit's Liberty disagree there by a factor of 31 for sdfxtp_1 and 35 for edfxtp_1. The study does not settle which is right. In a separate run, which the study does not repeat, a single off pfet_01v8_hvt of 0.42/0.15 um with 1.8 V across it drew 2.26 pA at 25 C and 3.84 pA at 100 C with these models, while a pair of off nfet_01v8 (0.42 and 0.36 um wide) drew about 80 times more at 100 C than at 25 C, so the hvt pfets set most of the kit cells' leakage at 25 C on the testbench and change little with temperature.
+At tt and 25 C, sedff_1 draws 2.889 pW a bit, against 16.50 pW for sdfxtp_1 and 15.68 pW for edfxtp_1 on the same testbench, and against 9.601 and 9.787 pW in the kit's Liberty. At tt and 100 C the order turns: sedff_1 draws 154.9 pW, and the kit cells 97.00 and 90.38 pW on the testbench. sedff_1 leaks about 54 times more at 100 C than at 25 C, and the kit cells only about 6 times more on the testbench. The kit's Liberty gives the kit cells about 320 times more at 100 C (3050 and 3135 pW), so the testbench and the kit's Liberty disagree there by a factor of 31 for sdfxtp_1 and 35 for edfxtp_1. The study does not settle which is right. In a separate run, which the study does not repeat, a single off pfet_01v8_hvt of 0.42/0.15 um with 1.8 V across it drew 2.26 pA at 25 C and 3.84 pA at 100 C with these models, while a pair of off nfet_01v8 (0.42 and 0.36 um wide) drew about 80 times more at 100 C than at 25 C, so the hvt pfets set most of the kit cells' leakage at 25 C on the testbench and change little with temperature.
 
 Note that the kit's Liberty has no ff file at 100 C and 1.8 V. The ff rows therefore set the testbench at 1.8 V beside the kit's ff_100C_1v95, which is at 1.95 V.
 
-sedff_1 pays for its leakage in area and delay. It is 109.40 um2 (56 sites) against 26.28 and 30.03 um2, and its CLK to Q of 2.071 ns is about five times that of the kit cells.
+sedff_1 pays for its leakage in area and delay. It is 109.40 um2 (56 sites) against 26.28 and 30.03 um2, and its CLK to Q of 2.103 ns is about five times that of the kit cells.
 
 Second simulation
 -----------------
