@@ -6,7 +6,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from oxscan import sizing
+from oxscan import sizing, spice
 from oxscan.char import benches, measure, sequential
 from oxscan.char.common import CharError
 from oxscan.char.sequential import HOLD_LIKE, SETUP_LIKE
@@ -322,3 +322,53 @@ def test_worst_table_refuses_a_limit_that_is_no_number():
 def test_worst_table_of_no_state_fails():
     with pytest.raises(CharError, match="no side state was searched"):
         sequential.worst_table([], None, None, (3,), "sdff_1 D hold rise", lambda line: None, str)
+
+
+# a run that loses its stored value
+
+class FakeSession:
+    """Answers each transient with the next output, and counts them."""
+
+    def __init__(self, outputs):
+        self.outputs, self.sent = list(outputs), []
+
+    def send(self, commands):
+        self.sent.append(commands)
+        return self.outputs.pop(0)
+
+
+def fake_bench(cell, settings, outputs, starts, monkeypatch, tmp_path):
+    """A Bench whose session and waveforms are stand-ins; Q starts each run at the next of starts."""
+    bench = object.__new__(sequential.Bench)
+    bench.cell, bench.settings, bench.log = cell, settings, print
+    bench.corner = spice.Corner("tt_025C_3v30", "tt", VDD, 25)
+    bench.clock, bench.output, bench.folder, bench.name = "CLK", "Q", tmp_path, "sdff_1 test at tt_025C_3v30"
+    bench.session = FakeSession(outputs)
+    bench.uses = []
+    monkeypatch.setattr(bench, "use", lambda state, every=False: bench.uses.append(every), raising=False)
+    levels = iter(starts)
+    monkeypatch.setattr(spice, "read_table", lambda path, probes, name: {
+        "time": np.array([0.0, 1.0]), "v(q)": np.full(2, next(levels))})
+    return bench
+
+
+@pytest.mark.parametrize("outputs, starts, uses, kept", [
+    (["ok"], [0.0], [False], True),
+    (["Note: Starting dynamic gmin stepping"], [0.0], [False], True),
+    (["Note: Starting dynamic gmin stepping", "ok"], [VDD, 0.0], [False, True], True),
+    (["ok"], [VDD], [False], False),
+    (["Note: Starting dynamic gmin stepping", "Note: Starting dynamic gmin stepping"], [VDD, VDD], [False, True],
+     False),
+])
+def test_run_that_lost_its_value_to_stepping_runs_again_from_every_net(cell, settings, monkeypatch, tmp_path,
+                                                                       outputs, starts, uses, kept):
+    bench = fake_bench(cell, settings, outputs, starts, monkeypatch, tmp_path)
+    state = sequential.State((("D", 0), ("SI", 0), ("SE", 0)), 0, 0, 0)
+    events = [("CLK", 0.0, 0.3 * NS)]
+    if kept:
+        bench.run(state, "probe", events, 1e-15, ["v(q)"])
+    else:
+        with pytest.raises(CharError, match="lost its stored 0"):
+            bench.run(state, "probe", events, 1e-15, ["v(q)"])
+    print(f"test: outputs {outputs} and Q at {starts} seed {uses}")
+    assert bench.uses == uses and len(bench.session.sent) == len(uses)

@@ -109,23 +109,25 @@ def test_covering_finds_exactly_one_group():
 
 # the pulse train
 
-def test_train_pulses_once_at_each_slew():
+def test_train_pulses_once_at_each_slew_after_a_pulse_at_the_first():
     events = power.train("D", [0.02e-9, 0.3e-9, 3.2e-9], 20e-9)
-    assert [(at, slew) for _, at, slew in events] == [(0.0, 0.02e-9), (20e-9, 0.02e-9), (40e-9, 0.3e-9),
-                                                     (60e-9, 0.3e-9), (80e-9, 3.2e-9), (100e-9, 3.2e-9)]
+    assert [(at, slew) for _, at, slew in events] == [(0.0, 0.02e-9), (20e-9, 0.02e-9), (40e-9, 0.02e-9),
+                                                     (60e-9, 0.02e-9), (80e-9, 0.3e-9), (100e-9, 0.3e-9),
+                                                     (120e-9, 3.2e-9), (140e-9, 3.2e-9)]
 
 
-def test_edge_energies_split_the_run_at_each_ramp():
+def test_edge_energies_split_the_run_at_each_ramp_after_the_first_pulse():
     settings = char_settings.load()
-    placed = [("D", 10e-9, 0.6e-9), ("D", 30e-9, 0.6e-9)]
-    time_values = np.linspace(0, 50e-9, 5001)
+    placed = [("D", 10e-9, 0.6e-9), ("D", 30e-9, 0.6e-9), ("D", 50e-9, 0.6e-9), ("D", 70e-9, 0.6e-9)]
+    time_values = np.linspace(0, 90e-9, 9001)
 
-    # deliver 2 fC from VPWR at 12 ns and take 1 fC back at 32 ns, over a standing 1 pA
+    # deliver 2 fC from VPWR at 52 ns and take 1 fC back at 72 ns, over a standing 1 pA, after a first pulse of 5 fC
     current = np.full_like(time_values, -1e-12)
-    current[(time_values > 12e-9) & (time_values <= 13e-9)] -= 2e-15 / 1e-9
-    current[(time_values > 32e-9) & (time_values <= 33e-9)] += 1e-15 / 1e-9
+    current[(time_values > 12e-9) & (time_values <= 13e-9)] -= 5e-15 / 1e-9
+    current[(time_values > 52e-9) & (time_values <= 53e-9)] -= 2e-15 / 1e-9
+    current[(time_values > 72e-9) & (time_values <= 73e-9)] += 1e-15 / 1e-9
     table = {"time": time_values, "i(v_vpwr)": current, "i(v_vpb)": np.zeros_like(time_values)}
-    found = power.edge_energies(table, placed, 50e-9, 3.3, settings, "test")
+    found = power.edge_energies(table, placed, 90e-9, 3.3, settings, "test")
     print(f"test: rise {found['rise'][0] / FJ:.4f} fJ, fall {found['fall'][0] / FJ:.4f} fJ")
     assert found["rise"][0] == pytest.approx(6.6 * FJ, rel=0.01)
     assert found["fall"][0] == pytest.approx(-3.3 * FJ, rel=0.01)
@@ -134,8 +136,9 @@ def test_edge_energies_split_the_run_at_each_ramp():
 def test_edge_energies_refuse_a_window_without_points():
     settings = char_settings.load()
     table = {"time": np.array([0.0, 1e-9, 40e-9]), "i(v_vpwr)": np.zeros(3), "i(v_vpb)": np.zeros(3)}
+    placed = [("D", 1e-9, 0.3e-9), ("D", 2e-9, 0.3e-9), ("D", 10e-9, 0.3e-9), ("D", 20e-9, 0.3e-9)]
     with pytest.raises(CharError, match="window of edge 1"):
-        power.edge_energies(table, [("D", 10e-9, 0.3e-9), ("D", 20e-9, 0.3e-9)], 40e-9, 3.3, settings, "test")
+        power.edge_energies(table, placed, 40e-9, 3.3, settings, "test")
 
 
 # the Liberty reader
@@ -177,6 +180,16 @@ def test_reader_refuses_a_negative_pair(committed):
     with pytest.raises(LibertyError, match=r"sdff_1 pin \w+ at tt_025C_3v30: .*below zero"):
         for pin in ("D", "SI", "SE", "CLK"):
             liberty.pin_energy(liberty.parse(text, LIB.name), "sdff_1", pin)
+
+
+def test_reader_refuses_a_group_without_its_fall(committed):
+    start = committed.index("cell (oxscan__mux2_1)")
+    at = committed.index("fall_power (pin_energy_mux2_1)", start)
+    end = committed.index("}", at) + 1
+    pin = first_energy_pin(committed[start:])
+    text = committed[:at] + committed[end:]
+    with pytest.raises(LibertyError, match=rf"mux2_1 pin {pin} at tt_025C_3v30: when .* holds 0 fall_power tables"):
+        liberty.pin_energy(liberty.parse(text, LIB.name), "mux2_1", pin)
 
 
 def test_reader_refuses_an_output():

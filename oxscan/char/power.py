@@ -21,9 +21,15 @@ class PinGroup:
 
 
 def train(pin, slews, spacing):
-    """Events (pin, time, slew) of a rise and then a fall at each slew, spacing apart."""
+    """Events (pin, time, slew) of a rise and then a fall at each slew, spacing apart, after one more pulse at the
+    first slew that is not measured.
+
+    The first edge of sedff_1's D with CLK low moved a node between two off devices for good, so in the first pulse
+    the rise returned 27.3 fJ to the supplies and the fall drew 21.4 fJ, where every later pulse drew within 0.3 fJ of
+    what it returned. The pulse in front lets such nodes settle.
+    """
     events = []
-    for index, slew in enumerate(slews):
+    for index, slew in enumerate((slews[0], *slews)):
         events += [(pin, 2 * index * spacing, slew), (pin, (2 * index + 1) * spacing, slew)]
     return events
 
@@ -36,15 +42,16 @@ def windows(placed, end, settings):
 
 
 def edge_energies(table, placed, end, vdd, settings, what):
-    """{edge: array over the slews} of a pulse train, the energy that VPWR and VPB deliver in each event's window.
+    """{edge: array over the slews} of a pulse train from train, the energy that VPWR and VPB deliver in each event's
+    window.
 
-    The events alternate rise and fall, one pair a slew. Each window's standing current at its end is left out, as
-    the leakage of the state that the edge leaves.
+    The events alternate rise and fall, one pair a slew, and the first pair is left out. Each window's standing
+    current at its end is left out too, as the leakage of the state that the edge leaves.
     """
     time_values = np.asarray(table["time"])
     currents = [np.asarray(table[f"i(v_{node(supply)})"]) for supply in POWERED]
     found = {edge: [] for edge in EDGES}
-    for index, (start, stop) in enumerate(windows(placed, end, settings)):
+    for index, (start, stop) in enumerate(windows(placed, end, settings)[2:]):
         inside = (time_values >= start) & (time_values <= stop)
         if inside.sum() < 3:
             raise CharError(f"{what}: the window of edge {index + 1} holds {inside.sum()} time points")

@@ -291,24 +291,30 @@ class Bench:
         self.session = spice.Session(self.name, self.folder, deck_text(self.deck(title)), log,
                                      ["set wr_singlescale", "set wr_vecnames", f"stop after {settings.max_points}"])
 
+    def storing(self, state, after=()):
+        """(waves, end, placed events) of a transient from the plain deck that stores state, then makes the events
+        after, (pin, time, slew) each with its time from the end of the storing."""
+        settings, vdd, clock, slew, window = self.settings, self.corner.vdd, self.clock, self.slew, self.window
+        levels = dict(state.levels)
+        writer = min(writers(self.cell, state.stored), key=lambda found: sum(found[pin] != levels[pin] for pin in levels))
+        events = [(clock, 0.0, slew)]
+        if not state.clock:
+            events.append((clock, window, slew))
+        events += [(pin, 2 * window, slew) for pin in levels if writer[pin] != levels[pin]]
+        events += [(pin, 3 * window + at, ramp) for pin, at, ramp in after]
+        placed, end = place(events, settings, window)
+        waves = {pin: pwl(wave(writer.get(pin, 0), [(at, ramp) for other, at, ramp in placed if other == pin], vdd,
+                               settings)) for pin in self.cell.inputs}
+        return waves, end, placed
+
     def discover(self, states):
         """Store each state by a transient from the plain deck, and keep the nets that it leaves as .nodeset lines."""
         settings, vdd, clock = self.settings, self.corner.vdd, self.clock
-        slew, window = self.slew, self.window
         for state in states:
             if state in self.seeds:
                 continue
-            levels = dict(state.levels)
-            writer = min(writers(self.cell, state.stored),
-                         key=lambda found: sum(found[pin] != levels[pin] for pin in levels))
-            events = [(clock, 0.0, slew)]
-            if not state.clock:
-                events.append((clock, window, slew))
-            events += [(pin, 2 * window, slew) for pin in levels if writer[pin] != levels[pin]]
             name = f"discover_{state.name}"
-            placed, end = place(events, settings, window)
-            waves = {pin: pwl(wave(writer.get(pin, 0), [(at, ramp) for other, at, ramp in placed if other == pin],
-                                   vdd, settings)) for pin in self.cell.inputs}
+            waves, end, _ = self.storing(state)
             lines = benches.transient(self.cell, name, waves, self.cell_load, end, [f"v({node(self.output)})"],
                                       settings)
             self.session.send(lines[:-1] + [f"wrnodev {name}.nodes", lines[-1]])
@@ -748,30 +754,36 @@ def energy_states(cell, pin):
 def pin_energy(bench):
     """{pin: [PinGroup]} of every input of a flip-flop, from a pulse train at each power slew that leaves Q alone.
 
-    The when of a group names only the other data inputs, so the energies of the two stored values under one set
-    of levels are averaged, because a power tool cannot tell them apart.
+    Each run stores its state in the same transient before the pulses, because the operating points of some states
+    of sedff_1, seeded from a transient that stored them, fell back on gmin stepping and lost the stored value. The
+    when of a group names only the other data inputs, so the energies of the two stored values under one set of
+    levels are averaged, because a power tool cannot tell them apart.
     """
     cell, corner, settings, vdd = bench.cell, bench.corner, bench.settings, bench.corner.vdd
-    plans = {pin: energy_states(cell, pin) for pin in cell.inputs}
-    bench.discover(list(dict.fromkeys(state for states in plans.values() for state in states)))
     probes = [f"v({node(bench.output)})"] + [f"i(v_{node(supply)})" for supply in POWERED]
     found = {}
-    for pin, states in plans.items():
+    for pin in cell.inputs:
         what = f"{cell.name} {pin} energy at {corner.name}"
-        events = power.train(pin, settings.power_slews, bench.window)
-        placed, end = place(events, settings)
         measured = {}
-        for state, side in states.items():
-            table = bench.run(state, f"energy_{node(pin)}_{state.name}", events, bench.cell_load, probes)
-            if not measure.stays(table[probes[0]], vdd, state.stored, LEVEL_BAND):
-                raise CharError(f"{what}: {bench.output} leaves {state.stored} from state {state.name}")
+        for state, side in energy_states(cell, pin).items():
+            name = f"energy_{node(pin)}_{state.name}"
+            waves, end, placed = bench.storing(state, power.train(pin, settings.power_slews, bench.window))
+            bench.session.send(benches.transient(cell, name, waves, bench.cell_load, end, probes, settings))
+            table = spice.read_table(bench.folder / f"{name}.txt", probes, bench.name)
+
+            # check that Q holds its value through the pulses
+            pulses = placed[-2 * (len(settings.power_slews) + 1):]
+            start = power.windows(pulses, end, settings)[0][0]
+            after = table["time"] >= start
+            if not measure.stays(table[probes[0]][after], vdd, state.stored, LEVEL_BAND):
+                raise CharError(f"{what}: {bench.output} is not held at {state.stored} through run {name}")
             measured.setdefault(side, []).append(
-                power.edge_energies(table, placed, end, vdd, settings, f"{what}, from state {state.name}"))
+                power.edge_energies(table, pulses, end, vdd, settings, f"{what}, from state {state.name}"))
         sides = {side: {edge: np.mean([energy[edge] for energy in runs], axis=0) for edge in EDGES}
                  for side, runs in measured.items()}
         others = [name for name in cell.data_inputs if name != pin]
         found[pin] = power.grouped(sides, others, 2 ** len(others), settings.power_spread, what)
-        bench.log(f"{what}: {len(states)} runs in {len(found[pin])} when groups")
+        bench.log(f"{what}: {sum(len(runs) for runs in measured.values())} runs in {len(found[pin])} when groups")
     return found
 
 
