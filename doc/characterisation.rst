@@ -58,7 +58,48 @@ Pin capacitance and energy
 
 The capacitance of an input is the charge that its source delivers over a full swing, beyond its standing current, divided by the swing. It is taken at a 0.05 ns ramp into the least load of the cell, in every state of the other inputs, as ``rise_capacitance`` and ``fall_capacitance``, with their mean as ``capacitance``.
 
-The internal energy of an output edge is the energy that VPWR and VPB deliver over the run of its input edge, beyond their standing current. For a rising output, the C V\ :sup:`2` of the external load is taken off, so that a tool that adds the load's switching energy counts it once. The figure of a falling output is negative for inv_1 (from -11.5 to 7.1 fJ at tt_025C_3v30 and from -9.4 to -1.2 fJ at ss_100C_3v00, in the committed Liberty), because the rising input drives charge through the pfet's gate and the wiring capacitance of A back into VPWR and VPB. The rise and fall figures are only meaningful as a pair, and the sign-off compares their sum.
+The internal energy of an output edge is the energy that VPWR and VPB deliver over the run of its input edge, beyond their standing current. For a rising output, the C V\ :sup:`2` of the external load is taken off, so that a tool that adds the load's switching energy counts it once. The figure of a falling output is negative for inv_1, because the rising input drives charge through the pfet's gate and the wiring capacitance of A back into VPWR and VPB. The rise and fall figures are only meaningful as a pair, and the sign-off compares their sum.
+
+Input energy
+------------
+
+An input that moves while no output switches still draws energy, and its pin carries ``internal_power`` groups for it, with ``rise_power`` and ``fall_power`` over the input slew at 0.02, 0.3 and 3.2 ns (the ``[power]`` table of ``cells/characterisation.toml``). Each side state of the other inputs in which the pin moves no output gets one transient, in which the pin rises and falls once at each of the three slews. The energy of an edge is what VPWR and VPB deliver from the start of its ramp to the start of the next one, beyond the standing current at the end of that window. One more pulse at 0.02 ns goes first and is not measured. Without it, the first rise of sedff_1's D with CLK low returned 27.3 fJ to the supplies and its fall drew only 21.4 fJ, because the edge moved a node between two off devices for good, while every later pulse drew within 0.3 fJ of what it returned. An edge of an output that switches belongs to the output's arc, so the pin's groups carry a ``when`` that holds in exactly the states that they measure. An input of inv_1 always switches Y, so inv_1 has no input energy.
+
+The side states are sorted by their pulse energy (rise plus fall) at the least slew, and each state joins the group of the state before it while the two pulse energies differ by no more than 10% of the lesser energy moved on the two edges (the sum of their magnitudes) at every slew. Otherwise it starts a new group. A group states the mean of its states, and its ``when`` is the shortest sum of products that is true in exactly those states. A group of every side state has no ``when``.
+
+Note that a single edge may be negative. A pin that reaches only gates draws on one edge about what it returns on the other, because its own source moves charge into the cell through the gate capacitance. In mux2_1 the pair of A0 came out 0.3 fJ below zero against 14 fJ moved at reltol=1e-3, and within 0.01 fJ of zero at reltol=1e-4. The characteriser and the Liberty reader therefore refuse a pair only where it lies below zero by more than 5% of the energy moved on its edges, and they name the cell, pin and corner.
+
+A flip-flop's runs store their state in the same transient, ahead of the pulses, as a session stores a state before it seeds an operating point from it. Some states of sedff_1 with its select strip at 0.84 um lost their stored value when an operating point was seeded from such a transient. The timing runs of a flip-flop still start from seeded operating points, and a run that fell back on gmin stepping and lost its stored value is run again from a deck seeded on every net of the stored state.
+
+Energy of a flip-flop
+~~~~~~~~~~~~~~~~~~~~~
+
+A power tool adds the energy of each pin's own events, so the views of a flip-flop split the energy of a clock cycle as follows.
+
+==================  =======================================================================================
+Table               Energy that it holds
+==================  =======================================================================================
+CLK rise and fall   a clock edge with Q holding and the master unchanged, from every level of the data inputs
+Q rise and fall     the rest of the clock rise that moves Q, with the load's C V\ :sup:`2` taken off
+Data pin            a data edge with CLK low, where the master follows the pin at once
+==================  =======================================================================================
+
+The clock pin's energy is measured from every level of the data inputs with each stored value that a clock rise keeps, so the master never changes in its runs. The Q arc is measured as before, over the whole clock rise. The CLK rise of the ``when`` group that holds in that run's data levels is then taken off each entry, interpolated at the entry's clock slew as a power tool reads the table. The clock energy is therefore counted once whether Q toggles or holds.
+
+A data pin is measured with CLK low only, and its ``when`` names the other data pins and never CLK. With CLK high the master follows the pin at the next fall of CLK, and that flip is not in the CLK fall, which is measured with the master unchanged. An edge of a data pin that holds through the next low phase therefore costs the same energy in either phase. The figures of both stored values are averaged where the next state names the stored value (sedff_1), because a ``when`` names no output. Elsewhere Q holds 0, since the slave takes no part.
+
+The accounting was first written with CLK in the ``when`` of the data pins. OpenSTA then weights each group by the duty of CLK, which gives half the master's flip to a data edge that arrives while CLK is low, and the toggling runs below came out 7% (sdff_1) and 9% to 11% (sedff_1) under the bench. A data edge that arrives while CLK is high and goes back before CLK falls is the case that the present accounting overstates, because the master then never flips.
+
+``python3 -m oxscan.studies.clock_energy`` checks the accounting. It clocks each flip-flop at 40 ns with 0.1 ns edges and 10 fF on Q, in ngspice on the extracted netlist and in OpenSTA's ``report_power`` on the Liberty of the same build, with Q holding (D low) and with Q toggling every cycle (D turning over in the middle of each low phase). The bench takes the energy of VPWR and VPB over the last four of six clocks. The study fails if OpenSTA's figure lies more than 10% from the bench, and ``tests/test_clock_energy.py`` holds that a copy of the Liberty with the CLK fall left out, and one with the clock's energy doubled, each fail it with Q holding. The report "Flip-flop energy a cycle" (``reports/clock_energy.md``) gives both figures at both corners.
+
+The clock energy a cycle with Q holding, CLK's rise plus fall at 0.1 ns, is given below. The figures come from the run of ``make views`` and ``make study`` on 8 cores whose Liberty and report "Flip-flop energy a cycle" are committed, and CI writes them again in every run. The datasheets give the same figures. The sign-off's arcs check compares each pin's rise plus fall energy with ngspice in every CI run.
+
+==============  ======================  ======================
+Cell            tt_025C_3v30 (fJ)       ss_100C_3v00 (fJ)
+==============  ======================  ======================
+sdff_1          290.3                   240.0
+sedff_1         106.5                   86.52
+==============  ======================  ======================
 
 Leakage
 -------
@@ -148,7 +189,7 @@ Views written from the Liberty
 Checks against a second simulation
 ----------------------------------
 
-The sign-off simulates the delay and slew tables, capacitance, energy and three leakage states again. The tests in ``tests/test_char.py`` compare other figures with a hand calculation or a separate simulation, each tightly enough to catch a factor of 2 or a swapped edge.
+The sign-off simulates the delay and slew tables, capacitance, energy and three leakage states again. The tests in ``tests/test_char.py`` and the clock-energy study compare other figures with a hand calculation or a separate simulation, each tightly enough to catch a factor of 2 or a swapped edge.
 
 =========================  =====================================================  ==============================
 Figure                     Compared with                                          Bound
@@ -158,6 +199,8 @@ Leakage, both states       the same deck with gmin tenfold lower                
 Pin capacitance of A       Cox x gate area, plus the extracted wiring on A, with  within 25%
                            the part to Y counted twice
 FO4 delay, rise and fall   a chain of extracted inv_1, each driving four          within 15%
+Energy a clock cycle       a transient of each extracted flip-flop, with Q        within 10%
+                           holding and toggling, against OpenSTA's report_power
 =========================  =====================================================  ==============================
 
-inv_1, mux2_1 and sdff_1 are characterised so far, and only at the two corners above. The fast corner is not built yet, and ``signoff/pending`` lists it.
+inv_1, mux2_1, sdff_1 and sedff_1 are characterised so far, and only at the two corners above. The fast corner is not built yet, and ``signoff/pending`` lists it.

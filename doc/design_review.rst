@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), the cases that the first routed test block showed (rows T1 and T2), and the cases that the sizing and drawing of sedff_1 showed (rows S1 to S3), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), the cases that the first routed test block showed (rows T1 and T2), the cases that the sizing and drawing of sedff_1 showed (rows S1 to S3), and the cases that a library user's power bench and the block's design rules showed (rows P1 to P4), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,23 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
      - medium
      - The leakage of a state is always the whole cell's current at a DC operating point. The sum of the devices that leak alone serves only as the second simulation of the worst state at tt_100C_3v30, within a bound of a factor of 1.3 either way.
      - ``python3 -m oxscan.studies.sleep_leakage``, which fails outside that bound, and ``tests/test_sleep_leakage.py``.
+   * - P1
+     - A power tool reports no clock power for a flip-flop whose Q holds. The Liberty had ``internal_power`` on output pins only, and the Q arc held the whole clock rise, so a transient bench on the extracted sdff_1 at tt_025C_3v30 (0.1 ns edges, 10 fF on Q, a 40 ns clock) drew about 290 fJ a cycle with Q holding where the Liberty summed to nothing, and the Liberty gave 0.44 of sdff_1's energy and 0.36 of sedff_1's with Q toggling every cycle.
+     - high
+     - Every input carries the energy of its edges that switch no output, in ``when`` groups where a side state moves it by more than 10%. CLK carries both edges with Q holding, and the quiet CLK rise is taken off each entry of the Q arc.
+     - ``python3 -m oxscan.studies.clock_energy``, which fails unless OpenSTA's ``report_power`` lies within 10% of the bench with Q holding and toggling at both corners, ``tests/test_clock_energy.py`` with a copy of the Liberty that leaves out the CLK fall and one that doubles the clock, ``tests/test_pin_energy.py``, and the sign-off's arcs check on every pin's energy.
+   * - P2
+     - A data pin whose ``when`` names CLK is weighted by CLK's duty. OpenSTA gives a D edge half its energy with CLK low (where the master flips) and half with CLK high (where it does not yet), while the master flips once for every data edge that holds through a low phase. The toggling runs came out 7% under the bench for sdff_1 and 9% to 11% under for sedff_1.
+     - medium
+     - A data pin is measured with CLK low only, and its ``when`` never names CLK. The CLK fall is measured with the master unchanged, so the master's flip is counted with the data edge in either phase.
+     - The toggling rows of ``reports/clock_energy.md`` at both corners. A data edge that goes back before the next CLK fall is overstated, which the page on characterisation states.
+   * - P3
+     - The committed test block broke its own Liberty limits, and its report did not say so. OpenSTA at ss_100C_3v00 found 68 pins over their maximum transition and 8 nets over their maximum capacitance, with SE, ADDR and WEN fanning out with no buffer.
+     - medium
+     - The block report gives OpenSTA's counts of pins over their maximum transition and nets over their maximum capacitance at each corner, with the worst named, and says that the Liberty sets no maximum fanout.
+     - The block report's design rules table, ``tests/test_test_block.py``, and the pending rows ``block:max_transition:*`` and ``block:max_capacitance:*``, which the buffered block of the conb_1, inv_4 and buf_2 issue must clear.
+   * - P4
+     - sedff_1's setup of D falling reached 9.15 ns at ss_100C_3v00 with 3.2 ns slews, within 0.85 ns of the end of the constraint search range, because db rose through three series pfets of 0.42 um.
+     - medium
+     - The seven pfets of the select strip are drawn at 0.84 um. The cell keeps its 56 sites and its sleep leakage.
+     - The committed Liberty (D setup up to 6.219 ns at ss_100C_3v00) and the section "Widening of the select gate" of ``reports/sleep_leakage.md``.

@@ -111,9 +111,10 @@ def test_covering_finds_exactly_one_group():
 
 def test_train_pulses_once_at_each_slew_after_a_pulse_at_the_first():
     events = power.train("D", [0.02e-9, 0.3e-9, 3.2e-9], 20e-9)
-    assert [(at, slew) for _, at, slew in events] == [(0.0, 0.02e-9), (20e-9, 0.02e-9), (40e-9, 0.02e-9),
-                                                     (60e-9, 0.02e-9), (80e-9, 0.3e-9), (100e-9, 0.3e-9),
-                                                     (120e-9, 3.2e-9), (140e-9, 3.2e-9)]
+    wanted = [(0.0, 0.02e-9), (20e-9, 0.02e-9), (40e-9, 0.02e-9), (60e-9, 0.02e-9), (80e-9, 0.3e-9),
+              (100e-9, 0.3e-9), (120e-9, 3.2e-9), (140e-9, 3.2e-9)]
+    assert {pin for pin, _, _ in events} == {"D"}
+    assert np.allclose([(at, slew) for _, at, slew in events], wanted, rtol=1e-12, atol=0)
 
 
 def test_edge_energies_split_the_run_at_each_ramp_after_the_first_pulse():
@@ -154,22 +155,25 @@ def test_reader_gives_each_when_group(committed):
     assert groups and all(len(slews) == 3 for _, slews, _ in groups)
 
 
-@pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace('values ("', 'values ("x', 1), "not a number"),
-    (lambda text: text, "no internal_power group"),
-])
+def garbled(text):
+    """The text with a word in front of the first value of the first pin energy table."""
+    at = text.index('values ("', text.index("rise_power (pin_energy_")) + len('values ("')
+    return text[:at] + "x" + text[at:]
+
+
+def first_energy_pin(text):
+    """The pin of the first pin energy table."""
+    head = text[:text.index("rise_power (pin_energy_")]
+    return head[head.rindex("pin (") + 5:].split(")")[0]
+
+
+@pytest.mark.parametrize("edit, message", [(garbled, "not a number"), (lambda text: text, "no internal_power group")])
 def test_reader_names_cell_pin_and_corner(committed, edit, message):
     text = edit(committed)
     pin = "A" if message == "no internal_power group" else first_energy_pin(text)
     cell = "inv_1" if pin == "A" else "mux2_1"
     with pytest.raises(LibertyError, match=rf"{cell} pin {pin} at tt_025C_3v30: .*{message}"):
         liberty.pin_energy(liberty.parse(text, LIB.name), cell, pin)
-
-
-def first_energy_pin(text):
-    """The pin of the first pin_energy table, where the garbled value lands."""
-    head = text[:text.index("(pin_energy_")]
-    return head[head.rindex("pin (") + 5:].split(")")[0]
 
 
 def test_reader_refuses_a_negative_pair(committed):

@@ -16,17 +16,17 @@ module oxscan__sedff_1 (D, DE, SI, SE, CLK, Q);
   // setup and hold at clock and data slew 0.3 ns
   // pulse width at clock slew 0.3 ns
   specify
-    (posedge CLK => (Q : (((SI & SE) | ((D & DE) & ~SE)) | ((IQ & ~DE) & ~SE)))) = (2.0706, 1.7947);
-    $setuphold(posedge CLK, posedge D, 2.0255, -0.8752);
-    $setuphold(posedge CLK, negedge D, 4.6463, -2.5168);
-    $setuphold(posedge CLK, posedge DE, 4.5438, -1.3481);
-    $setuphold(posedge CLK, negedge DE, 2.9451, -1.2268);
-    $setuphold(posedge CLK, posedge SI, 1.5077, -0.5681);
-    $setuphold(posedge CLK, negedge SI, 2.8144, -1.3308);
-    $setuphold(posedge CLK, posedge SE, 2.8636, -0.5406);
-    $setuphold(posedge CLK, negedge SE, 4.1740, -1.2994);
-    $width(posedge CLK, 1.0815);
-    $width(negedge CLK, 1.6741);
+    (posedge CLK => (Q : (((SI & SE) | ((D & DE) & ~SE)) | ((IQ & ~DE) & ~SE)))) = (2.1030, 1.8108);
+    $setuphold(posedge CLK, posedge D, 2.2211, -1.0044);
+    $setuphold(posedge CLK, negedge D, 3.0359, -1.6859);
+    $setuphold(posedge CLK, posedge DE, 3.1892, -1.4363);
+    $setuphold(posedge CLK, negedge DE, 1.7719, -1.2408);
+    $setuphold(posedge CLK, posedge SI, 1.8578, -0.7328);
+    $setuphold(posedge CLK, negedge SI, 2.0250, -0.9307);
+    $setuphold(posedge CLK, posedge SE, 2.1292, -0.6696);
+    $setuphold(posedge CLK, negedge SE, 2.9851, -1.4412);
+    $width(posedge CLK, 1.0869);
+    $width(negedge CLK, 1.5425);
   endspecify
 endmodule
 `endcelldefine

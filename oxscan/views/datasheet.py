@@ -330,9 +330,12 @@ def pin_power(cell, libraries, settings):
               "the energy is given with the output's arc instead. Each condition lists the levels of the other "
               "inputs for which the Liberty states that energy.", ""]
     corners = list(libraries)
-    rows = [[pin, when or "always", *(figure(values[corner] * 1e15) for corner in corners)]
+    rows = [[pin, when or "always", *(figure(values[corner] * 1e15) if corner in values else "-" for corner in corners)]
             for (pin, when), values in found.items()]
     lines += list_table(["Pin", "When", *(f"{corner} (fJ)" for corner in corners)], rows)
+    if any(len(values) < len(corners) for values in found.values()):
+        lines += ["A dash marks a condition that the Liberty of that corner does not state, because the side states "
+                  "group differently there.", ""]
     if cell.flop:
         clock = cell.flop.clocked_on
         cycles = [found.get((clock, ""), {}).get(corner) for corner in corners]
