@@ -67,7 +67,7 @@ An input that moves while no output switches still draws energy, and its pin car
 
 The side states are sorted by their pulse energy (rise plus fall) at the least slew, and each state joins the group of the state before it while the two pulse energies differ by no more than 10% of the lesser energy moved on the two edges (the sum of their magnitudes) at every slew. Otherwise it starts a new group. A group states the mean of its states, and its ``when`` is the shortest sum of products that is true in exactly those states. A group of every side state has no ``when``.
 
-Note that a single edge may be negative. A pin that reaches only gates draws on one edge about what it returns on the other, because its own source moves charge into the cell through the gate capacitance. In mux2_1 the pair of A0 came out 0.3 fJ below zero against 14 fJ moved at reltol=1e-3, and within 0.01 fJ of zero at reltol=1e-4. The characteriser and the Liberty reader therefore refuse a pair only where it lies below zero by more than 5% of the energy moved on its edges, and they name the cell, pin and corner.
+Note that a single edge may be negative. A pin that reaches only gates draws on one edge about what it returns on the other, because its own source moves charge into the cell through the gate capacitance. In a one-off run of mux2_1 without the leading pulse, the pair of A0 came out 0.3 fJ below zero against 14 fJ moved at reltol=1e-3, and within 0.01 fJ of zero at reltol=1e-4. The characteriser and the Liberty reader therefore refuse a pair only where it lies below zero by more than 5% of the energy moved on its edges, and they name the cell, pin and corner.
 
 A flip-flop's runs store their state in the same transient, ahead of the pulses, as a session stores a state before it seeds an operating point from it. Some states of sedff_1 with its select strip at 0.84 um lost their stored value when an operating point was seeded from such a transient. The timing runs of a flip-flop still start from seeded operating points, and a run that fell back on gmin stepping and lost its stored value is run again from a deck seeded on every net of the stored state.
 
@@ -88,7 +88,7 @@ The clock pin's energy is measured from every level of the data inputs with each
 
 A data pin is measured with CLK low only, and its ``when`` names the other data pins and never CLK. With CLK high the master follows the pin at the next fall of CLK, and that flip is not in the CLK fall, which is measured with the master unchanged. An edge of a data pin that holds through the next low phase therefore costs the same energy in either phase. The figures of both stored values are averaged where the next state names the stored value (sedff_1), because a ``when`` names no output. Elsewhere Q holds 0, since the slave takes no part.
 
-The accounting was first written with CLK in the ``when`` of the data pins. OpenSTA then weights each group by the duty of CLK, which gives half the master's flip to a data edge that arrives while CLK is low, and the toggling runs below came out 7% (sdff_1) and 9% to 11% (sedff_1) under the bench. A data edge that arrives while CLK is high and goes back before CLK falls is the case that the present accounting overstates, because the master then never flips.
+The accounting was first written with CLK in the ``when`` of the data pins. OpenSTA then weights each group by the duty of CLK, which gives a data edge only half the master's flip, and in a one-off run of the study below with that Liberty the toggling runs came out 7% (sdff_1) and 9% to 11% (sedff_1) under the bench. A data edge that arrives while CLK is high and goes back before CLK falls is the case that the present accounting overstates, because the master then never flips.
 
 ``python3 -m oxscan.studies.clock_energy`` checks the accounting. It clocks each flip-flop at 40 ns with 0.1 ns edges and 10 fF on Q, in ngspice on the extracted netlist and in OpenSTA's ``report_power`` on the Liberty of the same build, with Q holding (D low) and with Q toggling every cycle (D turning over in the middle of each low phase). The bench takes the energy of VPWR and VPB over the last four of six clocks. The study fails if OpenSTA's figure lies more than 10% from the bench, and ``tests/test_clock_energy.py`` holds that a copy of the Liberty with the CLK fall left out, and one with the clock's energy doubled, each fail it with Q holding. The report "Flip-flop energy a cycle" (``reports/clock_energy.md``) gives both figures at both corners.
 

@@ -314,6 +314,38 @@ def test_quoted_figures_match_the_report_at_their_commit():
         assert (float(rows[corner][4]), float(rows[corner][5])) == (pytest.approx(mean / PW), pytest.approx(worst / PW))
 
 
+def test_quoted_setup_matches_the_liberty_at_its_commit(tmp_path):
+    quoted = sleep_leakage.BEFORE_WIDENING
+    for corner, value in quoted["setup"].items():
+        path = tmp_path / f"oxscan__{corner}.lib"
+        shown = subprocess.run(["git", "show", f"{quoted['commit']}:lib/{path.name}"], cwd=tech.ROOT,
+                               capture_output=True, text=True)
+        assert shown.returncode == 0, shown.stderr
+        path.write_text(shown.stdout)
+        found = sleep_leakage.worst_setup(path, "oxscan__sedff_1", "D")
+        say(f"setup of D at {corner} at {quoted['commit']}: {found * 1e9:.4f} ns, quoted {value * 1e9:.3f} ns")
+        assert found == pytest.approx(value, abs=0.0005e-9)
+
+
+def test_setup_rows_read_each_corner_and_refuse_a_missing_one():
+    paths = {corner: tech.ROOT / "lib" / f"oxscan__{corner}.lib" for corner in ("tt_025C_3v30", "ss_100C_3v00")}
+    rows = sleep_leakage.setup_rows(paths, "oxscan__sedff_1")
+    say(f"setup rows {rows}")
+    assert [row[0] for row in rows] == ["Worst setup of D at tt_025C_3v30", "Worst setup of D at ss_100C_3v00"]
+    assert all(row[1] == "ns" and row[3] > 0 for row in rows)
+    with pytest.raises(StudyError, match="no Liberty file of ss_100C_3v00"):
+        sleep_leakage.setup_rows({"tt_025C_3v30": paths["tt_025C_3v30"]}, "oxscan__sedff_1")
+    with pytest.raises(StudyError, match="no setup is quoted"):
+        sleep_leakage.setup_rows(paths, "oxscan__sedff_1", {"commit": "56735b2"})
+    with pytest.raises(StudyError, match="at tt_025C_3v30 before is -1"):
+        sleep_leakage.setup_rows(paths, "oxscan__sedff_1", {"setup": {"tt_025C_3v30": -1}})
+
+
+def test_worst_setup_refuses_a_pin_without_setup():
+    with pytest.raises(StudyError, match="CLK holds 0 setup_rising groups"):
+        sleep_leakage.worst_setup(tech.ROOT / "lib" / "oxscan__tt_025C_3v30.lib", "oxscan__sedff_1", "CLK")
+
+
 # report
 
 def fake_runs():

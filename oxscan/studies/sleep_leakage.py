@@ -49,12 +49,15 @@ DELAY_SLEW = 0.1 * NS
 DELAY_LOAD = 10 * FF
 
 # sedff_1 as drawn before the p strip of its select gate was widened from 0.42 to 0.84 um. That drawing is no longer
-# built, so its extracted figures are quoted from the report "sedff_1 sleep leakage" at this commit and not rerun.
+# built, so its extracted figures are quoted from the report "sedff_1 sleep leakage" at this commit and not rerun, and
+# its worst setup of D from the Liberty files at the same commit.
 BEFORE_WIDENING = {
     "commit": "56735b2",
     "area": 109.40,
     "corners": {"tt_025C_3v30": (2.889 * PW, 4.694 * PW), "tt_100C_3v30": (154.7 * PW, 250.9 * PW)},
+    "setup": {"tt_025C_3v30": 6.604 * NS, "ss_100C_3v00": 9.154 * NS},
 }
+SETUP_PIN = "D"
 
 # The worst state's lone off devices must explain the extracted cell's current within this share, either way. The
 # single devices carry end-column junctions where the drawn cell shares its columns, and stacked devices are left out
@@ -193,6 +196,38 @@ def widening_rows(runs, name, area, before=BEFORE_WIDENING):
         rows.append((f"Mean at {corner}", "pW", figure(pair[0], f"the mean at {corner} before"), summary.mean))
         rows.append((f"Worst at {corner}", "pW", figure(pair[1], f"the worst at {corner} before"),
                      summary.worst[1]))
+    return rows
+
+
+def worst_setup(path, name, pin):
+    """The greatest setup of a pin, both edges, over the whole table, from a Liberty file of the project."""
+    try:
+        library = liberty.read(path)
+        groups = [group for group in library.one("cell", name).one("pin", pin).all("timing")
+                  if group.get("timing_type") == "setup_rising"]
+        if len(groups) != 1:
+            raise StudyError(f"{Path(path).name}: {name} pin {pin} holds {len(groups)} setup_rising groups, not one")
+        return max(float(liberty.lookup(library, groups[0].one(kind))[1].max())
+                   for kind in ("rise_constraint", "fall_constraint"))
+    except liberty.LibertyError as error:
+        raise StudyError(str(error)) from None
+
+
+def setup_rows(paths, name, before=BEFORE_WIDENING, pin=SETUP_PIN):
+    """(figure, unit, before, after) of the worst setup of pin at each corner quoted before, from {corner: Liberty}."""
+    quoted = before.get("setup")
+    if not isinstance(quoted, dict) or not quoted:
+        raise StudyError("widening: no setup is quoted from before it")
+    rows = []
+    for corner, value in quoted.items():
+        if corner not in paths:
+            raise StudyError(f"widening: no Liberty file of {corner} to read the setup after it from")
+        after = worst_setup(paths[corner], name, pin)
+        for what, figure in (("before", value), ("after", after)):
+            if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure) \
+                    or figure <= 0:
+                raise StudyError(f"widening: the setup of {pin} at {corner} {what} is {figure!r}, which is no figure")
+        rows.append((f"Worst setup of {pin} at {corner}", "ns", value, after))
     return rows
 
 
@@ -546,7 +581,12 @@ def check_table(check):
 def widening_table(rows):
     lines = ["| Figure | Before | After | Change |", "|--------|--------|-------|--------|"]
     for label, unit_name, before, after in rows:
-        shown = (f"{before:.2f}", f"{after:.2f}") if unit_name == "um2" else (pico(before), pico(after))
+        if unit_name == "um2":
+            shown = (f"{before:.2f}", f"{after:.2f}")
+        elif unit_name == "ns":
+            shown = (f"{before / NS:.3f}", f"{after / NS:.3f}")
+        else:
+            shown = (pico(before), pico(after))
         change = float(shown[1]) / float(shown[0]) - 1
         lines.append(f"| {label} ({unit_name}) | {shown[0]} | {shown[1]} | {change:+.1%} |")
     return lines
@@ -601,7 +641,9 @@ def report(cell, corners, runs, figures, kit_liberty, check, options, widening):
         f"The p strip of {cell.name}'s select gate, which holds the three series pfets that pull db up when D falls, "
         f"was widened from 0.42 to 0.84 um. The before column is quoted from the report \"{cell.name} sleep "
         f"leakage\" at commit {BEFORE_WIDENING['commit']}, whose extracted cell is no longer drawn, and was not "
-        f"rerun here. The after column is this run's, with the area read from {source}. The change is taken "
+        f"rerun here, and the setup before is quoted from the Liberty files at the same commit. The after column is "
+        f"this run's, with the area read from {source} and the setup from the Liberty file of each corner. The setup "
+        "is the greatest entry of the pin's table, both edges, over every clock and data slew. The change is taken "
         "between the figures as shown, because the quoted ones carry four digits.",
         "",
         *widening_table(widening),
@@ -720,6 +762,8 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
 
     # set this run beside the figures before the widening
     widening = widening_rows(planned, cell.name, area)
+    widening += setup_rows({corner.name: liberty_path(corner) for corner in spice.read_corners().values()},
+                           f"{PREFIX}{cell.name}")
     for line in widening_table(widening)[2:]:
         say(f"widening: {line}")
 

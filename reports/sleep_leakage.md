@@ -23,7 +23,7 @@ Area and CLK to Q are read from oxscan__tt_025C_3v30.lib for sedff_1 and from sk
 
 ## Widening of the select gate
 
-The p strip of sedff_1's select gate, which holds the three series pfets that pull db up when D falls, was widened from 0.42 to 0.84 um. The before column is quoted from the report "sedff_1 sleep leakage" at commit 56735b2, whose extracted cell is no longer drawn, and was not rerun here. The after column is this run's, with the area read from oxscan__tt_025C_3v30.lib. The change is taken between the figures as shown, because the quoted ones carry four digits.
+The p strip of sedff_1's select gate, which holds the three series pfets that pull db up when D falls, was widened from 0.42 to 0.84 um. The before column is quoted from the report "sedff_1 sleep leakage" at commit 56735b2, whose extracted cell is no longer drawn, and was not rerun here, and the setup before is quoted from the Liberty files at the same commit. The after column is this run's, with the area read from oxscan__tt_025C_3v30.lib and the setup from the Liberty file of each corner. The setup is the greatest entry of the pin's table, both edges, over every clock and data slew. The change is taken between the figures as shown, because the quoted ones carry four digits.
 
 | Figure | Before | After | Change |
 |--------|--------|-------|--------|
@@ -32,6 +32,8 @@ The p strip of sedff_1's select gate, which holds the three series pfets that pu
 | Worst at tt_025C_3v30 (pW) | 4.694 | 4.694 | +0.0% |
 | Mean at tt_100C_3v30 (pW) | 154.7 | 154.9 | +0.1% |
 | Worst at tt_100C_3v30 (pW) | 250.9 | 250.9 | +0.0% |
+| Worst setup of D at tt_025C_3v30 (ns) | 6.604 | 4.696 | -28.9% |
+| Worst setup of D at ss_100C_3v00 (ns) | 9.154 | 6.219 | -32.1% |
 
 ## By clock level
 
