@@ -179,7 +179,7 @@ Pin capacitance                                     7 s           5 s
 Whole cell                                          258 s         254 s
 ==================================================  ============  ============
 
-The 28 setup, hold and pulse tables of both corners took 245 searches, 17 more than one a point, so a side state other than the first seldom failed at the worst limit found. Each probe is a transient of about 300 time points, and the reference at the safe end runs once for each state and CLK slew, so the constraint searches are now the larger part of the cost.
+The 28 setup, hold and pulse tables of both corners took 245 searches, 17 more than one a point, so a side state other than the first seldom failed at the worst limit found. Each probe is a transient of about 300 time points, and the reference at the safe end runs once for each state and CLK slew, so the constraint searches are now the larger part of the cost. The input energy runs in one session a cell and corner, and the characteriser prints its share of each cost. In CI at 22930ab pinned to 2 cores it took 10 and 8 CPU s of sdff_1 and 35 and 36 CPU s of sedff_1 (tt_025C_3v30, ss_100C_3v00), and under 1 CPU s of mux2_1.
 
 Views written from the Liberty
 ------------------------------

@@ -63,6 +63,8 @@ While you work on one cell, `make char CELLS=mux2_1 CORNERS=tt_025C_3v30` (or `p
 | .ci/run on a clean clone of main at 9671c60 (test block added), 8 cores, empty HOME | 308 s (install 14 s, rebuild 2 s, extraction 2 s, characterisation 93 s, models 3 s, test block 58 s, studies 50 s, pictures 4 s, tests 50 s, sign-off 32 s) | 93 s | 32 s, ending SIGNOFF PASS |
 | .ci/run on a clean clone of main at 9671c60 (test block added), pinned to 2 cores with taskset, empty HOME | 622 s (install 10 s, rebuild 1 s, extraction 3 s, characterisation 229 s, models 4 s, test block 53 s, studies 173 s, pictures 6 s, tests 62 s, sign-off 81 s) | 229 s | 81 s, ending SIGNOFF PASS |
 | .ci/run on a clean clone of main at ee6a2e6 (sedff_1 added), pinned to 2 cores with taskset, empty HOME, with other jobs on the host during its first 20 minutes | 1462 s (install 16 s, rebuild 2 s, extraction 5 s, characterisation 759 s, models 3 s, test block 67 s, studies 313 s, pictures 6 s, tests 104 s, sign-off 187 s) | 759 s | 187 s, ending SIGNOFF PASS |
+| .ci/run on a clean clone of main at 22930ab (input energy, sedff_1's select gate widened), pinned to 6 of 8 cores with taskset, empty HOME | 481 s (install 11 s, rebuild 1 s, extraction 2 s, characterisation 210 s, models 3 s, test block 42 s, studies 81 s, pictures 3 s, tests 59 s, sign-off 69 s) | 210 s | 69 s, ending SIGNOFF PASS |
+| .ci/run on a clean clone of main at 22930ab, pinned to the other 2 cores with taskset at the same time, empty HOME | 891 s (install 10 s, rebuild 1 s, extraction 4 s, characterisation 481 s, models 2 s, test block 43 s, studies 163 s, pictures 3 s, tests 61 s, sign-off 123 s) | 481 s | 123 s, ending SIGNOFF PASS |
 
 The characterisation stage prints the cost of each cell at each corner in CPU seconds, the sum of the run times of its ngspice sessions and decks, so that a run on 8 cores and one on 2 cores can be compared. The rows below are the costs in the two CI runs of main at a50d0f4 and b4d17cc, which characterise the same way, beside the run at 1aaefa4 before the side states were thinned and the grids of mux2_1 and sdff_1 cut.
 
@@ -75,13 +77,15 @@ The characterisation stage prints the cost of each cell at each corner in CPU se
 
 These figures vary with the load on the host. In the last CI run on 8 cores, at f9e74b3 (the same characterisation), the costs came out as inv_1 18 and 18, mux2_1 67 and 56, and sdff_1 437 and 396 CPU s, and the stage took 165 s. A fixed session of ten sdff_1 probes, run on one core during that CI run, took 3.7 s of ngspice analysis, against 2.0 to 2.4 s earlier the same day. Compare costs only between runs made close together.
 
-mux2_1 meets the aim of 80 CPU s a corner and sdff_1 misses its aim of 200 (signoff/pending lists it as char:sdff_1_cost). inv_1 costs more than before, because each of its transients now moves its input once instead of twice, and it has a single side state, so no run is saved for it. The stage also times inv_1 at tt_025C_3v30 with the model subset and with the kit's full model library (8.8 s against 19.0 s in the 8-core run).
+mux2_1 meets the aim of 80 CPU s a corner. sdff_1 missed its aim of 200 in the runs above, and met it in the two runs at 22930ab below. inv_1 costs more than before, because each of its transients now moves its input once instead of twice, and it has a single side state, so no run is saved for it. The stage also times inv_1 at tt_025C_3v30 with the model subset and with the kit's full model library (8.8 s against 19.0 s in the 8-core run).
 
 In the 2-core run at ee6a2e6 the costs were inv_1 11 and 12, mux2_1 36 and 34, sdff_1 222 and 227, and sedff_1 474 and 442 CPU s (tt_025C_3v30, ss_100C_3v00). sedff_1 costs about twice sdff_1, because its next state names its own value, so each of its races runs from more side states (each stored value with every level of the other pins that lets the pin decide), and it has twelve clock pulse states against eight.
 
-From these costs, the twelve phase-1 cells would cost about 1,000 CPU s a corner, about 3,000 CPU s at three corners, or about 25 minutes of ngspice runs on 2 cores against the characterisation stage's budget of 18 minutes. The estimate takes inv_4 and buf_2 at about inv_1's cost, nand2_1 at twice it and edff_1 at 200 CPU s, uses the measured costs of the others, and takes ff_n40C_3v60 at the cost of tt_025C_3v30. signoff/pending lists the overrun under check:ci_budget.
+In the 2-core run at 22930ab, with the energy of every input that moves no output, the costs were inv_1 4 and 5, mux2_1 21 and 18, sdff_1 150 and 106, and sedff_1 337 and 286 CPU s. Of these, the input energy took 0.8 and 0.7 CPU s of mux2_1, 10 and 8 of sdff_1 and 35 and 36 of sedff_1. inv_1 has none, because its input always switches Y. The 6-core run at the same commit gave inv_1 5 and 5, mux2_1 24 and 21, sdff_1 125 and 142, and sedff_1 351 and 379 CPU s.
 
-The whole CI must end within 60 minutes on 2 cores, and the 2-core run at ee6a2e6 took 1462 s. Its characterisation stage (759 s) keeps within its budget of 18 minutes, the test block (67 s) within its 4 minutes, and the sign-off run (187 s) within its 10 minutes. The studies and tests together took 417 s against their budget of 4 minutes. The sdff_1 gate-length study took 167 s of the studies, the sleep-leakage study 97 s and the sedff_1 sizing study 36 s, and signoff/pending lists the overrun under check:ci_budget. The sign-off run now ends with SIGNOFF PASS, because every check that it makes passes on the cells that exist. The cells, views, studies and benches that are not built yet stay on signoff/pending, so no release is cut.
+From the 2-core costs, the twelve phase-1 cells would cost about 650 CPU s a corner, about 2,000 CPU s at three corners, or about 16 minutes of ngspice runs on 2 cores against the characterisation stage's budget of 18 minutes. The estimate takes inv_4 and buf_2 at about inv_1's cost, nand2_1 at twice it, conb_1 at its leakage deck alone and edff_1 at sdff_1's cost, uses the measured costs of the others, and takes ff_n40C_3v60 at the cost of tt_025C_3v30.
+
+The whole CI must end within 60 minutes on 2 cores, and the 2-core run at 22930ab took 891 s, while the 6-core run took the other cores of the host. Its characterisation stage (481 s) keeps within its budget of 18 minutes, the test block (43 s) within its 4 minutes, the studies and tests (224 s) within their 4 minutes, and the sign-off run (123 s) within its 10 minutes. The sdff_1 gate-length study took 88 s of the studies, the sleep-leakage study 44 s, the sedff_1 sizing study 19 s and the clock-energy study about 8 s. The bank stage does not exist yet, so signoff/pending still lists the whole budget under check:ci_budget. The 2-core run at ee6a2e6 took 1462 s with other jobs on the host. The sign-off run now ends with SIGNOFF PASS, because every check that it makes passes on the cells that exist. The cells, views, studies and benches that are not built yet stay on signoff/pending, so no release is cut.
 
 ## Repository
 
