@@ -42,7 +42,7 @@ The committed Liberty sets no max_fanout and no default_max_fanout, so the repor
 
 OpenSTA counts a pin as over its limit when its slack is below zero by at least 1e-15 in SI units, the tolerance of its fuzzy comparison. A slew exactly at its limit is not counted, and one 10 fs over it is. For capacitance that tolerance is 1 fF, so a net up to 1 fF over its max_capacitance is left out of the violators while OpenSTA's own worst-pin report marks it VIOLATED. The report stops when that pin is the worst and the list is empty. A net inside that 1 fF beside a worse one is not counted, and signoff/pending lists this as block:capacitance_tolerance.
 
-The worst slew at ss_100C_3v00 was compared once with a hand calculation. SE is an input port that ``flow/test_block.sdc`` drives with inv_1 at an input transition of 0, so its slew is that of inv_1's rise_transition table at SE's capacitance. Extrapolated linearly from the table's last two loads (27 fF and 35 fF) to the 158.5 fF that OpenSTA reports on SE, and from its first two input slews back to 0, the table gives 17.365 ns, against the 17.267 ns that OpenSTA reports in the run that the Figures section names. OpenSTA is 0.6 % lower, because it drives the net's effective capacitance rather than its total. ``tests/test_test_block.py`` repeats this calculation on the committed report and holds the two within 5 %.
+The worst slew at ss_100C_3v00 was compared once with a hand calculation. SE is an input port that ``flow/test_block.sdc`` drives with inv_1 at an input transition of 0, so its slew is that of inv_1's rise_transition table at SE's capacitance. Extrapolated linearly from the table's last two loads (27 fF and 35 fF) to the 166.7 fF that OpenSTA reports on SE, and from its first two input slews back to 0, the table gives 18.256 ns, against the 18.147 ns that OpenSTA reports in the run that the Figures section names. OpenSTA is 0.6 % lower, because it drives the net's effective capacitance rather than its total. ``tests/test_test_block.py`` repeats this calculation on the committed report and holds the two within 5 %.
 
 Limits of the flow today
 ------------------------
@@ -58,7 +58,7 @@ The flow inserts no metal fill, and the sign-off's routed check does not judge m
 Figures
 -------
 
-The table gives the figures of ``reports/test_block.md``, written by ``make block`` on 8 cores with sedff_1 in words 2 and 3, in the run that wrote the report committed at dc55529. That run gave the same layout and timing figures as the runs before it, and its design-rule counts are the first. The limits are the Liberty's max_transition of 3.2 ns and max_capacitance of 35 fF at both corners. Earlier CI runs, on 8 cores and pinned to 2 cores, wrote the same figures as each other, so the flow's result does not depend on the thread count.
+The table gives the figures of ``reports/test_block.md``, written by ``make block`` in the CI run on 8 cores of a clean clone at 63b31a6, with sedff_1's select gate widened to 0.84 um. The layout figures are those of the runs before it. The hold slacks and the design-rule figures moved with the new Liberty of sedff_1, whose SE, SI and D pins load their nets more (the run that wrote the report at dc55529, before the widening, gave 48 pins over max_transition at tt_025C_3v30 and a worst SE of 17.267 ns and 158.5 fF at ss_100C_3v00). The limits are the Liberty's max_transition of 3.2 ns and max_capacitance of 35 fF at both corners. Earlier CI runs, on 8 cores and pinned to 2 cores, wrote the same figures as each other, so the flow's result does not depend on the thread count.
 
 =====================================  ============================
 Figure                                 Value
@@ -70,13 +70,13 @@ Wire length                            2318 um
 Detailed-route violations              0
 Pins with no access point              0 of 204
 Worst setup slack, tt_025C_3v30        13.745 ns
-Worst hold slack, tt_025C_3v30         2.761 ns
+Worst hold slack, tt_025C_3v30         2.958 ns
 Worst setup slack, ss_100C_3v00        8.729 ns
-Worst hold slack, ss_100C_3v00         4.287 ns
-Over max_transition, tt_025C_3v30      48 pins (worst g_row[2].g_bit[0].g_enable.u_bit/SE, 11.886 ns)
-Over max_capacitance, tt_025C_3v30     8 nets (worst SE, 159.4 fF)
-Over max_transition, ss_100C_3v00      68 pins (worst SE, 17.267 ns)
-Over max_capacitance, ss_100C_3v00     8 nets (worst SE, 158.5 fF)
+Worst hold slack, ss_100C_3v00         4.529 ns
+Over max_transition, tt_025C_3v30      53 pins (worst g_row[2].g_bit[0].g_enable.u_bit/SE, 12.455 ns)
+Over max_capacitance, tt_025C_3v30     8 nets (worst SE, 167.0 fF)
+Over max_transition, ss_100C_3v00      68 pins (worst SE, 18.147 ns)
+Over max_capacitance, ss_100C_3v00     8 nets (worst SE, 166.7 fF)
 Over max_fanout                        not counted, the Liberty sets no max_fanout
 =====================================  ============================
 

@@ -65,6 +65,7 @@ While you work on one cell, `make char CELLS=mux2_1 CORNERS=tt_025C_3v30` (or `p
 | .ci/run on a clean clone of main at ee6a2e6 (sedff_1 added), pinned to 2 cores with taskset, empty HOME, with other jobs on the host during its first 20 minutes | 1462 s (install 16 s, rebuild 2 s, extraction 5 s, characterisation 759 s, models 3 s, test block 67 s, studies 313 s, pictures 6 s, tests 104 s, sign-off 187 s) | 759 s | 187 s, ending SIGNOFF PASS |
 | .ci/run on a clean clone of main at 22930ab (input energy, sedff_1's select gate widened), pinned to 6 of 8 cores with taskset, empty HOME | 481 s (install 11 s, rebuild 1 s, extraction 2 s, characterisation 210 s, models 3 s, test block 42 s, studies 81 s, pictures 3 s, tests 59 s, sign-off 69 s) | 210 s | 69 s, ending SIGNOFF PASS |
 | .ci/run on a clean clone of main at 22930ab, pinned to the other 2 cores with taskset at the same time, empty HOME | 891 s (install 10 s, rebuild 1 s, extraction 4 s, characterisation 481 s, models 2 s, test block 43 s, studies 163 s, pictures 3 s, tests 61 s, sign-off 123 s) | 481 s | 123 s, ending SIGNOFF PASS |
+| .ci/run on a clean clone of main at 63b31a6 (the CI runs above recorded), 8 cores, empty HOME | 363 s (install 8 s, rebuild 1 s, extraction 1 s, characterisation 135 s, models 3 s, test block 36 s, studies 73 s, pictures 3 s, tests 50 s, sign-off 53 s) | 135 s | 53 s, ending SIGNOFF PASS |
 
 The characterisation stage prints the cost of each cell at each corner in CPU seconds, the sum of the run times of its ngspice sessions and decks, so that a run on 8 cores and one on 2 cores can be compared. The rows below are the costs in the two CI runs of main at a50d0f4 and b4d17cc, which characterise the same way, beside the run at 1aaefa4 before the side states were thinned and the grids of mux2_1 and sdff_1 cut.
 

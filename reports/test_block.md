@@ -35,9 +35,9 @@ The worst slack is picked from OpenSTA's endpoint table, and OpenSTA's own repor
 | Corner | Check | Worst slack (ns) | Endpoint | report_checks (ns) |
 |---|---|---|---|---|
 | ss_100C_3v00 | setup | 8.729 | Q[1] | 8.729 |
-| ss_100C_3v00 | hold | 4.287 | g_row[2].g_bit[1].g_enable.u_bit/SI | 4.287 |
+| ss_100C_3v00 | hold | 4.529 | g_row[2].g_bit[1].g_enable.u_bit/SI | 4.529 |
 | tt_025C_3v30 | setup | 13.745 | Q[1] | 13.745 |
-| tt_025C_3v30 | hold | 2.761 | g_row[2].g_bit[1].g_enable.u_bit/SI | 2.761 |
+| tt_025C_3v30 | hold | 2.958 | g_row[2].g_bit[1].g_enable.u_bit/SI | 2.958 |
 
 ## Design rules
 
@@ -45,9 +45,9 @@ OpenSTA's report_check_types -violators lists the pins over their max_transition
 
 | Corner | Rule | Over | Worst | Value | Limit | report_check_types |
 |---|---|---|---|---|---|---|
-| ss_100C_3v00 | max_transition (ns) | 68 | SE | 17.267 | 3.200 | 17.267 |
-| ss_100C_3v00 | max_capacitance (pF) | 8 | SE | 0.1585 | 0.0350 | 0.1585 |
-| tt_025C_3v30 | max_transition (ns) | 48 | g_row[2].g_bit[0].g_enable.u_bit/SE | 11.886 | 3.200 | 11.886 |
-| tt_025C_3v30 | max_capacitance (pF) | 8 | SE | 0.1594 | 0.0350 | 0.1594 |
+| ss_100C_3v00 | max_transition (ns) | 68 | SE | 18.147 | 3.200 | 18.147 |
+| ss_100C_3v00 | max_capacitance (pF) | 8 | SE | 0.1667 | 0.0350 | 0.1667 |
+| tt_025C_3v30 | max_transition (ns) | 53 | g_row[2].g_bit[0].g_enable.u_bit/SE | 12.455 | 3.200 | 12.455 |
+| tt_025C_3v30 | max_capacitance (pF) | 8 | SE | 0.1670 | 0.0350 | 0.1670 |
 
 The Liberty sets no max_fanout at ss_100C_3v00 and tt_025C_3v30, so no net is held to a fanout there and none is counted.
