@@ -187,3 +187,28 @@ def test_page_fails_on_a_garbled_leakage_value(table, settings, libraries):
     with pytest.raises(liberty.LibertyError, match="^oxscan__tt_025C_3v30.lib: cell oxscan__inv_1 leakage_power !A: "
                                                    "value 'lots' is not a number$"):
         datasheet.page(table["inv_1"], changed, settings, tech.load())
+
+
+def test_page_gives_input_energy_and_clock_energy_a_cycle(table, settings, libraries):
+    text = datasheet.page(table["sdff_1"], libraries, settings, tech.load())
+    for corner, (_, library) in libraries.items():
+        [(_, slews, tables)] = liberty.pin_energy(library, "sdff_1", "CLK")
+        joules = liberty.pulse_energy(slews, tables, settings.specify_slew)
+        print(f"test: sdff_1 clock energy {joules * 1e15:.4g} fJ a cycle at {corner}")
+        assert f"{datasheet.figure(joules * 1e15)} fJ at {corner}" in text
+    assert "No input of inv_1 moves without switching an output" in datasheet.page(table["inv_1"], libraries, settings,
+                                                                                   tech.load())
+
+
+def test_page_marks_a_condition_that_one_corner_lacks(table, settings, libraries):
+    changed = dict(libraries)
+    path, _ = changed["ss_100C_3v00"]
+    text = path.read_text()
+    start = text.index("cell (oxscan__mux2_1)")
+    at = text.index('when : "S";', start)
+    changed["ss_100C_3v00"] = (path, liberty.parse(text[:at] + 'when : "S&A1";' + text[at + len('when : "S";'):],
+                                                   path.name))
+    page = datasheet.page(table["mux2_1"], changed, settings, tech.load())
+    rows = page[page.index("Input energy"):]
+    assert "A dash marks a condition" in rows
+    assert "     - S&A1\n     - -\n" in rows and "     - S\n" in rows
