@@ -169,13 +169,15 @@ def agreement(summed, measured, bound=AGREEMENT):
 
 # widening
 
+def figure(value, what):
+    """A positive finite figure of the widening table, or a refusal that names it."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise StudyError(f"widening: {what} is {value!r}, which is no figure")
+    return value
+
+
 def widening_rows(runs, name, area, before=BEFORE_WIDENING):
     """(figure, unit, before, after) of the area and of the mean and worst leakage at each corner quoted before."""
-    def figure(value, what):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise StudyError(f"widening: {what} is {value!r}, which is no figure")
-        return value
-
     try:
         commit, quoted, corners = before["commit"], before["area"], before["corners"]
     except (KeyError, TypeError) as error:
@@ -223,11 +225,8 @@ def setup_rows(paths, name, before=BEFORE_WIDENING, pin=SETUP_PIN):
         if corner not in paths:
             raise StudyError(f"widening: no Liberty file of {corner} to read the setup after it from")
         after = worst_setup(paths[corner], name, pin)
-        for what, figure in (("before", value), ("after", after)):
-            if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure) \
-                    or figure <= 0:
-                raise StudyError(f"widening: the setup of {pin} at {corner} {what} is {figure!r}, which is no figure")
-        rows.append((f"Worst setup of {pin} at {corner}", "ns", value, after))
+        rows.append((f"Worst setup of {pin} at {corner}", "ns", figure(value, f"the setup of {pin} at {corner} before"),
+                     figure(after, f"the setup of {pin} at {corner} after")))
     return rows
 
 
