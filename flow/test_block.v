@@ -1,7 +1,9 @@
 // Oxscan test block
 
-// A bank of 4 words of 4 bits. The logic is written as instances, because abc refuses a library with fewer
-// than three gate classes, and the library has no nand2 yet.
+// A scan bank of 4 words of 4 bits beside an always-on register file of 8 words of 8 bits. The scan flip-flops are
+// instantiated, because dfflibmap does not infer scan. The three inv_4 that buffer SE and the mux2_1 that hold words
+// 0 and 1 are instantiated too, because abc maps the same functions onto inv_1 and nand2_1, which are smaller.
+// Everything else is behavioural and mapped by Yosys.
 module oxscan_test_block (
     input  wire       CLK,
     input  wire       SE,
@@ -10,7 +12,12 @@ module oxscan_test_block (
     input  wire [1:0] ADDR,
     input  wire [3:0] D,
     output wire [3:0] Q,
-    output wire       SO
+    output wire       SO,
+    input  wire       RF_WE,
+    input  wire [2:0] RF_WADDR,
+    input  wire [2:0] RF_RADDR,
+    input  wire [7:0] RF_D,
+    output reg  [7:0] RF_Q
 );
     localparam WORDS = 4;
     localparam BITS = 4;
@@ -22,40 +29,24 @@ module oxscan_test_block (
     oxscan__inv_4 u_se_low (.A(se_n), .Y(se[0]));
     oxscan__inv_4 u_se_high (.A(se_n), .Y(se[1]));
 
-    // decode the address
-    wire [1:0] addr_n;
-    oxscan__inv_1 u_addr_n0 (.A(ADDR[0]), .Y(addr_n[0]));
-    oxscan__inv_1 u_addr_n1 (.A(ADDR[1]), .Y(addr_n[1]));
-
-    wire [WORDS-1:0] word;
-    wire [WORDS-1:0] we;
-    genvar w, b;
-    generate
-        for (w = 0; w < WORDS; w = w + 1) begin : g_word
-            wire a0 = w[0] ? ADDR[0] : addr_n[0];
-            wire a1 = w[1] ? ADDR[1] : addr_n[1];
-            // a mux2_1 with A0 tied low serves as the AND gate, and Yosys ties A0 to conb_1
-            oxscan__mux2_1 u_word (.A0(1'b0), .A1(a0), .S(a1), .X(word[w]));
-            oxscan__mux2_1 u_we (.A0(1'b0), .A1(word[w]), .S(WEN), .X(we[w]));
-        end
-    endgenerate
-
     // hold each bit unless its word is written, and chain the bits from SI to SO
     wire [WORDS*BITS-1:0] q;
     wire [WORDS*BITS:0] chain;
     assign chain[0] = SI;
+    genvar w, b;
     generate
         for (w = 0; w < WORDS; w = w + 1) begin : g_row
+            wire we = WEN && ADDR == w;
             for (b = 0; b < BITS; b = b + 1) begin : g_bit
                 localparam integer i = w * BITS + b;
                 if (w < WORDS / 2) begin : g_mux
                     // words 0 and 1 hold through a mux in front of sdff_1
                     wire next;
-                    oxscan__mux2_1 u_hold (.A0(q[i]), .A1(D[b]), .S(we[w]), .X(next));
+                    oxscan__mux2_1 u_hold (.A0(q[i]), .A1(D[b]), .S(we), .X(next));
                     oxscan__sdff_1 u_bit (.D(next), .SI(chain[i]), .SE(se[w / 2]), .CLK(CLK), .Q(q[i]));
                 end else begin : g_enable
                     // words 2 and 3 hold through sedff_1's own enable
-                    oxscan__sedff_1 u_bit (.D(D[b]), .DE(we[w]), .SI(chain[i]), .SE(se[w / 2]), .CLK(CLK), .Q(q[i]));
+                    oxscan__sedff_1 u_bit (.D(D[b]), .DE(we), .SI(chain[i]), .SE(se[w / 2]), .CLK(CLK), .Q(q[i]));
                 end
                 assign chain[i+1] = q[i];
             end
@@ -64,12 +55,13 @@ module oxscan_test_block (
     assign SO = chain[WORDS*BITS];
 
     // read the addressed word
-    generate
-        for (b = 0; b < BITS; b = b + 1) begin : g_read
-            wire low, high;
-            oxscan__mux2_1 u_low (.A0(q[b]), .A1(q[BITS+b]), .S(ADDR[0]), .X(low));
-            oxscan__mux2_1 u_high (.A0(q[2*BITS+b]), .A1(q[3*BITS+b]), .S(ADDR[0]), .X(high));
-            oxscan__mux2_1 u_out (.A0(low), .A1(high), .S(ADDR[1]), .X(Q[b]));
-        end
-    endgenerate
+    assign Q = q[ADDR*BITS +: BITS];
+
+    // write one word of the register file a clock, and register the word read
+    reg [7:0] file [0:7];
+    always @(posedge CLK) begin
+        if (RF_WE)
+            file[RF_WADDR] <= RF_D;
+        RF_Q <= file[RF_RADDR];
+    end
 endmodule

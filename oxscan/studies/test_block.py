@@ -96,6 +96,26 @@ def constants(path):
     return [line.strip() for line in text.splitlines() if re.search(r"\d*'[bB][01xXzZ]", line)]
 
 
+def read_synthesis(path, library):
+    """{master: instances} of the netlist that flow/synth.tcl wrote, from the statistics that Yosys wrote beside it
+    as JSON, refusing a master that is not a cell of the Liberty."""
+    text = _text(path, "the synthesis statistics")
+    try:
+        counts = json.loads(text)["design"]["num_cells_by_type"]
+    except (json.JSONDecodeError, KeyError, TypeError) as reason:
+        raise BlockReportError(f"{path}: no cell count by type ({reason})") from None
+    if not isinstance(counts, dict) or not counts:
+        raise BlockReportError(f"{path}: the synthesised netlist holds no cell")
+    cells = {cell.name for cell in library.all("cell")}
+    for master, count in counts.items():
+        if master not in cells:
+            raise BlockReportError(f"{path}: the synthesised netlist holds {master}, which is not a cell of the "
+                                   "library")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise BlockReportError(f"{path}: unread count {count!r} of {master}")
+    return counts
+
+
 def unused(counts, cells):
     """The row cells that the block does not use."""
     return [cell for cell in cells if counts.get(cell, 0) == 0]
@@ -546,10 +566,12 @@ def read_block(block, lef_dir=LEF_DIR, lib_dir=LIB_DIR):
         raise BlockReportError(f"the detailed router found no access point for {no_access} of {pins} pins")
     libs = corners(lib_dir)
     library = liberty.read(next(iter(libs.values())))
+    synthesised = read_synthesis(block / "synth.json", library)
     areas = {cell: library.one("cell", cell).number("area") for cell in counts}
     runs = {corner: run_sta(corner, lib, block) for corner, lib in libs.items()}
     return {
         "counts": counts,
+        "synthesised": synthesised,
         "areas": areas,
         "core_area": final["finish__design__core__area"],
         "wire_length": route["detailedroute__route__wirelength"],
@@ -592,12 +614,19 @@ def render(figures, fills=("oxscan__fill_1", "oxscan__fill_4")):
         "",
         "## Instances",
         "",
-        "| Master | Instances | Area (um2) |",
-        "|---|---|---|",
+        "Yosys maps the behavioural RTL onto the library alone (flow/synth.tcl), and the synthesised count "
+        "includes the cells that the RTL instantiates. The flow then adds taps, port and repair buffers, the "
+        "clock tree, ties for each load and fill.",
+        "",
+        "| Master | Synthesised | Routed | Area routed (um2) |",
+        "|---|---|---|---|",
     ]
-    for cell in sorted(counts):
-        lines.append(f"| {cell} | {counts[cell]} | {counts[cell] * areas[cell]:.1f} |")
-    lines.append(f"| all | {sum(counts.values())} | {sum(counts[c] * areas[c] for c in counts):.1f} |")
+    synthesised = figures["synthesised"]
+    for cell in sorted(counts.keys() | synthesised.keys()):
+        routed = counts.get(cell, 0)
+        lines.append(f"| {cell} | {synthesised.get(cell, 0)} | {routed} | {routed * areas.get(cell, 0.0):.1f} |")
+    lines.append(f"| all | {sum(synthesised.values())} | {sum(counts.values())} | "
+                 f"{sum(counts[c] * areas[c] for c in counts):.1f} |")
     share = utilisation(counts, areas, figures["core_area"], fills)
     lines += [
         "",
