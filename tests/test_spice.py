@@ -292,6 +292,22 @@ def test_real_stop_condition_raises(tmp_path):
         spice.run("rc", tmp_path / "rc", deck, log=lambda line: print(f"test: {line}"))
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss case:spice_stop_point")
+def test_stop_condition_of_an_earlier_transient_names_it(tmp_path):
+    deck = "\n".join([
+        "* an RC charged for longer than the point limit allows, then a short run",
+        "R1 a b 1k", "C1 b 0 1p", "V1 a 0 pwl(0 0 1n 1)",
+        ".control", "stop after 50",
+        "echo point long", "tran 0.01n 20n 0 0.01n", "destroy all",
+        "echo point short", "tran 0.01n 0.2n 0 0.01n",
+        ".endc", ".end", ""])
+    print("test: the first of two transients stopped at a limit of 50 points")
+    with pytest.raises(SpiceError) as stopped:
+        spice.run("rc", tmp_path / "rc", deck, log=lambda line: print(f"test: {line}"))
+    print(f"test: {stopped.value}")
+    assert "stopped the transient of long" in str(stopped.value)
+
+
 # pipe-mode sessions
 
 PIPE = """while IFS= read -r line; do
