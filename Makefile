@@ -66,7 +66,8 @@ block:
 		$(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_RESULTS)/6_final.spef $(BLOCK)/
 	$(PYTHON) -m oxscan.studies.test_block $(BLOCK) $(BUILD)/reports/test_block.md
 
-# studies: gate length, the sizing of sedff_1, the sleep leakage of a bit, and the flip-flops' energy a cycle
+# studies: gate length, the sizing of sedff_1, the sleep leakage of a bit, the flip-flops' energy a cycle, and the
+# input patterns of nand2_1
 study:
 	$(PYTHON) -m oxscan.studies.gate_length $(BUILD)/reports/gate_length.md
 	$(PYTHON) -m oxscan.studies.cell_gate_length mux2_1 $(BUILD)/reports/mux2_1_gate_length.md
@@ -74,6 +75,7 @@ study:
 	$(PYTHON) -m oxscan.studies.cell_sizing sedff_1 $(BUILD)/reports/sedff_1_sizing.md
 	$(PYTHON) -m oxscan.studies.sleep_leakage $(BUILD)/reports/sleep_leakage.md
 	$(PYTHON) -m oxscan.studies.clock_energy $(BUILD)/reports/clock_energy.md
+	$(PYTHON) -m oxscan.studies.input_pattern nand2_1 $(BUILD)/reports/nand2_1_input_pattern.md
 
 # copy rebuilt views over the committed ones, after a change
 views: all pictures
@@ -93,7 +95,7 @@ block-report: block
 report: study
 	cp $(BUILD)/reports/gate_length.md $(BUILD)/reports/mux2_1_gate_length.md $(BUILD)/reports/sdff_1_gate_length.md \
 		$(BUILD)/reports/sedff_1_sizing.md $(BUILD)/reports/sleep_leakage.md $(BUILD)/reports/sleep_leakage.csv \
-		$(BUILD)/reports/clock_energy.md reports/
+		$(BUILD)/reports/clock_energy.md $(BUILD)/reports/nand2_1_input_pattern.md reports/
 
 # layout pictures from the GDS that make gds wrote
 pictures:
