@@ -9,6 +9,7 @@ from oxscan import logic, sizing, spice, tech
 from oxscan.views import verilog
 from oxscan.char import liberty, measure, settings as char_settings
 from oxscan.netlist import PREFIX
+from oxscan.studies import input_pattern
 
 COMMAND = "python3 -m oxscan.views.datasheet"
 LIB_DIR = tech.ROOT / "lib"
@@ -68,7 +69,7 @@ def picture(cell):
     return [f".. image:: pictures/{name}", f"   :alt: Layout of {PREFIX}{cell.name}", ""]
 
 
-def page(cell, libraries, settings, rules):
+def page(cell, libraries, settings, rules, reports=input_pattern.REPORT_DIR):
     corners = list(libraries)
     sources = " and ".join(str(path.relative_to(tech.ROOT)) if path.is_relative_to(tech.ROOT) else str(path)
                            for path, _ in libraries.values())
@@ -150,6 +151,8 @@ def page(cell, libraries, settings, rules):
     if any(value.startswith("-") for row in rows for value in row[3:]):
         lines += ["A negative delay means that the output crosses 50% before the input does, which a slow input ramp "
                   "into a light load can give.", ""]
+    if cell.name in input_pattern.CELLS:
+        lines += late_signal(cell, reports)
 
     lines += pin_power(cell, libraries, settings)
 
@@ -174,6 +177,30 @@ def page(cell, libraries, settings, rules):
                      f"({figure(low)} pW).")
         lines.append("")
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def late_signal(cell, reports=input_pattern.REPORT_DIR):
+    """The input for late-arriving signals, as the committed input-pattern report gives it."""
+    path = input_pattern.report_path(cell.name, reports)
+    try:
+        found = input_pattern.read_report(path, cell)
+    except input_pattern.StudyError as error:
+        raise DatasheetError(f"{cell.name}: {error}") from None
+    shown = path.relative_to(tech.ROOT) if path.is_relative_to(tech.ROOT) else path
+    outputs = " and ".join(cell.outputs)
+    corners = " and ".join(input_pattern.CORNERS)
+    lines = ["Late-arriving signals", "---------------------", ""]
+    if found.late is None:
+        return lines + [f"No input of {cell.name} switches {outputs} fastest on its own on every edge at {corners} "
+                        f"in the input-pattern report ({shown}), so no input is named for late-arriving signals.", ""]
+    placed = []
+    for output in cell.outputs:
+        device, next_to = input_pattern.next_to_output(cell, output, found.late)
+        where = "is placed next to" if next_to else "is not the one next to"
+        placed.append(f"its nfet {device.name} {where} {output} in the pull-down stack")
+    return lines + [f"Connect a late-arriving signal to {found.late}. In the input-pattern report ({shown}), "
+                    f"{found.late} switching alone moves {outputs} fastest on both edges at {corners}, and "
+                    f"{' and '.join(placed)}.", ""]
 
 
 def tie_pins_and_leakage(cell, libraries, settings):
