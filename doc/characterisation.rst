@@ -188,6 +188,13 @@ Whole cell                                          258 s         254 s
 
 The 28 setup, hold and pulse tables of both corners took 245 searches, 17 more than one a point, so a side state other than the first seldom failed at the worst limit found. Each probe is a transient of about 300 time points, and the reference at the safe end runs once for each state and CLK slew, so the constraint searches are now the larger part of the cost. The input energy runs in one session a cell and corner, and the characteriser prints its share of each cost. In CI at 22930ab pinned to 2 cores it took 10 and 8 CPU s of sdff_1 and 35 and 36 CPU s of sedff_1 (tt_025C_3v30, ss_100C_3v00), and under 1 CPU s of mux2_1.
 
+Input patterns
+--------------
+
+``python3 -m oxscan.studies.input_pattern nand2_1`` tabulates the delay of nand2_1 in the six-pattern form of the lecture "CMOS Design Optimization: Logical Effort (EE141, Fall 2005, Lecture 14)", section "Input Pattern Effects on Delay". For each edge of Y, each input switches alone while the other is held at the level that lets it move Y, and then both inputs switch together on one ramp. These states are taken from the cell's function in the sizing table. The study runs at tt_025C_3v30 and ss_100C_3v00 on the netlist that ``signoff extract`` writes, with the specify point of the Verilog models (0.1 ns and 10 fF), and measures from the 50% crossing of the input edge to the 50% crossing of Y. Each output edge and corner is one deck of three transients.
+
+The report ``reports/nand2_1_input_pattern.md`` names the input that moves Y fastest alone on each edge and corner, and tells whether that input's nfet is the one next to Y in the series stack of the sizing table. Inputs within 2% of the least delay count as a tie. When one input is the fastest on every edge and corner, the datasheet names it as the input for late-arriving signals. The datasheet build stops when the report is missing or cannot be read. mux2_1 is not tabulated yet, because each of its data inputs moves X at either level of the other, and the study refuses a cell whose input has more than one sensitising state or is non-unate.
+
 Views written from the Liberty
 ------------------------------
 
@@ -196,7 +203,7 @@ Views written from the Liberty
 Checks against a second simulation
 ----------------------------------
 
-The sign-off simulates the delay and slew tables, capacitance, energy and three leakage states again. The tests in ``tests/test_char.py`` and the clock-energy study compare other figures with a hand calculation or a separate simulation, each tightly enough to catch a factor of 2 or a swapped edge.
+The sign-off simulates the delay and slew tables, capacitance, energy and three leakage states again. The tests in ``tests/test_char.py`` and ``tests/test_input_pattern.py`` and the clock-energy study compare other figures with a hand calculation or a separate simulation, each tightly enough to catch a factor of 2 or a swapped edge.
 
 =========================  =====================================================  ==============================
 Figure                     Compared with                                          Bound
@@ -208,6 +215,9 @@ Pin capacitance of A       Cox x gate area, plus the extracted wiring on A, with
 FO4 delay, rise and fall   a chain of extracted inv_1, each driving four          within 15%
 Energy a clock cycle       a transient of each extracted flip-flop, with Q        within 10%
                            holding and toggling, against OpenSTA's report_power
+Input-pattern delay of     a hand-written deck on the same netlist                within 3%, while B alone and
+nand2_1, Y falling as A                                                           the rising edge lie further
+rises alone, tt_025C_3v30                                                         than 3% from the deck
 =========================  =====================================================  ==============================
 
 inv_1, mux2_1, sdff_1 and sedff_1 are characterised so far, and only at the two corners above. The fast corner is not built yet, and ``signoff/pending`` lists it.
