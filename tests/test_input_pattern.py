@@ -7,12 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from oxscan import sizing, spice, tech
+from oxscan import sizing, spice
 from oxscan.char.common import EXTRACTED_DIR
 from oxscan.studies import input_pattern
 from oxscan.studies.gate_length import StudyError
-from oxscan.studies.input_pattern import (TIE, Pattern, fastest, late_input, next_to_output, patterns, read_report,
-                                          render, report_path, stacks)
+from oxscan.studies.input_pattern import (TIE, fastest, late_input, next_to_output, patterns, read_report, render,
+                                          report_path, stacks)
 from oxscan.views import datasheet
 
 CASES = Path(__file__).parent / "cases" / "input_pattern"
