@@ -54,5 +54,5 @@ def draw(layout, rules, sizing):
     cell.box("li1", source.drains[0].left, y - half_li, load.contact.right, y + half_li)
 
     inv.output_pin(cell, load, pin_out)
-    inv.input_pin(cell, source, pin_in, inv.INPUT_TRACK)
+    inv.input_pin(cell, source.contact, pin_in, inv.INPUT_TRACK)
     return cell

@@ -89,10 +89,9 @@ def draw_stage(cell, n, p, x, track):
     return Stage(nmos, pmos, drains, contact)
 
 
-def input_pin(cell, stage, net, track):
-    """The gate contact stretched over three tracks for router access."""
+def input_pin(cell, contact, net, track):
+    """A gate contact stretched over three tracks for router access."""
     half_via = to_dbu(cell.rules.via_l1m1("li1")[1]) // 2
-    contact = stage.contact
     landing = cell.box("li1", contact.left, cell.track(track - 1) - half_via,
                        contact.right, cell.track(track + 1) + half_via)
     cell.pin(net, landing)
@@ -121,5 +120,5 @@ def draw(layout, rules, sizing):
     x -= x % 5
     stage = draw_stage(cell, n, p, x, INPUT_TRACK)
     output_pin(cell, stage, pin_out)
-    input_pin(cell, stage, pin_in, INPUT_TRACK)
+    input_pin(cell, stage.contact, pin_in, INPUT_TRACK)
     return cell

@@ -304,14 +304,15 @@ def _centre_contact(cell, gate, track):
 
 
 def _band(cell, column, target, track):
-    """li1 from a strip's contact column along a track to a contact or a wall, up from n and down from p."""
+    """li1 from a strip's contact column along a track to a contact or a wall, up from n and down from p; returns
+    the piece along the track."""
     half_li = cell.rules.kit_dbu("li1_width") // 2
     y = cell.track(track)
     if column.top < y:
         cell.box("li1", column.left, column.bottom, column.right, y + half_li)
     elif column.bottom > y:
         cell.box("li1", column.left, y - half_li, column.right, column.top)
-    cell.box("li1", min(column.left, target.left), y - half_li, max(column.right, target.right), y + half_li)
+    return cell.box("li1", min(column.left, target.left), y - half_li, max(column.right, target.right), y + half_li)
 
 
 def _wall(cell, low, high):
