@@ -17,6 +17,7 @@ MUX_LOADS = "mux2_1 = [0.5, 1.2, 3.5, 5.0, 10.0, 20.0, 35.0]"
 FLOP_LOADS = "sdff_1 = [0.5, 2.0, 5.0, 10.0, 20.0, 35.0]\nsedff_1 = [0.5, 2.0, 5.0, 10.0, 20.0, 35.0]"
 DRIVE_LOADS = ("inv_4 = [2.0, 3.2, 4.8, 8.0, 10.0, 14.0, 20.0, 30.0, 40.0, 56.0, 80.0, 108.0, 140.0]\n"
                "buf_2 = [1.0, 2.4, 7.0, 10.0, 20.0, 40.0, 70.0]")
+NAND_LOADS = "nand2_1 = [0.5, 0.8, 1.2, 2.0, 3.5, 5.0, 7.5, 10.0, 14.0, 20.0, 27.0, 35.0]"
 MUX_SLEWS = "mux2_1 = [0.02, 0.1, 0.2, 0.45, 0.9, 1.6, 2.6, 3.2]"
 CONSTRAINT_SLEWS = "[constraint]\nslews = [0.02, 0.3, 3.2]"
 PULSE_SLEWS = "[pulse]\nslews = [0.02, 0.3, 3.2]"
@@ -149,7 +150,7 @@ def test_garbled_toml_raises(tmp_path):
     ("inv_1 = [0.5, 0.8, ", "inv_1 = [0.8, 0.5, ", "loads.inv_1 must rise"),
     (INV_LOADS, "inv_1 = [10.0]",
      "loads.inv_1 needs at least two values"),
-    (INV_LOADS + "\n" + MUX_LOADS + "\n" + FLOP_LOADS + "\n" + DRIVE_LOADS, "",
+    (INV_LOADS + "\n" + MUX_LOADS + "\n" + FLOP_LOADS + "\n" + DRIVE_LOADS + "\n" + NAND_LOADS, "",
      re.escape("[loads] gives no cell")),
 
     # single numbers
