@@ -289,23 +289,29 @@ p     1.05    0.010        0.01020              0.0001993         0.12          
 
 All currents are drain currents in pA. The channel current, read at the source, is the same with and without junctions, so the difference lies in the drain junction. Without junctions the kit's model adds a body current of its own, 0.01000 pA for the pfet of 1.05 um at 25 C, which sets the floor of the quoted pfet figures. At 100 C the drawn drain junction of the nfet adds 0.3810 pA at 1.05 um and 0.3610 pA at 2.97 um. From 1.05 to 2.97 um the drawn nfet's current therefore falls 9.93 times at 100 C, against 15.9 times without junctions, and the picks above use the drawn figures.
 
-Tie cell, inverter and buffer
-----------------------------
+Tie cell, inverter, buffer and NAND
+-----------------------------------
 
 conb_1, inv_4 and buf_2 are sized by the column rule of sedff_1. Every device of inv_4 and buf_2 leaks alone in one of the two input states, so every column takes inv_1's pick of L = 1.05 um. The two devices of conb_1 are on in every state, because each holds the other's gate (MP, gate LO, pulls HI up, and MN, gate HI, pulls LO down). Neither ever leaks alone, so the rule keeps the shortest length, L = 0.5 um, at the least width of 0.42 um, and conb_1 is drawn in 3 sites.
 
-=====  ======  ====  ====  =======  ======  =======  =====
-Cell   Device  Kind  Gate  Fingers  W (um)  L (um)   Sites
-=====  ======  ====  ====  =======  ======  =======  =====
-conb_1 MP      p     LO    1        0.42    0.50     3
-conb_1 MN      n     HI    1        0.42    0.50     3
-inv_4  MN      n     A     4        0.42    1.05     13
-inv_4  MP      p     A     4        0.42    1.05     13
-buf_2  MNA     n     A     1        0.42    1.05     11
-buf_2  MPA     p     A     1        0.84    1.05     11
-buf_2  MNX     n     xb    2        0.42    1.05     11
-buf_2  MPX     p     xb    2        0.84    1.05     11
-=====  ======  ====  ====  =======  ======  =======  =====
+nand2_1 is sized by the same rule. Each of its devices leaks alone in some input state (MNA with A = 0 and B = 1, MNB with A = 1 and B = 0, and each pfet with A = B = 1), so both of its gate columns take L = 1.05 um at the least width, and it is drawn in 7 sites. MNA is placed next to VGND and MNB next to Y. The layout generator takes this order from the sizing table, so the order can be swapped there alone.
+
+=======  ======  ====  ====  =======  ======  =======  =====
+Cell     Device  Kind  Gate  Fingers  W (um)  L (um)   Sites
+=======  ======  ====  ====  =======  ======  =======  =====
+conb_1   MP      p     LO    1        0.42    0.50     3
+conb_1   MN      n     HI    1        0.42    0.50     3
+inv_4    MN      n     A     4        0.42    1.05     13
+inv_4    MP      p     A     4        0.42    1.05     13
+buf_2    MNA     n     A     1        0.42    1.05     11
+buf_2    MPA     p     A     1        0.84    1.05     11
+buf_2    MNX     n     xb    2        0.42    1.05     11
+buf_2    MPX     p     xb    2        0.84    1.05     11
+nand2_1  MNA     n     A     1        0.42    1.05     7
+nand2_1  MNB     n     B     1        0.42    1.05     7
+nand2_1  MPA     p     A     1        0.42    1.05     7
+nand2_1  MPB     p     B     1        0.42    1.05     7
+=======  ======  ====  ====  =======  ======  =======  =====
 
 W is the width of one finger. inv_4 draws four fingers of inv_1's devices on each side with shared diffusion, so it has four times inv_1's drive on each side.
 
@@ -336,7 +342,7 @@ Each ratio lies within 2% of what is expected, against the 20% that ``tests/test
 What was not run
 ----------------
 
-The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Widths other than 0.42, 0.63 and 0.84 um and lengths past 4.89 um were not run, and every variant gives all devices of a cell one length and one width, so a shorter pfet beside a longer nfet was not studied. The studies do not measure delay. inv_1 and mux2_1 were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 and sdff_1 cells simulated are the sizing table's schematics with the end-column junctions, not extractions of the drawn cells, whose shared columns are shorter and whose wiring is not included. The sdff_1 study covers the 32 states of a stopped clock and the sedff_1 study the 64 states of a stopped clock, and the leakage of a bit while its clock runs was not studied. sedff_1 was not simulated without the widening of MPQ and MPCK, and the delay that this widening buys was not measured. The select strip was run at 0.42 and 0.84 um only, and was not drawn with a jog. Its leakage before the widening is quoted from the committed reports at commit 56735b2 and is not rerun. The stacks were run only with the device at the rail end at 1.05 um. The sdff_1 sizing was not rechecked by the column rule, which would give its four clocked feedback devices 0.50 um. conb_1, inv_4 and buf_2 were sized by the column rule from inv_1's study and were not run by a study of their own, and buf_2 was drawn with MPA at 0.42 um only in the one characterisation quoted above.
+The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Widths other than 0.42, 0.63 and 0.84 um and lengths past 4.89 um were not run, and every variant gives all devices of a cell one length and one width, so a shorter pfet beside a longer nfet was not studied. The studies do not measure delay. inv_1 and mux2_1 were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 and sdff_1 cells simulated are the sizing table's schematics with the end-column junctions, not extractions of the drawn cells, whose shared columns are shorter and whose wiring is not included. The sdff_1 study covers the 32 states of a stopped clock and the sedff_1 study the 64 states of a stopped clock, and the leakage of a bit while its clock runs was not studied. sedff_1 was not simulated without the widening of MPQ and MPCK, and the delay that this widening buys was not measured. The select strip was run at 0.42 and 0.84 um only, and was not drawn with a jog. Its leakage before the widening is quoted from the committed reports at commit 56735b2 and is not rerun. The stacks were run only with the device at the rail end at 1.05 um. The sdff_1 sizing was not rechecked by the column rule, which would give its four clocked feedback devices 0.50 um. conb_1, inv_4, buf_2 and nand2_1 were sized by the column rule from inv_1's study and were not run by a study of their own, and buf_2 was drawn with MPA at 0.42 um only in the one characterisation quoted above.
 
 Rerunning the studies
 ---------------------
