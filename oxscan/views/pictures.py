@@ -38,6 +38,7 @@ ROW = [
     ("conb_1", False),
     ("inv_4", False),
     ("buf_2", True),
+    ("nand2_1", False),
     ("tap", False),
 ]
 
