@@ -7,6 +7,7 @@ from oxscan import logic, sizing, spice, tech
 from oxscan.char import liberty, power, settings as char_settings
 from oxscan.char.common import CharError
 from oxscan.char.liberty import LibertyError
+from oxscan.netlist import PREFIX
 
 FJ = 1e-15
 PINS = ["A1", "S"]
@@ -162,16 +163,16 @@ def garbled(text):
 
 
 def first_energy_pin(text):
-    """The pin of the first pin energy table."""
+    """The cell and pin of the first pin energy table."""
     head = text[:text.index("rise_power (pin_energy_")]
-    return head[head.rindex("pin (") + 5:].split(")")[0]
+    cell = head[head.rindex(f"cell ({PREFIX}") + len(PREFIX) + 6:].split(")")[0]
+    return cell, head[head.rindex("pin (") + 5:].split(")")[0]
 
 
 @pytest.mark.parametrize("edit, message", [(garbled, "not a number"), (lambda text: text, "no internal_power group")])
 def test_reader_names_cell_pin_and_corner(committed, edit, message):
     text = edit(committed)
-    pin = "A" if message == "no internal_power group" else first_energy_pin(text)
-    cell = "inv_1" if pin == "A" else "mux2_1"
+    cell, pin = ("inv_1", "A") if message == "no internal_power group" else first_energy_pin(text)
     with pytest.raises(LibertyError, match=rf"{cell} pin {pin} at tt_025C_3v30: .*{message}"):
         liberty.pin_energy(liberty.parse(text, LIB.name), cell, pin)
 
@@ -190,7 +191,7 @@ def test_reader_refuses_a_group_without_its_fall(committed):
     start = committed.index("cell (oxscan__mux2_1)")
     at = committed.index("fall_power (pin_energy_mux2_1)", start)
     end = committed.index("}", at) + 1
-    pin = first_energy_pin(committed[start:])
+    _, pin = first_energy_pin(committed[start:])
     text = committed[:at] + committed[end:]
     with pytest.raises(LibertyError, match=rf"mux2_1 pin {pin} at tt_025C_3v30: when .* holds 0 fall_power tables"):
         liberty.pin_energy(liberty.parse(text, LIB.name), "mux2_1", pin)
