@@ -68,7 +68,7 @@ The internal energy of an output edge is the energy that VPWR and VPB deliver ov
 Input energy
 ------------
 
-An input that moves while no output switches still draws energy, and its pin carries ``internal_power`` groups for it, with ``rise_power`` and ``fall_power`` over the input slew at 0.02, 0.3 and 3.2 ns (the ``[power]`` table of ``cells/characterisation.toml``). Each side state of the other inputs in which the pin moves no output gets one transient, in which the pin rises and falls once at each of the three slews. The energy of an edge is what VPWR and VPB deliver from the start of its ramp to the start of the next one, beyond the standing current at the end of that window. One more pulse at 0.02 ns goes first and is not measured. Without it, the first rise of sedff_1's D with CLK low returned 27.3 fJ to the supplies and its fall drew only 21.4 fJ, because the edge moved a node between two off devices for good, while every later pulse drew within 0.3 fJ of what it returned. An edge of an output that switches belongs to the output's arc, so the pin's groups carry a ``when`` that holds in exactly the states that they measure. An input of inv_1 always switches Y, so inv_1 has no input energy.
+An input that moves while no output switches still draws energy, and its pin carries ``internal_power`` groups for it, with ``rise_power`` and ``fall_power`` over the input slew at 0.02, 0.3 and 3.2 ns (the ``[power]`` table of ``cells/characterisation.toml``). Each side state of the other inputs in which the pin moves no output gets one transient, in which the pin rises and falls once at each of the three slews. The energy of an edge is what VPWR and VPB deliver from the start of its ramp to the start of the next one, beyond the standing current at the end of that window. One more pulse at 0.02 ns goes first and is not measured. Without it, the first rise of sedff_1's D with CLK low returned 27.3 fJ to the supplies and its fall drew only 21.4 fJ, because the edge moved a node between two off devices for good, while every later pulse drew within 0.3 fJ of what it returned. An edge of an output that switches belongs to the output's arc, so the pin's groups carry a ``when`` that holds in exactly the states that they measure. An input of inv_1 always switches Y, so inv_1 has no input energy. Every output must hold its level through the train, within 10% of its rail. An output that the pin reaches through a device of its own (nand2_1's Y, for A and for B) takes the coupling of the edge and the charge of the stack node between the nfets, so it must instead never cross the output threshold of 50% and end within 10% of its rail. On a 20 ps edge of B with A low and 0.5 fF on Y, nand2_1's Y dips by 27% of the supply at tt_025C_3v30, and by 3% on an edge of 0.3 ns.
 
 The side states are sorted by their pulse energy (rise plus fall) at the least slew, and each state joins the group of the state before it while the two pulse energies differ by no more than 10% of the lesser energy moved on the two edges (the sum of their magnitudes) at every slew. Otherwise it starts a new group. A group states the mean of its states, and its ``when`` is the shortest sum of products that is true in exactly those states. A group of every side state has no ``when``.
 

@@ -265,3 +265,28 @@ def test_extremes_of_nothing_raises():
 def test_extremes_refuse_a_bad_value(bad):
     with pytest.raises(MeasureError, match="^inv_1 leakage: state A has no finite value"):
         measure.extremes({"!A": 1.0, "A": bad}, "inv_1 leakage")
+
+
+# an output held beside a moving input
+
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("share, quiet", [(0.4999, True), (0.5001, False), (-0.3, True)])
+def test_bump_toward_the_threshold(level, share, quiet):
+    """A positive share goes toward the other rail, and a negative one past the rail."""
+    volts = np.full(50, level * VDD)
+    volts[20] += (share if level == 0 else -share) * VDD
+    assert measure.quiet(volts, VDD, level, 0.5, 0.1) is quiet
+
+
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("share, quiet", [(0.0999, True), (0.1001, False)])
+def test_output_must_end_within_the_band(level, share, quiet):
+    volts = np.full(50, level * VDD)
+    volts[-1] += (share if level == 0 else -share) * VDD
+    assert measure.quiet(volts, VDD, level, 0.5, 0.1) is quiet
+
+
+def test_output_that_is_no_number_is_not_quiet():
+    volts = np.full(10, VDD)
+    volts[4] = np.nan
+    assert not measure.quiet(volts, VDD, 1, 0.5, 0.1)

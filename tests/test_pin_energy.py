@@ -215,3 +215,19 @@ def test_every_committed_input_pin_with_quiet_states_has_energy():
             for pin in cell.inputs:
                 if cell.flop or quiet_sides(cell, pin):
                     assert liberty.pin_energy(library, cell.name, pin)
+
+
+# outputs that may bump while a pin moves
+
+@pytest.mark.parametrize("cell, pin, output, direct", [
+    ("nand2_1", "A", "Y", True),
+    ("nand2_1", "B", "Y", True),
+    ("mux2_1", "A0", "X", False),
+    ("mux2_1", "S", "X", False),
+    ("sedff_1", "D", "Q", False),
+])
+def test_only_a_pin_that_gates_a_device_on_the_output_lets_it_bump(cell, pin, output, direct):
+    from oxscan.char.combinational import gates_output
+    table = sizing.load(rules=tech.load())
+    print(f"test: {cell} {pin} gates a device on {output}: {direct}")
+    assert gates_output(table[cell], pin, output) is direct

@@ -55,6 +55,12 @@ def quiet_sides(cell, pin):
                    for tree in trees)]
 
 
+def gates_output(cell, pin, output):
+    """Whether the pin gates a device on the output, so that the output takes the edge's coupling and charge
+    sharing without a stage between."""
+    return any(device.gate == pin and output in (device.drain, device.source) for device in cell.devices)
+
+
 def run_name(run):
     side, in_edge = run
     return f"{in_edge[0]}{side_name(side)}"
@@ -179,10 +185,15 @@ class PinBench:
             waves[pin] = pwl(wave(0, [(at, slew) for _, at, slew in placed], vdd, settings))
             table = self.transient(f"energy_{side_name(side)}", waves, settings.cell_loads(cell.name)[0], end)
 
-            # check that no output moves
+            # check that no output switches, where an output of the pin's own stage may bump and recover
             for output, tree in trees.items():
                 level = logic.evaluate(tree, dict(side) | {pin: 0})
-                if not measure.stays(table[f"v({benches.node(output)})"], vdd, level, LEVEL_BAND):
+                volts = table[f"v({benches.node(output)})"]
+                if gates_output(cell, pin, output):
+                    held = measure.quiet(volts, vdd, level, settings.thresholds["output"], LEVEL_BAND)
+                else:
+                    held = measure.stays(volts, vdd, level, LEVEL_BAND)
+                if not held:
                     raise CharError(f"{what}: {output} leaves {level} in side {side_name(side)}")
             measured[side] = power.edge_energies(table, placed, end, vdd, settings, f"{what}, side {side_name(side)}")
         others = [name for name in cell.inputs if name != pin]

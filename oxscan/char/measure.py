@@ -54,6 +54,21 @@ def stays(output, vdd, level, band):
     return bool(np.isfinite(volts).all() and (np.abs(volts - level * vdd) <= band * vdd).all())
 
 
+def quiet(output, vdd, level, threshold, band):
+    """Whether an output that must hold its level never crosses the threshold toward the other level and ends
+    within band of its level.
+
+    A single stage's output takes the coupling of a moving gate and the charge of its inner stack nodes, so it bumps
+    and recovers without switching. nand2_1's Y dips by 27% of the supply on a 20 ps edge of B with A low and
+    0.5 fF on Y.
+    """
+    volts = np.asarray(output, dtype=float)
+    if not np.isfinite(volts).all():
+        return False
+    crossed = (volts < threshold * vdd).any() if level else (volts > threshold * vdd).any()
+    return bool(not crossed and abs(volts[-1] - level * vdd) <= band * vdd)
+
+
 def charge(time, amperes):
     """Charge that a source delivers over the window beyond its final, standing current."""
     amperes = np.asarray(amperes)
