@@ -253,3 +253,13 @@ def test_hand_deck_matches_the_study_and_tells_rows_apart(tmp_path, cell, settin
     assert abs(compared / hand - 1) <= AGREEMENT
     for name, value in others.items():
         assert abs(value / hand - 1) > AGREEMENT, f"{name} lies within {AGREEMENT:.0%} of the hand deck"
+
+
+def test_figures_keep_the_order_of_the_decks_whatever_order_they_finish_in(cell, monkeypatch):
+    settings = input_pattern.char_settings.load()
+    monkeypatch.setattr(spice, "run_tasks", lambda tasks: {key: key for key in reversed(list(tasks))})
+    found = input_pattern.measure_all(cell, list(spice.read_corners().values())[:2], Path("nand2_1.spice"), {},
+                                      settings)
+    print(f"test: decks in the order {list(found)}")
+    assert list(found) == list(found.values())
+    assert list(found)[0][2] == "rise" and list(found)[1][2] == "fall"

@@ -206,7 +206,10 @@ def measure_all(cell, corners, netlist, options, settings, out=STUDY_DIR, log=sa
                 folder = Path(out) / cell.name / corner.name / f"{output}_{edge}"
                 tasks[corner.name, output, edge] = functools.partial(run_edge, cell, corner, rows, netlist, options,
                                                                      settings, folder, log)
-    return spice.run_tasks(tasks)
+
+    # keep the order of the tasks, because the pool returns them as they finish
+    found = spice.run_tasks(tasks)
+    return {key: found[key] for key in tasks}
 
 
 # picks
