@@ -69,33 +69,34 @@ class Plan:
     nets: dict
     widths: dict
     lengths: dict
+    strips: dict
 
 
-def check_table(sizing):
-    """Refuse a sizing table whose devices, nets or sizes differ from the strips drawn here."""
+def check_table(sizing, strips=STRIPS):
+    """Refuse a sizing table whose devices, nets or sizes differ from the strips, sedff_1's unless others are given."""
     devices = {device.name: device for device in sizing.devices}
-    names = {name for strip in STRIPS.values() for kind in ("n", "p") for name in strip["devices"][kind]}
+    names = {name for strip in strips.values() for kind in ("n", "p") for name in strip["devices"][kind]}
     if set(devices) != names:
         raise RuleError(f"{sizing.name}: the generator draws exactly {sorted(names)}, not {sorted(devices)}")
     if any(device.fingers != 1 for device in devices.values()):
         raise RuleError(f"{sizing.name}: every device must have one finger, so the strips share diffusion")
 
     # the D and Q columns of the select strip carry whichever of the two the table gives them
-    nets = {name: {kind: list(strip["gates"][kind]) for kind in ("n", "p")} for name, strip in STRIPS.items()}
+    nets = {name: {kind: list(strip["gates"][kind]) for kind in ("n", "p")} for name, strip in strips.items()}
     found = []
     for index in DATA_GATES:
-        n, p = (devices[STRIPS["select"]["devices"][kind][index]] for kind in ("n", "p"))
+        n, p = (devices[strips["select"]["devices"][kind][index]] for kind in ("n", "p"))
         if n.gate != p.gate:
             raise RuleError(f"{sizing.name}: devices {n.name} and {p.name} share a gate column, so they need one "
                             f"gate net, not {n.gate} and {p.gate}")
         nets["select"]["n"][index] = nets["select"]["p"][index] = n.gate
         found.append(n.gate)
     if sorted(found) != sorted(DATA_NETS):
-        columns = [STRIPS["select"]["devices"]["n"][index] for index in DATA_GATES]
+        columns = [strips["select"]["devices"]["n"][index] for index in DATA_GATES]
         raise RuleError(f"{sizing.name}: the gate columns of {columns} must carry D and Q, one each, not {found}")
 
     widths, lengths = {}, {}
-    for name, strip in STRIPS.items():
+    for name, strip in strips.items():
         widths[name] = {}
         for kind in ("n", "p"):
             columns = strip["columns"][kind]
@@ -118,35 +119,47 @@ def check_table(sizing):
                 raise RuleError(f"{sizing.name}: devices {n_name} and {p_name} share a gate column, so they need "
                                 f"one L, not {devices[n_name].l} and {devices[p_name].l}")
             lengths[name].append(devices[n_name].l)
-    return Plan(nets, widths, lengths)
+    return Plan(nets, widths, lengths, strips)
 
 
 def strip_lengths(rules, plan):
     return {name: diff_length(rules, [to_dbu(l) for l in plan.lengths[name]], len(plan.lengths[name]))
-            for name in STRIPS}
+            for name in plan.strips}
 
 
 def sites_needed(rules, plan):
     """Fewest sites that hold every strip, with half the diffusion spacing at each side edge."""
     spacing = rules.kit_dbu("diff_spacing")
-    total = sum(strip_lengths(rules, plan).values()) + len(STRIPS) * spacing
+    total = sum(strip_lengths(rules, plan).values()) + len(plan.strips) * spacing
     return -(-total // to_dbu(rules.template("site_width")))
 
 
 def draw(layout, rules, sizing):
-    plan = check_table(sizing)
+    cell, plan, strips = place(layout, rules, sizing, STRIPS)
+    ends = _draw_inverters(cell, strips["inverters"])
+    latch_wall = _wall(cell, strips["latches"]["n"].columns[0], strips["latches"]["p"].columns[0])
+    feedback = _draw_select(cell, plan, strips["select"], ends, latch_wall)
+    spines = sdff._draw_latches(cell, strips["latches"], None, plan.nets["latches"], SPINES)
+    draw_output(cell, strips["latches"], strips["output"], spines, feedback)
+    check_contacts(cell, strips)
+    return cell
+
+
+def place(layout, rules, sizing, strip_table):
+    """A row cell with the strips of strip_table, their poly and rail columns; returns the cell, plan and strips."""
+    plan = check_table(sizing, strip_table)
     cell = RowCell(layout, rules, sizing.name, sizing.sites)
 
     # strips, centred in the cell
     spacing = rules.kit_dbu("diff_spacing")
     lengths = strip_lengths(rules, plan)
-    x = (cell.width - sum(lengths.values()) - (len(STRIPS) - 1) * spacing) // 2
+    x = (cell.width - sum(lengths.values()) - (len(strip_table) - 1) * spacing) // 2
     x -= x % 5
     if x < spacing // 2:
         raise RuleError(f"{sizing.name}: the strips need {sites_needed(rules, plan)} sites, not {sizing.sites} "
                         f"(difftap.15a to the cell edge)")
     strips = {}
-    for name in STRIPS:
+    for name in strip_table:
         count = len(plan.lengths[name])
         strips[name] = {}
         for kind in ("n", "p"):
@@ -163,15 +176,8 @@ def draw(layout, rules, sizing):
                 cell.box("poly", lower.left, lower.top, lower.right, upper.bottom)
 
     # sources to the rails
-    sdff.rail_columns(cell, strips, STRIPS)
-
-    ends = _draw_inverters(cell, strips["inverters"])
-    latch_wall = _wall(cell, strips["latches"]["n"].columns[0], strips["latches"]["p"].columns[0])
-    feedback = _draw_select(cell, plan, strips["select"], ends, latch_wall)
-    spines = sdff._draw_latches(cell, strips["latches"], None, plan.nets["latches"], SPINES)
-    _draw_output(cell, strips["latches"], strips["output"], spines, feedback)
-    _check_contacts(cell, strips)
-    return cell
+    sdff.rail_columns(cell, strips, strip_table)
+    return cell, plan, strips
 
 
 def _draw_inverters(cell, strip):
@@ -179,19 +185,52 @@ def _draw_inverters(cell, strip):
     n_gates = strip["n"].gates
     seb = _wall(cell, strip["n"].columns[0], strip["p"].columns[0])
     deb = _wall(cell, strip["n"].columns[2], strip["p"].columns[2])
-    select = _pin(cell, "SE", n_gates[0])
-    enable = _pin(cell, "DE", n_gates[1])
+    select = pin(cell, "SE", n_gates[0])
+    enable = pin(cell, "DE", n_gates[1])
     return {"seb": seb, "deb": deb, "SE": select, "DE": enable}
 
 
 def _draw_select(cell, plan, strip, ends, latch_wall):
     """The scan and enable multiplexer; returns the x where the fed-back Q reaches its gate on its met1 track."""
-    nets = plan.nets["select"]
     gates = strip["n"].gates
+    columns = select_columns(plan, strip)
+    feedback = draw_enable(cell, plan, strip, ends)
+
+    # SE and seb from the inverters on met1, SI as a pin
+    select = cell.gate_contact(gates[4], TRACKS["SE"], "centre")
+    _met1(cell, [ends["SE"].center().x, select.center().x], TRACKS["SE"])
+    pin(cell, "SI", gates[5])
+    select_bar = cell.gate_contact(gates[6], TRACKS["seb"], "centre")
+    _met1(cell, [ends["seb"].center().x, select_bar.center().x], TRACKS["seb"])
+
+    # n0 and p0 each join their two columns on met1
+    for kind, net in (("n", "n0"), ("p", "p0")):
+        join(cell, columns[kind][net], TRACKS[net])
+
+    # db: its p columns and the latch wall on met1, its n column on li1 under the last gates
+    join(cell, columns["p"]["db"], TRACKS["db"], [latch_wall])
+    for column in columns["n"]["db"]:
+        _band(cell, column, latch_wall, INNER_LOW)
+    return feedback
+
+
+def select_columns(plan, strip):
+    """{kind: {net: [contact columns of the select strip]}}."""
     columns = {kind: {} for kind in ("n", "p")}
     for kind in ("n", "p"):
-        for net, column in zip(STRIPS["select"]["columns"][kind], strip[kind].columns):
+        for net, column in zip(plan.strips["select"]["columns"][kind], strip[kind].columns):
             columns[kind].setdefault(net, []).append(column)
+    return columns
+
+
+def draw_enable(cell, plan, strip, ends):
+    """DE and deb on the crossing pair, D as a pin and Q fed back on the select strip's first four gates.
+
+    ends holds the DE pin and the deb wall on the inverter strip. Returns the x where the fed-back Q reaches its gate
+    on its met1 track.
+    """
+    nets = plan.nets["select"]
+    gates = strip["n"].gates
 
     # DE and deb cross on the split pair: DE on li1 along track 3 and up the second gate, deb on the bent poly.
     # deb is contacted on track 6, which licon.9 keeps clear of a p strip up to 0.87 um wide; track 7 would lie in
@@ -210,36 +249,22 @@ def _draw_select(cell, plan, strip, ends, latch_wall):
     feedback = None
     for index in DATA_GATES:
         if nets["n"][index] == "D":
-            _pin(cell, "D", gates[index])
+            pin(cell, "D", gates[index])
         else:
             feedback = _feedback(cell, gates[index])
-
-    # SE and seb from the inverters on met1, SI as a pin
-    select = cell.gate_contact(gates[4], TRACKS["SE"], "centre")
-    _met1(cell, [ends["SE"].center().x, select.center().x], TRACKS["SE"])
-    _pin(cell, "SI", gates[5])
-    select_bar = cell.gate_contact(gates[6], TRACKS["seb"], "centre")
-    _met1(cell, [ends["seb"].center().x, select_bar.center().x], TRACKS["seb"])
-
-    # n0 and p0 each join their two columns on met1
-    half_li = cell.rules.kit_dbu("li1_width") // 2
-    for kind, net in (("n", "n0"), ("p", "p0")):
-        y = cell.track(TRACKS[net])
-        for column in columns[kind][net]:
-            cell.box("li1", column.left, min(column.bottom, y - half_li), column.right, max(column.top, y + half_li))
-        _met1(cell, [column.center().x for column in columns[kind][net]], TRACKS[net])
-
-    # db: its p columns and the latch wall on met1, its n column on li1 under the last gates
-    y = cell.track(TRACKS["db"])
-    for column in columns["p"]["db"]:
-        cell.box("li1", column.left, y - half_li, column.right, column.top)
-    _met1(cell, [*(column.center().x for column in columns["p"]["db"]), latch_wall.center().x], TRACKS["db"])
-    for column in columns["n"]["db"]:
-        _band(cell, column, latch_wall, INNER_LOW)
     return feedback
 
 
-def _draw_output(cell, latches, strip, spines, feedback):
+def join(cell, columns, track, walls=()):
+    """li1 from each contact column to a met1 track, and one met1 wire over the columns and on to each wall."""
+    half_li = cell.rules.kit_dbu("li1_width") // 2
+    y = cell.track(track)
+    for column in columns:
+        cell.box("li1", column.left, min(column.bottom, y - half_li), column.right, max(column.top, y + half_li))
+    _met1(cell, [*(column.center().x for column in columns), *(wall.center().x for wall in walls)], track)
+
+
+def draw_output(cell, latches, strip, spines, feedback):
     """s2 over the Q wall on met1, Q walled and fed back, the clock inverter and the spines to the latches."""
     rules = cell.rules
     half_li = rules.kit_dbu("li1_width") // 2
@@ -261,13 +286,13 @@ def _draw_output(cell, latches, strip, spines, feedback):
 
     # clkn walled; CLK a pin on its gate; both out to the latches on met1
     clock_bar = _wall(cell, strip["n"].columns[2], strip["p"].columns[2])
-    clock = _pin(cell, "CLK", strip["n"].gates[1])
+    clock = pin(cell, "CLK", strip["n"].gates[1])
     ends = {"clkn": clock_bar.center().x, "CLK": clock.center().x}
     for net, track in SPINES.items():
         _met1(cell, [*spines[net], ends[net]], track)
 
 
-def _pin(cell, net, gate):
+def pin(cell, net, gate):
     """A gate contact on a pin column, with li1 over the pin's tracks and over every pin column of the gate."""
     half_li = cell.rules.kit_dbu("li1_width") // 2
     first, last = PIN_TRACKS[net]
@@ -316,7 +341,7 @@ def _met1(cell, xs, track):
                  y + mcon // 2 + side)
 
 
-def _check_contacts(cell, strips):
+def check_contacts(cell, strips):
     """Refuse a poly contact that a wide diffusion reaches (licon.14 to n diffusion, licon.9 to p diffusion)."""
     rules = cell.rules
     # licon.11 keeps every diffusion contact off poly, so each licon on poly is a poly contact, even one that a
