@@ -4,12 +4,13 @@ import sys
 from pathlib import Path
 
 from oxscan import sizing, tech
-from oxscan.cells import buf, conb, fill, inv, mux2, sdff, sedff, tap
+from oxscan.cells import buf, conb, edff, fill, inv, mux2, sdff, sedff, tap
 from oxscan.cells.template import new_layout
 from oxscan.netlist import PREFIX
 
 GENERATORS = {"tap": tap.draw, "fill_1": fill.draw, "fill_4": fill.draw, "conb_1": conb.draw, "inv_1": inv.draw,
-              "inv_4": inv.draw, "buf_2": buf.draw, "mux2_1": mux2.draw, "sdff_1": sdff.draw, "sedff_1": sedff.draw}
+              "inv_4": inv.draw, "buf_2": buf.draw, "mux2_1": mux2.draw, "sdff_1": sdff.draw, "edff_1": edff.draw,
+              "sedff_1": sedff.draw}
 
 
 def build(names=None, out=None):
