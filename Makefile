@@ -66,12 +66,13 @@ block:
 		$(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_RESULTS)/6_final.spef $(BLOCK)/
 	$(PYTHON) -m oxscan.studies.test_block $(BLOCK) $(BUILD)/reports/test_block.md
 
-# studies: gate length, the sizing of sedff_1, the sleep leakage of a bit, and the flip-flops' energy a cycle
+# studies: gate length, the sizing of sedff_1 and edff_1, the sleep leakage of a bit, and the flip-flops' energy a cycle
 study:
 	$(PYTHON) -m oxscan.studies.gate_length $(BUILD)/reports/gate_length.md
 	$(PYTHON) -m oxscan.studies.cell_gate_length mux2_1 $(BUILD)/reports/mux2_1_gate_length.md
 	$(PYTHON) -m oxscan.studies.cell_gate_length sdff_1 $(BUILD)/reports/sdff_1_gate_length.md
 	$(PYTHON) -m oxscan.studies.cell_sizing sedff_1 $(BUILD)/reports/sedff_1_sizing.md
+	$(PYTHON) -m oxscan.studies.cell_sizing edff_1 $(BUILD)/reports/edff_1_sizing.md
 	$(PYTHON) -m oxscan.studies.sleep_leakage $(BUILD)/reports/sleep_leakage.md
 	$(PYTHON) -m oxscan.studies.clock_energy $(BUILD)/reports/clock_energy.md
 
@@ -92,8 +93,8 @@ block-report: block
 # copy the rerun studies over the committed reports
 report: study
 	cp $(BUILD)/reports/gate_length.md $(BUILD)/reports/mux2_1_gate_length.md $(BUILD)/reports/sdff_1_gate_length.md \
-		$(BUILD)/reports/sedff_1_sizing.md $(BUILD)/reports/sleep_leakage.md $(BUILD)/reports/sleep_leakage.csv \
-		$(BUILD)/reports/clock_energy.md reports/
+		$(BUILD)/reports/sedff_1_sizing.md $(BUILD)/reports/edff_1_sizing.md $(BUILD)/reports/sleep_leakage.md \
+		$(BUILD)/reports/sleep_leakage.csv $(BUILD)/reports/clock_energy.md reports/
 
 # layout pictures from the GDS that make gds wrote
 pictures:

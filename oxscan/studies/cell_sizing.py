@@ -8,7 +8,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from oxscan import sizing, spice, tech
-from oxscan.cells import sedff
+from oxscan.cells import edff, sedff
 from oxscan.char import settings as char_settings
 from oxscan.char.common import CharError
 from oxscan.char.sequential import flop_leakage
@@ -22,11 +22,12 @@ STUDY_DIR = tech.ROOT / "build" / "study" / "cell_sizing"
 REPORT_DIR = tech.ROOT / "reports"
 
 # drawn cells whose strips give the gate columns
-COLUMNS = {"sedff_1": sedff.STRIPS}
+COLUMNS = {"sedff_1": sedff.STRIPS, "edff_1": edff.STRIPS}
 
-# devices widened for delay: the output and clock pfets, and the p strip of the select gate, whose three series
-# pfets pull db up when D falls
-WIDENED = {"sedff_1": ("MPQ", "MPCK", "MPD", "MPDEB", "MPDE1", "MPFB", "MPSE1", "MPSI", "MPSEB")}
+# devices widened for delay: the output and clock pfets, and the p strip of the select gate, whose series pfets
+# (three in sedff_1, two in edff_1) pull db up when D falls
+WIDENED = {"sedff_1": ("MPQ", "MPCK", "MPD", "MPDEB", "MPDE1", "MPFB", "MPSE1", "MPSI", "MPSEB"),
+           "edff_1": ("MPQ", "MPCK", "MPD", "MPDEB", "MPDE1", "MPFB")}
 
 
 def names(items):
