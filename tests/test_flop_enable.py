@@ -27,9 +27,8 @@ def sedff(table):
 
 
 @pytest.fixture(scope="module")
-def edff(sedff):
-    """A flip-flop with data enable and no scan, written here from sedff_1's entry."""
-    return replace(sedff, name="edff", inputs=["D", "DE", "CLK"], flop=sizing.Flop("CLK", "(D&DE) | (IQ&!DE)"))
+def edff(table):
+    return table["edff_1"]
 
 
 def race_table(cell, pin, kind, edge):
@@ -58,7 +57,7 @@ def test_next_value_takes_iq_or_iqn(edff):
 
 
 def test_next_value_without_the_stored_value_fails(edff):
-    with pytest.raises(CharError, match=r"edff: next state \(D&DE\) \| \(IQ&!DE\) needs IQ, and the levels D=1 DE=0"):
+    with pytest.raises(CharError, match=r"edff_1: next state \(D&DE\) \| \(IQ&!DE\) needs IQ, and the levels D=1 DE=0"):
         sequential.next_value(edff, {"D": 1, "DE": 0})
 
 
@@ -105,6 +104,29 @@ def test_enable_turning_off_before_the_clock_must_keep_q(edff):
         for state in sequential.races(edff, "DE", kind, edge).values():
             levels = dict(state.levels)
             assert sequential.wanted(edff, "DE", kind, edge, state) == state.stored != levels["D"]
+
+
+def test_clock_and_pulse_states_of_edff_1_move_q(edff):
+    clock = sequential.clock_states(edff)
+    print(f"test: {len(clock)} clock states {[state.name for state in clock]}")
+    assert [state.name for state in clock] == ["11_c0m1q0", "01_c0m0q1"]
+    for state in clock + sequential.pulse_states(edff, "high"):
+        levels = dict(state.levels)
+        assert state.clock == 0 and levels["DE"] == 1
+        assert state.master == sequential.next_value(edff, levels, state.stored) != state.stored
+    for state in sequential.pulse_states(edff, "low"):
+        assert state.clock == 1 and state.master == state.stored
+        assert sequential.next_value(edff, dict(state.levels), state.stored) != state.stored
+
+
+def test_sixteen_leakage_states_of_edff_1(edff):
+    states = flop_states(edff)
+    assert len(states) == 16 and len(set(states)) == 16
+    held = [sequential.leakage_state(edff, dict(state)) for state in states]
+    assert len({state.name for state in held}) == 16
+    for levels, state in zip(map(dict, states), held):
+        wanted = levels["Q"] if levels["CLK"] else sequential.next_value(edff, levels, levels["Q"])
+        assert (state.clock, state.master, state.stored) == (levels["CLK"], wanted, levels["Q"])
 
 
 # races of sedff_1
