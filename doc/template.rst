@@ -53,7 +53,7 @@ The cells carry no well ties of their own. The tap cell ties the nwell to VPWR a
 Test row
 --------
 
-The picture below is drawn by ``make pictures`` from a test row of tap, inv_1, mux2_1, fill_1, inv_1 mirrored about its vertical axis, fill_4, tap, sdff_1, tap, conb_1, inv_4, buf_2 mirrored and tap, placed abutted on the site grid. Merged in build/pictures/test_row.gds, the nwell, thick oxide, hvntm and each implant band is one piece from 0.33 um before the row to 0.33 um past it, and the met1 is the two rails and the two clock wires inside sdff_1.
+The picture below is drawn by ``make pictures`` from a test row of tap, inv_1, mux2_1, fill_1, inv_1 mirrored about its vertical axis, fill_4, tap, sdff_1, tap, edff_1 mirrored, tap, conb_1, inv_4, buf_2 mirrored and tap, placed abutted on the site grid. Merged in build/pictures/test_row.gds, the nwell, thick oxide, hvntm and each implant band is one piece from 0.33 um before the row to 0.33 um past it, and the met1 is the two rails, the two clock wires inside sdff_1 and the seven wires inside edff_1.
 
 .. image:: cells/pictures/test_row.png
-   :alt: Test row of tap, inv_1, mux2_1, fill_1, flipped inv_1, fill_4, tap, sdff_1, tap, conb_1, inv_4, flipped buf_2 and tap
+   :alt: Test row of tap, inv_1, mux2_1, fill_1, flipped inv_1, fill_4, tap, sdff_1, tap, flipped edff_1, tap, conb_1, inv_4, flipped buf_2 and tap

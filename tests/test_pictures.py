@@ -85,22 +85,24 @@ def test_row_keeps_its_taps_within_the_tap_distance(rules):
     assert max(gaps) <= rules.template_dbu("tap_distance")
 
 
-def test_flipped_inv_is_mirrored_about_its_vertical_axis(row_gds, gds_dir, rules):
+@pytest.mark.parametrize("cell, pin, count", [("inv_1", "A", 2), ("edff_1", "D", 1)])
+def test_flipped_cell_is_mirrored_about_its_vertical_axis(row_gds, gds_dir, rules, cell, pin, count):
     cell_layout = db.Layout()
-    cell_layout.read(str(gds_dir / f"{PREFIX}inv_1.gds"))
+    cell_layout.read(str(gds_dir / f"{PREFIX}{cell}.gds"))
     label = cell_layout.find_layer(*rules.layer("li1_label"))
-    pin_a = next(shape.text for shape in cell_layout.top_cell().shapes(label).each() if shape.text.string == "A")
+    text = next(shape.text for shape in cell_layout.top_cell().shapes(label).each() if shape.text.string == pin)
     width = cell_layout.top_cell().bbox(cell_layout.find_layer(*rules.layer("boundary"))).width()
 
-    inverters = [(trans, box) for name, trans, box in placed(row_gds, rules) if name == f"{PREFIX}inv_1"]
-    flags = [flipped for name, flipped in ROW_WITHOUT_MUX if name == "inv_1"]
-    assert len(inverters) == len(flags) == 2
-    for (trans, box), flipped in zip(inverters, flags):
-        moved = trans * db.Point(pin_a.x, pin_a.y)
-        expected = box.left + (width - pin_a.x if flipped else pin_a.x)
-        print(f"test: inv_1 at {box.left} nm, flipped {flipped}, pin A at x = {moved.x} nm")
+    found = [(trans, box) for name, trans, box in placed(row_gds, rules) if name == f"{PREFIX}{cell}"]
+    flags = [flipped for name, flipped in ROW_WITHOUT_MUX if name == cell]
+    assert len(found) == len(flags) == count
+    assert any(flags)
+    for (trans, box), flipped in zip(found, flags):
+        moved = trans * db.Point(text.x, text.y)
+        expected = box.left + (width - text.x if flipped else text.x)
+        print(f"test: {cell} at {box.left} nm, flipped {flipped}, pin {pin} at x = {moved.x} nm")
         assert trans.is_mirror() == flipped
-        assert moved.x == expected and moved.y == pin_a.y
+        assert moved.x == expected and moved.y == text.y
 
 
 def test_missing_gds_fails_the_row_with_its_name(gds_dir, tmp_path, rules):

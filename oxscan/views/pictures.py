@@ -35,15 +35,18 @@ ROW = [
     ("tap", False),
     ("sdff_1", False),
     ("tap", False),
+    ("edff_1", True),
+    ("tap", False),
     ("conb_1", False),
     ("inv_4", False),
     ("buf_2", True),
     ("tap", False),
 ]
 
-# Picture scale and frame
+# Picture scale and frame. The row is drawn at 75 px a um, because at 100 the row with edff_1 came to 251 kB, over
+# the size limit.
 CELL_PIXELS_PER_UM = 120
-ROW_PIXELS_PER_UM = 100
+ROW_PIXELS_PER_UM = 75
 MARGIN_UM = 0.3
 RULER_PIXELS = 60
 FONT_PIXELS = 14
