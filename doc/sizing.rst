@@ -1,7 +1,7 @@
 Device sizing
 =============
 
-The cells are sized for sleep leakage first, then area, then delay. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, with one finger except in inv_4 and the output stage of buf_2. In inv_1, mux2_1 and sdff_1 every device is of W = 0.42 um (the kit's least width), and every device of a cell has the same gate length. The gate length is picked by the leakage studies below, one each for inv_1, mux2_1 and sdff_1, and the sdff_1 study also compares widths. sedff_1 is sized one gate column at a time by the same rule, and nine of its pfets are wider. The sizing table holds the picked lengths and widths.
+The cells are sized for sleep leakage first, then area, then delay. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, with one finger except in inv_4 and the output stage of buf_2. In inv_1, mux2_1 and sdff_1 every device is of W = 0.42 um (the kit's least width), and every device of a cell has the same gate length. The gate length is picked by the leakage studies below, one each for inv_1, mux2_1 and sdff_1, and the sdff_1 study also compares widths. sedff_1 is sized one gate column at a time by the same rule, and nine of its pfets are wider. edff_1 is sized by the rule of sedff_1, and six of its pfets are wider. The sizing table holds the picked lengths and widths.
 
 Gate length of inv_1
 --------------------
@@ -289,6 +289,58 @@ p     1.05    0.010        0.01020              0.0001993         0.12          
 
 All currents are drain currents in pA. The channel current, read at the source, is the same with and without junctions, so the difference lies in the drain junction. Without junctions the kit's model adds a body current of its own, 0.01000 pA for the pfet of 1.05 um at 25 C, which sets the floor of the quoted pfet figures. At 100 C the drawn drain junction of the nfet adds 0.3810 pA at 1.05 um and 0.3610 pA at 2.97 um. From 1.05 to 2.97 um the drawn nfet's current therefore falls 9.93 times at 100 C, against 15.9 times without junctions, and the picks above use the drawn figures.
 
+Gate lengths and widths of edff_1
+---------------------------------
+
+The flip-flop with data enable edff_1 (Q takes DE ? D : Q on the rise of CLK) is sedff_1 without its scan devices. It holds 30 devices with one finger each, and each keeps its name from sedff_1. The DE inverter, the D and hold branches of sedff_1's select gate, the one clock inverter, both latches and the output inverter are kept, and the SE inverter, MNSE1, MNSI, MNSEB, MPSE1, MPSI and MPSEB are left out. The two branches therefore drive db = !(DE ? D : Q) directly. The n branches join at db where sedff_1 has n0, and MPD and MPFB take their sources from VPWR where sedff_1 has p0.
+
+======  ====  =====  ==================================  ======  ======
+Device  Kind  Gate   Place                               W (um)  L (um)
+======  ====  =====  ==================================  ======  ======
+MNDE    n     DE     DE inverter, drives deb             0.42    1.05
+MPDE    p     DE     DE inverter, drives deb             0.42    1.05
+MND     n     D      pull-down of db, D branch           0.42    1.05
+MNDE1   n     DE     pull-down of db, D branch           0.42    1.05
+MNDEB   n     deb    pull-down of db, hold branch        0.42    1.05
+MNFB    n     Q      pull-down of db, hold branch        0.42    1.05
+MPD     p     D      pull-up of db, D branch             0.84    1.05
+MPDEB   p     deb    pull-up of db, D branch             0.84    1.05
+MPFB    p     Q      pull-up of db, hold branch          0.84    1.05
+MPDE1   p     DE     pull-up of db, hold branch          0.84    1.05
+======  ====  =====  ==================================  ======  ======
+
+The clock inverter, the latches and the output inverter are those of sedff_1, at sedff_1's sizes. The cell is drawn in 45 sites (21.60 um), so it fits between two taps, which leave room for 57.
+
+The lengths are checked by ``python3 -m oxscan.studies.cell_sizing edff_1``, which writes the report "edff_1 sizing" by the method of sedff_1 in the 16 sleep states of edff_1 (stored value, CLK low and high, and every level of D and DE). The same four clocked feedback devices, MNFM, MPFM, MNFS and MPFS, never leak alone at either temperature, so the column rule keeps them at L = 0.50 um and gives every other column 1.05 um, which the sizing table holds.
+
+MPQ and MPCK are drawn at W = 0.84 um for the reason that widens them in sedff_1, because they drive the same loads (Q's load, and the latch gates on clkn).
+
+The p side of the select gate is widened by sedff_1's rule, which widens the series pfets that pull db up when D falls wherever they set the cell's longest setup. edff_1 has two such pfets in series (MPD and MPDEB) against three in sedff_1, so the rule was checked with a characterisation. The cell was built with its four select pfets at 0.42 um in a copy of commit ce60970 and characterised there by ``python3 -m oxscan.char edff_1``, a one-off run that CI does not repeat. D falling still set the longest setup at both corners, so the rule widens the strip to 0.84 um, as in sedff_1. The table gives the worst entry of each setup table (ns), over every clock and data slew, before the widening from that run and after it from the committed Liberty.
+
+============  ==========  ==========  ==========
+Corner        Setup of    At 0.42 um  At 0.84 um
+============  ==========  ==========  ==========
+tt_025C_3v30  D rising    1.686       1.960
+tt_025C_3v30  D falling   4.298       3.264
+tt_025C_3v30  DE rising   3.840       3.098
+tt_025C_3v30  DE falling  3.319       2.835
+ss_100C_3v00  D rising    2.627       2.905
+ss_100C_3v00  D falling   5.376       4.449
+ss_100C_3v00  DE rising   5.157       4.441
+ss_100C_3v00  DE falling  4.479       3.414
+============  ==========  ==========  ==========
+
+The widened pfets leak alone in at most 8 of the 16 states, and the report "edff_1 sizing" counts their cost from the single devices as 0.0008511 pA on a mean of 0.7381 pA at 25 C (0.12%) and 0.05359 pA on 41.29 pA at 100 C (0.13%). The longest setup falls from 4.298 to 3.264 ns at tt_025C_3v30 and from 5.376 to 4.449 ns at ss_100C_3v00. D falling still sets it at both corners, with DE rising 8 ps behind at ss_100C_3v00, and the generator refuses a strip wider than 0.87 um (licon.9), as for sedff_1. D rising is slower, because db carries the drain junctions of the wider strip when the n branch pulls it down. At tt_025C_3v30 the input capacitance of D rises from 3.538 to 4.546 fF and of DE from 7.544 to 8.153 fF, CLK to Q (0.1 ns, 10 fF) from 2.043 to 2.078 ns, and the mean of the 16 leakage states in the Liberty from 2.434 to 2.435 pW. The figures at 0.84 um come from ``python3 -m oxscan.char`` on the cell of commit cb5ca04, whose Liberty is committed.
+
+======  =========  ==========  ===========  ==========  ===========  ==============
+Corner  Mean (pA)  Worst (pA)  Worst state  Least (pA)  Least state  Alone / cell
+======  =========  ==========  ===========  ==========  ===========  ==============
+25 C    0.7381     1.104       0 1 0 1      0.4538      1 1 1 1      0.723 to 1.011
+100 C   41.29      61.49       0 1 0 1      26.26       1 1 1 1      0.669 to 0.994
+======  =========  ==========  ===========  ==========  ===========  ==============
+
+States are given as D DE CLK Q, from the report "edff_1 sizing". The worst state stores 1 with D low, DE high and CLK low, and the least has every input high and stores 1, as in sedff_1 with its scan inputs set aside.
+
 Tie cell, inverter and buffer
 ----------------------------
 
@@ -336,11 +388,11 @@ Each ratio lies within 2% of what is expected, against the 20% that ``tests/test
 What was not run
 ----------------
 
-The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Widths other than 0.42, 0.63 and 0.84 um and lengths past 4.89 um were not run, and every variant gives all devices of a cell one length and one width, so a shorter pfet beside a longer nfet was not studied. The studies do not measure delay. inv_1 and mux2_1 were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 and sdff_1 cells simulated are the sizing table's schematics with the end-column junctions, not extractions of the drawn cells, whose shared columns are shorter and whose wiring is not included. The sdff_1 study covers the 32 states of a stopped clock and the sedff_1 study the 64 states of a stopped clock, and the leakage of a bit while its clock runs was not studied. sedff_1 was not simulated without the widening of MPQ and MPCK, and the delay that this widening buys was not measured. The select strip was run at 0.42 and 0.84 um only, and was not drawn with a jog. Its leakage before the widening is quoted from the committed reports at commit 56735b2 and is not rerun. The stacks were run only with the device at the rail end at 1.05 um. The sdff_1 sizing was not rechecked by the column rule, which would give its four clocked feedback devices 0.50 um. conb_1, inv_4 and buf_2 were sized by the column rule from inv_1's study and were not run by a study of their own, and buf_2 was drawn with MPA at 0.42 um only in the one characterisation quoted above.
+The studies simulate tt at 25 C and at 100 C, for every studied cell. The ss and ff corners were not run by the studies, nor were other temperatures. The picks at 0, 40, 55 and 70 C and at ss 100 C quoted above come from the separate review run and are not rerun or checked by the studies. Widths other than 0.42, 0.63 and 0.84 um and lengths past 4.89 um were not run, and every variant gives all devices of a cell one length and one width, so a shorter pfet beside a longer nfet was not studied. The studies do not measure delay. inv_1 and mux2_1 were drawn and characterised once at L = 3.45 um, and passed every sign-off check but routed there (commit 324238e, whose Liberty is in the history). There inv_1 took a 9.84 fF input and, at tt_025C_3v30 with a 0.1 ns input slew into 20 fF, rose in 4.64 ns and fell in 1.57 ns, against 3.75 fF, 1.22 ns and 0.48 ns at 1.05 um. The mux2_1 and sdff_1 cells simulated are the sizing table's schematics with the end-column junctions, not extractions of the drawn cells, whose shared columns are shorter and whose wiring is not included. The sdff_1 study covers the 32 states of a stopped clock and the sedff_1 study the 64 states of a stopped clock, and the leakage of a bit while its clock runs was not studied. sedff_1 was not simulated without the widening of MPQ and MPCK, and the delay that this widening buys was not measured. The select strip was run at 0.42 and 0.84 um only, and was not drawn with a jog. Its leakage before the widening is quoted from the committed reports at commit 56735b2 and is not rerun. The stacks were run only with the device at the rail end at 1.05 um. The sdff_1 sizing was not rechecked by the column rule, which would give its four clocked feedback devices 0.50 um. conb_1, inv_4 and buf_2 were sized by the column rule from inv_1's study and were not run by a study of their own, and buf_2 was drawn with MPA at 0.42 um only in the one characterisation quoted above. edff_1 was not simulated without the widening of MPQ and MPCK, and its select strip was characterised at 0.42 and 0.84 um only, in the two runs quoted above.
 
 Rerunning the studies
 ---------------------
 
-You can rerun the inv_1 study with ``python3 -m oxscan.studies.gate_length``, the mux2_1 and sdff_1 studies with ``python3 -m oxscan.studies.cell_gate_length mux2_1`` and ``python3 -m oxscan.studies.cell_gate_length sdff_1``, and the sedff_1 study with ``python3 -m oxscan.studies.cell_sizing sedff_1``. Each needs ngspice on your PATH and PDK_ROOT set to the folder that holds sky130A, and reads its options from the sign-off configuration and the characterisation settings each time, so a change there shows up in the next run. The 25 C corner is read from the sign-off limits, and the 100 C corner is set in the inv_1 study and shared by both. The inv_1 study writes one deck and its ngspice log per device, length and corner under build/study/gate_length/, and the cell studies one subcircuit with its decks and logs per variant and corner under build/study/cell_gate_length/CELL/, each in a folder named after the corner. The sedff_1 study writes its subcircuit, its leakage sessions and its single-device and stack decks under build/study/cell_sizing/sedff_1/. Each rewrites its report.
+You can rerun the inv_1 study with ``python3 -m oxscan.studies.gate_length``, the mux2_1 and sdff_1 studies with ``python3 -m oxscan.studies.cell_gate_length mux2_1`` and ``python3 -m oxscan.studies.cell_gate_length sdff_1``, and the sedff_1 and edff_1 studies with ``python3 -m oxscan.studies.cell_sizing sedff_1`` and ``python3 -m oxscan.studies.cell_sizing edff_1``. Each needs ngspice on your PATH and PDK_ROOT set to the folder that holds sky130A, and reads its options from the sign-off configuration and the characterisation settings each time, so a change there shows up in the next run. The 25 C corner is read from the sign-off limits, and the 100 C corner is set in the inv_1 study and shared by both. The inv_1 study writes one deck and its ngspice log per device, length and corner under build/study/gate_length/, and the cell studies one subcircuit with its decks and logs per variant and corner under build/study/cell_gate_length/CELL/, each in a folder named after the corner. The sizing study writes its subcircuit, its leakage sessions and its single-device and stack decks under build/study/cell_sizing/CELL/. Each rewrites its report.
 
-``make study`` runs the studies and writes their reports into build/reports/, and ``make report`` then copies them over the committed reports. CI reruns them and holds the committed reports equal to the new ones. The inv_1 and mux2_1 studies take a few seconds, the sdff_1 study took 136 s on 2 cores (a run pinned with taskset in this work), and the sedff_1 study about 50 CPU s.
+``make study`` runs the studies and writes their reports into build/reports/, and ``make report`` then copies them over the committed reports. CI reruns them and holds the committed reports equal to the new ones. The inv_1 and mux2_1 studies take a few seconds, the sdff_1 study took 136 s on 2 cores (a run pinned with taskset in this work), the sedff_1 study about 50 CPU s, and the edff_1 study 8.7 s pinned to 3 cores with taskset.
