@@ -29,9 +29,9 @@ You run the study with::
 
     python3 -m oxscan.studies.sleep_leakage build/reports/sleep_leakage.md
 
-It needs ngspice on your PATH, PDK_ROOT set to the folder that holds sky130A, the extracted sedff_1 in build/extracted/, and sedff_1 in the project's typical Liberty (build/lib/oxscan__tt_025C_3v30.lib, or else lib/). A missing netlist, Liberty cell or kit cell stops the study with the file named. It writes the report and, beside it, a CSV with every state of every cell at every corner (sleep_leakage.csv). Its decks and logs go to build/study/sleep_leakage/, one folder for each cell, netlist and corner.
+It needs ngspice on your PATH, PDK_ROOT set to the folder that holds sky130A, the extracted sedff_1, sdff_1 and edff_1 in build/extracted/, and the three in the project's typical Liberty (build/lib/oxscan__tt_025C_3v30.lib, or else lib/). A missing netlist, Liberty cell or kit cell stops the study with the file named. It writes the report and, beside it, a CSV with every state of every cell at every corner (sleep_leakage.csv). Its decks and logs go to build/study/sleep_leakage/, one folder for each cell, netlist and corner.
 
-Every run goes to the project's pool, one ngspice process a core, and the schematic of the second simulation is solved afterwards in the worst state alone. Pinned to 2 cores with taskset, the study took 100 s, with 186 s of ngspice run time in all (179 CPU s). Each sedff_1 corner costs about 39 s, each sdfxtp_1 corner about 14 s, each edfxtp_1 corner about 8 s, and the schematic's one state under 1 s. The study prints its run times by group at the end, and it leaves them out of the report so that a rerun reproduces the report exactly.
+Every run goes to the project's pool, one ngspice process a core, and the schematic of the second simulation is solved afterwards in the worst state alone. Pinned to 2 cores with taskset, the study took 100 s, with 186 s of ngspice run time in all (179 CPU s). Each sedff_1 corner costs about 39 s, each sdfxtp_1 corner about 14 s, each edfxtp_1 corner about 8 s, and the schematic's one state under 1 s. sdff_1 and edff_1 add about 18 s and 9 s of ngspice run time for their two corners (a run pinned to 3 cores with taskset at commit 80fec9b). The study prints its run times by group at the end, and it leaves them out of the report so that a rerun reproduces the report exactly.
 
 Results
 -------
@@ -58,6 +58,24 @@ The CLK to Q of sedff_1 in this table was read from the characterisation of the 
 The report also sets sedff_1 beside the same figures from before that widening (section Widening of the select gate). Those are quoted from the report at commit 56735b2 and are not rerun, because the cell of that commit is no longer drawn. The widening leaves the area at 109.40 um2, the mean and worst at tt_025C_3v30 at 2.889 and 4.694 pW, and the worst at tt_100C_3v30 at 250.9 pW, and moves the mean at tt_100C_3v30 from 154.7 to 154.9 pW. The sizing page gives the reason for the widening and the setup that it buys (section Clock inverter and widths).
 
 The worst state of sedff_1 is D = 0, DE = 1, SI = 1, SE = 0, CLK = 0 with Q = 1 at every corner, and the least is every input high with Q = 1 and CLK = 1. A bit whose clock is stopped high leaks less on average than one stopped low: 2.616 against 3.162 pW at 25 C, and 140.8 against 168.9 pW at tt and 100 C. The report gives the least, mean and worst for each clock level with the states named, and the CSV gives every state.
+
+The library's other flip-flops
+------------------------------
+
+sdff_1 and edff_1 are run from their extracted netlists by the same measure at tt_025C_3v30 and tt_100C_3v30, in their 32 and 16 states, so that the worst state of every flip-flop of the library stands beside the bit's (report section Flip-flops of the library). The figures below come from ``python3 -m oxscan.studies.sleep_leakage`` pinned to 3 cores at commit 80fec9b, whose report is committed.
+
+=======  ============  =========  ==========  ===========================
+Cell     Corner        Mean (pW)  Worst (pW)  Worst state
+=======  ============  =========  ==========  ===========================
+sdff_1   tt_025C_3v30  2.769      4.035       D=0 SI=1 SE=0 CLK=1 Q=1
+sdff_1   tt_100C_3v30  147.8      214.4       D=0 SI=1 SE=0 CLK=1 Q=1
+edff_1   tt_025C_3v30  2.435      3.642       D=0 DE=1 CLK=0 Q=1
+edff_1   tt_100C_3v30  130.7      194.0       D=0 DE=1 CLK=0 Q=1
+sedff_1  tt_025C_3v30  2.889      4.694       D=0 DE=1 SI=1 SE=0 CLK=0 Q=1
+sedff_1  tt_100C_3v30  154.9      250.9       D=0 DE=1 SI=1 SE=0 CLK=0 Q=1
+=======  ============  =========  ==========  ===========================
+
+edff_1 leaks least of the three in its worst state and on average at both corners, because it holds neither the scan devices of sedff_1 nor the second clock inverter of sdff_1. Its worst state is that of sedff_1 with the scan inputs set aside (D low, DE high, CLK low, storing 1). A bit that needs no scan can therefore be kept in edff_1 for 3.642 pW at worst at 25 C, against 4.694 pW in sedff_1, and in 87.91 um2 (45 sites) against 109.40 um2.
 
 Comparison with the kit cells
 -----------------------------

@@ -21,12 +21,16 @@ from oxscan.char.sequential import flop_leakage
 from oxscan.netlist import PREFIX
 from oxscan.studies import off_devices
 from oxscan.studies.cell_gate_length import subcircuit
+from oxscan.studies.cell_sizing import names
 from oxscan.studies.gate_length import CORNER, HOT_CORNER, StudyError, corner_text, end_column
 
 COMMAND = "python3 -m oxscan.studies.sleep_leakage"
 STUDY_DIR = tech.ROOT / "build" / "study" / "sleep_leakage"
 REPORT_PATH = tech.ROOT / "reports" / "sleep_leakage.md"
 CELL = "sedff_1"
+
+# The library's other flip-flops, run at the two tt corners so that their worst states stand beside the bit's
+OTHER_CELLS = ("sdff_1", "edff_1")
 SUPPLY = 3.3
 KIT_SUPPLY = 1.8
 LIB_FOLDERS = (tech.ROOT / "build" / "lib", tech.ROOT / "lib")
@@ -151,6 +155,19 @@ def by_clock(states, clock, what):
 
 def describe(levels):
     return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+
+def worst_rows(runs, names, corners):
+    """(cell, corner, states, summary) of the extracted run of each named cell at each corner."""
+    rows = []
+    for name in names:
+        for corner in corners:
+            found = [run for run in runs if run.cell.name == name and run.netlist == "extracted"
+                     and run.corner.name == corner.name]
+            if len(found) != 1:
+                raise StudyError(f"flip-flops: {len(found)} extracted runs of {name} at {corner.name}, not one")
+            rows.append((name, corner.name, len(found[0].states), summarise(found[0].pairs, found[0].name)))
+    return rows
 
 
 # second simulation
@@ -591,17 +608,27 @@ def widening_table(rows):
     return lines
 
 
+def flop_table(rows):
+    lines = ["| Cell | Corner | States | Mean (pW) | Worst (pW) | Worst state |",
+             "|------|--------|--------|-----------|------------|-------------|"]
+    for name, corner, count, found in rows:
+        lines.append(f"| {name} | {corner} | {count} | {pico(found.mean)} | {pico(found.worst[1])} | "
+                     f"{describe(found.worst[0])} |")
+    return lines
+
+
 def cost_table(seconds):
     lines = ["| Runs | Run time (s) |", "|------|--------------|"]
     lines += [f"| {name} | {value:.1f} |" for name, value in seconds.items()]
     return lines + [f"| Total | {sum(seconds.values()):.1f} |"]
 
 
-def report(cell, corners, runs, figures, kit_liberty, check, options, widening):
+def report(cell, corners, runs, figures, kit_liberty, check, options, widening, flops):
     spice_options, dc_options = options
     cool, hot, fast = corners
     kit_names = " and ".join(kit.name for kit in KIT_CELLS)
     counts = {run.cell.name: len(run.states) for run in runs}
+    others = {name: count for name, _, count, _ in flops if name != cell.name}
     devices = ", ".join(device.name for device in check.devices)
     counted = {kind: sum(1 for value in check.kinds.values() if value == kind) for kind in off_devices.KINDS}
     source = figures["source"]
@@ -626,8 +653,11 @@ def report(cell, corners, runs, figures, kit_liberty, check, options, widening):
         "The kit has no Liberty file at ff, 100 C and 1.8 V, so the ff rows take ff_100C_1v95, which is at 1.95 V "
         "while the bench runs the kit cells at 1.8 V.",
         "",
-        f"Area and CLK to Q are read from {source} for {cell.name} and from sky130_fd_sc_hd__tt_025C_1v80 for the kit "
-        f"cells. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a {DELAY_SLEW / NS:g} ns "
+        f"The library's other flip-flops, {names(others)}, are run from their extracted netlists with the same measure "
+        f"and options at {cool.name} and {hot.name}, in their {names(map(str, others.values()))} states.",
+        "",
+        f"Area and CLK to Q are read from {source} for the library's flip-flops and from sky130_fd_sc_hd__tt_025C_1v80 "
+        f"for the kit cells. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a {DELAY_SLEW / NS:g} ns "
         f"input slew and {DELAY_LOAD / FF:g} fF, interpolated bilinearly in slew and load between the four table points around it, which "
         "gives the table's own entry where the point lies on its grid.",
         "",
@@ -646,6 +676,13 @@ def report(cell, corners, runs, figures, kit_liberty, check, options, widening):
         "between the figures as shown, because the quoted ones carry four digits.",
         "",
         *widening_table(widening),
+        "",
+        "## Flip-flops of the library",
+        "",
+        f"The worst state of each flip-flop of the library at {cool.name} and {hot.name}, named by the level of each "
+        "input and of Q.",
+        "",
+        *flop_table(flops),
         "",
         "## By clock level",
         "",
@@ -700,16 +737,23 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
     if name not in table:
         raise StudyError(f"{name} is no cell of the sizing table")
     cell = table[name]
+    missing = [other for other in OTHER_CELLS if other not in table]
+    if missing:
+        raise StudyError(f"{', '.join(missing)} is no cell of the sizing table")
+    others = [table[other] for other in OTHER_CELLS]
     kits = [kit.sizing() for kit in KIT_CELLS]
-    settings = bench_settings(settings, [cell, *kits])
+    settings = bench_settings(settings, [cell, *others, *kits])
     try:
-        netlist = netlist_path(cell, extracted)
+        netlists = {each.name: netlist_path(each, extracted) for each in (cell, *others)}
     except CharError as error:
         raise StudyError(str(error)) from None
 
     # read the tables first, so that a missing one stops the study before any run
     own = read_liberty_cell(liberty_path(cool), f"{PREFIX}{cell.name}")
     figures = {cell.name: (f"{own.area:.2f}", f"{delay_at(own)[0] / NS:.3f}")}
+    for other in others:
+        found = read_liberty_cell(liberty_path(cool), f"{PREFIX}{other.name}")
+        figures[other.name] = (f"{found.area:.2f}", f"{delay_at(found)[0] / NS:.3f}")
     kit_liberty = {}
     for kit in kits:
         typical = read_liberty_cell(kit_liberty_path(KIT_LIBERTY[KIT_CORNERS[0].name]), kit.name)
@@ -732,10 +776,11 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
 
     # run every cell at every corner, the longest first
     planned = [Run(cell, "extracted", corner, None) for corner in corners]
+    planned += [Run(other, "extracted", corner, None) for other in others for corner in (cool, hot)]
     planned += [Run(kit, "kit", corner, None) for kit in kits for corner in KIT_CORNERS]
     tasks = {}
     for run in planned:
-        path = netlist if run.netlist == "extracted" else kit_netlists[run.cell.name]
+        path = netlists[run.cell.name] if run.netlist == "extracted" else kit_netlists[run.cell.name]
         models = spice.CORE_SUBSET if run.netlist == "kit" else "subset"
         folder = out / run.cell.name / run.netlist / run.corner.name
         tasks[run.name] = leakage_task(run.cell, run.corner, path, settings, options, models, folder,
@@ -746,6 +791,11 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
         run.states = found[run.name]
         mean = summarise(run.pairs, run.name).mean
         say(f"{run.name}: {len(run.states)} states, mean {pico(mean)} pW")
+
+    # set the worst states of the library's flip-flops side by side
+    flops = worst_rows(planned, [cell.name, *OTHER_CELLS], (cool, hot))
+    for line in flop_table(flops)[2:]:
+        say(f"flip-flops: {line}")
 
     # solve the schematic in the worst state alone, and hold that state to its lone off devices
     extracted = next(run for run in planned if run.netlist == "extracted" and run.corner == hot)
@@ -770,7 +820,7 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
     report_path = Path(report_path)
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(report(cell, corners, planned, figures, kit_liberty, check, (options, settings.dc_options),
-                                  widening))
+                                  widening, flops))
     report_path.with_suffix(".csv").write_text(csv_text(planned))
 
     # log the cost, which the report leaves out because it changes from run to run

@@ -5,7 +5,9 @@ Measured by `python3 -m oxscan.studies.sleep_leakage` at tt_025C_3v30 (tt models
 
 The kit's sky130_fd_sc_hd__sdfxtp_1 and sky130_fd_sc_hd__edfxtp_1 are run on the same bench, with the same measure and options, at 1.8 V and at tt_025C_1v80 (tt models, 25 C, 1.8 V), tt_100C_1v80 (tt models, 100 C, 1.8 V), ff_100C_1v80 (ff models, 100 C, 1.8 V), from the kit's own netlists and with a model subset of the kit's 1.8 V devices. They are a reference point, not a pass mark. Beside them stand the figures of the kit's Liberty files: the mean of the cell's leakage_power values and its cell_leakage_power. The kit has no Liberty file at ff, 100 C and 1.8 V, so the ff rows take ff_100C_1v95, which is at 1.95 V while the bench runs the kit cells at 1.8 V.
 
-Area and CLK to Q are read from oxscan__tt_025C_3v30.lib for sedff_1 and from sky130_fd_sc_hd__tt_025C_1v80 for the kit cells. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a 0.1 ns input slew and 10 fF, interpolated bilinearly in slew and load between the four table points around it, which gives the table's own entry where the point lies on its grid.
+The library's other flip-flops, sdff_1 and edff_1, are run from their extracted netlists with the same measure and options at tt_025C_3v30 and tt_100C_3v30, in their 32 and 16 states.
+
+Area and CLK to Q are read from oxscan__tt_025C_3v30.lib for the library's flip-flops and from sky130_fd_sc_hd__tt_025C_1v80 for the kit cells. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a 0.1 ns input slew and 10 fF, interpolated bilinearly in slew and load between the four table points around it, which gives the table's own entry where the point lies on its grid.
 
 ## Summary
 
@@ -14,6 +16,10 @@ Area and CLK to Q are read from oxscan__tt_025C_3v30.lib for sedff_1 and from sk
 | sedff_1 | 3.3 | tt_025C_3v30 | 1.503 | 2.889 | 4.694 |  |  |  | 109.40 | 2.103 |
 | sedff_1 | 3.3 | tt_100C_3v30 | 82.50 | 154.9 | 250.9 |  |  |  |  |  |
 | sedff_1 | 3.3 | ff_100C_3v30 | 170.4 | 320.4 | 518.1 |  |  |  |  |  |
+| sdff_1 | 3.3 | tt_025C_3v30 | 1.895 | 2.769 | 4.035 |  |  |  | 97.68 | 2.732 |
+| sdff_1 | 3.3 | tt_100C_3v30 | 102.3 | 147.8 | 214.4 |  |  |  |  |  |
+| edff_1 | 3.3 | tt_025C_3v30 | 1.498 | 2.435 | 3.642 |  |  |  | 87.91 | 2.078 |
+| edff_1 | 3.3 | tt_100C_3v30 | 81.85 | 130.7 | 194.0 |  |  |  |  |  |
 | sky130_fd_sc_hd__sdfxtp_1 | 1.8 | tt_025C_1v80 | 10.45 | 16.50 | 21.99 | tt_025C_1v80 | 9.601 | 9.601 | 26.28 | 0.369 |
 | sky130_fd_sc_hd__sdfxtp_1 | 1.8 | tt_100C_1v80 | 79.91 | 97.00 | 112.9 | tt_100C_1v80 | 3050 | 3050 |  |  |
 | sky130_fd_sc_hd__sdfxtp_1 | 1.8 | ff_100C_1v80 | 914.6 | 1162 | 1562 | ff_100C_1v95 | 31324 | 31324 |  |  |
@@ -35,6 +41,19 @@ The p strip of sedff_1's select gate, which holds the three series pfets that pu
 | Worst setup of D at tt_025C_3v30 (ns) | 6.604 | 4.696 | -28.9% |
 | Worst setup of D at ss_100C_3v00 (ns) | 9.154 | 6.219 | -32.1% |
 
+## Flip-flops of the library
+
+The worst state of each flip-flop of the library at tt_025C_3v30 and tt_100C_3v30, named by the level of each input and of Q.
+
+| Cell | Corner | States | Mean (pW) | Worst (pW) | Worst state |
+|------|--------|--------|-----------|------------|-------------|
+| sedff_1 | tt_025C_3v30 | 64 | 2.889 | 4.694 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
+| sedff_1 | tt_100C_3v30 | 64 | 154.9 | 250.9 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
+| sdff_1 | tt_025C_3v30 | 32 | 2.769 | 4.035 | D=0 SI=1 SE=0 CLK=1 Q=1 |
+| sdff_1 | tt_100C_3v30 | 32 | 147.8 | 214.4 | D=0 SI=1 SE=0 CLK=1 Q=1 |
+| edff_1 | tt_025C_3v30 | 16 | 2.435 | 3.642 | D=0 DE=1 CLK=0 Q=1 |
+| edff_1 | tt_100C_3v30 | 16 | 130.7 | 194.0 | D=0 DE=1 CLK=0 Q=1 |
+
 ## By clock level
 
 States are named by the level of each input and of Q.
@@ -50,6 +69,18 @@ States are named by the level of each input and of Q.
 | sedff_1 | ff_100C_3v30 | either | 170.4 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 320.4 | 518.1 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
 | sedff_1 | ff_100C_3v30 | stopped low | 241.6 | D=1 DE=1 SI=1 SE=1 CLK=0 Q=1 | 349.6 | 518.1 | D=0 DE=1 SI=1 SE=0 CLK=0 Q=1 |
 | sedff_1 | ff_100C_3v30 | stopped high | 170.4 | D=1 DE=1 SI=1 SE=1 CLK=1 Q=1 | 291.1 | 460.2 | D=0 DE=1 SI=1 SE=0 CLK=1 Q=1 |
+| sdff_1 | tt_025C_3v30 | either | 1.895 | D=1 SI=1 SE=1 CLK=1 Q=1 | 2.769 | 4.035 | D=0 SI=1 SE=0 CLK=1 Q=1 |
+| sdff_1 | tt_025C_3v30 | stopped low | 2.144 | D=0 SI=0 SE=1 CLK=0 Q=0 | 2.769 | 4.013 | D=0 SI=1 SE=0 CLK=0 Q=1 |
+| sdff_1 | tt_025C_3v30 | stopped high | 1.895 | D=1 SI=1 SE=1 CLK=1 Q=1 | 2.769 | 4.035 | D=0 SI=1 SE=0 CLK=1 Q=1 |
+| sdff_1 | tt_100C_3v30 | either | 102.3 | D=1 SI=1 SE=1 CLK=1 Q=1 | 147.8 | 214.4 | D=0 SI=1 SE=0 CLK=1 Q=1 |
+| sdff_1 | tt_100C_3v30 | stopped low | 115.8 | D=1 SI=1 SE=1 CLK=0 Q=0 | 147.8 | 214.3 | D=0 SI=1 SE=0 CLK=0 Q=1 |
+| sdff_1 | tt_100C_3v30 | stopped high | 102.3 | D=1 SI=1 SE=1 CLK=1 Q=1 | 147.8 | 214.4 | D=0 SI=1 SE=0 CLK=1 Q=1 |
+| edff_1 | tt_025C_3v30 | either | 1.498 | D=1 DE=1 CLK=1 Q=1 | 2.435 | 3.642 | D=0 DE=1 CLK=0 Q=1 |
+| edff_1 | tt_025C_3v30 | stopped low | 2.179 | D=1 DE=1 CLK=0 Q=1 | 2.708 | 3.642 | D=0 DE=1 CLK=0 Q=1 |
+| edff_1 | tt_025C_3v30 | stopped high | 1.498 | D=1 DE=1 CLK=1 Q=1 | 2.162 | 3.111 | D=0 DE=1 CLK=1 Q=1 |
+| edff_1 | tt_100C_3v30 | either | 81.85 | D=1 DE=1 CLK=1 Q=1 | 130.7 | 194.0 | D=0 DE=1 CLK=0 Q=1 |
+| edff_1 | tt_100C_3v30 | stopped low | 116.0 | D=1 DE=1 CLK=0 Q=0 | 144.7 | 194.0 | D=0 DE=1 CLK=0 Q=1 |
+| edff_1 | tt_100C_3v30 | stopped high | 81.85 | D=1 DE=1 CLK=1 Q=1 | 116.6 | 165.7 | D=0 DE=1 CLK=1 Q=1 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_025C_1v80 | either | 10.45 | D=0 SCD=0 SCE=0 CLK=1 Q=1 | 16.50 | 21.99 | D=1 SCD=1 SCE=1 CLK=1 Q=0 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_025C_1v80 | stopped low | 12.77 | D=0 SCD=0 SCE=0 CLK=0 Q=1 | 16.50 | 19.67 | D=1 SCD=1 SCE=1 CLK=0 Q=0 |
 | sky130_fd_sc_hd__sdfxtp_1 | tt_025C_1v80 | stopped high | 10.45 | D=0 SCD=0 SCE=0 CLK=1 Q=1 | 16.50 | 21.99 | D=1 SCD=1 SCE=1 CLK=1 Q=0 |
