@@ -13,7 +13,7 @@ from oxscan.studies.clock_energy import ClockEnergyError, Comparison
 FJ = 1e-15
 CASES = tech.ROOT / "tests" / "cases" / "clock_energy"
 LIB = tech.ROOT / "lib" / "oxscan__tt_025C_3v30.lib"
-FLOPS = ("sdff_1", "sedff_1")
+FLOPS = ("sdff_1", "edff_1", "sedff_1")
 
 
 @pytest.fixture(scope="module")
