@@ -147,11 +147,11 @@ def test_db_joins_both_select_columns_to_the_master(rules, table):
     li1 = cell.region("li1")
     columns = {}
     for kind in ("n", "p"):
-        rules_zone = channels(cell, kind)
-        # the select strip's db column lies between its second and third gate, the master's first column left of
-        # the latch strip's first gate
-        select_gap = db.Box(rules_zone[2].right, rules_zone[2].bottom, rules_zone[3].left, rules_zone[2].top)
-        latch_gap = db.Box(rules_zone[5].left - 400, rules_zone[5].bottom, rules_zone[5].left, rules_zone[5].top)
+        gates = channels(cell, kind)
+        # db's select column lies between the select strip's second and third gate, and the master's input column
+        # just left of the latch strip's first gate
+        select_gap = db.Box(gates[2].right, gates[2].bottom, gates[3].left, gates[2].top)
+        latch_gap = db.Box(gates[5].left - 400, gates[5].bottom, gates[5].left, gates[5].top)
         columns[kind] = [probe(l2n, layers, "li1", next((li1 & db.Region(box)).each()).bbox().center())
                          for box in (select_gap, latch_gap)]
     print(f"test: db nets {columns}")

@@ -157,10 +157,10 @@ def describe(levels):
     return " ".join(f"{pin}={level}" for pin, level in levels.items())
 
 
-def worst_rows(runs, names, corners):
+def worst_rows(runs, cells, corners):
     """(cell, corner, states, summary) of the extracted run of each named cell at each corner."""
     rows = []
-    for name in names:
+    for name in cells:
         for corner in corners:
             found = [run for run in runs if run.cell.name == name and run.netlist == "extracted"
                      and run.corner.name == corner.name]
@@ -657,9 +657,9 @@ def report(cell, corners, runs, figures, kit_liberty, check, options, widening, 
         f"and options at {cool.name} and {hot.name}, in their {names(map(str, others.values()))} states.",
         "",
         f"Area and CLK to Q are read from {source} for the library's flip-flops and from sky130_fd_sc_hd__tt_025C_1v80 "
-        f"for the kit cells. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a {DELAY_SLEW / NS:g} ns "
-        f"input slew and {DELAY_LOAD / FF:g} fF, interpolated bilinearly in slew and load between the four table points around it, which "
-        "gives the table's own entry where the point lies on its grid.",
+        "for the kit cells. CLK to Q is the greater of the rise and fall delays at tt and 25 C, with a "
+        f"{DELAY_SLEW / NS:g} ns input slew and {DELAY_LOAD / FF:g} fF, interpolated bilinearly in slew and load "
+        "between the four table points around it, which gives the table's own entry where the point lies on its grid.",
         "",
         "## Summary",
         "",
@@ -737,9 +737,9 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
     if name not in table:
         raise StudyError(f"{name} is no cell of the sizing table")
     cell = table[name]
-    missing = [other for other in OTHER_CELLS if other not in table]
-    if missing:
-        raise StudyError(f"{', '.join(missing)} is no cell of the sizing table")
+    for other in OTHER_CELLS:
+        if other not in table:
+            raise StudyError(f"{other} is no cell of the sizing table")
     others = [table[other] for other in OTHER_CELLS]
     kits = [kit.sizing() for kit in KIT_CELLS]
     settings = bench_settings(settings, [cell, *others, *kits])
@@ -798,7 +798,7 @@ def main(report_path=REPORT_PATH, out=STUDY_DIR, name=CELL, extracted=EXTRACTED_
         say(f"flip-flops: {line}")
 
     # solve the schematic in the worst state alone, and hold that state to its lone off devices
-    extracted = next(run for run in planned if run.netlist == "extracted" and run.corner == hot)
+    extracted = next(run for run in planned if run.cell is cell and run.netlist == "extracted" and run.corner == hot)
     worst = summarise(extracted.pairs, extracted.name).worst
     solved = Run(cell, "schematic", hot, None)
     solved.states = leakage_task(cell, hot, schematic, settings, options, "subset",
