@@ -103,8 +103,8 @@ The clock energy a cycle with Q holding, CLK's rise plus fall at 0.1 ns, is give
 Cell            tt_025C_3v30 (fJ)       ss_100C_3v00 (fJ)
 ==============  ======================  ======================
 sdff_1          290.3                   240.0
-edff_1          106.4                   86.57
 sedff_1         106.5                   86.52
+edff_1          106.4                   86.57
 ==============  ======================  ======================
 
 The edff_1 row comes from ``python3 -m oxscan.studies.clock_energy`` pinned to 3 cores on the Liberty of commit 80fec9b, which the same report holds.

@@ -10,7 +10,7 @@ from oxscan import spice, tech
 from oxscan.char import __main__ as char_command
 from oxscan.char import liberty
 
-TIMED = ["conb_1", "inv_1", "inv_4", "buf_2", "mux2_1", "sdff_1", "edff_1", "sedff_1"]
+TIMED = ["conb_1", "inv_1", "inv_4", "buf_2", "mux2_1", "sdff_1", "sedff_1", "edff_1"]
 PLAIN = ["tap", "fill_1", "fill_4"]
 CORNERS = ["tt_025C_3v30", "ss_100C_3v00"]
 

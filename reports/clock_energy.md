@@ -9,14 +9,14 @@ Each flip-flop is clocked at 40 ns with 0.1 ns edges and 10 fF on Q, in ngspice 
 | sdff_1 | tt_025C_3v30 | Q toggling | 573.44 | 575.73 | +0.4% |
 | sdff_1 | ss_100C_3v00 | Q holding | 239.44 | 241.11 | +0.7% |
 | sdff_1 | ss_100C_3v00 | Q toggling | 474.42 | 475.19 | +0.2% |
-| edff_1 | tt_025C_3v30 | Q holding | 104.62 | 108.58 | +3.8% |
-| edff_1 | tt_025C_3v30 | Q toggling | 460.22 | 459.25 | -0.2% |
-| edff_1 | ss_100C_3v00 | Q holding | 86.23 | 86.45 | +0.3% |
-| edff_1 | ss_100C_3v00 | Q toggling | 380.32 | 374.10 | -1.6% |
 | sedff_1 | tt_025C_3v30 | Q holding | 104.37 | 108.77 | +4.2% |
 | sedff_1 | tt_025C_3v30 | Q toggling | 489.19 | 489.61 | +0.1% |
 | sedff_1 | ss_100C_3v00 | Q holding | 86.51 | 86.37 | -0.2% |
 | sedff_1 | ss_100C_3v00 | Q toggling | 403.76 | 398.86 | -1.2% |
+| edff_1 | tt_025C_3v30 | Q holding | 104.62 | 108.58 | +3.8% |
+| edff_1 | tt_025C_3v30 | Q toggling | 460.22 | 459.25 | -0.2% |
+| edff_1 | ss_100C_3v00 | Q holding | 86.23 | 86.45 | +0.3% |
+| edff_1 | ss_100C_3v00 | Q toggling | 380.32 | 374.10 | -1.6% |
 
 Every OpenSTA figure lies within 10% of its bench.
 
@@ -26,7 +26,7 @@ The clock energy a cycle of the Liberty is CLK's rise_power plus fall_power at 0
 |---|---|---|
 | sdff_1 | tt_025C_3v30 | 290.34 |
 | sdff_1 | ss_100C_3v00 | 239.97 |
-| edff_1 | tt_025C_3v30 | 106.40 |
-| edff_1 | ss_100C_3v00 | 86.57 |
 | sedff_1 | tt_025C_3v30 | 106.53 |
 | sedff_1 | ss_100C_3v00 | 86.52 |
+| edff_1 | tt_025C_3v30 | 106.40 |
+| edff_1 | ss_100C_3v00 | 86.57 |
