@@ -8,6 +8,7 @@ import pytest
 
 from oxscan import spice, tech
 from oxscan.char import settings as char_settings
+from oxscan.views import lef
 
 
 @pytest.fixture(scope="session")
@@ -44,3 +45,23 @@ def net_shape(cell, net):
     label = next(shape.text for shape in cell.cell.shapes(cell.index("li1_label")).each() if shape.text.string == net)
     point = db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))
     return cell.region("li1").merged().interacting(point)
+
+
+def connectivity(layout, cell):
+    """Nets of the drawn cell through poly, licon, li1, mcon and met1."""
+    rules = cell.rules
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell.cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*rules.layer(name)), name)
+              for name in ("poly", "licon", "li1", "mcon", "met1")}
+    for lower, cut, upper in (("poly", "licon", "li1"), ("li1", "mcon", "met1")):
+        l2n.connect(layers[lower])
+        l2n.connect(layers[cut])
+        l2n.connect(layers[upper])
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def label_points(layout, cell):
+    return {net: points[0] for net, points in lef.labels(layout, cell.cell, cell.rules.layer("li1_label")).items()}

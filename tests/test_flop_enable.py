@@ -119,16 +119,6 @@ def test_clock_and_pulse_states_of_edff_1_move_q(edff):
         assert sequential.next_value(edff, dict(state.levels), state.stored) != state.stored
 
 
-def test_sixteen_leakage_states_of_edff_1(edff):
-    states = flop_states(edff)
-    assert len(states) == 16 and len(set(states)) == 16
-    held = [sequential.leakage_state(edff, dict(state)) for state in states]
-    assert len({state.name for state in held}) == 16
-    for levels, state in zip(map(dict, states), held):
-        wanted = levels["Q"] if levels["CLK"] else sequential.next_value(edff, levels, levels["Q"])
-        assert (state.clock, state.master, state.stored) == (levels["CLK"], wanted, levels["Q"])
-
-
 # races of sedff_1
 
 def race_outcomes(cell, pin, kind, edge, state):
@@ -189,14 +179,19 @@ def test_clock_and_pulse_states_of_sedff_1_move_q(sedff):
         assert sequential.next_value(sedff, dict(state.levels), state.stored) != state.stored
 
 
-def test_sixty_four_leakage_states_of_sedff_1(sedff):
-    states = flop_states(sedff)
-    assert len(states) == 64 and len(set(states)) == 64
-    held = [sequential.leakage_state(sedff, dict(state)) for state in states]
-    assert len({state.name for state in held}) == 64
+@pytest.mark.parametrize("name, count", [("sedff_1", 64), ("edff_1", 16)])
+def test_every_leakage_state_of_an_enable_flop(table, name, count):
+    cell = table[name]
+    states = flop_states(cell)
+    assert len(states) == count and len(set(states)) == count
+    held = [sequential.leakage_state(cell, dict(state)) for state in states]
+    assert len({state.name for state in held}) == count
     for levels, state in zip(map(dict, states), held):
-        wanted = levels["Q"] if levels["CLK"] else sequential.next_value(sedff, levels, levels["Q"])
+        wanted = levels["Q"] if levels["CLK"] else sequential.next_value(cell, levels, levels["Q"])
         assert (state.clock, state.master, state.stored) == (levels["CLK"], wanted, levels["Q"])
+
+
+def test_a_leakage_state_of_sedff_1_holds_with_de_low(sedff):
     assert sequential.leakage_state(sedff, {"D": 1, "DE": 0, "SI": 0, "SE": 0, "CLK": 0, "Q": 0}) == State(
         (("D", 1), ("DE", 0), ("SI", 0), ("SE", 0)), 0, 0, 0)
 

@@ -13,6 +13,8 @@ from oxscan.netlist import PREFIX
 from oxscan.tech import RuleError
 from oxscan.views import lef
 
+from conftest import connectivity, label_points
+
 # The planted fault swaps D and Q on these devices, so the cell writes when DE = 0
 SWAPPED = ("MND", "MPD", "MNFB", "MPFB")
 PINS = ["D", "DE", "SI", "SE", "CLK", "Q"]
@@ -55,26 +57,6 @@ def replace(cell, name, **values):
 def draw(rules, cell):
     layout = new_layout()
     return layout, sedff.draw(layout, rules, cell)
-
-
-def connectivity(layout, cell):
-    """Nets of the drawn cell through poly, licon, li1, mcon and met1."""
-    rules = cell.rules
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell.cell, []))
-    layers = {name: l2n.make_layer(layout.layer(*rules.layer(name)), name)
-              for name in ("poly", "licon", "li1", "mcon", "met1")}
-    for lower, cut, upper in (("poly", "licon", "li1"), ("li1", "mcon", "met1")):
-        l2n.connect(layers[lower])
-        l2n.connect(layers[cut])
-        l2n.connect(layers[upper])
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
-    l2n.extract_netlist()
-    return l2n, layers
-
-
-def label_points(layout, cell):
-    return {net: points[0] for net, points in lef.labels(layout, cell.cell, cell.rules.layer("li1_label")).items()}
 
 
 def select_gates(layout, cell):
