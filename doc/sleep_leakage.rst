@@ -31,7 +31,7 @@ You run the study with::
 
 It needs ngspice on your PATH, PDK_ROOT set to the folder that holds sky130A, the extracted sedff_1, sdff_1 and edff_1 in build/extracted/, and the three in the project's typical Liberty (build/lib/oxscan__tt_025C_3v30.lib, or else lib/). A missing netlist, Liberty cell or kit cell stops the study with the file named. It writes the report and, beside it, a CSV with every state of every cell at every corner (sleep_leakage.csv). Its decks and logs go to build/study/sleep_leakage/, one folder for each cell, netlist and corner.
 
-Every run goes to the project's pool, one ngspice process a core, and the schematic of the second simulation is solved afterwards in the worst state alone. Pinned to 2 cores with taskset, the study took 100 s, with 186 s of ngspice run time in all (179 CPU s). Each sedff_1 corner costs about 39 s, each sdfxtp_1 corner about 14 s, each edfxtp_1 corner about 8 s, and the schematic's one state under 1 s. sdff_1 and edff_1 add about 18 s and 9 s of ngspice run time for their two corners (a run pinned to 3 cores with taskset at commit 80fec9b). The study prints its run times by group at the end, and it leaves them out of the report so that a rerun reproduces the report exactly.
+Every run goes to the project's pool, one ngspice process a core, and the schematic of the second simulation is solved afterwards in the worst state alone. Pinned to 2 cores with taskset, the study took 100 s, with 186 s of ngspice run time in all (179 CPU s). Each sedff_1 corner costs about 39 s, each sdfxtp_1 corner about 14 s, each edfxtp_1 corner about 8 s, and the schematic's one state under 1 s. sdff_1 and edff_1 add about 18 s and 9 s of ngspice run time for their two corners (a run pinned to 3 cores with taskset, whose report was committed at d255821). The study prints its run times by group at the end, and it leaves them out of the report so that a rerun reproduces the report exactly.
 
 Results
 -------
@@ -62,7 +62,7 @@ The worst state of sedff_1 is D = 0, DE = 1, SI = 1, SE = 0, CLK = 0 with Q = 1 
 The library's other flip-flops
 ------------------------------
 
-sdff_1 and edff_1 are run from their extracted netlists by the same measure at tt_025C_3v30 and tt_100C_3v30, in their 32 and 16 states, so that the worst state of every flip-flop of the library stands beside the bit's (report section Flip-flops of the library). The figures below come from ``python3 -m oxscan.studies.sleep_leakage`` pinned to 3 cores at commit 80fec9b, whose report is committed.
+sdff_1 and edff_1 are run from their extracted netlists by the same measure at tt_025C_3v30 and tt_100C_3v30, in their 32 and 16 states, so that the worst state of every flip-flop of the library stands beside the bit's (report section Flip-flops of the library). The figures below come from ``python3 -m oxscan.studies.sleep_leakage`` pinned to 3 cores, whose report was committed at d255821.
 
 =======  ============  =========  ==========  ===========================
 Cell     Corner        Mean (pW)  Worst (pW)  Worst state
