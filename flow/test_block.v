@@ -1,9 +1,8 @@
 // Oxscan test block
 
 // A scan bank of 4 words of 4 bits beside an always-on register file of 8 words of 8 bits. The scan flip-flops are
-// instantiated, because dfflibmap does not infer scan. The three inv_4 that buffer SE and the mux2_1 that hold words
-// 0 and 1 are instantiated too, because abc maps the same functions onto inv_1 and nand2_1, which are smaller.
-// Everything else is behavioural and mapped by Yosys.
+// instantiated, because dfflibmap does not infer scan, and so are the three inv_4 that buffer SE, because abc does
+// not pick inv_4. Everything else is behavioural and mapped by Yosys.
 module oxscan_test_block (
     input  wire       CLK,
     input  wire       SE,
@@ -41,8 +40,7 @@ module oxscan_test_block (
                 localparam integer i = w * BITS + b;
                 if (w < WORDS / 2) begin : g_mux
                     // words 0 and 1 hold through a mux in front of sdff_1
-                    wire next;
-                    oxscan__mux2_1 u_hold (.A0(q[i]), .A1(D[b]), .S(we), .X(next));
+                    wire next = we ? D[b] : q[i];
                     oxscan__sdff_1 u_bit (.D(next), .SI(chain[i]), .SE(se[w / 2]), .CLK(CLK), .Q(q[i]));
                 end else begin : g_enable
                     // words 2 and 3 hold through sedff_1's own enable

@@ -7,7 +7,9 @@ export TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd
 # ORFS reads one SC_LEF, so the site comes first there and the cells follow as ADDITIONAL_LEFS
 export SC_LEF = $(OXSCAN_ROOT)/tech/oxscan_site.lef
 export ADDITIONAL_LEFS = $(sort $(wildcard $(OXSCAN_ROOT)/build/lef/oxscan__*.lef))
-export LIB_FILES = $(OXSCAN_ROOT)/lib/oxscan__tt_025C_3v30.lib
+# The resizer and CTS work at the slow corner, where every slew is greatest, because at tt_025C_3v30 a sedff_1 Q
+# left at 2.47 ns came to 3.62 ns at ss_100C_3v00, over the max_transition of 3.2 ns
+export LIB_FILES = $(OXSCAN_ROOT)/lib/oxscan__ss_100C_3v00.lib
 export GDS_FILES = $(sort $(wildcard $(OXSCAN_ROOT)/build/gds/oxscan__*.gds))
 
 export DONT_USE_CELLS =

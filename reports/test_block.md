@@ -7,29 +7,33 @@ The resizer repairs slew and load and clock tree synthesis builds the clock, eac
 
 ## Instances
 
-| Master | Instances | Area (um2) |
-|---|---|---|
-| oxscan__buf_2 | 30 | 644.7 |
-| oxscan__conb_1 | 8 | 46.9 |
-| oxscan__fill_1 | 145 | 283.3 |
-| oxscan__fill_4 | 268 | 2094.3 |
-| oxscan__inv_1 | 2 | 15.6 |
-| oxscan__inv_4 | 3 | 76.2 |
-| oxscan__mux2_1 | 28 | 1094.0 |
-| oxscan__sdff_1 | 8 | 781.4 |
-| oxscan__sedff_1 | 8 | 875.2 |
-| oxscan__tap | 90 | 175.8 |
-| all | 590 | 6087.4 |
+Yosys maps the behavioural RTL onto the library alone (flow/synth.tcl), and the synthesised count includes the cells that the RTL instantiates. The flow then adds taps, port and repair buffers, the clock tree, ties for each load and fill.
+
+| Master | Synthesised | Routed | Area routed (um2) |
+|---|---|---|---|
+| oxscan__buf_2 | 0 | 131 | 2815.1 |
+| oxscan__conb_1 | 1 | 8 | 46.9 |
+| oxscan__edff_1 | 72 | 72 | 6329.7 |
+| oxscan__fill_1 | 0 | 579 | 1131.1 |
+| oxscan__fill_4 | 0 | 1142 | 8924.0 |
+| oxscan__inv_1 | 42 | 24 | 187.5 |
+| oxscan__inv_4 | 3 | 21 | 533.3 |
+| oxscan__mux2_1 | 64 | 64 | 2500.6 |
+| oxscan__nand2_1 | 59 | 59 | 806.8 |
+| oxscan__sdff_1 | 8 | 8 | 781.4 |
+| oxscan__sedff_1 | 8 | 8 | 875.2 |
+| oxscan__tap | 0 | 303 | 591.9 |
+| all | 257 | 2419 | 25523.8 |
 
 ## Layout
 
 | Figure | Value |
 |---|---|
-| Core area | 6087.4 um2 |
-| Utilisation, fill cells left out | 60.9 % |
-| Wire length after detailed routing | 2742 um |
+| Core area | 25523.8 um2 |
+| Utilisation, fill cells left out | 60.6 % |
+| Wire length after detailed routing | 11809 um |
 | Detailed-route violations | 0 |
-| Pins with no access point | 0 of 278 |
+| Pins with no access point | 0 of 1169 |
 
 ## Timing
 
@@ -37,10 +41,10 @@ The worst slack is picked from OpenSTA's endpoint table, and OpenSTA's own repor
 
 | Corner | Check | Worst slack (ns) | Endpoint | report_checks (ns) |
 |---|---|---|---|---|
-| ss_100C_3v00 | setup | 12.687 | Q[1] | 12.687 |
-| ss_100C_3v00 | hold | 5.110 | g_row[2].g_bit[2].g_enable.u_bit/SI | 5.110 |
-| tt_025C_3v30 | setup | 16.587 | Q[1] | 16.587 |
-| tt_025C_3v30 | hold | 3.254 | g_row[2].g_bit[2].g_enable.u_bit/SI | 3.254 |
+| ss_100C_3v00 | setup | 13.644 | Q[3] | 13.644 |
+| ss_100C_3v00 | hold | 3.433 | g_row[0].g_bit[0].g_mux.u_bit/SI | 3.433 |
+| tt_025C_3v30 | setup | 17.276 | Q[3] | 17.276 |
+| tt_025C_3v30 | hold | 2.961 | g_row[3].g_bit[3].g_enable.u_bit/SI | 2.961 |
 
 ## Design rules
 
@@ -48,26 +52,28 @@ OpenSTA's report_check_types -violators lists the pins over their max_transition
 
 | Corner | Rule | Over | Worst | Value | Limit | report_check_types |
 |---|---|---|---|---|---|---|
-| ss_100C_3v00 | max_transition (ns) | 0 | g_row[0].g_bit[0].g_mux.u_hold/S | 3.011 | 3.200 | 3.011 |
-| ss_100C_3v00 | max_capacitance (pF) | 0 | g_word[0].u_we/X | 0.0261 | 0.0350 | 0.0261 |
-| ss_100C_3v00 | max_fanout | 0 | fanout27/X | 5 | 5 | 5 |
-| tt_025C_3v30 | max_transition (ns) | 0 | g_row[0].g_bit[0].g_mux.u_hold/S | 2.024 | 3.200 | 2.024 |
-| tt_025C_3v30 | max_capacitance (pF) | 0 | g_word[0].u_we/X | 0.0263 | 0.0350 | 0.0263 |
-| tt_025C_3v30 | max_fanout | 0 | fanout27/X | 5 | 5 | 5 |
+| ss_100C_3v00 | max_transition (ns) | 0 | _169_/Y | 2.825 | 3.200 | 2.825 |
+| ss_100C_3v00 | max_capacitance (pF) | 0 | load_slew49/X | 0.0636 | 0.0700 | 0.0636 |
+| ss_100C_3v00 | max_fanout | 0 | fanout59/X | 5 | 5 | 5 |
+| tt_025C_3v30 | max_transition (ns) | 0 | _169_/Y | 1.921 | 3.200 | 1.921 |
+| tt_025C_3v30 | max_capacitance (pF) | 0 | load_slew49/X | 0.0643 | 0.0700 | 0.0643 |
+| tt_025C_3v30 | max_fanout | 0 | fanout59/X | 5 | 5 | 5 |
 
 ## Clock tree
 
-Clock tree synthesis built the clock clk from 7 oxscan__buf_2 in 3 levels, which drive 16 register clock pins.
+Clock tree synthesis built the clock clk from 61 oxscan__buf_2 in 5 levels, which drive 88 register clock pins.
 
 | Level | Buffers |
 |---|---|
 | 1 | 1 |
-| 2 | 2 |
-| 3 | 4 |
+| 2 | 4 |
+| 3 | 8 |
+| 4 | 16 |
+| 5 | 32 |
 
 The insertion delay is the arrival of the rising clock edge at each register's clock pin, and the skew is the latest less the earliest. OpenSTA's report_clock_latency gives the same spread beside it. report_clock_skew gives the largest skew between two registers with a path between them, launch less capture, which cannot exceed the spread in size and is negative where the capturing clock is later.
 
 | Corner | Least insertion delay (ns) | Sink | Greatest insertion delay (ns) | Sink | Skew (ns) | report_clock_latency (ns) | report_clock_skew setup (ns) | report_clock_skew hold (ns) |
 |---|---|---|---|---|---|---|---|---|
-| ss_100C_3v00 | 3.6019 | g_row[0].g_bit[3].g_mux.u_bit/CLK | 4.2038 | g_row[3].g_bit[2].g_enable.u_bit/CLK | 0.6019 | 0.6019 | -0.5758 | -0.5758 |
-| tt_025C_3v30 | 2.4201 | g_row[0].g_bit[3].g_mux.u_bit/CLK | 2.8593 | g_row[3].g_bit[2].g_enable.u_bit/CLK | 0.4392 | 0.4392 | -0.4205 | -0.4205 |
+| ss_100C_3v00 | 6.3378 | g_row[0].g_bit[1].g_mux.u_bit/CLK | 6.9677 | g_row[2].g_bit[3].g_enable.u_bit/CLK | 0.6299 | 0.6299 | -0.5790 | -0.5790 |
+| tt_025C_3v30 | 4.2282 | g_row[0].g_bit[1].g_mux.u_bit/CLK | 4.6772 | g_row[2].g_bit[3].g_enable.u_bit/CLK | 0.4490 | 0.4490 | -0.4134 | -0.4134 |
