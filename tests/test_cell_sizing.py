@@ -193,3 +193,13 @@ def test_committed_report_keeps_pfets_under_two_percent_of_the_mean(name):
     print(f"test: largest pfet shares {shares} %")
     assert len(shares) == 2 and max(shares) < 2
     assert HOT_CORNER.name in text
+
+
+def test_cell_without_a_grid_is_refused_on_one_line(monkeypatch, capsys, tmp_path):
+    def no_grid():
+        raise cell_sizing.char_settings.SettingsError("characterisation settings give no loads for edff_1")
+    monkeypatch.setattr(cell_sizing.char_settings, "load", no_grid)
+    assert cell_sizing.cli(["edff_1", str(tmp_path / "edff_1_sizing.md")]) == 1
+    error = capsys.readouterr().err
+    print(f"test: {error.strip()}")
+    assert error == "cell_sizing: error: characterisation settings give no loads for edff_1\n"

@@ -1,5 +1,6 @@
 """Two-input multiplexer"""
 
+from oxscan.cells.sdff import _band
 from oxscan.cells.template import RowCell
 from oxscan.pcells import mos
 from oxscan.pcells.mos import diff_length
@@ -95,12 +96,12 @@ def draw(layout, rules, sizing):
     high = cell.gate_contact(select_bar, 7, "right")
 
     # sb from the n strip under the poly of its gate, and from the p strip over it
-    _band(cell, n_columns["sb"], low, 3, up=True)
-    _band(cell, p_columns["sb"], high, 7, up=False)
+    _band(cell, n_columns["sb"], low, 3)
+    _band(cell, p_columns["sb"], high, 7)
 
     # xb from both strips to the output gate
-    _band(cell, n_columns["xb"], output_low, 3, up=True)
-    _band(cell, p_columns["xb"], output_high, 6, up=False)
+    _band(cell, n_columns["xb"], output_low, 3)
+    _band(cell, p_columns["xb"], output_high, 6)
 
     # S joins its two gates along one track
     half_li = rules.kit_dbu("li1_width") // 2
@@ -122,14 +123,3 @@ def draw(layout, rules, sizing):
                       low_drain.right, high_drain.top)
     cell.pin("X", output)
     return cell
-
-
-def _band(cell, column, contact, track, up):
-    """li1 from a strip's contact column along a track to a gate contact."""
-    half_li = cell.rules.kit_dbu("li1_width") // 2
-    y = cell.track(track)
-    if up:
-        cell.box("li1", column.left, column.bottom, column.right, y + half_li)
-    else:
-        cell.box("li1", column.left, y - half_li, column.right, column.top)
-    cell.box("li1", min(column.left, contact.left), y - half_li, max(column.right, contact.right), y + half_li)

@@ -334,10 +334,16 @@ def main(name, report_file=None, out=STUDY_DIR):
     log(f"wrote {path} in {time.monotonic() - start:.1f} s on {spice.workers()} cores")
 
 
-if __name__ == "__main__":
+def cli(argv):
+    """Run the study from the command line; returns the exit status, with any refusal on one line."""
+    parsed = arguments(argv)
     try:
-        parsed = arguments(sys.argv[1:])
         main(parsed.cell, parsed.report)
-    except (spice.SpiceError, tech.RuleError) as error:
+    except (spice.SpiceError, tech.RuleError, char_settings.SettingsError, CharError, StudyError) as error:
         print(f"cell_sizing: error: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(cli(sys.argv[1:]))
