@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), the cases that the routed test block showed (rows T1 to T5), the cases that the sizing and drawing of sedff_1 showed (rows S1 to S3), and the cases that a library user's power bench and the block's design rules showed (rows P1 to P4), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), the cases that the routed test block showed (rows T1 to T5), the cases that the sizing and drawing of sedff_1 showed (rows S1 to S3), the cases that a library user's power bench and the block's design rules showed (rows P1 to P4), and the cases that nand2_1, edff_1 and the synthesised block showed (rows N1 to N4), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
    * - 12
      - abc stops on the early libraries. With inv_1 and mux2_1 as the only gates it answers "Library with only 2 cell classes cannot be used", and with inverter, nand2 and mux2 but no buffer it cannot find a buffer and fails, so a block that left its logic to synthesis would fail before routing.
      - high
-     - The test block's logic is written as instances, and ``flow/synth.tcl`` reads it against the project's Liberty without calling abc. abc is called only once the library holds an inverter, a buffer and nand2_1.
-     - The routed test block in every CI run (``make block``), whose Yosys step stops on any cell that the Liberty lacks (``check -assert -mapped``), and the sign-off's routed check.
+     - abc is called only once the library holds an inverter, a buffer and nand2_1. Until then the test block's logic was written as instances. Now that inv_1, buf_2 and nand2_1 exist, ``flow/synth.tcl`` maps the block's behavioural logic with dfflibmap onto edff_1, abc and hilomap onto conb_1, with the project's Liberty alone, and only the scan flip-flops and the three inv_4 on SE are instantiated.
+     - ``tests/test_synthesis.py`` maps a register file of two words and a register without an enable (``tests/cases/synthesis/register_file.v``) with ``flow/synth.tcl`` and the committed Liberty, and fails on a cell outside the library or a flip-flop left unmapped. The same case on a copy of the Liberty without edff_1 must fail, as must an instance of a kit cell and an asynchronous reset. The routed test block in every CI run (``make block``, 72 edff_1, 64 mux2_1, 59 nand2_1 and 42 inv_1 from synthesis in the CI run at 48212c0), whose Yosys step stops on any cell that the Liberty lacks (``check -assert -mapped``), and the sign-off's routed check in the same run.
    * - 13
      - inv_4 never reaches the block. OpenROAD's clock tree synthesis inserts only the buffers that it is given, and abc uses inv_4 only if it happens to pick it, so the routed check's rule that the block uses every row cell fails once inv_4 is drawn.
      - high
@@ -227,3 +227,23 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
      - medium
      - The seven pfets of the select strip are drawn at 0.84 um. The cell keeps its 56 sites and its sleep leakage.
      - The committed Liberty (D setup up to 6.219 ns at ss_100C_3v00) and the section "Widening of the select gate" of ``reports/sleep_leakage.md``.
+   * - N1
+     - The input-energy bench stopped on nand2_1, because every held output had to stay within 10% of its rail through the pulse train. Y is driven by the stage that A and B gate, so an edge couples into it and the stack node n0 shares its charge with it. On a 20 ps edge of B with A low and 0.5 fF on Y, Y dipped by 27% of the supply (17% for A with B low) and recovered without switching.
+     - medium
+     - An output that the moving pin reaches through a device of its own must never cross the output threshold of 50% and must end within 10% of its rail. Every other output keeps the 10% band through the whole train, so no check of the cells drawn before nand2_1 is changed.
+     - ``tests/test_measure.py`` holds the new test just inside and just past the threshold and the final band, at either level, and refuses a waveform that is not a number. ``tests/test_pin_energy.py`` holds which pins gate a device on the output (nand2_1's A and B do, mux2_1's and sedff_1's do not).
+   * - N2
+     - The block's register file put 10 pins over the max_transition of 3.2 ns at ss_100C_3v00 (worst 3.621 ns on a nand2_1 input driven by a sedff_1 Q), while the resizer had left them at up to 2.465 ns at tt_025C_3v30, because the flow repaired slew against the typical Liberty alone.
+     - high
+     - The flow's platform gives OpenROAD the Liberty of ss_100C_3v00, where every slew is greatest, so the resizer and CTS repair against the slow corner.
+     - The block report's section "Design rules", which counts the pins over their limits at both corners and which the CI run at 48212c0 wrote with none over.
+   * - N3
+     - The input-pattern report could list its corners and edges in a different order from one run to the next, because the study took its figures in the order in which the pool's decks finished. The rebuilt check, which holds the committed report equal to the rebuilt one, could then fail with no figure changed. A run of the study on a copy of nand2_1 with its stack swapped listed the ss_100C_3v00 falling edge before the rising one.
+     - medium
+     - The study keeps the order of its decks.
+     - ``tests/test_input_pattern.py::test_figures_keep_the_order_of_the_decks_whatever_order_they_finish_in``, which returns the decks in reverse.
+   * - N4
+     - The planted sedff_1 enable fault applied only with an offset of 158 lines and with fuzz, once nand2_1 and edff_1 joined the sizing table and sedff_1's select pfets were widened, and edff_1 holds the same device lines as sedff_1. With edff_1 placed before sedff_1 in the table, ``patch`` put the first hunks on edff_1, so the sign-off's fault run could judge the wrong cell.
+     - medium
+     - edff_1 follows sedff_1 in the sizing table, and the patch is written again against the present table, so it applies exactly.
+     - The sign-off's faults check in every CI run, which must fail the patched copy on its logic check.

@@ -262,7 +262,7 @@ ss_100C_3v00  3.2         9.154        6.219       3.092        3.294
 
 The longest setup of the cell at ss_100C_3v00 is now 6.219 ns (D falling, slews of 3.2 ns), 3.78 ns inside the constraint search range of 10 ns, against 9.154 ns before. DE rising falls from 8.487 to 5.797 ns there, SE falling from 8.131 to 5.855 ns and SI falling from 6.246 to 4.894 ns (the worst of each 3 x 3 table). D and SI rising are slower, because db carries the drain junctions of the wider strip when the n stacks pull it down. The worst of D rising goes from 2.226 to 2.535 ns at tt_025C_3v30 and from 3.671 to 3.945 ns at ss_100C_3v00, and that of SI rising from 2.293 to 2.694 ns and from 3.325 to 4.065 ns. At tt_025C_3v30 the input capacitance of D rises from 3.424 to 4.261 fF, of SI from 3.453 to 4.501 fF, of SE from 9.272 to 10.23 fF and of DE from 8.240 to 8.735 fF, and CLK to Q (0.1 ns, 10 fF) from 2.071 to 2.103 ns, because Q drives the wider MPFB.
 
-The characteriser at commit 56735b2 stops on the widened cell in its SI setup probes. There a run's operating point steps gmin from the seeds near the rails and loses the stored 1 (state D=0 DE=1 SI=1 SE=1 CLK=0 Q=1 at tt_025C_3v30, and every input high with CLK=0 and Q=1 at ss_100C_3v00). The figures above come from a run in which such a probe was solved again from every net of its storing transient, as the leakage measure already does. 29 probes at tt_025C_3v30 and 12 at ss_100C_3v00 were solved again, and none outside the SI setup tables. That retry is not part of the committed characteriser, so the committed Liberty still describes the cell at 0.42 um.
+The characteriser at commit 56735b2 stops on the widened cell in its SI setup probes. There a run's operating point steps gmin from the seeds near the rails and loses the stored 1 (state D=0 DE=1 SI=1 SE=1 CLK=0 Q=1 at tt_025C_3v30, and every input high with CLK=0 and Q=1 at ss_100C_3v00). The figures above come from a run in which such a probe was solved again from every net of its storing transient, as the leakage measure already does. 29 probes at tt_025C_3v30 and 12 at ss_100C_3v00 were solved again, and none outside the SI setup tables. The characteriser now solves such a probe again in the same way, and the committed Liberty describes the widened cell (its CLK to Q at 0.1 ns and 10 fF is the 2.103 ns above).
 
 ======  =========  ==========  ===========  ==========  ===========  ==============
 Corner  Mean (pA)  Worst (pA)  Worst state  Least (pA)  Least state  Alone / cell

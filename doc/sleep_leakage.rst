@@ -53,7 +53,7 @@ edfxtp_1   1.8         tt_100C_1v80  73.46      90.38      112.6       tt_100C_1
 edfxtp_1   1.8         ff_100C_1v80  720.9      1053       1752        ff_100C_1v95    34346
 =========  ==========  ============  =========  =========  ==========  ==============  ==========  ==========  =============
 
-The CLK to Q of sedff_1 in this table was read from the characterisation of the cell at commit 7ce0a4a, in which the p side of its select gate is 0.84 um wide, and the committed Liberty still holds the cell at 0.42 um until the characteriser can store every state of the wider cell (the pending list, row char:sedff_1_probe_seeds).
+The CLK to Q of each flip-flop in this table is read from the committed Liberty, which describes sedff_1 with the p side of its select gate at 0.84 um.
 
 The report also sets sedff_1 beside the same figures from before that widening (section Widening of the select gate). Those are quoted from the report at commit 56735b2 and are not rerun, because the cell of that commit is no longer drawn. The widening leaves the area at 109.40 um2, the mean and worst at tt_025C_3v30 at 2.889 and 4.694 pW, and the worst at tt_100C_3v30 at 250.9 pW, and moves the mean at tt_100C_3v30 from 154.7 to 154.9 pW. The sizing page gives the reason for the widening and the setup that it buys (section Clock inverter and widths).
 

@@ -14,11 +14,13 @@ Every view is generated from the Python 3.11 sources here. Layout is drawn with 
 | inv_1 | Y = !A | 4 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
 | inv_4 | Y = !A | 13 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
 | buf_2 | X = A | 11 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
+| nand2_1 | Y = !(A & B) | 7 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
 | mux2_1 | X = S ? A1 : A0 | 20 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00, signed off in the drawn and models checks |
 | sdff_1 | on CLK rise, Q = SE ? SI : D | 50 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00 with its setup, hold and pulse widths, signed off in the drawn and models checks |
+| edff_1 | on CLK rise, Q = DE ? D : Q | 45 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00 with its setup, hold, pulse widths and 16 leakage states, signed off in the drawn and models checks |
 | sedff_1 | on CLK rise, Q = SE ? SI : (DE ? D : Q) | 56 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00 with its setup, hold, pulse widths and 64 leakage states, signed off in the drawn and models checks |
 
-Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. Every device of inv_1, mux2_1 and sdff_1 is W = 0.42 um and L = 1.05 um, the size that the leakage studies in doc/sizing.rst pick when a longer gate must pay for its area at both 25 C and 100 C. sedff_1 is sized one gate column at a time by the same rule, so its four clocked feedback devices, which never leak alone, are 0.5 um long, and its output and clock inverters and the p side of its select gate have pfets of 0.84 um. inv_1 has an input of 3.75 fF, and at tt_025C_3v30 it rises in 1.22 ns and falls in 0.48 ns into 20 fF. sedff_1, the bit of the bank, leaks 2.889 pW on average over its 64 sleep states at tt_025C_3v30 and 154.9 pW at tt and 100 C, and doc/sleep_leakage.rst sets it beside the kit's scan and enable flip-flops. Every input carries the energy of its edges that switch no output, and the clock pin of each flip-flop the energy of both clock edges with Q holding, so that a power tool such as OpenSTA's report_power sums a flip-flop's energy a cycle to within 10% of ngspice (reports/clock_energy.md). conb_1 drives each output through a device of its own, so no gate of a block is tied to a rail by metal alone. inv_4 is four inv_1 in parallel, drawn as fingers. buf_2 is a small stage driving a stage of two fingers on each side, and its pfets are 0.84 um wide, so that its rise and fall nearly match in the clock tree (0.757 and 0.825 ns into 20 fF at tt_025C_3v30). buf_2's output carries a max_fanout of 5 (doc/characterisation.rst). The remaining cells of the library (nand2_1, edff_1) and the bank macro bank_4x8 are not drawn yet. signoff/pending lists each of them with its reason.
+Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. Every device of inv_1, mux2_1 and sdff_1 is W = 0.42 um and L = 1.05 um, the size that the leakage studies in doc/sizing.rst pick when a longer gate must pay for its area at both 25 C and 100 C. sedff_1 is sized one gate column at a time by the same rule, so its four clocked feedback devices, which never leak alone, are 0.5 um long, and its output and clock inverters and the p side of its select gate have pfets of 0.84 um. inv_1 has an input of 3.75 fF, and at tt_025C_3v30 it rises in 1.22 ns and falls in 0.48 ns into 20 fF. sedff_1, the bit of the bank, leaks 2.889 pW on average over its 64 sleep states at tt_025C_3v30 and 154.9 pW at tt and 100 C, and doc/sleep_leakage.rst sets it beside the kit's scan and enable flip-flops. Every input carries the energy of its edges that switch no output, and the clock pin of each flip-flop the energy of both clock edges with Q holding, so that a power tool such as OpenSTA's report_power sums a flip-flop's energy a cycle to within 10% of ngspice (reports/clock_energy.md). conb_1 drives each output through a device of its own, so no gate of a block is tied to a rail by metal alone. inv_4 is four inv_1 in parallel, drawn as fingers. buf_2 is a small stage driving a stage of two fingers on each side, and its pfets are 0.84 um wide, so that its rise and fall nearly match in the clock tree (0.757 and 0.825 ns into 20 fF at tt_025C_3v30). buf_2's output carries a max_fanout of 5 (doc/characterisation.rst). nand2_1 has two nfets of inv_1's size in series, and B, whose nfet is next to Y, is its faster input alone on both edges (reports/nand2_1_input_pattern.md), so its datasheet names B for late-arriving signals. edff_1 is sedff_1 without its scan devices, sized by the same rule, and is the flip-flop that Yosys maps behavioural registers onto (doc/test_block.rst). At tt_025C_3v30 its worst sleep state leaks 3.642 pW against sedff_1's 4.694 pW (reports/sleep_leakage.md). The bank macro bank_4x8 is not built yet, and signoff/pending lists it with its reason.
 
 Rows are 4.07 um high (11 met1 tracks of 0.37 um) on the site oxscan_core of 0.48 um. Adjacent rows are flipped and share their rails, so the nwell, thick oxide and implant bands lie at the same heights in every cell. Taps must be placed no more than 28 um apart along a row, and each row must be filled end to end with fill_1 and fill_4.
 
@@ -56,7 +58,7 @@ While you work on one cell, `make char CELLS=mux2_1 CORNERS=tt_025C_3v30` (or `p
 
 ## Build and CI
 
-.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every layout view, extracts the cells, characterises them on that extraction, writes the Verilog models and datasheets, places and routes the test block (`make block`), reruns the gate-length, sizing, sleep-leakage and clock-energy studies (`make study`), draws the layout pictures (`make pictures`), runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
+.ci/run installs the Debian and PyPI packages that the build uses, rebuilds every layout view, extracts the cells, characterises them on that extraction, writes the Verilog models and datasheets, places and routes the test block (`make block`), reruns the gate-length, sizing, sleep-leakage, clock-energy and input-pattern studies (`make study`), draws the layout pictures (`make pictures`), runs `make test`, runs `signoff run signoff/oxscan.toml` on what it has just built, and prints signoff/pending. It prints each stage's elapsed time and the core count.
 
 | Run | Whole CI | Characterisation stage | Sign-off run |
 |---|---|---|---|
@@ -100,10 +102,10 @@ The whole CI must end within 60 minutes on 2 cores, and the 2-core run at a20a04
 | Path | Contents |
 |---|---|
 | oxscan/ | the Python package, from the ground up: rule table, cell functions and ngspice runs (tech, logic, spice); PCells (pcells/); sizing table and CDL writer (sizing, netlist); cell generators (cells/) and the characteriser (char/); the layout step (layout); no module imports one above it |
-| oxscan/studies/ | the studies (gate length so far) and the test block's report, which write reports/ |
+| oxscan/studies/ | the studies (gate length, flip-flop sizing, sleep leakage, clock energy and input patterns) and the test block's report, which write reports/ |
 | oxscan/views/ | the LEF, Verilog, datasheet and picture writers |
 | tech/ | rules.toml, with the site LEF, track file, template numbers and KLayout technology generated from it |
-| flow/ | the test block's Verilog, SDC and Yosys script, its OpenROAD-flow-scripts configuration with the count of every row cell, and the platform in flow/platform |
+| flow/ | the test block's Verilog, SDC and Yosys script (dfflibmap, abc and hilomap onto the library alone), its OpenROAD-flow-scripts configuration with the count of every row cell, and the platform in flow/platform |
 | cells/ | sizing.toml, characterisation.toml and the generated CDL |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty and Verilog models |
 | signoff/ | sign-off configuration, locked limits and the pending list |
