@@ -55,6 +55,14 @@ def test_register_file_maps_onto_the_library_alone(tmp_path):
     assert f".DE({high})" in parity
 
 
+def test_synchronous_reset_maps_onto_edff_1(tmp_path):
+    code, _, netlist = synthesise(CASES / "sync_reset.v", "sync_reset", TT_LIB, tmp_path)
+    assert code == 0
+    counts = test_block.read_synthesis(netlist.with_suffix(".json"), liberty.read(TT_LIB))
+    print(f"synthesis: {counts}")
+    assert counts["oxscan__edff_1"] == 1
+
+
 def test_liberty_without_edff_1_leaves_the_flip_flops_unmapped(tmp_path):
     lib = tmp_path / TT_LIB.name
     lib.write_text(without_cell(TT_LIB.read_text(), "oxscan__edff_1"))
