@@ -1,12 +1,14 @@
 """Shared test inputs"""
 
+import copy
+import dataclasses
 import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from oxscan import spice, tech
+from oxscan import sizing, spice, tech
 from oxscan.char import settings as char_settings
 from oxscan.views import lef
 
@@ -65,3 +67,30 @@ def connectivity(layout, cell):
 
 def label_points(layout, cell):
     return {net: points[0] for net, points in lef.labels(layout, cell.cell, cell.rules.layer("li1_label")).items()}
+
+
+# sizing entries changed for a test
+
+def parsed_entry(rules, name, raw, change):
+    """A cell parsed from a changed copy of its raw table entry, as the sizing table would read it."""
+    entry = copy.deepcopy(raw)
+    change(entry)
+    return sizing.parse_cell(rules, name, entry, "test table")
+
+
+def swap_gates(entry, names, first="D", second="Q"):
+    """Swap two gate nets on the named devices of a raw table entry."""
+    for device in entry["devices"]:
+        if device["name"] in names:
+            device["gate"] = {first: second, second: first}[device["gate"]]
+
+
+def changed_cell(table, name, change):
+    cell = copy.deepcopy(table[name])
+    change(cell)
+    return cell
+
+
+def replace_device(cell, name, **values):
+    cell.devices = [dataclasses.replace(device, **values) if device.name == name else device
+                    for device in cell.devices]

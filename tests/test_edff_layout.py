@@ -1,6 +1,5 @@
 """edff_1 layout checks"""
 
-import copy
 import dataclasses
 
 import klayout.db as db
@@ -13,7 +12,8 @@ from oxscan.netlist import PREFIX
 from oxscan.tech import RuleError
 from oxscan.views import lef
 
-from conftest import connectivity, label_points
+from conftest import changed_cell, connectivity, label_points, parsed_entry, swap_gates
+from conftest import replace_device as replace
 
 # Swapping D and Q on these devices makes a cell that writes when DE = 0
 SWAPPED = ("MND", "MPD", "MNFB", "MPFB")
@@ -32,27 +32,15 @@ def raw():
 
 
 def parsed(rules, raw, change):
-    """edff_1 parsed from a changed copy of its table entry, as the sizing table would read it."""
-    entry = copy.deepcopy(raw)
-    change(entry)
-    return sizing.parse_cell(rules, "edff_1", entry, "test table")
+    return parsed_entry(rules, "edff_1", raw, change)
 
 
 def swap_data_and_feedback(entry):
-    for device in entry["devices"]:
-        if device["name"] in SWAPPED:
-            device["gate"] = {"D": "Q", "Q": "D"}[device["gate"]]
+    swap_gates(entry, SWAPPED)
 
 
 def changed(table, change):
-    cell = copy.deepcopy(table["edff_1"])
-    change(cell)
-    return cell
-
-
-def replace(cell, name, **values):
-    cell.devices = [dataclasses.replace(device, **values) if device.name == name else device
-                    for device in cell.devices]
+    return changed_cell(table, "edff_1", change)
 
 
 def draw(rules, cell):
