@@ -196,7 +196,7 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
      - sedff_1 does not fit between two taps with sdff_1's core. With sdff_1's two clock inverters and every device at L = 1.05 um, the fewest diffusion strips that share gate columns are five, and they need about 59.3 sites of diffusion against the 57 sites that fit between two taps 28 um apart. A cell that is wider cannot be placed in a row between the taps that the block's flow inserts.
      - high
      - sedff_1 has one clock inverter, and the latches take CLK where sdff_1 takes clkp. That leaves out a device that leaks alone in every stored state, and with four strips and the four feedback clock devices at L = 0.5 um (picked by the column rule of the sizing page) the cell is drawn in 56 sites.
-     - ``oxscan/sizing.py`` refuses a cell wider than the gap between two taps, ``tests/test_sedff_layout.py`` holds the strips to 56 sites, and the sign-off's drc and abutment checks and the routed test block pass on the drawn cell.
+     - ``oxscan/sizing.py`` refuses a cell wider than the gap between two taps, ``tests/test_enable_flop_layout.py`` holds the strips to 56 sites, and the sign-off's drc and abutment checks and the routed test block pass on the drawn cell.
    * - S2
      - Single-device off currents taken without drain and source junctions mislead the choice of length. Without junctions an off nfet of 0.42 um falls from 8.3 pA at L = 1.05 um to 0.52 pA at 2.97 um at tt and 100 C, 16 times, which would just pay the price of 2^(1.92 / 0.48) = 16 and take 2.97 um. With the drawn end-column junctions the drain junction adds about 0.36 pA at 100 C and the fall is 9.93 times. Without junctions the kit's model also adds about 0.010 pA of its own, which looks like a floor of the off pfet at 25 C.
      - medium

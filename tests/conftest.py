@@ -69,6 +69,18 @@ def label_points(layout, cell):
     return {net: points[0] for net, points in lef.labels(layout, cell.cell, cell.rules.layer("li1_label")).items()}
 
 
+def probe(l2n, layers, layer, point):
+    return l2n.probe_net(layers[layer], db.DPoint(point.x / 1000, point.y / 1000)).cluster_id
+
+
+def channels(cell, zone):
+    """Gate boxes on the n or p diffusion, left to right."""
+    rules = cell.rules
+    bottom, top = rules.template_dbu(f"{zone}diff_bottom"), rules.template_dbu(f"{zone}diff_top")
+    found = (cell.region("poly") & cell.region("diff") & db.Region(db.Box(0, bottom, cell.width, top))).merged()
+    return sorted((polygon.bbox() for polygon in found.each()), key=lambda box: box.left)
+
+
 # sizing entries changed for a test
 
 def parsed_entry(rules, name, raw, change):
