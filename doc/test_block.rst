@@ -26,7 +26,7 @@ Only the scan flip-flops and the three inv_4 on SE are instances in ``flow/test_
 Building the block
 ------------------
 
-``make block`` builds the block from source into ``build/block/``. It reads the LEF and GDS that ``make layout`` wrote and the committed Liberty, so run ``make layout`` first. The build took 62 s in CI on 8 cores (48212c0), with the clock tree and the repair of slew, load and fanout.
+``make block`` builds the block from source into ``build/block/``. It reads the LEF and GDS that ``make layout`` wrote and the committed Liberty, so run ``make layout`` first. The build took 62 s in CI on 8 cores (48212c0) and 78 s pinned to 2 cores (412d158), with the clock tree and the repair of slew, load and fanout.
 
 #. Yosys maps the block onto the Liberty at tt_025C_3v30 alone and writes a flat netlist (``flow/synth.tcl``). dfflibmap maps every flip-flop onto edff_1, whose DE is tied high where the RTL gives no enable. abc maps the logic onto the library's combinational cells, and hilomap ties every constant to conb_1. The script stops on a cell that the Liberty lacks, on a flip-flop left unmapped and on a constant that is left in the netlist, and writes the count of each master beside the netlist (``build/block/synth.json``). An asynchronous set or reset stops dfflibmap, because the library has no flip-flop with one.
 #. OpenROAD-flow-scripts, from ``$FLOW_HOME``, places and routes that netlist with the platform in ``flow/platform``. The platform reads the kit's technology LEF where it lies, and the site LEF, track file and template numbers that ``make tech`` writes from ``tech/rules.toml``. The platform gives OpenROAD the Liberty of ss_100C_3v00, so the resizer and CTS repair against the slow corner, where every slew is greatest. It places oxscan__tap at both ends of every row and no more than the rule table's tap distance (28 um) apart along it, places one conb_1 beside each tied pin (``repair_tie_fanout``), buffers the ports and repairs slew, load and fanout with buf_2, builds the clock tree from buf_2 alone, joins the cells' met1 rails with met4 and met5 stripes into the VPWR and VGND grid, fills every row with fill_4 and fill_1, and streams the GDS with KLayout from the cells' own GDS. After clock tree synthesis the flow counts the instances of every row cell but fill, and after fill it counts them all (``flow/count_cells.tcl``). It stops, naming the cell, where one has none.

@@ -73,6 +73,8 @@ While you work on one cell, `make char CELLS=mux2_1 CORNERS=tt_025C_3v30` (or `p
 | .ci/run on a clean clone of main at 63b31a6 (the CI runs above recorded), 8 cores, empty HOME | 363 s (install 8 s, rebuild 1 s, extraction 1 s, characterisation 135 s, models 3 s, test block 36 s, studies 73 s, pictures 3 s, tests 50 s, sign-off 53 s) | 135 s | 53 s, ending SIGNOFF PASS |
 | .ci/run on a clean clone of main at a20a045 (conb_1, inv_4 and buf_2 added, the block's clock tree built), 8 cores, empty HOME | 367 s (install 10 s, rebuild 1 s, extraction 2 s, characterisation 129 s, models 2 s, test block 31 s, studies 71 s, pictures 3 s, tests 60 s, sign-off 58 s) | 129 s | 58 s, ending SIGNOFF PASS |
 | .ci/run on a clean clone of main at a20a045, pinned to 2 cores with taskset, empty HOME | 885 s (install 11 s, rebuild 1 s, extraction 4 s, characterisation 438 s, models 3 s, test block 42 s, studies 180 s, pictures 4 s, tests 74 s, sign-off 128 s) | 438 s | 128 s, ending SIGNOFF PASS |
+| .ci/run on a clean clone of main at 48212c0 (nand2_1 and edff_1 added, the block synthesised from behavioural RTL), 8 cores, empty HOME | 544 s (install 11 s, rebuild 2 s, extraction 2 s, characterisation 178 s, models 3 s, test block 62 s, studies 110 s, pictures 5 s, tests 89 s, sign-off 82 s) | 178 s | 82 s, ending SIGNOFF PASS |
+| .ci/run on a clean clone of main at 412d158 (the same build, with the review table and pending list written), pinned to 2 cores with taskset, empty HOME | 1313 s (install 12 s, rebuild 2 s, extraction 4 s, characterisation 728 s, models 3 s, test block 78 s, studies 214 s, pictures 4 s, tests 83 s, sign-off 188 s) | 728 s | 188 s, ending SIGNOFF PASS |
 
 The characterisation stage prints the cost of each cell at each corner in CPU seconds, the sum of the run times of its ngspice sessions and decks, so that a run on 8 cores and one on 2 cores can be compared. The rows below are the costs in the two CI runs of main at a50d0f4 and b4d17cc, which characterise the same way, beside the run at 1aaefa4 before the side states were thinned and the grids of mux2_1 and sdff_1 cut.
 
@@ -93,9 +95,11 @@ In the 2-core run at 22930ab, with the energy of every input that moves no outpu
 
 In the CI runs at a20a045, the three cells of this step cost conb_1 0.0 and 0.0, inv_4 8.6 and 7.4, and buf_2 2.7 and 2.4 CPU s on 8 cores (tt_025C_3v30, ss_100C_3v00), and conb_1 0.0 and 0.1, inv_4 7.5 and 7.4, and buf_2 2.0 and 2.4 CPU s pinned to 2 cores. conb_1 runs its leakage deck alone, inv_4 keeps inv_1's full grid, and buf_2 takes the thinned grid of mux2_1. In the 2-core run the other cells cost inv_1 3.7 and 3.8, mux2_1 15.7 and 14.4, sdff_1 120.7 and 107.1, and sedff_1 284.7 and 275.0 CPU s.
 
-From the 2-core costs at a20a045, the twelve phase-1 cells would cost about 560 CPU s a corner, about 1,700 CPU s at three corners, or about 14 minutes of ngspice runs on 2 cores against the characterisation stage's budget of 18 minutes. The estimate takes nand2_1 at twice inv_1's cost and edff_1 at sdff_1's, uses the measured costs of the others, and takes ff_n40C_3v60 at the cost of tt_025C_3v30.
+In the CI runs with nand2_1 and edff_1, the new cells cost nand2_1 15.1 and 16.5, and edff_1 69.4 and 67.6 CPU s on 8 cores at 48212c0 (tt_025C_3v30, ss_100C_3v00), and nand2_1 16.1 and 15.6, and edff_1 86.2 and 78.7 CPU s pinned to 2 cores at 412d158. nand2_1 keeps inv_1's full grid, with two inputs, and edff_1 takes sedff_1's grid with two data pins fewer. In the 2-core run the other cells cost conb_1 0.1 and 0.1, inv_1 5.8 and 4.9, inv_4 11.8 and 10.9, buf_2 3.0 and 3.6, mux2_1 22.8 and 23.5, sdff_1 158.0 and 160.7, and sedff_1 423.4 and 381.3 CPU s, more than at a20a045 (sdff_1 120.7 and 107.1, sedff_1 284.7 and 275.0) for the same cells and the same flip-flop benches, so the host ran slower than in that run.
 
-The whole CI must end within 60 minutes on 2 cores, and the 2-core run at a20a045 took 885 s. Its characterisation stage (438 s) keeps within its budget of 18 minutes, the test block (42 s) within its 4 minutes and the sign-off run (128 s) within its 10 minutes, but the studies (180 s) and tests (74 s) took 254 s, 14 s over their 4 minutes. The same studies took 163 s in the 2-core run at 22930ab, and the tests 61 s, before the new cells' tests. The bank stage does not exist yet, so signoff/pending still lists the whole budget under check:ci_budget. The 2-core run at 22930ab took 891 s while a 6-core run took the other cores of the host, and the one at ee6a2e6 took 1462 s with other jobs on the host. The sign-off run ends with SIGNOFF PASS, because every check that it makes passes on the cells that exist. The cells, views, studies and benches that are not built yet stay on signoff/pending, so no release is cut.
+The twelve phase-1 cells are now all drawn and characterised. From the 2-core costs at 412d158 they cost about 700 CPU s a corner, about 2,100 CPU s at three corners, or about 17.6 minutes of ngspice runs on 2 cores against the characterisation stage's budget of 18 minutes, with ff_n40C_3v60 taken at the cost of tt_025C_3v30.
+
+The whole CI must end within 60 minutes on 2 cores, and the 2-core run at 412d158 took 1313 s. Its characterisation stage (728 s) keeps within its budget of 18 minutes, the test block (78 s) within its 4 minutes and the sign-off run (188 s) within its 10 minutes, but the studies (214 s) and tests (83 s) took 297 s, 57 s over their 4 minutes. The studies grew with edff_1's sizing study, sdff_1 and edff_1 in the sleep-leakage study and nand2_1's input patterns, and they took 180 s at a20a045 and 163 s at 22930ab. The bank stage does not exist yet, so signoff/pending still lists the whole budget under check:ci_budget. The 2-core run at 22930ab took 891 s while a 6-core run took the other cores of the host, and the one at ee6a2e6 took 1462 s with other jobs on the host. The sign-off run ends with SIGNOFF PASS, because every check that it makes passes on the cells that exist. The cells, views, studies and benches that are not built yet stay on signoff/pending, so no release is cut.
 
 ## Repository
 
