@@ -164,8 +164,10 @@ def test_report_with_split_picks_names_no_late_input(tmp_path, cell, settings):
 def test_committed_report_names_b_next_to_y(cell):
     found = read_report(report_path("nand2_1"), cell)
     print(f"test: committed report from {found.netlist}: picks {found.picks}")
+    assert found.netlist == "build/extracted/oxscan__nand2_1.spice"
     assert found.late == "B"
     assert next_to_output(cell, "Y", found.late) == (cell.devices[1], True)
+    assert all(next_to_output(cell, "Y", pin)[1] for pins in found.picks.values() for pin in pins)
 
 
 GARBLES = [

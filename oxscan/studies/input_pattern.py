@@ -576,6 +576,7 @@ def main(argv=None, out=STUDY_DIR, extracted=EXTRACTED_DIR):
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, tech.RuleError, CharError, measure.MeasureError, char_settings.SettingsError) as error:
+    except (spice.SpiceError, tech.RuleError, CharError, measure.MeasureError, char_settings.SettingsError,
+            StudyError) as error:
         print(f"input_pattern: error: {error}", file=sys.stderr)
         sys.exit(1)
