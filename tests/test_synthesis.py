@@ -40,11 +40,17 @@ def without_cell(text, name):
     raise ValueError(f"cell {name} has no closing brace")
 
 
-def test_register_file_maps_onto_the_library_alone(tmp_path):
-    code, _, netlist = synthesise(CASES / "register_file.v", "register_file", TT_LIB, tmp_path)
+def mapped(top, folder):
+    """The counts of each master and the netlist of a case that must map onto the committed Liberty."""
+    code, _, netlist = synthesise(CASES / f"{top}.v", top, TT_LIB, folder)
     assert code == 0
     counts = test_block.read_synthesis(netlist.with_suffix(".json"), liberty.read(TT_LIB))
     print(f"synthesis: {counts}")
+    return counts, netlist
+
+
+def test_register_file_maps_onto_the_library_alone(tmp_path):
+    counts, netlist = mapped("register_file", tmp_path)
 
     # four bits with an enable and PARITY without one, whose DE conb_1 ties high
     assert counts["oxscan__edff_1"] == 5
@@ -56,10 +62,7 @@ def test_register_file_maps_onto_the_library_alone(tmp_path):
 
 
 def test_synchronous_reset_maps_onto_edff_1(tmp_path):
-    code, _, netlist = synthesise(CASES / "sync_reset.v", "sync_reset", TT_LIB, tmp_path)
-    assert code == 0
-    counts = test_block.read_synthesis(netlist.with_suffix(".json"), liberty.read(TT_LIB))
-    print(f"synthesis: {counts}")
+    counts, _ = mapped("sync_reset", tmp_path)
     assert counts["oxscan__edff_1"] == 1
 
 
