@@ -54,16 +54,16 @@ The characteriser checks every grid itself. It simulates the midpoint of every c
 Side states
 ~~~~~~~~~~~
 
-Each arc is measured in every side state that lets its input move its output, and an entry must be no less than the slowest side state's delay. Each output edge of an arc has its runs, one for each side state and input edge that make it. Every run covers a subgrid of every second slew and load (the last of each included), and the run that is slowest at the most subgrid points covers the full grid and the midpoints. A delay entry is the greatest of that run's own delay and every other run's delay, measured on the subgrid or interpolated from it, and the energy is that of the run with the greatest delay. A slew entry is the greatest slew of the same runs, because the slowest run can change between two grid points. In the S arc of mux2_1, X falls either through the S inverter or directly, and which is slower changes at input slews between 1.2 and 1.6 ns. The slowest state's own slew then steps there, and a table that followed it was 8.7% off between grid points. The midpoint check takes the other runs in the same way.
+Each arc is measured in every side state that lets its input move its output, and an entry must be no less than the slowest side state's delay. Each output edge of an arc has its runs, one for each side state and input edge that make it. Every run covers a subgrid of every second slew and load (the last of each included), and the run that is slowest at the most subgrid points covers the full grid and the midpoints. A delay entry is the greatest of that run's own delay and every other run's delay, measured on the subgrid or interpolated from it. A slew entry is the greatest slew of every run in the same way, whichever run has the greatest delay, because a table without a ``when`` stands for every side state and a timer propagates its slew in each of them. The run with the lesser delay can have the slower edge: in the S arc of mux2_1, S rising with A0 = 0 and A1 = 1 moves X up sooner than S falling with A0 = 1 and A1 = 0, and with the slower edge. The slowest run can also change between two grid points. X falls either through the S inverter or directly, and which is slower changes at input slews between 1.2 and 1.6 ns, so a table that followed the slowest state's own slew would step there. The midpoint check takes the other runs in the same way as the table.
 
-A run is left out of a table only where it lies below the chosen run by more than the bound between points at every subgrid point. Leaving a run out of single cells of the subgrid instead made the slew tables step, because a point on the edge of two cells took the slew of a run that the cell on one side had left out. In the first characterisation with this rule, the S arc of mux2_1 at tt_025C_3v30 failed the midpoint check so (at 0.125 ns and 0.65 fF the table gave 209 ps against 187 ps), and the rule was changed to the whole table. The characteriser logs each edge's chosen run and the number of entries that another run raised.
+A run is left out of a table only where it lies below it by more than the bound between points at every subgrid point: out of the delay table where its delay lies so far below the chosen run's, and out of the slew table where its slew lies so far below the greatest slew of the runs. Leaving a run out of single cells of the subgrid instead makes the slew tables step, because a point on the edge of two cells takes the slew of a run that the cell on one side left out: the S arc of mux2_1 at tt_025C_3v30 so failed the midpoint check, with 209 ps in the table against 187 ps at 0.125 ns and 0.65 fF. The characteriser logs each edge's chosen run and the number of delay and slew entries that other runs raised.
 
 Pin capacitance and energy
 --------------------------
 
 The capacitance of an input is the charge that its source delivers over a full swing, beyond its standing current, divided by the swing. It is taken at a 0.05 ns ramp into the least load of the cell, in every state of the other inputs, as ``rise_capacitance`` and ``fall_capacitance``, with their mean as ``capacitance``.
 
-The internal energy of an output edge is the energy that VPWR and VPB deliver over the run of its input edge, beyond their standing current. For a rising output, the C V\ :sup:`2` of the external load is taken off, so that a tool that adds the load's switching energy counts it once. The figure of a falling output is negative for inv_1, because the rising input drives charge through the pfet's gate and the wiring capacitance of A back into VPWR and VPB. The rise and fall figures are only meaningful as a pair, and the sign-off compares their sum.
+The internal energy of an output edge is the energy that VPWR and VPB deliver over the run of its input edge, beyond their standing current. For a rising output, the C V\ :sup:`2` of the external load is taken off, so that a tool that adds the load's switching energy counts it once. The figure of a falling output is negative for inv_1, because the rising input drives charge through the pfet's gate and the wiring capacitance of A back into VPWR and VPB. The rise and fall figures are only meaningful as a pair, and the sign-off compares their sum. A power tool adds an arc's rise and fall entries for a pulse of the input whatever the side state, so both entries of a point come from one side state, the one whose pulse (rise plus fall) draws the most energy there. In the S arc of mux2_1 at an S slew of 3.2 ns, the X rise and the X fall that draw the most both come from S falling, one in each side state, and no pulse of S draws their sum. A flip-flop's Q rises and falls at different clock edges, with different data levels, so each entry of its Q arc is the energy of its run with the greatest delay.
 
 Input energy
 ------------

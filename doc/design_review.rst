@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), the cases that the routed test block showed (rows T1 to T5), the cases that the sizing and drawing of sedff_1 showed (rows S1 to S3), the cases that a library user's power bench and the block's design rules showed (rows P1 to P4), and the cases that nand2_1, edff_1 and the synthesised block showed (rows N1 to N4), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), the cases that the routed test block showed (rows T1 to T5), the cases that the sizing and drawing of sedff_1 showed (rows S1 to S3), the cases that a library user's power bench and the block's design rules showed (rows P1 to P4), the cases that nand2_1, edff_1 and the synthesised block showed (rows N1 to N4), and the cases found in the committed Liberty (row L1), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
    * - 15
      - Thinning side states made delay tables optimistic. Where only the state that is slowest nearly everywhere runs on the full grid, every point at which another state is slower gets too small a delay. In the S arc of mux2_1 the path through the S inverter is slower at short slews and the direct path can be slower at the longest.
      - high
-     - Every side state covers a subgrid of every second slew and load, and the state that is slowest at the most subgrid points covers the full grid and the midpoints. Each entry is the greatest of that state's value and every other state's value on the subgrid or interpolated from it. A state is left out of a table only where it lies below the chosen state by more than the bound between points at every subgrid point. Setup, hold and pulse tables probe every other side state once at the worst limit found and search it where it fails there.
-     - ``tests/test_side_states.py`` holds the rule on runs that cross in either order (``test_other_run_raises_the_entries_where_it_is_slower``, ``test_between_points_takes_the_other_run_where_it_is_slower``), a run left out just past the bound and kept just inside it (``test_run_left_out_just_past_the_bound``, ``test_run_left_out_at_the_floor``, ``test_run_near_at_one_subgrid_point_stays_in``), and the greatest slew in both orders. ``tests/test_constraint.py`` holds the worst limit over side states in both orders and the searches it saves. The sign-off's arcs check compares each delay table with the slowest side state at one grid point and at any sharp bend, mux2_1's S arc included, at both corners.
+     - Every side state covers a subgrid of every second slew and load, and the state that is slowest at the most subgrid points covers the full grid and the midpoints. Each entry is the greatest of that state's value and every other state's value on the subgrid or interpolated from it. A state leaves the delay table only where its delay lies below the chosen state's, and the slew table only where its slew lies below the greatest slew, by more than the bound between points at every subgrid point. Setup, hold and pulse tables probe every other side state once at the worst limit found and search it where it fails there.
+     - ``tests/test_side_states.py`` holds the rule on runs that cross in either order (``test_other_run_raises_the_entries_where_it_is_slower``, ``test_between_points_takes_the_other_run_where_it_is_slower``), a run left out just past the bound and kept just inside it (``test_run_left_out_just_past_the_bound``, ``test_run_left_out_at_the_floor``, ``test_run_near_at_one_subgrid_point_stays_in``, ``test_run_leaves_the_slew_table_just_past_the_bound``), a faster run that gives the slew in either order (``test_faster_run_with_the_greater_slew_gives_the_slew``), and the greatest slew in both orders. ``tests/test_constraint.py`` holds the worst limit over side states in both orders and the searches it saves. The sign-off's arcs check compares each delay table with the slowest side state at one grid point and at any sharp bend, mux2_1's S arc included, at both corners.
    * - 16
      - The cost cuts do not reach the old 12-minute stage. By the reading's own estimate they cut sdff_1 by 1.8x to 2.1x, while 2.2x was needed, and the ff corner had no budget.
      - medium
@@ -247,3 +247,8 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
      - medium
      - edff_1 follows sedff_1 in the sizing table, and the patch is written again against the present table, so it applies exactly.
      - The sign-off's faults check in every CI run, which must fail the patched copy on its logic check.
+   * - L1
+     - mux2_1's S arc held the slow state's rise slew, 17% short, and an energy pair from two S falls, 47% over any S pulse.
+     - high
+     - Slews compose over every side state; both energy entries come from one state.
+     - ``tests/test_side_state_tables.py``.

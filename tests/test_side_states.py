@@ -8,7 +8,8 @@ import pytest
 from oxscan import logic, sizing
 from oxscan.char import measure
 from oxscan.char.combinational import runs_of
-from oxscan.char.common import (CharError, Thinned, compose, edge_tables, left_out, most_often_slowest, subgrid)
+from oxscan.char.common import (CharError, EdgeTables, Thinned, compose, edge_tables, left_out, most_often_slowest,
+                                paired, subgrid)
 
 PS = 1e-12
 FUNCTION = {"X": "(A0&!S) | (A1&S)"}
@@ -103,10 +104,15 @@ def test_run_left_out_at_the_floor(settings, low, out):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_compose_takes_the_greatest_delay_and_slew_in_either_order(order):
-    found = [("r0", (200 * PS, 90 * PS, 1e-15)), ("r1", (210 * PS, 80 * PS, 2e-15))]
-    if order:
-        found.reverse()
-    assert compose(found) == (210 * PS, 90 * PS, 2e-15, "r1")
+    found = {"r0": (200 * PS, 90 * PS, 1e-15), "r1": (210 * PS, 80 * PS, 2e-15)}
+    runs = ["r1", "r0"] if order else ["r0", "r1"]
+    assert compose(found, runs, runs) == (210 * PS, 90 * PS, 2e-15, "r1")
+
+
+def test_compose_takes_each_figure_from_its_own_runs():
+    # r1 has left the delay table and r0 the slew table
+    found = {"r0": (200 * PS, 90 * PS, 1e-15), "r1": (100 * PS, 120 * PS, 2e-15), "r2": (150 * PS, 60 * PS, 3e-15)}
+    assert compose(found, ["r2", "r0"], ["r2", "r1"]) == (200 * PS, 120 * PS, 1e-15, "r0")
 
 
 # the thinned table
@@ -135,21 +141,53 @@ def test_other_run_raises_the_entries_where_it_is_slower(settings, order):
     if order:
         runs = dict(reversed(list(runs.items())))
     thinned, _ = run_table(settings, runs)
-    composed, raised = thinned.table()
-    print(f"test: {thinned.chosen} chosen, {raised} entries raised by the other run")
+    composed, _, raised = thinned.table()
+    print(f"test: {thinned.chosen} chosen, {raised} delay and slew entries raised by the other run")
     assert thinned.chosen == "flat"
     for (i, j), values in composed.items():
         expected = max(250 * PS, 235 * PS + 0.01 * SLEWS[i])
         assert values[0] == pytest.approx(expected, rel=1e-9)
-    assert raised == sum(235 * PS + 0.01 * slew > 250 * PS for slew in SLEWS) * len(LOADS) > 0
+    assert raised[0] == raised[1] == sum(235 * PS + 0.01 * slew > 250 * PS for slew in SLEWS) * len(LOADS) > 0
 
 
 def test_run_far_below_everywhere_is_left_out(settings):
     thinned, _ = run_table(settings, {"chosen": plane(200 * PS, 1e-3), "far": plane(100 * PS, 1e-3)})
-    composed, raised = thinned.table()
-    assert thinned.others == []
-    assert raised == 0
+    composed, energies, raised = thinned.table()
+    assert thinned.delay_runs == thinned.slew_runs == ["chosen"]
+    assert raised == (0, 0)
     assert all(values[0] == pytest.approx(200 * PS + 1e-3 * SLEWS[i]) for (i, _), values in composed.items())
+    assert set(energies) == {"chosen", "far"}
+
+
+def fast_and_sharp(delay, slew):
+    """A run of fixed delay and slew at every point."""
+    def values(_slew, _load):
+        return delay, slew, 1e-15
+    return values
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_faster_run_with_the_greater_slew_gives_the_slew(settings, order):
+    # as S rising with A0 = 0, A1 = 1 in mux2_1: the lesser delay by far, and the greater slew
+    runs = {"slow": fast_and_sharp(2000 * PS, 180 * PS), "fast": fast_and_sharp(800 * PS, 220 * PS)}
+    if order:
+        runs = dict(reversed(list(runs.items())))
+    thinned, _ = run_table(settings, runs)
+    composed, _, raised = thinned.table()
+    print(f"test: delay runs {thinned.delay_runs}, slew runs {thinned.slew_runs}")
+    assert thinned.chosen == "slow" and thinned.delay_runs == ["slow"]
+    assert sorted(thinned.slew_runs) == ["fast", "slow"]
+    assert all(values[:2] == pytest.approx((2000 * PS, 220 * PS)) for values in composed.values())
+    assert raised == (0, len(SLEWS) * len(LOADS))
+
+
+# the bound is 5% of the table's 200 ps slew, so a run 10 ps below it is just inside
+@pytest.mark.parametrize("gap, kept", [(9.999, True), (10.001, False)])
+def test_run_leaves_the_slew_table_just_past_the_bound(settings, gap, kept):
+    runs = {"slow": fast_and_sharp(2000 * PS, 200 * PS), "fast": fast_and_sharp(800 * PS, (200 - gap) * PS)}
+    thinned, _ = run_table(settings, runs)
+    print(f"test: a slew {gap} ps below the table's 200 ps is kept: {kept}")
+    assert ("fast" in thinned.slew_runs) is kept
 
 
 def test_run_near_at_one_subgrid_point_stays_in(settings):
@@ -159,13 +197,13 @@ def test_run_near_at_one_subgrid_point_stays_in(settings):
         return delay, 0.5 * delay, 1e-15
 
     thinned, _ = run_table(settings, {"chosen": plane(200 * PS), "near": near})
-    assert thinned.others == ["near"]
+    assert thinned.delay_runs == thinned.slew_runs == ["chosen", "near"]
 
 
 def test_single_run_covers_the_full_grid_once(settings):
     thinned, recorder = run_table(settings, {"only": plane(100 * PS, 1e-3)})
     assert len(recorder.calls) == len(SLEWS) * len(LOADS)
-    assert thinned.table()[1] == 0
+    assert thinned.table()[2] == (0, 0)
 
 
 def test_run_with_a_value_that_is_no_number_fails(settings):
@@ -229,3 +267,47 @@ def test_between_points_fails_where_runs_cross_inside_a_cell(settings):
     runs = {"steep": plane(100 * PS, 0.2), "flat": plane(250 * PS)}
     with pytest.raises(CharError, match="at slew 0.675 ns and load 0.85 fF, the table gives 265 ps and ngspice 250"):
         edge_tables(list(runs), Recorder(runs), SLEWS, LOADS, settings, "mux2_1 S to X rise at tt_025C_3v30")
+
+
+# both edges' energy from one side state
+
+def edge(energies):
+    """EdgeTables of one output edge holding only the energy of each run, a constant over a 2 x 2 grid."""
+    tables = {run: np.full((2, 2), value) for run, value in energies.items()}
+    first = next(iter(tables.values()))
+    return EdgeTables(first, first, first, 0.0, None, 0, (0, 0), energies=tables)
+
+
+FJ = 1e-15
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pair_takes_the_side_state_whose_pulse_draws_most(order):
+    # S of mux2_1: the side "01" rises on S rising and falls on S falling, "10" the opposite. Each edge's greatest
+    # entry (138 fJ and 164 fJ) comes from a different state, and no state's pulse holds both.
+    rise = {("01", "rise"): 43 * FJ, ("10", "fall"): 138 * FJ}
+    fall = {("01", "fall"): 162 * FJ, ("10", "rise"): 59 * FJ}
+    if order:
+        rise, fall = (dict(reversed(list(found.items()))) for found in (rise, fall))
+    rises, falls, states = paired(edge(rise), edge(fall), lambda run: run[0], "mux2_1 S to X at tt_025C_3v30")
+    print(f"test: pair {rises[0, 0] / FJ:.0f} + {falls[0, 0] / FJ:.0f} fJ from side {states[0, 0]}")
+    assert (rises == 43 * FJ).all() and (falls == 162 * FJ).all()
+    assert (states == "01").all()
+
+
+def test_pair_of_one_side_state_is_its_own_edges():
+    rises, falls, _ = paired(edge({("1", "rise"): 20 * FJ}), edge({("1", "fall"): -4 * FJ}), lambda run: run[0],
+                             "nand2_1 A to Y at tt_025C_3v30")
+    assert (rises == 20 * FJ).all() and (falls == -4 * FJ).all()
+
+
+def test_pair_refuses_a_side_state_with_one_edge():
+    with pytest.raises(CharError, match="side state 10 makes the output rise and never fall"):
+        paired(edge({("01", "rise"): FJ, ("10", "fall"): FJ}), edge({("01", "fall"): FJ}), lambda run: run[0],
+               "mux2_1 S to X at tt_025C_3v30")
+
+
+def test_pair_refuses_an_energy_that_is_no_number():
+    with pytest.raises(measure.MeasureError, match="mux2_1 S to X at tt_025C_3v30, pulse energy at point"):
+        paired(edge({("01", "rise"): float("nan"), ("10", "fall"): FJ}),
+               edge({("01", "fall"): FJ, ("10", "rise"): FJ}), lambda run: run[0], "mux2_1 S to X at tt_025C_3v30")

@@ -9,8 +9,8 @@ from oxscan import logic, spice
 from oxscan.char import benches, measure, power
 from oxscan.char.benches import POWERED, Point, place, pwl, wave
 from oxscan.char.common import (CHAR_DIR, EDGES, EXTRACTED_DIR, LEVEL_BAND, ArcTables, CellResult, CharError, Plan,
-                                edge_tables, every_state, netlist_path, read_leakage, read_tie_leakage, side_name,
-                                side_states)
+                                edge_tables, every_state, netlist_path, paired, read_leakage, read_tie_leakage,
+                                side_name, side_states)
 from oxscan.netlist import PREFIX
 
 
@@ -216,10 +216,9 @@ def pin_job(plan_, pin, options, models, log):
             if name != pin:
                 continue
             tables = ArcTables(pin, output, arc.sense)
+            edges = {}
             for out_edge in EDGES:
                 runs = runs_of(cell, pin, output, out_edge, arc.sides)
-                if not runs:
-                    continue
                 what = f"{cell.name} {pin} to {output} {out_edge} at {corner.name}"
 
                 def measure_at(run, name, slew, load, output=output, out_edge=out_edge, what=what):
@@ -228,11 +227,15 @@ def pin_job(plan_, pin, options, models, log):
                         raise CharError(f"{what}: run {run_name(run)} at {name} does not move {output}")
                     return found[output, out_edge]
 
-                edge = edge_tables(runs, measure_at, slews, loads, settings, what)
+                edge = edges[out_edge] = edge_tables(runs, measure_at, slews, loads, settings, what)
                 tables.delay[out_edge], tables.transition[out_edge] = edge.delay, edge.transition
-                tables.energy[out_edge], tables.between[out_edge] = edge.energy, edge.between
+                tables.between[out_edge] = edge.between
                 log(f"{what}: {run_name(edge.chosen)} covers the full grid, slowest at {edge.wins} subgrid points, "
-                    f"and the other runs raise {edge.raised} entries")
+                    f"and the other runs raise {edge.raised[0]} delay and {edge.raised[1]} slew entries")
+
+            # take both edges' energy at each point from one side state, so that they sum to a pulse
+            tables.energy["rise"], tables.energy["fall"], _ = paired(
+                edges["rise"], edges["fall"], lambda run: run[0], f"{cell.name} {pin} to {output} at {corner.name}")
             results.append(tables)
         capacitance = bench.capacitance()
     return results, capacitance

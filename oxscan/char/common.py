@@ -168,10 +168,12 @@ def checked(values, what, run, point):
 class Thinned:
     """The runs of one table over slew and load, with all but one run on a subgrid.
 
-    Every run covers the subgrid, and the run that is slowest at the most subgrid points covers the full grid. An
-    entry is the greatest of that run's own value and every other run's value, measured on the subgrid and
-    interpolated from it elsewhere. A run is left out of the table only where it lies below the chosen one by more
-    than the bound at every subgrid point. The delay of a run decides, and its slew and energy follow it.
+    Every run covers the subgrid, and the run whose delay is the greatest at the most subgrid points covers the full
+    grid. A delay entry is the greatest of that run's own delay and the other runs' delays, measured on the subgrid
+    and interpolated from it elsewhere, and a slew entry is the greatest slew of the runs in the same way. A run
+    leaves the delay table only where its delay lies below the chosen run's by more than the bound at every subgrid
+    point, and it leaves the slew table only where its slew lies below the table's by more than the bound at every
+    subgrid point, so a run with the lesser delay and the greater slew keeps its slew. Every run's energy is kept.
 
     Leaving a run out of single cells of the subgrid made the tables step, because a point on the edge of two cells
     took the slew of a run that the cell on one side had left out.
@@ -196,10 +198,15 @@ class Thinned:
                                                                     self.chosen, point)
                      for point in itertools.product(range(len(self.slews)), range(len(self.loads)))}
 
-        # leave out the runs that lie far below everywhere
+        # leave out of each table the runs that lie far below it everywhere
+        others = [run for run in runs if run != self.chosen]
         chosen = [own[point][0] for point in coarse_points]
-        self.others = [run for run in runs if run != self.chosen and
-                       not left_out(chosen, [self.coarse[run][point][0] for point in coarse_points], settings)]
+        self.delay_runs = [self.chosen] + [run for run in others if not left_out(
+            chosen, [self.coarse[run][point][0] for point in coarse_points], settings)]
+        greatest = [max(self.coarse[run][point][1] for run in runs) for point in coarse_points]
+        self.slew_runs = [self.chosen] + [run for run in others if not left_out(
+            greatest, [self.coarse[run][point][1] for point in coarse_points], settings)]
+        self.runs = [self.chosen] + others
 
     def interpolated(self, run, slew, load):
         """A run's delay, slew and energy interpolated from its subgrid."""
@@ -210,28 +217,64 @@ class Thinned:
                      for field in range(3))
 
     def entries(self, point, slew, load, own):
-        """(run, values) of the chosen run's own values at a point, and of every other run's, measured or
+        """{run: values} of the chosen run's own values at a point, and of every other run's, measured or
         interpolated."""
-        return [(self.chosen, own)] + [
-            (run, self.coarse[run][point] if point in self.coarse[run] else self.interpolated(run, slew, load))
-            for run in self.others]
+        return {run: own if run == self.chosen else
+                self.coarse[run][point] if point in self.coarse[run] else self.interpolated(run, slew, load)
+                for run in self.runs}
+
+    def compose(self, found):
+        return compose(found, self.delay_runs, self.slew_runs)
 
     def table(self):
-        """{point: composed values and run} over the full grid, and how many entries another run raised."""
-        composed, raised = {}, 0
+        """({point: composed values and run}, {run: {point: energy}}) over the full grid, and how many delay and slew
+        entries another run raised."""
+        composed, energies, raised = {}, {run: {} for run in self.runs}, [0, 0]
         for (i, j), own in self.fine.items():
-            composed[i, j] = compose(self.entries((i, j), self.slews[i], self.loads[j], own))
-            raised += composed[i, j][0] > own[0]
-        return composed, raised
+            found = self.entries((i, j), self.slews[i], self.loads[j], own)
+            composed[i, j] = self.compose(found)
+            for run, values in found.items():
+                energies[run][i, j] = values[2]
+            raised[0] += composed[i, j][0] > own[0]
+            raised[1] += composed[i, j][1] > own[1]
+        return composed, energies, tuple(raised)
 
 
-def compose(found):
-    """The greatest delay, the greatest slew, and the energy of the run with the greatest delay, with that run.
+def compose(found, delay_runs, slew_runs):
+    """The greatest delay of delay_runs, the greatest slew of slew_runs, and the energy of the run with the greatest
+    delay, with that run.
 
-    found is a list of (run, (delay, slew, energy)).
+    found is {run: (delay, slew, energy)}, and the first of equal delays is taken.
     """
-    run, greatest = max(found, key=lambda entry: entry[1][0])
-    return greatest[0], max(values[1] for _, values in found), greatest[2], run
+    run = max(delay_runs, key=lambda name: found[name][0])
+    return found[run][0], max(found[name][1] for name in slew_runs), found[run][2], run
+
+
+def paired(rise, fall, side_of, what):
+    """The rise and the fall energy tables of an arc without a when, both entries of a point from one side state.
+
+    rise and fall are the EdgeTables of the arc's two output edges, and side_of(run) gives a run's side state. Each
+    side state makes one rise and one fall, so its two entries are the energy of a real pulse. A point takes the side
+    state whose pulse, rise plus fall, draws the most there; returns (rise, fall, side state at each point).
+    """
+    sides = {edge: {side_of(run): run for run in tables.energies} for edge, tables in (("rise", rise), ("fall", fall))}
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        lone = [side for side in sides[edge] if side not in sides[other]]
+        if lone:
+            raise CharError(f"{what}: side state {lone[0]} makes the output {edge} and never {other}")
+    if any(len(found) != len(tables.energies) for found, tables in ((sides["rise"], rise), (sides["fall"], fall))):
+        raise CharError(f"{what}: a side state makes two runs of one output edge")
+    shape = rise.energy.shape
+    tables = {edge: np.full(shape, np.nan) for edge in EDGES}
+    states = np.empty(shape, dtype=object)
+    for point in np.ndindex(*shape):
+        pulses = {side: float(rise.energies[sides["rise"][side]][point] + fall.energies[sides["fall"][side]][point])
+                  for side in sides["rise"]}
+        side = measure.extremes(pulses, f"{what}, pulse energy at point {point}")[1][0]
+        tables["rise"][point] = rise.energies[sides["rise"][side]][point]
+        tables["fall"][point] = fall.energies[sides["fall"][side]][point]
+        states[point] = side
+    return tables["rise"], tables["fall"], states
 
 
 @dataclass
@@ -240,12 +283,13 @@ class EdgeTables:
 
     delay: np.ndarray
     transition: np.ndarray
-    energy: np.ndarray
-    between: float          # worst error between grid points, as a share of the bound
+    energy: np.ndarray       # the energy of the run with the greatest delay at each entry
+    between: float           # worst error between grid points, as a share of the bound
     chosen: object
     wins: int
-    raised: int
-    runs: np.ndarray = None  # the run whose energy each entry holds
+    raised: tuple            # how many delay and slew entries another run raised
+    runs: np.ndarray = None  # the run whose energy each entry of energy holds
+    energies: dict = None    # run: its energy over the full grid, measured on its subgrid and interpolated elsewhere
 
 
 def edge_tables(runs, measure_at, slews, loads, settings, what):
@@ -257,14 +301,18 @@ def edge_tables(runs, measure_at, slews, loads, settings, what):
     """
     thinned = Thinned(runs, lambda run, point: measure_at(run, f"t_{point[0]}_{point[1]}", slews[point[0]],
                                                           loads[point[1]]), (slews, loads), settings, what)
-    composed, raised = thinned.table()
+    composed, found, raised = thinned.table()
     shape = (len(slews), len(loads))
     tables = [np.full(shape, np.nan) for _ in range(3)]
-    runs = np.empty(shape, dtype=object)
+    chosen = np.empty(shape, dtype=object)
     for point, values in composed.items():
         for table, value in zip(tables, values):
             table[point] = value
-        runs[point] = values[3]
+        chosen[point] = values[3]
+    energies = {run: np.full(shape, np.nan) for run in found}
+    for run, points in found.items():
+        for point, value in points.items():
+            energies[run][point] = value
 
     # check the table at the middle of every grid cell
     worst = 0.0
@@ -272,7 +320,7 @@ def edge_tables(runs, measure_at, slews, loads, settings, what):
     for i, j in itertools.product(range(len(middle_slews)), range(len(middle_loads))):
         own = checked(measure_at(thinned.chosen, f"b_{i}_{j}", middle_slews[i], middle_loads[j]), what,
                       thinned.chosen, (i, j))
-        truth = compose(thinned.entries(None, middle_slews[i], middle_loads[j], own))
+        truth = thinned.compose(thinned.entries(None, middle_slews[i], middle_loads[j], own))
         for kind, table, simulated in (("delay", tables[0], truth[0]), ("transition", tables[1], truth[1])):
             value = measure.interpolate(slews, loads, table, middle_slews[i], middle_loads[j])
             share = abs(value - simulated) / bound(simulated, settings)
@@ -282,7 +330,7 @@ def edge_tables(runs, measure_at, slews, loads, settings, what):
                     f"{middle_loads[j] * 1e15:.4g} fF, the table gives {value * 1e12:.4g} ps and ngspice "
                     f"{simulated * 1e12:.4g} ps; the grid needs more points")
             worst = max(worst, share)
-    return EdgeTables(*tables, worst, thinned.chosen, thinned.wins, raised, runs)
+    return EdgeTables(*tables, worst, thinned.chosen, thinned.wins, raised, chosen, energies)
 
 
 def read_leakage(cell, corner, states, text):

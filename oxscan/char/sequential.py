@@ -551,7 +551,7 @@ def clock_to_q(bench, edge):
     what = f"{cell.name} {clock} to {output} {edge} at {corner.name}"
     found = edge_tables(states, measure_at, settings.cell_slews(cell.name), loads, settings, what)
     bench.log(f"{what}: {describe(found.chosen.levels)} covers the full grid, slowest at {found.wins} subgrid points, "
-              f"and the other states raise {found.raised} entries")
+              f"and the other states raise {found.raised[0]} delay and {found.raised[1]} slew entries")
     return found
 
 
