@@ -97,6 +97,8 @@ The accounting was first written with CLK in the ``when`` of the data pins. Open
 
 ``python3 -m oxscan.studies.clock_energy`` checks the accounting. It clocks each flip-flop at 40 ns with 0.1 ns edges and 10 fF on Q, in ngspice on the extracted netlist and in OpenSTA's ``report_power`` on the Liberty of the same build, with Q holding (D low) and with Q toggling every cycle (D turning over in the middle of each low phase). The bench takes the energy of VPWR and VPB over the last four of six clocks. The study fails if OpenSTA's figure lies more than 10% from the bench, and ``tests/test_clock_energy.py`` holds that a copy of the Liberty with the CLK fall left out, and one with the clock's energy doubled, each fail it with Q holding. The report "Flip-flop energy a cycle" (``reports/clock_energy.md``) gives both figures at both corners.
 
+The 10% holds with 0.1 ns clock edges. With clock edges between the clock pin table's slews of 0.3 and 3.2 ns, such as those of a buf_2 that drives five flip-flops, a power tool reads the clock energy off the straight line between those two slews, while the energy is far from linear in slew, and it can overstate a held cycle of edff_1 and sedff_1 by more than 10%. In a one-off run that the study does not repeat, with 1.2 ns clock edges and a propagated clock in OpenSTA, report_power gave a held cycle of edff_1 and sedff_1 11.9% to 13.0% over the study's ngspice bench at both corners (113.6 against 101.4 fJ for edff_1 at tt_025C_3v30), and of sdff_1 1.5% to 2.3% over. The study itself gives OpenSTA an ideal clock, whose slew is zero whatever the input transition, so its OpenSTA figure reads the CLK table extrapolated to a slew of zero, 2.2 fJ above the table's figure at 0.1 ns for edff_1 at tt_025C_3v30 (108.6 against 106.4 fJ). This is the listed miss case:clock_energy_clock_slew.
+
 The clock energy a cycle with Q holding, CLK's rise plus fall at 0.1 ns, is given below. The figures come from the run of ``make views`` and ``make study`` on 8 cores whose Liberty and report "Flip-flop energy a cycle" are committed, and CI writes them again in every run. The datasheets give the same figures. The sign-off's arcs check compares each pin's rise plus fall energy with ngspice in every CI run.
 
 ==============  ======================  ======================

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), the cases that the routed test block showed (rows T1 to T5), the cases that the sizing and drawing of sedff_1 showed (rows S1 to S3), the cases that a library user's power bench and the block's design rules showed (rows P1 to P4), the cases that nand2_1, edff_1 and the synthesised block showed (rows N1 to N4), and the cases found in the committed Liberty (row L1), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
+The table holds every finding of the "Design review of the plan" (rows 1 to 11, and rows 12, 13, 15 and 16 of its section "Review of the changes at the third landing"), every case of "Cases from a second review of the plan" (rows B1 to B4), the cases that the characterisation of inv_1, mux2_1 and sdff_1 showed in the plan (rows C1 to C6), and the faults that an independent review of the change of gate length to 3.45 um found (rows R1 to R6), the cases that the routed test block showed (rows T1 to T5), the cases that the sizing and drawing of sedff_1 showed (rows S1 to S3), the cases that a library user's power bench and the block's design rules showed (rows P1 to P4), the cases that nand2_1, edff_1 and the synthesised block showed (rows N1 to N4), the cases found in the committed Liberty (row L1), and the claims that the documents narrowed (row D1), with the fix taken for each. The last column names the test or sign-off run that covers the finding in the tree as it stands, or the row of ``signoff/pending`` that waits for the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,8 @@ The table holds every finding of the "Design review of the plan" (rows 1 to 11, 
      - high
      - Slews compose over every side state; both energy entries come from one state.
      - ``tests/test_side_state_tables.py``.
+   * - D1
+     - Documents named B for every late signal, and held flop cycles within 10% of ngspice; A falls sooner from 0.45 ns, and held cycles ran 12% over at 1.2 ns.
+     - low
+     - Both claims narrowed to fast edges.
+     - ``tests/test_input_pattern.py``.

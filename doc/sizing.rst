@@ -346,7 +346,7 @@ Tie cell, inverter, buffer and NAND
 
 conb_1, inv_4 and buf_2 are sized by the column rule of sedff_1. Every device of inv_4 and buf_2 leaks alone in one of the two input states, so every column takes inv_1's pick of L = 1.05 um. The two devices of conb_1 are on in every state, because each holds the other's gate (MP, gate LO, pulls HI up, and MN, gate HI, pulls LO down). Neither ever leaks alone, so the rule keeps the shortest length, L = 0.5 um, at the least width of 0.42 um, and conb_1 is drawn in 3 sites.
 
-nand2_1 is sized by the same rule. Each of its devices leaks alone in some input state (MNA with A = 0 and B = 1, MNB with A = 1 and B = 0, and each pfet with A = B = 1), so both of its gate columns take L = 1.05 um at the least width, and it is drawn in 7 sites. MNA is placed next to VGND and MNB next to Y. The layout generator takes this order from the sizing table, so the order can be swapped there alone. The input-pattern study (``reports/nand2_1_input_pattern.md``) shows B, whose nfet is next to Y, as the faster input alone on both edges at both corners, so the order stays as drawn and the datasheet names B for late-arriving signals. To see whether the table follows the place in the stack or the pin, the study was run once more on a copy with the order swapped in the sizing table (MNA next to Y), extracted by ``signoff extract``. Every figure moved with its nfet: A became the faster input, at 733.7 ps rising and 489.5 ps falling at tt_025C_3v30, the figures that B gives as drawn. The swapped copy was not committed.
+nand2_1 is sized by the same rule. Each of its devices leaks alone in some input state (MNA with A = 0 and B = 1, MNB with A = 1 and B = 0, and each pfet with A = B = 1), so both of its gate columns take L = 1.05 um at the least width, and it is drawn in 7 sites. MNA is placed next to VGND and MNB next to Y. The layout generator takes this order from the sizing table, so the order can be swapped there alone. The input-pattern study (report "nand2_1 input patterns") shows B, whose nfet is next to Y, as the faster input alone on both edges at both corners, and the committed Liberty holds that at input slews of 0.3 ns or faster, so the order stays as drawn and the datasheet names B for late-arriving signals with fast edges. With slower input edges A pulls Y down sooner, as the Liberty's fall delays show: from 0.65 ns at tt_025C_3v30 and 1.2 ns at ss_100C_3v00, A's fall delay lies below B's at every load (0.807 against 1.009 ns at 3.2 ns and 10 fF at tt_025C_3v30). To see whether the table follows the place in the stack or the pin, the study was run once more on a copy with the order swapped in the sizing table (MNA next to Y), extracted by ``signoff extract``. Every figure moved with its nfet: A became the faster input, at 733.7 ps rising and 489.5 ps falling at tt_025C_3v30, the figures that B gives as drawn. The swapped copy was not committed.
 
 =======  ======  ====  ====  =======  ======  =======  =====
 Cell     Device  Kind  Gate  Fingers  W (um)  L (um)   Sites

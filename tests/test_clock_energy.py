@@ -173,3 +173,21 @@ def test_clock_cycle_needs_one_group(cells):
         "internal_power () {", 'internal_power () {\n        when : "D";', 1))
     with pytest.raises(ClockEnergyError, match="2 when groups"):
         clock_energy.clock_cycle(liberty.parse(text, LIB.name), cells["sdff_1"])
+
+
+# listed miss
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss case:clock_energy_clock_slew")
+def test_tool_reads_the_clock_table_at_the_bench_slew(cells, tmp_path, monkeypatch):
+    # OpenSTA's ideal clock has a slew of zero, so the study's set_input_transition leaves the clock's figure where
+    # it was, and the tool reads the CLK table extrapolated to a slew of zero whatever the bench's edges
+    library, cell = liberty.read(LIB), cells["edff_1"]
+    tool, table = {}, {}
+    for slew in (0.1e-9, 1.2e-9):
+        monkeypatch.setattr(clock_energy, "SLEW", slew)
+        tool[slew] = clock_energy.tool_energy(cell, LIB, "holding", tmp_path / f"{slew / 1e-9:g}")
+        table[slew] = clock_energy.clock_cycle(library, cell, slew)
+    moved, expected = tool[1.2e-9] - tool[0.1e-9], table[1.2e-9] - table[0.1e-9]
+    print(f"test: edff_1 held, OpenSTA {tool[0.1e-9] / FJ:.2f} fJ at 0.1 ns and {tool[1.2e-9] / FJ:.2f} fJ at 1.2 ns; "
+          f"the CLK table moves by {expected / FJ:.2f} fJ")
+    assert abs(moved / expected - 1) <= 0.1

@@ -5,6 +5,7 @@ import shutil
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from oxscan import sizing, spice
@@ -201,23 +202,91 @@ def test_reader_refuses_a_missing_report(tmp_path, cell):
 
 # the datasheet's sentence
 
-def test_datasheet_names_b_for_late_signals(cell):
-    text = "\n".join(datasheet.late_signal(cell))
+@pytest.fixture(scope="module")
+def libraries(corners):
+    return datasheet.read_libraries(corners, datasheet.LIB_DIR)
+
+
+def test_datasheet_names_b_for_late_signals_with_fast_edges(cell, libraries, settings):
+    text = "\n".join(datasheet.late_signal(cell, libraries, settings))
     print(f"test: {text}")
-    assert "Connect a late-arriving signal to B." in text
+    assert "Connect a late-arriving signal with an edge of 0.300 ns or faster to B." in text
     assert "its nfet MNB is placed next to Y" in text
+    assert "With slower edges, A pulls Y down sooner (see the fall delay tables above)." in text
 
 
-def test_datasheet_stops_on_a_missing_report(tmp_path, cell):
+def test_datasheet_stops_on_a_missing_report(tmp_path, cell, libraries, settings):
     with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
-        datasheet.late_signal(cell, tmp_path)
+        datasheet.late_signal(cell, libraries, settings, tmp_path)
 
 
-def test_datasheet_stops_on_a_garbled_report(tmp_path, cell, settings):
+def test_datasheet_stops_on_a_garbled_report(tmp_path, cell, libraries, settings):
     path = write_report(cell, settings, tmp_path)
     path.write_text(path.read_text().replace("| Y rise | B=1->0, A=1 | 690.0 |\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="patterns of"):
-        datasheet.late_signal(cell, tmp_path)
+        datasheet.late_signal(cell, libraries, settings, tmp_path)
+
+
+# the slews up to which the late input is fastest in the Liberty
+
+NS = 1e-9
+GRID = (0.02 * NS, 0.1 * NS, 0.3 * NS, 0.45 * NS, 3.2 * NS)
+
+
+def crossing_tables(late_row, order=0):
+    """Fall delays of B flat at 500 ps, and A's falling with slew to cross below B from row late_row on."""
+    flat = np.full((len(GRID), 2), 500e-12)
+    steep = np.array([[600e-12 if row < late_row else 400e-12] * 2 for row in range(len(GRID))])
+    delays = {"A": steep, "B": flat}
+    if order:
+        delays = dict(reversed(list(delays.items())))
+    return {("tt_025C_3v30", "fall"): (GRID, delays), ("tt_025C_3v30", "rise"): (GRID, {"A": steep, "B": flat * 0.5})}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_fast_edge_slew_ends_where_the_other_input_overtakes(order):
+    limit, sooner = datasheet.fast_edge_slew(crossing_tables(3, order), "B", 0.1 * NS, "test")
+    print(f"test: B fastest up to {limit / NS:g} ns, then {sooner}")
+    assert limit == 0.3 * NS and sooner == [("A", "fall")]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_fast_edge_slew_of_the_other_input_in_either_order(order):
+    # A is the late input, and B overtakes it on the rising edge from the first row
+    tables = crossing_tables(0, order)
+    with pytest.raises(datasheet.DatasheetError, match="A is not the fastest input at every load at 0.1 ns"):
+        datasheet.fast_edge_slew(tables, "A", 0.1 * NS, "test")
+
+
+def test_fast_edge_slew_is_none_where_the_late_input_stays_fastest():
+    assert datasheet.fast_edge_slew(crossing_tables(len(GRID)), "B", 0.1 * NS, "test") == (None, [])
+
+
+def test_fast_edge_slew_ends_just_past_the_tie():
+    # B may lie up to 2% over A and still count as fastest, as the input-pattern study counts a tie
+    for scale, limit in ((1 + TIE) * (1 - 1e-9), None), ((1 + TIE) * (1 + 1e-9), 0.3 * NS):
+        flat = np.full((len(GRID), 2), 500e-12)
+        other = flat.copy()
+        other[3:] = 500e-12 / scale
+        tables = {("tt_025C_3v30", "fall"): (GRID, {"A": other, "B": flat})}
+        assert datasheet.fast_edge_slew(tables, "B", 0.1 * NS, "test")[0] == limit
+
+
+def test_fast_edge_slew_refuses_a_table_that_overtakes_before_the_study_slew():
+    with pytest.raises(datasheet.DatasheetError, match="not the fastest input at every load at 0.1 ns"):
+        datasheet.fast_edge_slew(crossing_tables(1), "B", 0.1 * NS, "test")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda tables: tables[("tt_025C_3v30", "fall")][1].pop("B"), "holds no delay table of B"),
+    (lambda tables: tables[("tt_025C_3v30", "fall")][1]["A"].__setitem__((2, 0), np.nan), "no number"),
+    (lambda tables: tables.__setitem__(("ss_100C_3v00", "fall"), (GRID[:-1], {})), "share one slew index"),
+])
+def test_fast_edge_slew_refuses_a_missing_or_garbled_table(change, message):
+    tables = crossing_tables(3)
+    change(tables)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.fast_edge_slew(tables, "B", 0.1 * NS, "test")
 
 
 # second simulation

@@ -20,7 +20,7 @@ Every view is generated from the Python 3.11 sources here. Layout is drawn with 
 | edff_1 | on CLK rise, Q = DE ? D : Q | 45 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00 with its setup, hold, pulse widths and 16 leakage states, signed off in the drawn and models checks |
 | sedff_1 | on CLK rise, Q = SE ? SI : (DE ? D : Q) | 56 | drawn, characterised at tt_025C_3v30 and ss_100C_3v00 with its setup, hold, pulse widths and 64 leakage states, signed off in the drawn and models checks |
 
-Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. Every device of inv_1, mux2_1 and sdff_1 is W = 0.42 um and L = 1.05 um, the size that the leakage studies in doc/sizing.rst pick when a longer gate must pay for its area at both 25 C and 100 C. sedff_1 is sized one gate column at a time by the same rule, so its four clocked feedback devices, which never leak alone, are 0.5 um long, and its output and clock inverters and the p side of its select gate have pfets of 0.84 um. inv_1 has an input of 3.75 fF, and at tt_025C_3v30 it rises in 1.22 ns and falls in 0.48 ns into 20 fF. sedff_1, the bit of the bank, leaks 2.889 pW on average over its 64 sleep states at tt_025C_3v30 and 154.9 pW at tt and 100 C, and doc/sleep_leakage.rst sets it beside the kit's scan and enable flip-flops. Every input carries the energy of its edges that switch no output, and the clock pin of each flip-flop the energy of both clock edges with Q holding, so that a power tool such as OpenSTA's report_power sums a flip-flop's energy a cycle to within 10% of ngspice (reports/clock_energy.md). conb_1 drives each output through a device of its own, so no gate of a block is tied to a rail by metal alone. inv_4 is four inv_1 in parallel, drawn as fingers. buf_2 is a small stage driving a stage of two fingers on each side, and its pfets are 0.84 um wide, so that its rise and fall nearly match in the clock tree (0.757 and 0.825 ns into 20 fF at tt_025C_3v30). buf_2's output carries a max_fanout of 5 (doc/characterisation.rst). nand2_1 has two nfets of inv_1's size in series, and B, whose nfet is next to Y, is its faster input alone on both edges (reports/nand2_1_input_pattern.md), so its datasheet names B for late-arriving signals. edff_1 is sedff_1 without its scan devices, sized by the same rule, and is the flip-flop that Yosys maps behavioural registers onto (doc/test_block.rst). At tt_025C_3v30 its worst sleep state leaks 3.642 pW against sedff_1's 4.694 pW (reports/sleep_leakage.md). The bank macro bank_4x8 is not built yet, and signoff/pending lists it with its reason.
+Each characterised cell has a datasheet in doc/cells/, and doc/characterisation.rst describes how its views are measured. Every device of inv_1, mux2_1 and sdff_1 is W = 0.42 um and L = 1.05 um, the size that the leakage studies in doc/sizing.rst pick when a longer gate must pay for its area at both 25 C and 100 C. sedff_1 is sized one gate column at a time by the same rule, so its four clocked feedback devices, which never leak alone, are 0.5 um long, and its output and clock inverters and the p side of its select gate have pfets of 0.84 um. inv_1 has an input of 3.75 fF, and at tt_025C_3v30 it rises in 1.22 ns and falls in 0.48 ns into 20 fF. sedff_1, the bit of the bank, leaks 2.889 pW on average over its 64 sleep states at tt_025C_3v30 and 154.9 pW at tt and 100 C, and doc/sleep_leakage.rst sets it beside the kit's scan and enable flip-flops. Every input carries the energy of its edges that switch no output, and the clock pin of each flip-flop the energy of both clock edges with Q holding, so that a power tool such as OpenSTA's report_power sums a flip-flop's energy a cycle to within 10% of ngspice with 0.1 ns clock edges (report "Flip-flop energy a cycle"). With clock edges between the clock pin table's slews of 0.3 and 3.2 ns, such as those of a buf_2 that drives five flip-flops, it can overstate a held cycle of edff_1 and sedff_1 by more than 10%. conb_1 drives each output through a device of its own, so no gate of a block is tied to a rail by metal alone. inv_4 is four inv_1 in parallel, drawn as fingers. buf_2 is a small stage driving a stage of two fingers on each side, and its pfets are 0.84 um wide, so that its rise and fall nearly match in the clock tree (0.757 and 0.825 ns into 20 fF at tt_025C_3v30). buf_2's output carries a max_fanout of 5 (doc/characterisation.rst). nand2_1 has two nfets of inv_1's size in series, and B, whose nfet is next to Y, is its faster input alone on both edges at input slews of 0.3 ns or faster (report "nand2_1 input patterns"), so its datasheet names B for late-arriving signals with fast edges. With slower input edges A pulls Y down sooner, as the Liberty's fall delays show. edff_1 is sedff_1 without its scan devices, sized by the same rule, and is the flip-flop that Yosys maps behavioural registers onto (doc/test_block.rst). At tt_025C_3v30 its worst sleep state leaks 3.642 pW against sedff_1's 4.694 pW (reports/sleep_leakage.md). The bank macro bank_4x8 is not built yet, and signoff/pending lists it with its reason.
 
 Rows are 4.07 um high (11 met1 tracks of 0.37 um) on the site oxscan_core of 0.48 um. Adjacent rows are flipped and share their rails, so the nwell, thick oxide and implant bands lie at the same heights in every cell. Taps must be placed no more than 28 um apart along a row, and each row must be filled end to end with fill_1 and fill_4.
 
