@@ -240,14 +240,15 @@ def crossing_tables(late_row, order=0):
     delays = {"A": steep, "B": flat}
     if order:
         delays = dict(reversed(list(delays.items())))
-    return {("tt_025C_3v30", "fall"): (GRID, delays), ("tt_025C_3v30", "rise"): (GRID, {"A": steep, "B": flat * 0.5})}
+    return {("tt_025C_3v30", "Y", "fall"): (GRID, delays),
+            ("tt_025C_3v30", "Y", "rise"): (GRID, {"A": steep, "B": flat * 0.5})}
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_fast_edge_slew_ends_where_the_other_input_overtakes(order):
     limit, sooner = datasheet.fast_edge_slew(crossing_tables(3, order), "B", 0.1 * NS, "test")
     print(f"test: B fastest up to {limit / NS:g} ns, then {sooner}")
-    assert limit == 0.3 * NS and sooner == [("A", "fall")]
+    assert limit == 0.3 * NS and sooner == [("A", "Y", "fall")]
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -268,7 +269,7 @@ def test_fast_edge_slew_ends_just_past_the_tie():
         flat = np.full((len(GRID), 2), 500e-12)
         other = flat.copy()
         other[3:] = 500e-12 / scale
-        tables = {("tt_025C_3v30", "fall"): (GRID, {"A": other, "B": flat})}
+        tables = {("tt_025C_3v30", "Y", "fall"): (GRID, {"A": other, "B": flat})}
         assert datasheet.fast_edge_slew(tables, "B", 0.1 * NS, "test")[0] == limit
 
 
@@ -278,9 +279,9 @@ def test_fast_edge_slew_refuses_a_table_that_overtakes_before_the_study_slew():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda tables: tables[("tt_025C_3v30", "fall")][1].pop("B"), "holds no delay table of B"),
-    (lambda tables: tables[("tt_025C_3v30", "fall")][1]["A"].__setitem__((2, 0), np.nan), "no number"),
-    (lambda tables: tables.__setitem__(("ss_100C_3v00", "fall"), (GRID[:-1], {})), "share one slew index"),
+    (lambda tables: tables[("tt_025C_3v30", "Y", "fall")][1].pop("B"), "holds no delay table of B"),
+    (lambda tables: tables[("tt_025C_3v30", "Y", "fall")][1]["A"].__setitem__((2, 0), np.nan), "no number"),
+    (lambda tables: tables.__setitem__(("ss_100C_3v00", "Y", "fall"), (GRID[:-1], {})), "share one slew index"),
 ])
 def test_fast_edge_slew_refuses_a_missing_or_garbled_table(change, message):
     tables = crossing_tables(3)

@@ -185,28 +185,30 @@ def fast_edge_slew(tables, late, least_slew, what, tolerance=input_pattern.TIE):
     """The greatest input slew up to which late moves the output no later than any other input, and the inputs
     that move it sooner at a greater slew.
 
-    tables is {(corner, edge): (slews, {pin: delays [slew, load]})}. late counts as fastest at a point where its delay
-    lies within tolerance of the least, as the input-pattern study counts a tie. Returns (slew in s, or None where late
-    is fastest at every slew, [(pin, edge)] of the inputs that are sooner past that slew). A table that is missing or
-    holds no number, and a late input that is not fastest up to least_slew, the study's own slew, are refused.
+    tables is {(corner, output, edge): (slews, {pin: delays [slew, load]})}. late counts as fastest at a point where
+    its delay lies within tolerance of the least, as the input-pattern study counts a tie. Returns (slew in s, or None
+    where late is fastest at every slew, [(pin, output, edge)] of the inputs that are sooner past that slew). A table
+    that is missing or holds no number, and a late input that is not fastest up to least_slew, the study's own slew,
+    are refused.
     """
     limit, sooner = math.inf, set()
     grids = {tuple(slews) for slews, _ in tables.values()}
     if len(grids) != 1:
         raise DatasheetError(f"{what}: the delay tables do not share one slew index")
     slews = grids.pop()
-    for (corner, edge), (_, delays) in tables.items():
+    for (corner, output, edge), (_, delays) in tables.items():
+        where = f"{what}: {corner} {output} {edge}"
         if late not in delays or len(delays) < 2:
-            raise DatasheetError(f"{what}: {corner} {edge} holds no delay table of {late} beside another input")
+            raise DatasheetError(f"{where} holds no delay table of {late} beside another input")
         for pin, values in delays.items():
             if not np.isfinite(values).all():
-                raise DatasheetError(f"{what}: {corner} {edge} delay of {pin} holds a value that is no number")
+                raise DatasheetError(f"{where} delay of {pin} holds a value that is no number")
         least = np.minimum.reduce([values for pin, values in delays.items() if pin != late])
         late_rows = (delays[late] <= least + tolerance * np.abs(least)).all(axis=1)
         for row, kept in enumerate(late_rows):
             if not kept:
                 limit = min(limit, slews[row - 1] if row else -math.inf)
-                sooner |= {(pin, edge) for pin, values in delays.items() if pin != late and
+                sooner |= {(pin, output, edge) for pin, values in delays.items() if pin != late and
                            (values[row:] < delays[late][row:] - tolerance * np.abs(values[row:])).any()}
                 break
     if limit < least_slew:
@@ -244,14 +246,14 @@ def late_signal(cell, libraries, settings, reports=input_pattern.REPORT_DIR):
                 delays = {}
                 for timing in cell_group(library, cell, corner).one("pin", output).all("timing"):
                     slews, _, delays[timing.get("related_pin")] = liberty.table(library, timing.one(kind))
-                tables[corner, kind.split("_")[1]] = (slews, delays)
+                tables[corner, output, kind.split("_")[1]] = (slews, delays)
     limit, sooner = fast_edge_slew(tables, found.late, settings.specify_slew, f"{cell.name} late-arriving signals")
     report = (f"In the input-pattern report ({shown}), {found.late} switching alone moves {outputs} fastest on both "
               f"edges at {corners}")
     if limit is None:
         return lines + [f"Connect a late-arriving signal to {found.late}. {report}, and {' and '.join(placed)}.", ""]
-    moves = " and ".join(f"{pin} pulls {outputs} {'up' if edge == 'rise' else 'down'}" for pin, edge in sooner)
-    edges = " and ".join(sorted({edge for _, edge in sooner}))
+    moves = " and ".join(f"{pin} pulls {output} {'up' if edge == 'rise' else 'down'}" for pin, output, edge in sooner)
+    edges = " and ".join(sorted({edge for _, _, edge in sooner}))
     return lines + [f"Connect a late-arriving signal with an edge of {figure(limit * 1e9, 3)} ns or faster to "
                     f"{found.late}. {report} with {figure(settings.specify_slew * 1e9, 3)} ns edges, and "
                     f"{' and '.join(placed)}. With slower edges, {moves} sooner (see the {edges} delay tables above).",
