@@ -159,7 +159,7 @@ def test_run_far_below_everywhere_is_left_out(settings):
     assert set(energies) == {"chosen", "far"}
 
 
-def fast_and_sharp(delay, slew):
+def constant_run(delay, slew):
     """A run of fixed delay and slew at every point."""
     def values(_slew, _load):
         return delay, slew, 1e-15
@@ -169,7 +169,7 @@ def fast_and_sharp(delay, slew):
 @pytest.mark.parametrize("order", [0, 1])
 def test_faster_run_with_the_greater_slew_gives_the_slew(settings, order):
     # as S rising with A0 = 0, A1 = 1 in mux2_1: the lesser delay by far, and the greater slew
-    runs = {"slow": fast_and_sharp(2000 * PS, 180 * PS), "fast": fast_and_sharp(800 * PS, 220 * PS)}
+    runs = {"slow": constant_run(2000 * PS, 180 * PS), "fast": constant_run(800 * PS, 220 * PS)}
     if order:
         runs = dict(reversed(list(runs.items())))
     thinned, _ = run_table(settings, runs)
@@ -184,7 +184,7 @@ def test_faster_run_with_the_greater_slew_gives_the_slew(settings, order):
 # the bound is 5% of the table's 200 ps slew, so a run 10 ps below it is just inside
 @pytest.mark.parametrize("gap, kept", [(9.999, True), (10.001, False)])
 def test_run_leaves_the_slew_table_just_past_the_bound(settings, gap, kept):
-    runs = {"slow": fast_and_sharp(2000 * PS, 200 * PS), "fast": fast_and_sharp(800 * PS, (200 - gap) * PS)}
+    runs = {"slow": constant_run(2000 * PS, 200 * PS), "fast": constant_run(800 * PS, (200 - gap) * PS)}
     thinned, _ = run_table(settings, runs)
     print(f"test: a slew {gap} ps below the table's 200 ps is kept: {kept}")
     assert ("fast" in thinned.slew_runs) is kept
